@@ -1,0 +1,604 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py              closed-loop settling and cycle runs
+# ==============================================================================
+
+import concurrent.futures
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Loop constants
+# ------------------------------------------------------------------------------
+
+F_REF = 130e6
+T_REF = 1 / F_REF
+STEPS = 2 ** 20
+PRESET_BAND = 8
+WORD_STEP = 1092                  # 135.4 kHz at the oscillator, the GMSK peak
+CHANNEL_STEP = 3226               # 400 kHz at the oscillator, one carrier channel
+PHASE_STEP = 0.5e-9
+CYCLE_OFFSET = 200e-12
+DAC_LSB_STEPS = 8                 # one DAC code is eight divider steps
+TRIM_NOMINAL = 42
+
+T_RELEASE = 0.05e-6               # preset and pump hold
+T_STEP = 1.0e-6
+T_SETTLE_END = 2.5e-6
+AVERAGE_CYCLES = 8                # vtune averaging for the residual
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(OSDI, name)}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def kit_cells(netlist, names):
+    """Kit cell definitions used by a bench but absent from signoff's cells."""
+    have = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
+    text = open(KIT_CELLS).read()
+    picked = []
+    for name in names:
+        if name in have:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", text, re.M | re.S)
+        if not match:
+            raise BenchError(f"kit cell {name} not found")
+        picked.append(match.group(0))
+    return "\n".join(picked)
+
+
+def run_deck(setup, name, text):
+    folder = os.path.join(setup["dir"], name)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    start = time.time()
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    log_text = open(os.path.join(folder, name + ".log")).read()
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", log_text, re.M | re.I):
+        raise BenchError(f"{name}: ngspice failed, see {folder}/{name}.log")
+    return folder, usage.ru_utime + usage.ru_stime, time.time() - start
+
+
+def deck_head(setup, title, extra_cells=()):
+    head = [f"* {title}",
+            f".include {setup['header']}",
+            f".include {setup['netlist']}",
+            kit_cells(setup["netlist"], ["sg13g2_buf_1", *extra_cells]),
+            f".param vddv={setup['vdd']}",
+            "* XSPICE lowers trtol to 1 by default and doubles the time points. The bridges",
+            "* and d_cosim here need no truncation control, so trtol stays at 7.",
+            "vdd vdd 0 {vddv}",
+            ".options method=trap xtrtol=7"]
+    return "\n".join(head) + "\n"
+
+
+def static_levels(vdd):
+    """Static logic one and zero, each from a kit buffer, for settings that never move."""
+    return (f"vone_src one_src 0 {vdd}\nxone one one_src vdd 0 sg13g2_buf_1\n"
+            "vzero_src zero_src 0 0\nxzero zero zero_src vdd 0 sg13g2_buf_1\n")
+
+
+def level(value):
+    return "one" if value else "zero"
+
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner
+# ------------------------------------------------------------------------------
+
+def oscillator_bench(setup, band=PRESET_BAND):
+    """Oscillator frequency against vtune and vmod at the preset band."""
+    vdd = setup["vdd"]
+    points = [(round(0.3 + 0.1 * k, 2), 0.6) for k in range(7)] + [(0.6, 0.4), (0.6, 0.8)]
+    text = deck_head(setup, "oscillator at the preset band")
+    text += static_levels(vdd)
+    bands = " ".join(level((band >> bit) & 1) for bit in range(4))
+    text += f"""
+vtsrc vtsrc 0 0.6
+xr3 vtsrc vtune 0 rppd w=1u l=80u
+xc3 vtune 0 cap_cmim w=18u l=18u
+vmsrc vmsrc 0 0.6
+rmod vmsrc vmod 10k
+xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
+xcoil tank_p tank_n 0 coil
+xfirst tank_p tank_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
+xdiv2 tank_p tank_n d2_p d2_n vdd 0 div2_cml
+cf1 f_out_p 0 10f
+cf2 f_out_n 0 10f
+cf3 f_mod_p 0 10f
+cf4 f_mod_n 0 10f
+cd1 d2_p 0 10f
+cd2 d2_n 0 10f
+.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8
+.control
+"""
+    for index, (vtune, vmod) in enumerate(points):
+        text += (f"alter vtsrc dc={vtune}\nalter vmsrc dc={vmod}\n"
+                 f"tran 5p 16n 3.5n 5p\n"
+                 f"wrdata point{index}.txt v(tank_p)-v(tank_n)\n"
+                 f"destroy all\n")
+    text += ".endc\n.end\n"
+    folder, cpu, _ = run_deck(setup, "osc_fit", text)
+    frequencies = []
+    for index in range(len(points)):
+        t, v = measure.read_wrdata(os.path.join(folder, f"point{index}.txt"))
+        frequencies.append(measure.frequency(t, v))
+    return points, np.array(frequencies), cpu
+
+
+def fit_oscillator(points, frequencies):
+    """Cubic in vtune about 0.6 V, linear in vmod."""
+    vtune = np.array([p[0] for p in points[:7]])
+    coefficients = np.polyfit(vtune - 0.6, frequencies[:7], 3)
+    k3, k2, k1, f0 = coefficients
+    kmod = (frequencies[8] - frequencies[7]) / (points[8][1] - points[7][1])
+    residual = frequencies[:7] - np.polyval(coefficients, vtune - 0.6)
+    if k1 <= 0:
+        raise BenchError("oscillator frequency falls with vtune")
+    if kmod == 0:
+        raise BenchError("modulation varactor has no gain")
+    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "kmod": kmod,
+            "fit_error_hz": float(np.max(np.abs(residual)))}
+
+
+def dac_bench(setup):
+    """DAC output at codes +-128 for trims 0, 42 and 127, and at code zero."""
+    vdd = setup["vdd"]
+    text = deck_head(setup, "dac gain against trim")
+    for bit in range(9):
+        text += f"vc{bit} c{bit}_src 0 0\nxc{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n"
+    for bit in range(7):
+        text += f"vt{bit} t{bit}_src 0 0\nxt{bit} t{bit} t{bit}_src vdd 0 sg13g2_buf_1\n"
+    text += static_levels(vdd)
+    text += ("xdac " + " ".join(f"c{bit}" for bit in range(9)) + " "
+             + " ".join(f"t{bit}" for bit in range(7)) + " one vmod vdd 0 dac\n"
+             "xcv vmod 0 cap_cmim w=4.5u l=4.5u\n.control\n")
+    cases = []
+    for trim in (0, TRIM_NOMINAL, 127):
+        for code in (128, -128, 0):
+            cases.append((trim, code))
+    for trim, code in cases:
+        bits = code & 0x1FF
+        for bit in range(9):
+            text += f"alter vc{bit} dc={vdd * ((bits >> bit) & 1)}\n"
+        for bit in range(7):
+            text += f"alter vt{bit} dc={vdd * ((trim >> bit) & 1)}\n"
+        text += f"op\necho \"dac {trim} {code} $&v(vmod)\"\ndestroy all\n"
+    text += ".endc\n.end\n"
+    folder, cpu, _ = run_deck(setup, "dac_fit", text)
+    found = {}
+    for line in open(os.path.join(folder, "dac_fit.log")):
+        match = re.match(r"dac (\d+) (-?\d+) (\S+)", line)
+        if match:
+            found[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
+    if len(found) != len(cases):
+        raise BenchError(f"dac bench gave {len(found)} of {len(cases)} points")
+    lsb = {trim: (found[(trim, 128)] - found[(trim, -128)]) / 256 for trim in (0, TRIM_NOMINAL, 127)}
+    return lsb, found[(TRIM_NOMINAL, 0)], cpu
+
+
+def alignment_bench(setup):
+    """Delays of clk_ref after the reference sine and of the model's clk_div buffer.
+
+    The settling runs start the phase accumulator so that the two edges meet.
+    """
+    vdd = setup["vdd"]
+    model = os.path.join(ROOT, "benches/models/vco_divider_model.spice")
+    text = deck_head(setup, "reference and divider edge alignment")
+    text += f"""
+vref ref_src 0 sin(0.6 0.3 {F_REF})
+rref ref_src ref_in 50
+xsq ref_in clk_ref vdd 0 ref_squarer
+.include {model}
+vm0 m0 0 1
+vm1 m1 0 1
+vm2 m2 0 0
+vm3 m3 0 1
+vtune vtune 0 0.6
+vmod vmod 0 0.6
+xosc vtune vmod m0 m1 m2 m3 clk_div_model vdd 0 vco_divider_model f0={27 * F_REF} k1=0 kmod=0
+xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1
+xload clk_div_load clk_div vdd 0 sg13g2_buf_1
+.tran 5p {12 * T_REF} 0 20p
+.control
+run
+wrdata align.txt v(clk_ref) v(clk_div)
+.endc
+.end
+"""
+    folder, cpu, _ = run_deck(setup, "align", text)
+    t, v = measure.read_wrdata(os.path.join(folder, "align.txt"))
+    late = t > 6 * T_REF
+    ref_delay = np.median(measure.crossing_times(t[late], v[late, 0], vdd / 2) % T_REF)
+    div_delay = np.median(measure.crossing_times(t[late], v[late, 1], vdd / 2) % T_REF)
+    return ref_delay, div_delay, cpu
+
+
+def matched_trim(lsb, kmod):
+    """Trim that makes one DAC code move the oscillator by eight divider steps.
+
+    This stands in for the LMS trim, which is not built yet: it uses the
+    benched DAC and varactor gains directly.
+    """
+    target = DAC_LSB_STEPS * F_REF / STEPS / kmod
+    trims = np.array(sorted(lsb))
+    gains = np.array([lsb[trim] for trim in trims])
+    slope, offset = np.polyfit(trims, gains, 1)
+    trim = int(round((target - offset) / slope))
+    if not 0 <= trim <= 127:
+        raise BenchError(f"matched trim {trim} lies outside 0 to 127 (target LSB {target * 1e3:.3f} mV)")
+    return trim, target
+
+
+# ------------------------------------------------------------------------------
+# Logic in the loop
+# ------------------------------------------------------------------------------
+
+def channel_word(n):
+    integer = int(np.floor(n))
+    fraction = int(round((n - integer) * STEPS))
+    if fraction == STEPS:
+        integer, fraction = integer + 1, 0
+    return integer, fraction
+
+
+def compile_logic(folder, parameters):
+    sources = [os.path.join(ROOT, "rtl", name) for name in
+               ("mash111.sv", "mod_datapath.sv", "loop_cosim.sv")]
+    command = ["iverilog", "-g2012", "-o", os.path.join(folder, "loop_cosim.vvp")]
+    command += [f"-Ploop_cosim.{name}={value}" for name, value in parameters.items()]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog: " + result.stderr.strip())
+
+
+def logic_block(vdd, modulus_high):
+    """d_cosim with its bridges; modulus bits at modulus_high volts."""
+    # the Icarus shim maps each bracket onto a vector, most significant bit first
+    code_nodes = " ".join(f"d_c{bit}" for bit in reversed(range(9)))
+    return f"""
+.model to_logic adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=1p fall_delay=1p)
+.model modulus_out dac_bridge(out_low=0 out_high={modulus_high} out_undef={modulus_high / 2} t_rise=50p t_fall=50p)
+.model code_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
+.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"]
+alogic_in [clk_div rst_n step] [d_clk d_rst_n d_step] to_logic
+acosim [d_clk d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes}] logic
+amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
+acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] code_out
+""" + "".join(f"xcb{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n" for bit in range(9))
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop decks
+# ------------------------------------------------------------------------------
+
+def front_end(vdd, trim, icp_code, reference, window):
+    """Squarer, PFD, pump, bias, filter and DAC, on transistors.
+
+    The PFD's lead and window detector feeds only the logic, which is not in
+    these runs, so the settling runs leave it out.
+    """
+    text = reference
+    text += "xsq ref_in clk_ref vdd 0 ref_squarer\n"
+    text += "xpfd clk_ref clk_div enable up dn vdd 0 pfd\n"
+    if window:
+        text += "xwindow clk_ref clk_div up dn enable lead in_window vdd 0 pfd_window\n"
+    text += "xbias nbias vdd 0 cp_bias\n"
+    text += "vprobe vcp_pump vcp 0\n"
+    text += "xcp up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump\n"
+    text += "xlf vcp vtune preset vdd 0 loop_filter\n"
+    text += static_levels(vdd)
+    icp = " ".join(level((icp_code >> bit) & 1) for bit in range(3))
+    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
+    text = text.replace("enable icp0 icp1 icp2", "enable " + icp)
+    text += "xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
+    return text
+
+
+def held_inputs(vdd, release):
+    """Preset and pump hold from the bench, released together."""
+    return (f"vpreset preset_src 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)\n"
+            "xpreset preset preset_src vdd 0 sg13g2_buf_1\n"
+            f"venable enable_src 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})\n"
+            "xenable enable enable_src vdd 0 sg13g2_buf_1\n"
+            f"vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})\n")
+
+
+def settling_deck(setup, fit, plan, kind):
+    vdd = setup["vdd"]
+    if kind == "phase":
+        delay = f"{PHASE_STEP}*min(max((time-{T_STEP})/2n, 0), 1)"
+        reference = f"bref ref_src 0 v = 0.6 + 0.3*sin(2*pi*{F_REF}*(time - {delay}))\n"
+    else:
+        reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\n"
+    reference += "rref ref_src ref_in 50\n"
+    step = "0" if kind == "phase" else f"pwl(0 0 {T_STEP} 0 {T_STEP + 100e-12} {vdd})"
+
+    text = deck_head(setup, f"settling run, {kind} step", ["sg13g2_inv_1"])
+    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=False)
+    text += held_inputs(vdd, T_RELEASE)
+    text += f"vstep step 0 {step}\n"
+    text += ".include " + os.path.join(ROOT, "benches/models/vco_divider_model.spice") + "\n"
+    text += (f"xosc vtune vmod m0 m1 m2 m3 clk_div_model vdd 0 vco_divider_model "
+             f"f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']} kmod={fit['kmod']} "
+             f"phase0={plan['phase0']}\n")
+    text += "xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1\n"
+    text += logic_block(vdd, 1.0)
+    if kind == "low_pass":
+        text = text.replace("acode [", "* low-pass mode, DAC held at code zero\n* acode [")
+        text += "".join(f"vc{bit} c{bit}_src 0 0\n" for bit in range(9))
+    text += f"""
+.save v(clk_ref) v(clk_div) v(vtune)
+.tran 10p {T_SETTLE_END} 0 100p
+.control
+run
+wrdata settle.txt v(clk_ref) v(clk_div) v(vtune)
+.endc
+.end
+"""
+    return text
+
+
+def cycle_deck(setup, plan, prefix):
+    """Every block on transistors, ten reference cycles from lock."""
+    vdd = setup["vdd"]
+    end = plan["cycle_prefix_end"] if prefix else plan["cycle_end"]
+    reference = (f"vref ref_src 0 sin(0.6 0.3 {F_REF} {plan['ref_delay']})\n"
+                 "rref ref_src ref_in 50\n")
+    text = deck_head(setup, "cycle run, every block on transistors", ["sg13g2_inv_1"])
+    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=True)
+    bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
+    text += f"""
+vpreset preset_src 0 0
+xpreset preset preset_src vdd 0 sg13g2_buf_1
+venable enable_src 0 pwl(0 0 {plan['enable_at']} 0 {plan['enable_at'] + 100e-12} {vdd})
+xenable enable enable_src vdd 0 sg13g2_buf_1
+vrestart restart 0 pwl(0 {vdd} {plan['restart_at']} {vdd} {plan['restart_at'] + 50e-12} 0)
+vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+vstep step 0 0
+.include {os.path.join(ROOT, 'circuits/divider.spice')}
+xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
+xcoil tank_p tank_n 0 coil
+xdiv tank_p tank_n m0 m1 m2 m3 restart clk_div vdd 0 divider
+xdiv2 tank_p tank_n carrier_p carrier_n vdd 0 div2_cml
+xbuf carrier_p carrier_n lo_p lo_n vdd 0 out_buffer
+xlo_p lo_p 0 cap_cmim w=12.9u l=12.9u
+xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
+"""
+    text += logic_block(vdd, vdd)
+    lock = plan["vlock"]
+    text += (f".ic v(vtune)={lock} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 v(tank_n)=0.58 "
+             "v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8\n")
+    text += f"""
+.tran 5p {end} 0 5p
+.control
+run
+wrdata cycle.txt v(clk_ref) v(clk_div) v(tank_p)-v(tank_n) i(vprobe) i(vdd) v(m0) v(m1) v(m2) v(m3)
+.endc
+.end
+"""
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def settle_figures(folder, vdd):
+    t, v = measure.read_wrdata(os.path.join(folder, "settle.txt"))
+    ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
+    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
+    final = ref_edges[ref_edges < t[-1] - T_REF][-64:]
+    errors = measure.pfd_time_errors(final, div_edges)
+    return {"errors": errors, "drift": measure.lock_drift(errors), "t": t, "vtune": v[:, 2],
+            "ref_edges": ref_edges, "div_edges": div_edges}
+
+
+def averaged(t, v, span):
+    """Mean of v over a sliding span, on a uniform grid."""
+    grid = np.arange(t[0], t[-1], span / 64)
+    samples = np.interp(grid, t, v)
+    kernel = np.ones(64) / 64
+    return grid, np.convolve(samples, kernel, mode="same")
+
+
+def step_excursion(run):
+    grid, vtune = averaged(run["t"], run["vtune"], AVERAGE_CYCLES * T_REF)
+    before = (grid > T_STEP - 0.5e-6) & (grid < T_STEP)
+    after = (grid > T_STEP) & (grid < T_SETTLE_END - AVERAGE_CYCLES * T_REF)
+    return vtune[after], vtune[before].mean()
+
+
+def cycle_edges(folder, vdd):
+    t, v = measure.read_wrdata(os.path.join(folder, "cycle.txt"))
+    return t, v, measure.crossing_times(t, v[:, 0], vdd / 2), measure.crossing_times(t, v[:, 1], vdd / 2)
+
+
+def cycle_figures(folder, vdd, plan):
+    t, v, ref_edges, div_edges = cycle_edges(folder, vdd)
+    window = (t >= plan["enable_at"]) & (t <= plan["cycle_end"])
+    ref_in_run = ref_edges[(ref_edges > plan["enable_at"]) & (ref_edges < plan["cycle_end"] - T_REF / 2)][:10]
+    if ref_in_run.size < 10:
+        raise BenchError(f"cycle run holds {ref_in_run.size} reference cycles, 10 needed")
+    errors = measure.pfd_time_errors(ref_in_run, div_edges)
+
+    # pump charge into the filter over the ten cycles
+    net = measure.charge(t[window], -v[window, 3])
+    ratio = measure.correction_ratio(net, plan["icp_nominal"], errors)
+
+    # oscillator count against the modulus sent
+    osc_edges = measure.crossing_times(t, v[:, 2], 0.0)
+    counted = div_edges[(div_edges > plan["restart_at"]) & (div_edges < t[-1])]
+    moduli = []
+    for start, stop in zip(counted[:-1], counted[1:]):
+        sample = np.argmin(np.abs(t - (start + plan["modulus_sample"])))
+        bits = v[sample, 5:9] > vdd / 2
+        moduli.append(16 + int(sum(int(bit) << k for k, bit in enumerate(bits))))
+    wrong, counts = measure.count_errors(osc_edges, counted, moduli)
+
+    power = measure.supply_power(t[window], -v[window, 4], vdd)
+    return {"errors": errors, "net_charge": net, "ratio": ratio, "wrong": wrong,
+            "counts": counts, "moduli": moduli, "power": power}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def lock_voltage(fit, frequency):
+    roots = np.roots([fit["k3"], fit["k2"], fit["k1"], fit["f0"] - frequency])
+    real = [root.real + 0.6 for root in roots if abs(root.imag) < 1e-9 and -0.4 < root.real < 0.4]
+    if not real:
+        raise BenchError(f"{frequency / 1e9:.4f} GHz is out of the preset band's reach")
+    return min(real, key=lambda value: abs(value - 0.6))
+
+
+def run_parallel(jobs):
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, arguments) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def main():
+    setup = corner()
+    vdd = setup["vdd"]
+    cpu = {}
+
+    # block benches
+    blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
+                           "align": (alignment_bench, (setup,))})
+    points, frequencies, cpu["osc_fit"] = blocks["osc"]
+    lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
+    ref_delay, div_delay, cpu["align"] = blocks["align"]
+    fit = fit_oscillator(points, frequencies)
+    for (vtune, vmod), frequency in zip(points, frequencies):
+        print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {frequency / 1e6:.2f} MHz")
+    print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.2f}")
+    print(f"kmod_mhz_per_v = {fit['kmod'] / 1e6:.3f}")
+    print(f"fit_error_mhz = {fit['fit_error_hz'] / 1e6:.3f}")
+
+    # channel where the preset voltage locks, and the matched trim
+    v_preset = vdd / 2
+    frequency = np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+    n_a = channel_word(frequency / F_REF)
+    n_b = channel_word(frequency / F_REF + CHANNEL_STEP / STEPS)
+    trim, target = matched_trim(lsb, fit["kmod"])
+    print(f"# channel N = {n_a[0]} + {n_a[1]}/2^20, vmod at code zero {vmod_zero:.4f} V")
+    print(f"# matched trim {trim} for {target * 1e3:.4f} mV a code (stands in for the LMS)")
+    plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6,
+            "phase0": ((div_delay - ref_delay) / T_REF) % 1.0, "vlock": v_preset}
+    print(f"dac_trim = {trim}")
+
+    # settling runs
+    parameters = {
+        "phase": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=0),
+        "channel": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_b[0], N_B_FRAC=n_b[1], WORD_B=0),
+        "two_point": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
+        "low_pass": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
+    }
+    jobs = {}
+    for kind, values in parameters.items():
+        folder = os.path.join(setup["dir"], "settle_" + kind)
+        os.makedirs(folder, exist_ok=True)
+        compile_logic(folder, dict(values, DAC_DELAY=plan.get("dac_delay", 0)))
+        jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
+
+    # cycle run: a short prefix finds the first divider edge, then the run
+    cycle_folder = os.path.join(setup["dir"], "cycle_prefix")
+    os.makedirs(cycle_folder, exist_ok=True)
+    cycle_parameters = dict(parameters["two_point"], WORD_A=WORD_STEP, DAC_DELAY=0)
+    compile_logic(cycle_folder, cycle_parameters)
+    plan.update(restart_at=2e-9, ref_delay=0.0, enable_at=1.0, cycle_prefix_end=2e-9 + 1.6 * T_REF,
+                modulus_sample=T_REF / 2)
+    jobs["cycle_prefix"] = (run_deck, (setup, "cycle_prefix", cycle_deck(setup, plan, True)))
+
+    results = run_parallel(jobs)
+    for name, (_, seconds, _) in results.items():
+        cpu[name] = seconds
+
+    _, _, ref_edges, div_edges = cycle_edges(results["cycle_prefix"][0], vdd)
+    first_div = div_edges[div_edges > plan["restart_at"]][0]
+    squarer_delay = (ref_edges[-1] % T_REF)
+    plan["ref_delay"] = (first_div - CYCLE_OFFSET - squarer_delay) % T_REF
+    plan["enable_at"] = first_div - 2e-9
+    plan["cycle_end"] = first_div + 10 * T_REF + 1e-9
+    folder = os.path.join(setup["dir"], "cycle")
+    os.makedirs(folder, exist_ok=True)
+    compile_logic(folder, cycle_parameters)
+    folder, cpu["cycle"], _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
+
+    # figures
+    settle = {kind: settle_figures(results[kind][0], vdd) for kind in ("phase", "channel", "two_point", "low_pass")}
+    for kind in ("phase", "channel", "two_point"):
+        print(f"# settling run {kind}: mean time error {settle[kind]['errors'][-32:].mean() * 1e12:.2f} ps")
+        print(f"lock_drift_ps = {settle[kind]['drift'] * 1e12:.3f}")
+    two_point, base_two_point = step_excursion(settle["two_point"])
+    low_pass, base_low_pass = step_excursion(settle["low_pass"])
+    residual = measure.two_point_residual(two_point, low_pass, base_two_point, base_low_pass)
+    print(f"# low-pass step excursion {np.max(np.abs(low_pass - base_low_pass)) * 1e3:.3f} mV")
+    print(f"two_point_residual_pct = {residual:.2f}")
+
+    cycle = cycle_figures(folder, vdd, plan)
+    print(f"# cycle run time errors (ps): {' '.join(f'{e * 1e12:.0f}' for e in cycle['errors'])}")
+    print(f"# cycle run counts {list(cycle['counts'])} moduli {cycle['moduli']}")
+    print(f"count_errors = {cycle['wrong']}")
+    print(f"correction_ratio = {cycle['ratio']:.3f}")
+    print(f"power_mw = {cycle['power'] * 1e3:.2f}")
+    for name, seconds in cpu.items():
+        print(f"# cpu {name} {seconds:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,116 @@
+* ==============================================================================
+* charge_pump.spice    tri-state current-steering pump, 3-bit current
+* ==============================================================================
+
+.subckt charge_pump up dn enable icp0 icp1 icp2 nbias vcp vdd vss
+
+* ------------------------------------------------------------------------------
+* Switch and code logic
+* ------------------------------------------------------------------------------
+
+xupnand  upoff  up     enable        vdd vss sg13g2_nand2_1
+xupinv   upon   upoff                vdd vss sg13g2_inv_1
+* The dn drivers run from vcas, so the conducting dn switch is also the
+* cascode of the sink segments and sink stays put when dn toggles.
+xdnnand  dnoff  dn     enable        vcas vss sg13g2_nand2_1
+xdninv   dnon   dnoff                vcas vss sg13g2_inv_1
+
+xanyor   any    icp0   icp1   icp2   vdd vss sg13g2_or3_1
+xanyinv  anyb   any                  vdd vss sg13g2_inv_1
+xb0inv   b0b    icp0                 vdd vss sg13g2_inv_1
+xb1inv   b1b    icp1                 vdd vss sg13g2_inv_1
+xb2inv   b2b    icp2                 vdd vss sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Reference mirrors
+* ------------------------------------------------------------------------------
+
+* One unit is 1/24 of the nominal current. nbias brings 6 units (25 uA).
+xmnd   nbdrn nbias  vss  vss  sg13_lv_nmos w=6u   l=8u    ng=1 m=6 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; long for output resistance
+xmndc  nbias vcas   nbdrn vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u   ; matches sink level
+xmnc   cpdrn nbias  vss  vss  sg13_lv_nmos w=6u   l=8u    ng=1 m=6 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy for source side
+xmncc  pgate vcas   cpdrn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; matches sink level
+xmpd   pgate pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=6 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; weak inversion, low VSD
+
+* cascode bias
+xmpv   vcas  pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; one unit
+xmvs   vcas  vcas   vrep vss  sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.07p as=0.07p pd=1.08u ps=1.08u   ; switch density
+xmvb   vrep  vcas   vss  vss  sg13_lv_nmos w=0.4u l=4u    ng=1 m=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u   ; sets segment drain level
+xcvc   vcas  vss          cap_cmim w=36u l=36u                                                         ; supplies dn driver charge
+
+* pgate and vcas start each other, so a trickle keeps vcas off zero.
+xmvk   vcas  vss    vdd  vdd  sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; weak start current
+
+* ------------------------------------------------------------------------------
+* Segment gate selection
+* ------------------------------------------------------------------------------
+
+* sink side
+xgna1  gnany  any   nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, minimum length
+xgna0  gnany  anyb  vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, holds segment off
+xgn01  gnb0   icp0  nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, minimum length
+xgn00  gnb0   b0b   vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, holds segment off
+xgn11  gnb1   icp1  nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, minimum length
+xgn10  gnb1   b1b   vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, holds segment off
+xgn21  gnb2   icp2  nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, minimum length
+xgn20  gnb2   b2b   vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; static, holds segment off
+
+* source side
+xgpa1  gpany  anyb  pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, minimum length
+xgpa0  gpany  any   vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, holds segment off
+xgp01  gpb0   b0b   pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, minimum length
+xgp00  gpb0   icp0  vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, holds segment off
+xgp11  gpb1   b1b   pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, minimum length
+xgp10  gpb1   icp1  vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, holds segment off
+xgp21  gpb2   b2b   pgate vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, minimum length
+xgp20  gpb2   icp2  vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; static, holds segment off
+
+* ------------------------------------------------------------------------------
+* Current segments
+* ------------------------------------------------------------------------------
+
+* Units enabled are 3 + 13*(icp != 0) + 2*icp0 + 4*icp1 + 8*icp2, so code 0
+* gives 3 units (12.5 uA) and codes 1 to 7 give 18 to 30 units.
+xmns3  sink   nbias vss vss   sg13_lv_nmos w=6u  l=8u ng=1 m=3  ad=2.04p as=2.04p pd=12.68u ps=12.68u ; training eighth
+xmnsa  sink   gnany vss vss   sg13_lv_nmos w=6u  l=8u ng=1 m=13 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; base for codes 1 to 7
+xmns0  sink   gnb0  vss vss   sg13_lv_nmos w=6u  l=8u ng=1 m=2  ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 8.3 uA step
+xmns1  sink   gnb1  vss vss   sg13_lv_nmos w=6u  l=8u ng=1 m=4  ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 16.7 uA step
+xmns2  sink   gnb2  vss vss   sg13_lv_nmos w=6u  l=8u ng=1 m=8  ad=2.04p as=2.04p pd=12.68u ps=12.68u ; 33.3 uA step
+
+xmps3  source pgate vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=3  ad=5.44p as=5.44p pd=32.68u ps=32.68u ; training eighth
+xmpsa  source gpany vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=13 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; base for codes 1 to 7
+xmps0  source gpb0  vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=2  ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 8.3 uA step
+xmps1  source gpb1  vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=4  ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 16.7 uA step
+xmps2  source gpb2  vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=8  ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 33.3 uA step
+
+* ------------------------------------------------------------------------------
+* Steering switches
+* ------------------------------------------------------------------------------
+
+* Both idle branches end at steer, where the two currents cancel while
+* up and dn are low.
+xmup   vcp    upoff  source vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 15 mV at 125 uA
+xmupx  steer  upon   source vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matches xmup
+xmdn   vcp    dnon   sink   vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u ; 24 units of 0.2u
+xmdnx  steer  dnoff  sink   vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u ; matches xmdn
+
+* steer bias
+xrst1  vdd    steer  vss          rppd w=0.5u l=77u                                                  ; light mid-supply hold
+xrst2  steer  vss    vss          rppd w=0.5u l=77u                                                  ; light mid-supply hold
+xcst   steer  vss                 cap_cmim w=36u l=36u                                               ; holds steer through edges
+
+* A long one-sided pulse leaves a whole pump current at steer. The clamps
+* hold it inside about 0.35 to 0.9 V, so the idle dn switch stays a cascode
+* and the mirror gates are not kicked.
+xrcl1  vdd    clamphi vss         rppd w=0.5u l=38u                                                  ; sets clamp levels
+xrcl2  clamphi clamplo vss        rppd w=0.5u l=77u                                                  ; sets clamp levels
+xrcl3  clamplo vss   vss          rppd w=0.5u l=38u                                                  ; sets clamp levels
+xmclh  vdd    clamphi steer vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; sources 125 uA
+xmcll  vss    clamplo steer vdd sg13_lv_pmos w=20u l=0.13u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; sinks 125 uA
+
+* wire loads
+xwsrc  source vss                 cparasitic c=5f
+xwsnk  sink   vss                 cparasitic c=5f
+xwvcp  vcp    vss                 cparasitic c=10f
+
+.ends charge_pump

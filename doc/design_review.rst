@@ -1,0 +1,168 @@
+=================================
+ERDM design review findings
+=================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below was shown with a failing case. The table gives the fix
+adopted in the plan and the test or run that covers it. A finding whose test
+is not built yet is marked so, and its part stands in the pending list of
+the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Pump gain taken per radian without 2π and the third pole at 4 MHz
+       give 0.38 MHz closed-loop bandwidth and 34° at every corner.
+     - high
+     - Filter sized for a 0.6 MHz crossover with the third pole near
+       12 times it (C1 5.2 pF, R2 11.9 kΩ, C2 101 pF, R3 42 kΩ, C3 0.52 pF).
+     - ``tests/test_loop_gain.py`` checks crossover, bandwidth, margin and
+       peaking against the hand-worked case and that the missing 2π is
+       caught. The bandwidth and phase_margin rows need the model (not
+       built yet).
+   * - DR-2
+     - A sign-sign trim during GMSK bursts is blind under the MASH phase
+       and walks to a rail.
+     - high
+     - Training state at an eighth of the pump current, using only
+       reference cycles whose known MASH phase lies near the static offset.
+     - Not built yet (LMS, model and logic bench).
+   * - DR-3
+     - Band overlap falls to 14% at slow because the cap_cmim bank moves
+       and the MOS varactor does not.
+     - high
+     - Step of about 33 MHz with at least 52 MHz of tuning a band.
+     - ``osc`` bench prints band_overlap_pct for every adjacent pair at
+       each corner.
+   * - DR-4
+     - Sign-only band search ends one band off, and the unrestarted chain
+       blurs the search count.
+     - high
+     - Half-step offset in each trial and a restart input on all four 2/3
+       cells, released with a reference edge.
+     - Restart on all four cells in ``circuits/div23_cml.spice`` and
+       ``circuits/div23_tspc.spice``, shown by the ``divider`` bench. The
+       channel sweep of the band search is not built yet.
+   * - DR-5
+     - The reference stops and the pump keeps driving DN to the rail.
+     - medium
+     - clk_div-domain detector clears the pump and the PFD directly.
+     - Not built yet (detector and logic bench). The PFD's enable input
+       clears both flip-flops.
+   * - DR-6
+     - A beta multiplier makes Icp·R2 ×1.48 at slow and ×0.72 at fast.
+     - high
+     - Constant-gm loop sets the gm of a transconductor fed by a fixed
+       fraction of the supply.
+     - ``pump`` bench prints icp_r2_v at each corner, held by the
+       project's row icp_r2_tracking.
+   * - DR-7
+     - One trim code leaves ±6.5% across the band.
+     - medium
+     - Code scaled with N³ for a new channel (see SR-2 for the form).
+     - Not built yet (LMS and model).
+   * - DR-8
+     - 1755.0 MHz (N = 27.000) with a negative word wraps the fraction and
+       steps the carrier by 65 MHz.
+     - medium
+     - Word added to the whole N before the split.
+     - ``tests/test_rtl_datapath.py`` runs bursts at 1754.8, 1755.0 and
+       1755.2 MHz with negative words.
+   * - DR-9
+     - A drawn 3.5 GHz waveform in the settling run costs hours.
+     - medium
+     - Phase-accumulator oscillator and divider emitting only clk_div,
+       settling runs side by side.
+     - ``benches/models/vco_divider_model.spice`` in the ``loop`` bench;
+       the measured CPU time of each run is in the datasheet.
+   * - DR-10
+     - An open bank switch on bits 0 to 2 does not move carrier_low.
+     - low
+     - The planted bank fault names band_overlap.
+     - Not built yet (faults).
+   * - DR-11
+     - A 20-sample duty estimate has no margin on a 1.79% 3σ design.
+     - medium
+     - 3σ budget 1.3% and systematic 0.3%.
+     - Not built yet (duty bench).
+   * - DR-12
+     - clk_div reaches 5.75 ns at power-up on the top band at fast.
+     - low
+     - clk_div constrained at 5.5 ns.
+     - Not built yet (flow).
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification gave the cases below.
+Nothing had been simulated for them. Each was checked against the design as
+it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The trim keeps tracking during bursts at full pump current, where
+       the scheme leaves up to 9%, so a trained 1% error can wander past 3%.
+     - high
+     - Trim frozen while modulation is enabled, retrained at an eighth of
+       the pump current between bursts. gain_mismatch is judged with the
+       code used in a burst.
+     - Not built yet (LMS, model).
+   * - SR-2
+     - Scaling the trim code by (N_cal/N)³ ignores that code 0 is a gain
+       of 0.6, so 1710 to 1785 MHz leaves 8% of error.
+     - high
+     - Scale the gain, code + 63.5, then subtract 63.5 and round. A result
+       outside 0 to 127 is trim_out_of_range. The model trains at one band
+       edge and judges the other with the logic's code.
+     - Not built yet (LMS, model).
+   * - SR-3
+     - Two vtune ends hide a curved varactor, so a channel locked at
+       0.35 V can have 0.66 MHz of bandwidth.
+     - medium
+     - Sweep vtune in 0.1 V steps and give the model the local slope at
+       each channel's lock voltage, printing the worst bandwidth.
+     - The ``loop`` bench sweeps vtune in 0.1 V steps at the preset band
+       and fits a cubic. The model's use of the local slope is not built yet.
+   * - SR-4
+     - No window is defined between a modulus change and the 2/3 cells
+       that read it, so one cell can read the next word.
+     - medium
+     - State the window after clk_div in which modulus[3:0] may change,
+       constrain it in the flow, and apply routed delays in the cycle run.
+     - The window is stated in ``circuits/divider.spice`` and held by the
+       ``divider`` bench. The flow constraint and routed delays are not
+       built yet.
+   * - SR-5
+     - With no reference, the self-biased squarer clocks on noise, and
+       the reference-loss detector does not trip.
+     - high
+     - Hysteresis after the first inverter, above the noise and below the
+       0.6 Vpp signal.
+     - ``ref_loss`` bench with seeded noise at ref_in, held by the
+       project's row ref_loss_quiet.
+   * - SR-6
+     - tx_data is sampled on the internal clk_div, so a bit timed from the
+       reference can be lost or repeated.
+     - medium
+     - Bit-request output with a stated window, tx_data crossed safely
+       from the reference clock, and the logic bench driving it from the
+       reference.
+     - Not built yet (shaper and logic bench).

@@ -1,0 +1,205 @@
+# ==============================================================================
+# measure.py           figures from ngspice waveforms
+# ==============================================================================
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Return (t, v) from an ngspice wrdata file; v has one column a vector."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number row: {line.strip()!r}")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    width = len(rows[0])
+    if width < 2 or width % 2 or any(len(row) != width for row in rows):
+        raise ValueError(f"{path}: rows are not time and value pairs")
+    data = np.array(rows)
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    values = data[:, 1::2]
+    return t, (values[:, 0] if values.shape[1] == 1 else values)
+
+
+# ------------------------------------------------------------------------------
+# Edges and frequency
+# ------------------------------------------------------------------------------
+
+def crossing_times(t, v, level=0.0, edge="rise"):
+    """Interpolated times at which v crosses level on the given edge."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value arrays must match and hold two points or more")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("waveform holds a value that is not finite")
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    share = v[index] / (v[index] - v[index + 1])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level=0.0):
+    """Mean frequency from the rising crossings of level."""
+    edges = crossing_times(t, v, level, "rise")
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} rising crossings of {level}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(t, v, level=0.0, settle=0.0, cycles=20):
+    """High time over period across a whole number of cycles after settle.
+
+    Returns the duty cycle and the first and last rising edge used.
+    """
+    rises = crossing_times(t, v, level, "rise")
+    rises = rises[rises > settle]
+    if rises.size < cycles + 1:
+        raise ValueError(f"{rises.size} rising edges after settling, {cycles + 1} needed")
+    start, stop = rises[0], rises[cycles]
+    falls = crossing_times(t, v, level, "fall")
+    falls = falls[(falls > start) & (falls < stop)]
+    if falls.size != cycles:
+        raise ValueError(f"{falls.size} falling edges in {cycles} cycles")
+    return float(np.sum(falls - rises[:cycles]) / (stop - start)), start, stop
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bank
+# ------------------------------------------------------------------------------
+
+def band_overlaps(bands):
+    """Overlap of each pair of adjacent band codes, in percent of their step.
+
+    bands holds (f_low, f_high) for each code in code order.  The step is the
+    distance of the two bands' centres, so 0% is a touching pair and a gap
+    is negative.
+    """
+    if len(bands) < 2:
+        raise ValueError("two bands or more are needed")
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        if not (low_a < high_a and low_b < high_b):
+            raise ValueError("each band needs f_low below f_high")
+        (low_a, high_a), (low_b, high_b) = sorted([(low_a, high_a), (low_b, high_b)],
+                                                  key=lambda band: band[0] + band[1])
+        step = (low_b + high_b) / 2 - (low_a + high_a) / 2
+        if step <= 0:
+            raise ValueError("two adjacent bands share one centre")
+        overlaps.append(100.0 * (high_a - low_b) / step)
+    return overlaps
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def pfd_time_errors(ref_edges, div_edges):
+    """Divider edge time less reference edge time, one value a reference edge.
+
+    Each reference edge is paired with the nearest divider edge, which must
+    lie within half a reference period of it.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size < 2 or div_edges.size < 1:
+        raise ValueError("too few edges to pair")
+    half_period = np.median(np.diff(ref_edges)) / 2
+    errors = []
+    for edge in ref_edges:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(nearest - edge) > half_period:
+            raise ValueError(f"no divider edge within half a period of {edge:.4e} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_drift(errors, window=32):
+    """Change of the mean PFD time error between the last two windows."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * window:
+        raise ValueError(f"{errors.size} cycles, {2 * window} needed")
+    if not np.all(np.isfinite(errors[-2 * window:])):
+        raise ValueError("time errors hold a value that is not finite")
+    last = errors[-window:].mean()
+    before = errors[-2 * window:-window].mean()
+    return abs(last - before)
+
+
+def count_errors(osc_edges, div_edges, moduli):
+    """Divider cycles whose oscillator count differs from the modulus sent.
+
+    moduli[k] is the modulus in force between div_edges[k] and div_edges[k+1].
+    Returns the number of wrong cycles and the counts.
+    """
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < 2:
+        raise ValueError("two divider edges or more are needed")
+    if len(moduli) != div_edges.size - 1:
+        raise ValueError(f"{len(moduli)} moduli for {div_edges.size - 1} divider cycles")
+    if osc_edges.size == 0 or osc_edges[0] > div_edges[0] or osc_edges[-1] < div_edges[-1]:
+        raise ValueError("oscillator edges do not span the divider cycles")
+    counts = np.diff(np.searchsorted(osc_edges, div_edges))
+    wrong = int(np.sum(counts != np.asarray(moduli)))
+    return wrong, counts
+
+
+def correction_ratio(net_charge, pump_current, time_errors):
+    """Net pump charge over the charge that the measured time errors call for.
+
+    A time error is the divider edge less the reference edge, so a late
+    divider (positive error) calls for charge into the filter (positive).
+    """
+    called_for = pump_current * float(np.sum(time_errors))
+    if pump_current <= 0:
+        raise ValueError("pump current must be positive")
+    if abs(called_for) < 1e-18:
+        raise ValueError("the time errors call for no charge")
+    return net_charge / called_for
+
+
+def charge(t, current):
+    """Integral of a current over time (trapezoid)."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.size < 2:
+        raise ValueError("time and current arrays must match and hold two points or more")
+    return float(np.sum((current[1:] + current[:-1]) * np.diff(t)) / 2)
+
+
+def two_point_residual(two_point, low_pass, baseline_two_point, baseline_low_pass):
+    """Peak control-voltage excursion of the two-point step, percent of the low-pass one."""
+    reference = np.max(np.abs(np.asarray(low_pass, dtype=float) - baseline_low_pass))
+    if reference <= 0:
+        raise ValueError("the low-pass step moved the control voltage by nothing")
+    excursion = np.max(np.abs(np.asarray(two_point, dtype=float) - baseline_two_point))
+    return 100.0 * excursion / reference
+
+
+def supply_power(t, current_drawn, vdd):
+    """Mean power drawn from a supply whose current into the circuit is given."""
+    t = np.asarray(t, dtype=float)
+    if t[-1] <= t[0]:
+        raise ValueError("the run has no length")
+    power = vdd * charge(t, current_drawn) / (t[-1] - t[0])
+    if power < 0:
+        raise ValueError("the circuit returns power to the supply; check the current's sign")
+    return power

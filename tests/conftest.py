@@ -1,0 +1,9 @@
+# ==============================================================================
+# conftest.py          test paths
+# ==============================================================================
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))

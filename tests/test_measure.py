@@ -1,0 +1,222 @@
+# ==============================================================================
+# test_measure.py      waveform measurements against known answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import measure
+
+
+def sine(frequency, duration, step=1e-12, phase=0.0):
+    t = np.arange(0, duration, step)
+    return t, np.sin(2 * np.pi * frequency * t + phase)
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" 0.0 1.0\n 1e-9 2.0\n 2e-9 3.0\n")
+    t, v = measure.read_wrdata(path)
+    assert list(t) == [0.0, 1e-9, 2e-9]
+    assert list(v) == [1.0, 2.0, 3.0]
+
+
+def test_read_wrdata_two_vectors(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1 0 5\n1 2 1 6\n")
+    t, v = measure.read_wrdata(path)
+    assert v.shape == (2, 2) and v[1, 1] == 6
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n", "0 1\n1 nan? \n", "0 1\n1 2 3\n", "1 1\n0 2\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Frequency
+# ------------------------------------------------------------------------------
+
+def test_frequency_of_sine():
+    t, v = sine(3.5e9, 10e-9)
+    assert measure.frequency(t, v) == pytest.approx(3.5e9, rel=1e-4)
+
+
+def test_frequency_of_square_with_offset_level():
+    t = np.arange(0, 100e-9, 10e-12)
+    v = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 130e6 * t + 0.1))
+    assert measure.frequency(t, v, level=0.6) == pytest.approx(130e6, rel=2e-3)
+
+
+def test_crossing_edges_are_not_swapped():
+    t = np.linspace(0, 1, 1001)
+    v = np.where(t < 0.3, 0.0, 1.0) * np.where(t < 0.7, 1.0, 0.0)
+    assert measure.crossing_times(t, v, 0.5, "rise")[0] == pytest.approx(0.3, abs=1e-3)
+    assert measure.crossing_times(t, v, 0.5, "fall")[0] == pytest.approx(0.7, abs=1e-3)
+    with pytest.raises(ValueError):
+        measure.crossing_times(t, v, 0.5, "both")
+
+
+def test_frequency_needs_oscillation():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.zeros_like(t))
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.full_like(t, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# Band overlap
+# ------------------------------------------------------------------------------
+
+def test_band_overlap_known():
+    # Centres 100 apart, each band 150 wide: 50 of overlap, 50% of the step.
+    bands = [(1000, 1150), (1100, 1250), (1200, 1350)]
+    assert measure.band_overlaps(bands) == pytest.approx([50.0, 50.0])
+
+
+def test_band_overlap_gap_is_negative_in_either_order():
+    bands = [(1000, 1080), (1100, 1180)]
+    assert measure.band_overlaps(bands) == pytest.approx([-20.0])
+    assert measure.band_overlaps(bands[::-1]) == pytest.approx([-20.0])
+
+
+def test_band_overlap_unequal_pairs_both_orders():
+    bands = [(1000, 1150), (1100, 1250), (1240, 1390)]
+    low_first = measure.band_overlaps(bands)
+    high_first = measure.band_overlaps(bands[::-1])
+    assert low_first == pytest.approx([50.0, 10 / 140 * 100])
+    assert high_first == pytest.approx(low_first[::-1])
+
+
+@pytest.mark.parametrize("bands", [[(1000, 1100)], [(1100, 1000), (1050, 1200)], [(1000, 1100), (1000, 1100)]])
+def test_band_overlap_bad_input(bands):
+    with pytest.raises(ValueError):
+        measure.band_overlaps(bands)
+
+
+# ------------------------------------------------------------------------------
+# Lock drift and time errors
+# ------------------------------------------------------------------------------
+
+def test_pfd_time_errors_sign():
+    ref = np.arange(10) * 7.7e-9
+    late = measure.pfd_time_errors(ref, ref + 200e-12)
+    early = measure.pfd_time_errors(ref, ref - 50e-12)
+    assert late == pytest.approx(np.full(10, 200e-12))
+    assert early == pytest.approx(np.full(10, -50e-12))
+
+
+def test_pfd_time_errors_missing_partner():
+    ref = np.arange(10) * 7.7e-9
+    with pytest.raises(ValueError):
+        measure.pfd_time_errors(ref, ref[:3])
+
+
+def test_lock_drift_known():
+    errors = np.concatenate([np.zeros(40), np.full(32, 10.0), np.full(32, 14.0)])
+    assert measure.lock_drift(errors) == pytest.approx(4.0)
+    assert measure.lock_drift(errors[::-1][:64][::-1] * -1) == pytest.approx(4.0)
+
+
+def test_lock_drift_flat_ramp():
+    errors = np.arange(96, dtype=float)
+    assert measure.lock_drift(errors) == pytest.approx(32.0)
+
+
+def test_lock_drift_short_or_garbled():
+    with pytest.raises(ValueError):
+        measure.lock_drift(np.zeros(63))
+    with pytest.raises(ValueError):
+        measure.lock_drift(np.append(np.zeros(70), np.nan))
+
+
+# ------------------------------------------------------------------------------
+# Modulus count
+# ------------------------------------------------------------------------------
+
+def test_count_errors_known():
+    osc = np.arange(0, 200) * 1.0 + 0.5
+    div = np.array([1.0, 28.0, 52.0, 81.0])
+    wrong, counts = measure.count_errors(osc, div, [27, 24, 29])
+    assert wrong == 0 and list(counts) == [27, 24, 29]
+    wrong, counts = measure.count_errors(osc, div, [27, 29, 24])
+    assert wrong == 2
+
+
+def test_count_errors_bad_input():
+    osc = np.arange(0, 100) + 0.5
+    with pytest.raises(ValueError):
+        measure.count_errors(osc, np.array([0.0, 27.0]), [27, 27])
+    with pytest.raises(ValueError):
+        measure.count_errors(osc, np.array([0.0, 270.0]), [270])
+
+
+# ------------------------------------------------------------------------------
+# Correction, residual and power
+# ------------------------------------------------------------------------------
+
+def test_charge_of_pulses():
+    t = np.array([0, 1e-9, 1e-9, 1.2e-9, 1.2e-9, 5e-9])
+    current = np.array([0, 0, 100e-6, 100e-6, 0, 0])
+    assert measure.charge(t, current) == pytest.approx(20e-15)
+
+
+def test_correction_ratio_right_and_wrong_sign():
+    errors = np.full(10, 200e-12)
+    assert measure.correction_ratio(200e-15, 100e-6, errors) == pytest.approx(1.0)
+    assert measure.correction_ratio(100e-15, 100e-6, errors) == pytest.approx(0.5)
+    assert measure.correction_ratio(-200e-15, 100e-6, errors) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        measure.correction_ratio(1e-15, 100e-6, np.zeros(10))
+
+
+def test_two_point_residual():
+    base = 0.6
+    low_pass = base + np.array([0, 0.01, 0.04, 0.02, 0.0])
+    two_point = base + np.array([0, -0.002, 0.004, 0.001, 0.0])
+    assert measure.two_point_residual(two_point, low_pass, base, base) == pytest.approx(10.0)
+    assert measure.two_point_residual(low_pass, two_point, base, base) == pytest.approx(1000.0)
+    with pytest.raises(ValueError):
+        measure.two_point_residual(two_point, np.full(5, base), base, base)
+
+
+def test_supply_power_and_sign():
+    t = np.linspace(0, 1e-6, 101)
+    assert measure.supply_power(t, np.full(101, 10e-3), 1.2) == pytest.approx(12e-3)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, np.full(101, -10e-3), 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle
+# ------------------------------------------------------------------------------
+
+def test_duty_cycle_known_and_not_inverted():
+    t = np.arange(0, 30e-9, 1e-12)
+    phase = (t * 1e9) % 1.0
+    v = np.where(phase < 0.48, 1.0, -1.0)
+    duty, start, stop = measure.duty_cycle(t, v, 0.0, settle=2e-9, cycles=20)
+    assert duty == pytest.approx(0.48, abs=1e-3)
+    assert stop - start == pytest.approx(20e-9, rel=1e-3)
+    inverted, _, _ = measure.duty_cycle(t, -v, 0.0, settle=2e-9, cycles=20)
+    assert inverted == pytest.approx(0.52, abs=1e-3)
+
+
+def test_duty_cycle_too_few_cycles():
+    t = np.arange(0, 5e-9, 1e-12)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, 0.0, settle=0.0, cycles=20)
