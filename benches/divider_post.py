@@ -8,17 +8,15 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import measure  # noqa: E402
+
 RUNS = (("3g5", "divider_3g5.dat"), ("4g0", "divider_4g0.dat"))
 CYCLES_EXPECTED = 12
 
 
 def crossings(time, value, level, rising=True):
-    if rising:
-        idx = np.where((value[:-1] < level) & (value[1:] >= level))[0]
-    else:
-        idx = np.where((value[:-1] > level) & (value[1:] <= level))[0]
-    frac = (level - value[idx]) / (value[idx + 1] - value[idx])
-    return time[idx] + frac * (time[idx + 1] - time[idx])
+    return measure.crossing_times(time, value, level, "rise" if rising else "fall")
 
 
 def load(path):

@@ -35,7 +35,7 @@ TRIM_NOMINAL = 42
 
 T_RELEASE = 0.05e-6               # preset and pump hold
 T_STEP = 1.0e-6
-T_SETTLE_END = 2.5e-6
+T_SETTLE_END = 2.6e-6
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -300,14 +300,21 @@ def compile_logic(folder, parameters):
 
 
 def logic_block(vdd, modulus_high):
-    """d_cosim with its bridges; modulus bits at modulus_high volts."""
+    """d_cosim with its bridges; modulus bits at modulus_high volts.
+
+    The input bridge has one threshold. With a band between two thresholds a
+    rising clock passes through the unknown state, and Icarus sees two
+    rising edges, 0 to x and x to 1, so the MASH would step twice a cycle.
+    d_cosim's output delay defaults to 1 ns, which would hold the old modulus
+    for the first nanosecond of each cycle, so it is set to 20 ps.
+    """
     # the Icarus shim maps each bracket onto a vector, most significant bit first
     code_nodes = " ".join(f"d_c{bit}" for bit in reversed(range(9)))
     return f"""
-.model to_logic adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=1p fall_delay=1p)
+.model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
 .model modulus_out dac_bridge(out_low=0 out_high={modulus_high} out_undef={modulus_high / 2} t_rise=50p t_fall=50p)
 .model code_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
-.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=20p
 alogic_in [clk_div rst_n step] [d_clk d_rst_n d_step] to_logic
 acosim [d_clk d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes}] logic
 amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
@@ -492,6 +499,32 @@ def cycle_figures(folder, vdd, plan):
 # Main
 # ------------------------------------------------------------------------------
 
+def cycle_runs(setup, plan, parameters):
+    """A short prefix finds the first divider edge after restart, then the run.
+
+    The pump is held in the prefix, so the divider edges of the run repeat
+    it, and the reference is placed CYCLE_OFFSET ahead of the first edge.
+    """
+    vdd = setup["vdd"]
+    plan = dict(plan, restart_at=2e-9, ref_delay=0.0, enable_at=1.0,
+                cycle_prefix_end=2e-9 + 1.1 * T_REF, modulus_sample=T_REF / 2)
+    for name in ("cycle_prefix", "cycle"):
+        os.makedirs(os.path.join(setup["dir"], name), exist_ok=True)
+        compile_logic(os.path.join(setup["dir"], name), parameters)
+    prefix, prefix_cpu, _ = run_deck(setup, "cycle_prefix", cycle_deck(setup, plan, True))
+
+    _, _, ref_edges, div_edges = cycle_edges(prefix, vdd)
+    first_div = div_edges[div_edges > plan["restart_at"]]
+    if first_div.size == 0:
+        raise BenchError("no divider edge after restart in the cycle prefix")
+    squarer_delay = np.median(ref_edges[-3:] % T_REF)
+    plan["ref_delay"] = (first_div[0] - CYCLE_OFFSET - squarer_delay) % T_REF
+    plan["enable_at"] = first_div[0] - 2e-9
+    plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
+    folder, cycle_cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
+    return folder, prefix_cpu, cycle_cpu, plan
+
+
 def lock_voltage(fit, frequency):
     roots = np.roots([fit["k3"], fit["k2"], fit["k1"], fit["f0"] - frequency])
     real = [root.real + 0.6 for root in roots if abs(root.imag) < 1e-9 and -0.4 < root.real < 0.4]
@@ -551,29 +584,11 @@ def main():
         compile_logic(folder, dict(values, DAC_DELAY=plan.get("dac_delay", 0)))
         jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
 
-    # cycle run: a short prefix finds the first divider edge, then the run
-    cycle_folder = os.path.join(setup["dir"], "cycle_prefix")
-    os.makedirs(cycle_folder, exist_ok=True)
-    cycle_parameters = dict(parameters["two_point"], WORD_A=WORD_STEP, DAC_DELAY=0)
-    compile_logic(cycle_folder, cycle_parameters)
-    plan.update(restart_at=2e-9, ref_delay=0.0, enable_at=1.0, cycle_prefix_end=2e-9 + 1.6 * T_REF,
-                modulus_sample=T_REF / 2)
-    jobs["cycle_prefix"] = (run_deck, (setup, "cycle_prefix", cycle_deck(setup, plan, True)))
-
+    jobs["cycle"] = (cycle_runs, (setup, plan, dict(parameters["two_point"], WORD_A=WORD_STEP, DAC_DELAY=0)))
     results = run_parallel(jobs)
-    for name, (_, seconds, _) in results.items():
-        cpu[name] = seconds
-
-    _, _, ref_edges, div_edges = cycle_edges(results["cycle_prefix"][0], vdd)
-    first_div = div_edges[div_edges > plan["restart_at"]][0]
-    squarer_delay = (ref_edges[-1] % T_REF)
-    plan["ref_delay"] = (first_div - CYCLE_OFFSET - squarer_delay) % T_REF
-    plan["enable_at"] = first_div - 2e-9
-    plan["cycle_end"] = first_div + 10 * T_REF + 1e-9
-    folder = os.path.join(setup["dir"], "cycle")
-    os.makedirs(folder, exist_ok=True)
-    compile_logic(folder, cycle_parameters)
-    folder, cpu["cycle"], _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
+    for name in ("phase", "channel", "two_point", "low_pass"):
+        cpu["settle_" + name] = results[name][1]
+    folder, cpu["cycle_prefix"], cpu["cycle"], plan = results["cycle"]
 
     # figures
     settle = {kind: settle_figures(results[kind][0], vdd) for kind in ("phase", "channel", "two_point", "low_pass")}

@@ -20,10 +20,10 @@ x4   ref_n       ref_buf     vdd vss  sg13g2_inv_1          ; retiming clock
 * Lead and lock window
 * ------------------------------------------------------------------------------
 
-* The lead flop samples up on a copy of dn delayed by two buffers. The
-* delay cancels the flop's setup time.
-x10  dn_clk_a    dn          vdd vss  sg13g2_buf_1
-x11  dn_clk      dn_clk_a    vdd vss  sg13g2_buf_1
+* The lead flop samples up on a copy of dn delayed by one loaded buffer.
+* The delay cancels the flop's setup time.
+x10  dn_clk      dn          vdd vss  sg13g2_buf_1
+xw1  dn_clk      vss         cparasitic c=10f                ; sets the decision near zero error
 xld  lead_raw  lead_raw_n  dn_clk  up    enable_buf  vdd vss  sg13g2_dfrbp_1
 
 * late flag, up pulse delayed by the window

@@ -91,3 +91,123 @@ Each entry names the failure, its cause and its fix, in the order met.
    own block, which feeds only the logic and is left out of the settling
    runs, static settings share one buffered level each, and the modulus
    bridges have 50 ps edges.
+
+4.2 Logic stepped twice a divider cycle
+   The settling run locked with vtune walking away, and the modulus mean
+   seen by the loop was 26.66 for a channel of 26.8145. The input bridge of
+   the co-simulated logic had a band between its two thresholds, so each
+   rising clk_div passed through the unknown state and Icarus saw two rising
+   edges (0 to x, x to 1). The MASH stepped twice a cycle and the loop saw a
+   subsampled sequence with the wrong mean. The bridge now has one
+   threshold at vdd/2.
+
+4.3 Lead decision moved by the window split
+   With the window detector in its own block, lead sampled the buffered up
+   pulse, whose sharp edge moved the decision below -20 ps. One buffer with
+   10 fF of wire load in the sampling clock puts it between -20 and +20 ps
+   again at typ.
+
+4.4 Modulus one nanosecond late in the fitted divider
+   The loop locked 30 mV below the preset voltage chosen to lock it. The
+   d_cosim output delay defaults to 1 ns, so the fitted divider counted the
+   first nanosecond of each cycle at the old modulus, which leaves a
+   frequency error of the order of the modulus variance. The delay is set
+   to 20 ps.
+
+5. Oscillator
+=============
+
+5.1 No proper oscillation in the first cut
+   Pairs of 16 and 32 µm drew 0.77 mA with only about 0.6 V of gate drive
+   at a tank common mode near 0.6 V. The widths were tripled, which gives
+   4.5 mA and a 1.1 V amplitude within 1 ns at typ.
+
+5.2 Overlap dip at the MSB
+   The 7-to-8 step was 10% larger than its neighbours because the small LSB
+   cell does not scale with area. The LSB capacitor is 1.6% over its share
+   and bits 2 and 3 under theirs, which gives 57.8 to 63.6% at typ.
+
+5.3 Kmod falling across vmod
+   With its gate on the tank, the modulation varactor worked on the tail
+   of its C-V curve and Kmod fell from 2.57 to 1.04 MHz/V. It is now coupled
+   through 40 fF with its gate biased at 0.85 vdd (2.19 and 1.98 MHz/V).
+
+5.4 Kvco droops at both ends of vtune (open)
+   The wide tank swing smears each varactor slice over about 0.5 V and the
+   gate bias cannot exceed vdd, so Kvco spans 68 to 107 MHz/V. Spreading the
+   bias taps moved it only a few MHz/V. It stays in the pending list.
+
+5.5 vtune lifted by the oscillation
+   The varactors rectify the tank swing and lift vtune by about 34 mV above
+   a source behind 42 kΩ, settling in about 20 ns. Every bench measures
+   after that, as the loop filter would see it.
+
+6. Divider chain
+================
+
+6.1 Three-level CML latch would not hold
+   Body effect raised the threshold of 3 µm upper pairs to about 0.6 V. The
+   upper pairs went to 10 µm and the clock pairs to 8 µm.
+
+6.2 Source-follower level shift too large
+   With body effect the followers dropped about 0.6 V. A differential level
+   shifter with a common resistor now sets the output common mode.
+
+6.3 Short first cycle after restart
+   The all-ones restart state rippled through to the last modout at
+   release. Restart now forces out = 1 in the CML cells and out = 0 in the
+   TSPC cells, with the last TSPC cell clocked without inversion.
+
+6.4 Restart count depending on frequency
+   Force devices on the master latches, driven through a slow buffer, left
+   a latch half set near a clock edge. Only the slave latches are forced,
+   from buf_2 cells.
+
+6.5 Second CML cell balanced at slow
+   Hold-mode regeneration was too weak for the small clock from the level
+   shifter. The regeneration pairs went to 16 µm with about 0.4 V of swing.
+
+6.6 Missed swallow at slow and 4.0 GHz
+   Six cycles counted one short, all with p0 = 1. The first cell's
+   end-of-cycle gate took the prescaler output through the level shifter
+   that drives the next clock, 72 to 106 ps late at slow. The gate now takes
+   the slave output directly, and modin is shifted inside the cell. The end
+   of cycle latches and shifters run on less current, which holds the two
+   CML cells at 8.05 mW.
+
+7. DAC
+======
+
+7.1 Plain mirrors in the output fold
+   Code zero sat 3.4 mV from the enable-low level and INL was 6 LSB because
+   the diode and output devices sat at different drain voltages. The
+   mirrors are now low-voltage cascodes.
+
+7.2 Fold diode collapsed at full scale
+   One shared cascode bias left the PMOS fold at 0.21 V at trim 127 and
+   code +255. Separate bias taps fixed it.
+
+7.3 Output pole at 4.7 MHz
+   About 4 pF of mirror gate on the summing node made a second pole. The
+   lower devices are small and only the cascodes are large.
+
+7.4 vmod above 0.85 V at fast
+   The LSB rises 8% at fast while the mid level rises to 0.63 V. The
+   nominal current was lowered, which gives 0.44 mV a code at trim 42; the
+   trim of the loop settles near 52.
+
+8. Squarer and PFD
+==================
+
+8.1 Lead decided 110 ps late
+   A flop clocked by dn sampling up pays its own setup time. Its clock is
+   delayed by buffers to cancel it.
+
+8.2 Lopsided lock window
+   Sampling up on a delayed reference depended on the reset loop. Both
+   pulses are now delayed by the same chain and sampled by the other edge,
+   which gives ±1.5 ns.
+
+8.3 Net-width offset of 13 ps at zero error
+   The bench's clk_div had a slower edge than the squarer's output. The
+   bench now drives it with a matching buffer.

@@ -88,6 +88,8 @@ def test_datapath_bursts_and_garbled_words(tmp_path):
 # Bench against planted faults
 # ------------------------------------------------------------------------------
 
+# Deliberate test bugs, each planted in a copy of mod_datapath.sv: the line
+# to find, the line that replaces it, and the verdict the bench must print.
 FAULTS = {
     "wrap": (
         "total <= $signed({2'b00, n_int, n_frac}) + TOTAL_BITS'(word_gated);",
@@ -114,7 +116,8 @@ def test_bench_catches_fault(tmp_path, fault):
         source = handle.read()
     assert source.count(original) == 1, f"fault {fault} no longer applies"
     faulty = tmp_path / "mod_datapath.sv"
-    faulty.write_text(source.replace(original, planted))
+    header = f"// Deliberate test bug '{fault}', planted in this copy by test_rtl_datapath.py.\n"
+    faulty.write_text(header + source.replace(original, planted))
 
     log, cases, passed, failed = run_datapath_bench(tmp_path, str(faulty),
                                                     window=4096)
