@@ -29,13 +29,13 @@ PRESET_BAND = 8
 WORD_STEP = 1092                  # 135.4 kHz at the oscillator, the GMSK peak
 CHANNEL_STEP = 3226               # 400 kHz at the oscillator, one carrier channel
 PHASE_STEP = 0.5e-9
-CYCLE_OFFSET = 200e-12
+CYCLE_OFFSET = 200e-12              # from the PFD time error in lock
 DAC_LSB_STEPS = 8                 # one DAC code is eight divider steps
 TRIM_NOMINAL = 42
 
 T_RELEASE = 0.05e-6               # preset and pump hold
 T_STEP = 1.0e-6
-T_SETTLE_END = 2.6e-6
+T_SETTLE_END = 2.8e-6
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -261,6 +261,52 @@ wrdata align.txt v(clk_ref) v(clk_div)
     return ref_delay, div_delay, cpu
 
 
+def offset_bench(setup, ref_delay, vlock):
+    """PFD time error at which the pump gives no net charge, and the charge slope.
+
+    clk_div comes from a pulse source through a kit buffer at three offsets
+    from clk_ref; the filter starts at the lock voltage.
+    """
+    vdd = setup["vdd"]
+    runs = {}
+    for index, offset in enumerate((0.0, 200e-12, 400e-12)):
+        delay = (ref_delay + offset) % T_REF
+        reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\nrref ref_src ref_in 50\n"
+        text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", ["sg13g2_inv_1"])
+        text += front_end(vdd, TRIM_NOMINAL, 4, reference, window=False)
+        text = text.replace("xdac " + " ".join(f"c{bit}" for bit in range(9)), "xdac" + " zero" * 9)
+        text += f"""vpreset preset_src 0 0
+xpreset preset preset_src vdd 0 sg13g2_buf_1
+venable enable_src 0 {vdd}
+xenable enable enable_src vdd 0 sg13g2_buf_1
+vdiv div_src 0 pulse(0 {vdd} {delay} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
+xdivbuf clk_div div_src vdd 0 sg13g2_buf_1
+.ic v(vtune)={vlock} v(vcp)={vlock} v(xlf.zero)={vlock}
+.tran 10p {9 * T_REF} 0 50p
+.control
+run
+wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe)
+.endc
+.end
+"""
+        runs[f"offset{index}"] = (run_deck, (setup, f"offset{index}", text))
+    results = run_parallel(runs)
+    errors, charges, cpu = [], [], 0.0
+    for name, (folder, seconds, _) in results.items():
+        cpu += seconds
+        t, v = measure.read_wrdata(os.path.join(folder, "offset.txt"))
+        ref = measure.crossing_times(t, v[:, 0], vdd / 2)
+        ref = ref[(ref > 2 * T_REF) & (ref < t[-1] - T_REF)]
+        error = measure.pfd_time_errors(ref, measure.crossing_times(t, v[:, 1], vdd / 2))
+        window = (t >= ref[0] - T_REF / 2) & (t < ref[-1] + T_REF / 2)
+        errors.append(error.mean())
+        charges.append(measure.charge(t[window], v[window, 2]) / ref.size)
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise BenchError("pump charge does not rise with the PFD time error")
+    return -intercept / slope, slope, cpu
+
+
 def matched_trim(lsb, kmod):
     """Trim that makes one DAC code move the oscillator by eight divider steps.
 
@@ -338,6 +384,7 @@ def front_end(vdd, trim, icp_code, reference, window):
     if window:
         text += "xwindow clk_ref clk_div up dn enable lead in_window vdd 0 pfd_window\n"
     text += "xbias nbias vdd 0 cp_bias\n"
+    text += "* pump current into the filter, positive when it sources\n"
     text += "vprobe vcp_pump vcp 0\n"
     text += "xcp up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump\n"
     text += "xlf vcp vtune preset vdd 0 loop_filter\n"
@@ -397,8 +444,8 @@ def cycle_deck(setup, plan, prefix):
     """Every block on transistors, ten reference cycles from lock."""
     vdd = setup["vdd"]
     end = plan["cycle_prefix_end"] if prefix else plan["cycle_end"]
-    reference = (f"vref ref_src 0 sin(0.6 0.3 {F_REF} {plan['ref_delay']})\n"
-                 "rref ref_src ref_in 50\n")
+    phase = -360.0 * plan["ref_delay"] / T_REF
+    reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {phase})\nrref ref_src ref_in 50\n"
     text = deck_head(setup, "cycle run, every block on transistors", ["sg13g2_inv_1"])
     text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=True)
     bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
@@ -456,11 +503,19 @@ def averaged(t, v, span):
     return grid, np.convolve(samples, kernel, mode="same")
 
 
-def step_excursion(run):
-    grid, vtune = averaged(run["t"], run["vtune"], AVERAGE_CYCLES * T_REF)
-    before = (grid > T_STEP - 0.5e-6) & (grid < T_STEP)
-    after = (grid > T_STEP) & (grid < T_SETTLE_END - AVERAGE_CYCLES * T_REF)
-    return vtune[after], vtune[before].mean()
+def step_response(run, hold):
+    """vtune of a step run less that of the run without a step, both averaged.
+
+    The two runs are the same circuit and stimulus up to the step, so the
+    difference holds the step's own effect without the common settling.
+    """
+    span = AVERAGE_CYCLES * T_REF
+    grid = np.arange(T_STEP, T_SETTLE_END - span, span / 64)
+    traces = []
+    for source in (run, hold):
+        fine, vtune = averaged(source["t"], source["vtune"], span)
+        traces.append(np.interp(grid, fine, vtune))
+    return traces[0], traces[1]
 
 
 def cycle_edges(folder, vdd):
@@ -476,9 +531,9 @@ def cycle_figures(folder, vdd, plan):
         raise BenchError(f"cycle run holds {ref_in_run.size} reference cycles, 10 needed")
     errors = measure.pfd_time_errors(ref_in_run, div_edges)
 
-    # pump charge into the filter over the ten cycles
-    net = measure.charge(t[window], -v[window, 3])
-    ratio = measure.correction_ratio(net, plan["icp_nominal"], errors)
+    # pump charge into the filter over the ten cycles, against the offset from lock
+    net = measure.charge(t[window], v[window, 3])
+    ratio = measure.correction_ratio(net, plan["icp_nominal"], errors - plan["lock_offset"])
 
     # oscillator count against the modulus sent
     osc_edges = measure.crossing_times(t, v[:, 2], 0.0)
@@ -506,8 +561,8 @@ def cycle_runs(setup, plan, parameters):
     it, and the reference is placed CYCLE_OFFSET ahead of the first edge.
     """
     vdd = setup["vdd"]
-    plan = dict(plan, restart_at=2e-9, ref_delay=0.0, enable_at=1.0,
-                cycle_prefix_end=2e-9 + 1.1 * T_REF, modulus_sample=T_REF / 2)
+    plan = dict(plan, restart_at=6e-9, ref_delay=0.0, enable_at=1.0,
+                cycle_prefix_end=6e-9 + 1.1 * T_REF, modulus_sample=T_REF / 2)
     for name in ("cycle_prefix", "cycle"):
         os.makedirs(os.path.join(setup["dir"], name), exist_ok=True)
         compile_logic(os.path.join(setup["dir"], name), parameters)
@@ -518,7 +573,7 @@ def cycle_runs(setup, plan, parameters):
     if first_div.size == 0:
         raise BenchError("no divider edge after restart in the cycle prefix")
     squarer_delay = np.median(ref_edges[-3:] % T_REF)
-    plan["ref_delay"] = (first_div[0] - CYCLE_OFFSET - squarer_delay) % T_REF
+    plan["ref_delay"] = (first_div[0] - plan["lock_offset"] - CYCLE_OFFSET - squarer_delay) % T_REF
     plan["enable_at"] = first_div[0] - 2e-9
     plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
     folder, cycle_cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
@@ -552,6 +607,8 @@ def main():
     lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
     ref_delay, div_delay, cpu["align"] = blocks["align"]
     fit = fit_oscillator(points, frequencies)
+    lock_offset, charge_slope, cpu["offset"] = offset_bench(setup, ref_delay, vdd / 2)
+    print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps, pump gain {charge_slope * 1e6:.1f} uA")
     for (vtune, vmod), frequency in zip(points, frequencies):
         print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {frequency / 1e6:.2f} MHz")
     print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.2f}")
@@ -567,7 +624,8 @@ def main():
     print(f"# channel N = {n_a[0]} + {n_a[1]}/2^20, vmod at code zero {vmod_zero:.4f} V")
     print(f"# matched trim {trim} for {target * 1e3:.4f} mV a code (stands in for the LMS)")
     plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6,
-            "phase0": ((div_delay - ref_delay) / T_REF) % 1.0, "vlock": v_preset}
+            "phase0": ((div_delay - ref_delay) / T_REF) % 1.0, "vlock": v_preset,
+            "lock_offset": lock_offset}
     print(f"dac_trim = {trim}")
 
     # settling runs
@@ -576,6 +634,7 @@ def main():
         "channel": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_b[0], N_B_FRAC=n_b[1], WORD_B=0),
         "two_point": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
         "low_pass": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
+        "hold": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=0),
     }
     jobs = {}
     for kind, values in parameters.items():
@@ -586,19 +645,20 @@ def main():
 
     jobs["cycle"] = (cycle_runs, (setup, plan, dict(parameters["two_point"], WORD_A=WORD_STEP, DAC_DELAY=0)))
     results = run_parallel(jobs)
-    for name in ("phase", "channel", "two_point", "low_pass"):
+    for name in parameters:
         cpu["settle_" + name] = results[name][1]
     folder, cpu["cycle_prefix"], cpu["cycle"], plan = results["cycle"]
 
     # figures
-    settle = {kind: settle_figures(results[kind][0], vdd) for kind in ("phase", "channel", "two_point", "low_pass")}
+    settle = {kind: settle_figures(results[kind][0], vdd) for kind in parameters}
     for kind in ("phase", "channel", "two_point"):
         print(f"# settling run {kind}: mean time error {settle[kind]['errors'][-32:].mean() * 1e12:.2f} ps")
         print(f"lock_drift_ps = {settle[kind]['drift'] * 1e12:.3f}")
-    two_point, base_two_point = step_excursion(settle["two_point"])
-    low_pass, base_low_pass = step_excursion(settle["low_pass"])
-    residual = measure.two_point_residual(two_point, low_pass, base_two_point, base_low_pass)
-    print(f"# low-pass step excursion {np.max(np.abs(low_pass - base_low_pass)) * 1e3:.3f} mV")
+    two_point, hold_two_point = step_response(settle["two_point"], settle["hold"])
+    low_pass, hold_low_pass = step_response(settle["low_pass"], settle["hold"])
+    residual = measure.two_point_residual(two_point, low_pass, hold_two_point, hold_low_pass)
+    print(f"# low-pass step excursion {np.max(np.abs(low_pass - hold_low_pass)) * 1e3:.3f} mV, "
+          f"two-point {np.max(np.abs(two_point - hold_two_point)) * 1e3:.3f} mV")
     print(f"two_point_residual_pct = {residual:.2f}")
 
     cycle = cycle_figures(folder, vdd, plan)

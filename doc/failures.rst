@@ -211,3 +211,22 @@ Each entry names the failure, its cause and its fix, in the order met.
 8.3 Net-width offset of 13 ps at zero error
    The bench's clk_div had a slower edge than the squarer's output. The
    bench now drives it with a matching buffer.
+
+4.5 Cycle run lost its first reference edge
+   The reference sine started at its delay, and the AC-coupled squarer
+   missed its first crossing, so the first divider edge after restart met
+   no reference edge and held dn for a whole period. The sine now runs from
+   the start with a phase offset, and restart is released at 6 ns.
+
+4.6 Correction measured from zero error
+   The pump gives no net charge at a PFD time error of about 217 ps at typ
+   (offset bench), so an offset of 200 ps from zero error asked for almost
+   nothing. The offset bench now finds that error at each corner, the cycle
+   run places the reference 200 ps beyond it, and the called-for charge is
+   counted from it. The probe's sign was also read the wrong way round.
+
+4.7 Two-point residual buried in the settling of vtune (open)
+   The low-pass step of 1092 words moves vtune by about 1.3 mV, less than
+   the drift of vtune that the settling from the preset leaves, and the
+   first residual read 162%. A fifth settling run without a step is now the
+   reference from which both step responses are taken.
