@@ -5,8 +5,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.environ.get("ROOT", "."), "model"))
-import measure
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import measure  # noqa: E402
 
 BANDS = 16
 VTUNE_STEPS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
@@ -56,24 +56,19 @@ def coverage():
 # Oscillator and modulation gains
 # ------------------------------------------------------------------------------
 
-def gains():
-    tuned = [oscillator_frequency(f"kmod_vtune{index}.dat")
-             for index in range(len(VTUNE_STEPS))]
-    print("vtune_v  f_mhz")
-    for vtune, frequency in zip(VTUNE_STEPS, tuned):
-        print(f"{vtune:7.2f}  {frequency:9.3f}")
-    for index in range(len(VTUNE_STEPS) - 1):
-        slope = (tuned[index + 1] - tuned[index]) / (VTUNE_STEPS[index + 1] - VTUNE_STEPS[index])
-        print(f"kvco_mhz_per_v = {slope:.1f}")
+def sweep(stem, steps, column, figure, digits):
+    frequencies = [oscillator_frequency(f"{stem}{index}.dat") for index in range(len(steps))]
+    print(f"{column}  f_mhz")
+    for value, frequency in zip(steps, frequencies):
+        print(f"{value:7.2f}  {frequency:9.3f}")
+    for index in range(len(steps) - 1):
+        slope = (frequencies[index + 1] - frequencies[index]) / (steps[index + 1] - steps[index])
+        print(f"{figure} = {slope:.{digits}f}")
 
-    modulated = [oscillator_frequency(f"kmod_vmod{index}.dat")
-                 for index in range(len(VMOD_STEPS))]
-    print("vmod_v  f_mhz")
-    for vmod, frequency in zip(VMOD_STEPS, modulated):
-        print(f"{vmod:6.2f}  {frequency:9.3f}")
-    for index in range(len(VMOD_STEPS) - 1):
-        slope = (modulated[index + 1] - modulated[index]) / (VMOD_STEPS[index + 1] - VMOD_STEPS[index])
-        print(f"kmod_mhz_per_v = {slope:.3f}")
+
+def gains():
+    sweep("kmod_vtune", VTUNE_STEPS, "vtune_v", "kvco_mhz_per_v", 1)
+    sweep("kmod_vmod", VMOD_STEPS, "vmod_v", "kmod_mhz_per_v", 3)
 
 
 if __name__ == "__main__":

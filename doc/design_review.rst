@@ -83,8 +83,10 @@ the sign-off configuration.
      - medium
      - Phase-accumulator oscillator and divider emitting only clk_div,
        settling runs side by side.
-     - ``benches/models/vco_divider_model.spice`` in the ``loop`` bench;
-       the measured CPU time of each run is in the datasheet.
+     - ``benches/models/vco_divider_model.spice`` in the ``loop`` bench,
+       whose runs go side by side; the measured CPU time of each run is in
+       the datasheet. The PFD's lead and window detector is a block of its
+       own, left out of the settling runs, because it doubled their cost.
    * - DR-10
      - An open bank switch on bits 0 to 2 does not move carrier_low.
      - low
@@ -94,7 +96,8 @@ the sign-off configuration.
      - A 20-sample duty estimate has no margin on a 1.79% 3σ design.
      - medium
      - 3σ budget 1.3% and systematic 0.3%.
-     - Not built yet (duty bench).
+     - ``duty`` bench (divide-by-2 and buffer) with 20 samples at slow in
+       CI, the duty_cycle row. The 100-sample target is not built yet.
    * - DR-12
      - clk_div reaches 5.75 ns at power-up on the top band at fast.
      - low

@@ -230,3 +230,24 @@ Each entry names the failure, its cause and its fix, in the order met.
    the drift of vtune that the settling from the preset leaves, and the
    first residual read 162%. A fifth settling run without a step is now the
    reference from which both step responses are taken.
+
+4.8 Lock drift after the channel step (open, first attempt recorded)
+   In the CI run the channel-step settling run drifted 40.8 ps between its
+   last two windows at typ and 46.4 ps at slow, against 20 ps. The run ends
+   1.8 µs after the step, inside the tail that the R2-C2 zero (132 kHz)
+   leaves. The phase-step run, 0.2 µs shorter in an earlier trial, had the
+   same tail. Next step: end the settling runs 3.5 µs after the step, which
+   the CI time allows.
+
+4.9 Time-step failure at ref_in at fast (open)
+   At fast, the channel-step settling run stopped at 0.21 µs with "timestep
+   too small" at ref_in, the node between the 50 Ω source and the squarer's
+   coupling capacitor, which carries no capacitance of its own. Next step:
+   give ref_in its estimated pad and wire load.
+
+4.10 Two-point residual, second attempt (open)
+   Against a run without a step, the residual read 109% at typ and 136% at
+   slow. Both step runs share the MASH sequence, so their difference should
+   be the low-pass step alone (about 1.3 mV), yet it wanders by about
+   1.5 mV. The wander of vtune under the 8-cycle average, not the DAC gain
+   (trimmed to 0.475 mV a code for 992 Hz), sets the figure.

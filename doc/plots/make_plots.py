@@ -47,7 +47,7 @@ def band_table(log):
 def tuning_curves(run):
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        for code, low, high in band_table(find(run, "osc", corner, "run.log")):
+        for code, low, high in band_table(find(run, "osc", corner, "post.log")):
             axis.plot([0.3, 0.9], [low / 2, high / 2], color="tab:blue", lw=1)
         axis.axhspan(1710, 1785, color="tab:green", alpha=0.15)
         axis.set_title(corner)
@@ -64,16 +64,17 @@ def tuning_curves(run):
 
 def lock_transient(run):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    for kind in ("phase", "channel", "two_point", "low_pass"):
+    for kind in ("phase", "channel", "two_point", "low_pass", "hold"):
         path = find(run, "loop", "typ", os.path.join(f"settle_{kind}", "settle.txt"))
         t, v = measure.read_wrdata(path)
         ref = measure.crossing_times(t, v[:, 0], 0.6)
         div = measure.crossing_times(t, v[:, 1], 0.6)
         ref = ref[(ref > div[0]) & (ref < div[-1])]
         errors = measure.pfd_time_errors(ref, div)
-        axes[0].plot(ref * 1e6, errors * 1e12, lw=0.7, label=kind.replace("_", " "))
+        mean = np.convolve(errors, np.ones(32) / 32, mode="valid")
+        axes[0].plot(ref[31:] * 1e6, mean * 1e12, lw=0.8, label=kind.replace("_", " "))
         axes[1].plot(t * 1e6, v[:, 2], lw=0.7, label=kind.replace("_", " "))
-    axes[0].set_ylabel("PFD time error (ps)")
+    axes[0].set_ylabel("32-cycle mean\nPFD time error (ps)")
     axes[1].set_ylabel("vtune (V)")
     axes[1].set_xlabel("time (us)")
     axes[0].legend(fontsize=7, ncol=4)
