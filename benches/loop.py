@@ -343,6 +343,9 @@ def compile_logic(folder, parameters):
     result = subprocess.run(command + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())
+    # d_cosim only warns when its image is missing and then drives every output low
+    if not os.path.isfile(os.path.join(folder, "loop_cosim.vvp")):
+        raise BenchError(f"no loop_cosim.vvp in {folder}")
 
 
 def logic_block(vdd, modulus_high):
@@ -578,14 +581,6 @@ def cycle_runs(setup, plan, parameters):
     plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
     folder, cycle_cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
     return folder, prefix_cpu, cycle_cpu, plan
-
-
-def lock_voltage(fit, frequency):
-    roots = np.roots([fit["k3"], fit["k2"], fit["k1"], fit["f0"] - frequency])
-    real = [root.real + 0.6 for root in roots if abs(root.imag) < 1e-9 and -0.4 < root.real < 0.4]
-    if not real:
-        raise BenchError(f"{frequency / 1e9:.4f} GHz is out of the preset band's reach")
-    return min(real, key=lambda value: abs(value - 0.6))
 
 
 def run_parallel(jobs):

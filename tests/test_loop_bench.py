@@ -1,0 +1,64 @@
+# ==============================================================================
+# test_loop_bench.py   helpers of the closed-loop bench
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import loop  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Channel word and trim
+# ------------------------------------------------------------------------------
+
+def test_channel_word_splits_n():
+    assert loop.channel_word(27.0) == (27, 0)
+    assert loop.channel_word(26.5) == (26, 2 ** 19)
+    assert loop.channel_word(27 - 0.1 / 2 ** 20) == (27, 0)
+
+
+def test_matched_trim_known_line():
+    # LSB of 0.3, 0.5 and 0.8 mV at trims 0, 42, 127 is close to a line; a
+    # varactor of 2.087 MHz/V needs 0.475 mV a code for 992 Hz.
+    lsb = {0: 0.3e-3, 42: 0.5e-3, 127: 0.8e-3}
+    trim, target = loop.matched_trim(lsb, 2.087e6)
+    assert target == pytest.approx(8 * 130e6 / 2 ** 20 / 2.087e6)
+    assert 35 <= trim <= 45
+    stronger, _ = loop.matched_trim(lsb, 1.5e6)
+    assert stronger > trim
+
+
+def test_matched_trim_out_of_range():
+    lsb = {0: 0.3e-3, 42: 0.5e-3, 127: 0.8e-3}
+    with pytest.raises(loop.BenchError):
+        loop.matched_trim(lsb, 0.5e6)
+    with pytest.raises(loop.BenchError):
+        loop.matched_trim(lsb, 20e6)
+
+
+# ------------------------------------------------------------------------------
+# Averaging and step response
+# ------------------------------------------------------------------------------
+
+def test_averaged_removes_ripple():
+    t = np.arange(0, 2e-6, 10e-12)
+    ripple = 0.6 + 0.01 * np.sin(2 * np.pi * 130e6 * t)
+    grid, mean = loop.averaged(t, ripple, loop.T_REF)
+    middle = (grid > 0.1e-6) & (grid < 1.9e-6)
+    assert np.max(np.abs(mean[middle] - 0.6)) < 1e-4
+
+
+def test_step_response_against_hold():
+    t = np.arange(0, loop.T_SETTLE_END, 50e-12)
+    drift = 0.6 - 0.002 * t / loop.T_SETTLE_END
+    step = np.where(t > loop.T_STEP, 1e-3, 0.0)
+    run, hold = loop.step_response({"t": t, "vtune": drift + step}, {"t": t, "vtune": drift})
+    late = slice(len(run) // 2, None)
+    assert np.max(np.abs(run - hold)[late]) == pytest.approx(1e-3, rel=0.02)
+    down, hold = loop.step_response({"t": t, "vtune": drift - step}, {"t": t, "vtune": drift})
+    assert np.min((down - hold)[late]) == pytest.approx(-1e-3, rel=0.02)
