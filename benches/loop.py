@@ -33,10 +33,16 @@ CYCLE_OFFSET = 200e-12              # from the PFD time error in lock
 DAC_LSB_STEPS = 8                 # one DAC code is eight divider steps
 TRIM_NOMINAL = 42
 
+T_RESET = 1e-9                    # datapath reset released, preroll follows
 T_RELEASE = 0.05e-6               # preset and pump hold
-T_STEP = 1.0e-6
-T_SETTLE_END = 2.8e-6
+T_LOCK_END = 2.4e-6               # phase and channel runs
+T_STEP = 0.3e-6                   # two-point, low-pass and reference runs
+T_STEP_END = 1.3e-6
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
+PREROLL = 300                     # datapath cycles before clk_div takes over
+BOUNDARY_START = 64               # first divider edge, in oscillator cycles
+MODULUS_LATENCY = 7               # clk_div edges from the step synchronizer to the modulus
+BOUNDARY_BITS = 17
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -225,40 +231,84 @@ def dac_bench(setup):
 
 
 def alignment_bench(setup):
-    """Delays of clk_ref after the reference sine and of the model's clk_div buffer.
+    """Delays of clk_ref after the reference sine and of clk_div after the model's crossing.
 
-    The settling runs start the phase accumulator so that the two edges meet.
+    clk_ref carries the PFD and its window detector, held. The model's
+    boundary is held, so it crosses once, at a known time. The squarer's
+    input bias at the operating point is returned for the cycle run.
     """
     vdd = setup["vdd"]
     model = os.path.join(ROOT, "benches/models/vco_divider_model.spice")
+    frequency, crossing = 27 * F_REF, 6.5 * T_REF
     text = deck_head(setup, "reference and divider edge alignment")
     text += f"""
 vref ref_src 0 sin(0.6 0.3 {F_REF})
 rref ref_src ref_in 50
 xsq ref_in clk_ref vdd 0 ref_squarer
+{static_levels(vdd)}xpfd clk_ref clk_div zero up dn vdd 0 pfd
+xwindow clk_ref clk_div up dn zero lead in_window vdd 0 pfd_window
 .include {model}
-vm0 m0 0 1
-vm1 m1 0 1
-vm2 m2 0 0
-vm3 m3 0 1
 vtune vtune 0 0.6
 vmod vmod 0 0.6
-xosc vtune vmod m0 m1 m2 m3 clk_div_model vdd 0 vco_divider_model f0={27 * F_REF} k1=0 kmod=0
+vboundary boundary 0 {BOUNDARY_START}
+vhighpass highpass 0 0
+xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model
++ f0={frequency} k1=0 kmod=0 phase0={BOUNDARY_START - frequency * crossing}
 xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1
 xload clk_div_load clk_div vdd 0 sg13g2_buf_1
-.tran 5p {12 * T_REF} 0 20p
+.tran 5p {8 * T_REF} 0 20p
 .control
 run
-wrdata align.txt v(clk_ref) v(clk_div)
+wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
 .endc
 .end
 """
     folder, cpu, _ = run_deck(setup, "align", text)
     t, v = measure.read_wrdata(os.path.join(folder, "align.txt"))
-    late = t > 6 * T_REF
+    squarer_bias = v[0, 2]
+    late = t > 4 * T_REF
     ref_delay = np.median(measure.crossing_times(t[late], v[late, 0], vdd / 2) % T_REF)
-    div_delay = np.median(measure.crossing_times(t[late], v[late, 1], vdd / 2) % T_REF)
-    return ref_delay, div_delay, cpu
+    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
+    if div_edges.size != 1:
+        raise BenchError(f"alignment run gave {div_edges.size} divider edges, 1 expected")
+    return ref_delay, div_edges[0] - crossing, squarer_bias, cpu
+
+
+def dac_step_bench(setup, trim):
+    """Delay of vmod after a code step, as the area above its normalised step.
+
+    For a single pole this is its time constant, the delay that the DAC path
+    adds to the high-pass point at low frequencies.
+    """
+    vdd = setup["vdd"]
+    start = 5e-9
+    text = deck_head(setup, "dac step response")
+    text += static_levels(vdd)
+    for bit in range(9):
+        source = f"pulse(0 {vdd} {start} 30p 30p 1 2)" if bit == 7 else "0"
+        text += f"vc{bit} c{bit}_src 0 {source}\nxc{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n"
+    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
+    text += ("xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
+             "xcv vmod 0 cap_cmim w=4.5u l=4.5u\n"
+             f".tran 20p 300n 0 200p\n.control\nrun\nwrdata dac_step.txt v(c7) v(vmod)\n.endc\n.end\n")
+    folder, cpu, _ = run_deck(setup, "dac_step", text)
+    t, v = measure.read_wrdata(os.path.join(folder, "dac_step.txt"))
+    edge = measure.crossing_times(t, v[:, 0], vdd / 2)
+    if edge.size != 1:
+        raise BenchError(f"dac step run gave {edge.size} code edges, 1 expected")
+    return measure.step_delay(t, v[:, 1], edge[0]), cpu
+
+
+def dac_delay_for(pole_delay):
+    """dac_delay that brings the varactor step to the edge of the first modulus carrying the word.
+
+    With dac_delay d the code moves on edge 1 + d after the word is sampled,
+    and the modulus on edge MODULUS_LATENCY.
+    """
+    delay = int(round(MODULUS_LATENCY - 1 - pole_delay / T_REF))
+    if not 0 <= delay <= 7:
+        raise BenchError(f"DAC pole delay {pole_delay * 1e9:.1f} ns needs dac_delay {delay}, outside 0 to 7")
+    return delay
 
 
 def offset_bench(setup, ref_delay, vlock):
@@ -335,40 +385,82 @@ def channel_word(n):
     return integer, fraction
 
 
-def compile_logic(folder, parameters):
-    sources = [os.path.join(ROOT, "rtl", name) for name in
-               ("mash111.sv", "mod_datapath.sv", "loop_cosim.sv")]
-    command = ["iverilog", "-g2012", "-o", os.path.join(folder, "loop_cosim.vvp")]
-    command += [f"-Ploop_cosim.{name}={value}" for name, value in parameters.items()]
+def compile_logic(folder, parameters, top="loop_cosim", bench=None):
+    sources = [os.path.join(ROOT, "rtl", name) for name in ("mash111.sv", "mod_datapath.sv")]
+    sources.append(os.path.join(ROOT, "benches/models/loop_cosim.sv"))
+    if bench:
+        sources.append(bench)
+    image = os.path.join(folder, top + ".vvp")
+    command = ["iverilog", "-g2012", "-o", image]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     result = subprocess.run(command + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())
     # d_cosim only warns when its image is missing and then drives every output low
-    if not os.path.isfile(os.path.join(folder, "loop_cosim.vvp")):
-        raise BenchError(f"no loop_cosim.vvp in {folder}")
+    if not os.path.isfile(image):
+        raise BenchError(f"no {top}.vvp in {folder}")
+    return image
 
 
-def logic_block(vdd, modulus_high):
+def mash_start(folder, parameters):
+    """MASH phase of the first clk_div edge after the preroll, in oscillator cycles.
+
+    An Icarus run of the same wrapper and parameters repeats the preroll of
+    the loop decks exactly. The phase is taken against its mean over the
+    preroll's last 256 edges.
+    """
+    os.makedirs(folder, exist_ok=True)
+    names = ("N_A_INT", "N_A_FRAC", "N_B_INT", "N_B_FRAC", "WORD_A", "WORD_B", "PREROLL")
+    image = compile_logic(folder, {name: parameters[name] for name in names if name in parameters},
+                          top="tb_loop_cosim", bench=os.path.join(ROOT, "verif/tb_loop_cosim.sv"))
+    result = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("vvp: " + result.stderr.strip())
+    _, _, moduli, live = measure.read_edges(os.path.join(folder, "edges.txt"))
+    preroll = np.nonzero(~live)[0]
+    first_live = np.nonzero(live & (np.arange(live.size) > preroll[-1]))[0]
+    if preroll.size < 256 or first_live.size == 0:
+        raise BenchError("preroll run is too short to take the MASH phase")
+    n_mean = parameters["N_A_INT"] + (parameters["N_A_FRAC"] + parameters["WORD_A"]) / STEPS
+    span = moduli[preroll[-256]:first_live[0] + 1]
+    phase = np.concatenate(([0.0], np.cumsum(span[:-1] - n_mean)))
+    return phase[-1] - phase[:-1].mean()
+
+
+def logic_block(vdd, modulus_high, model):
     """d_cosim with its bridges; modulus bits at modulus_high volts.
 
     The input bridge has one threshold. With a band between two thresholds a
     rising clock passes through the unknown state, and Icarus sees two
     rising edges, 0 to x and x to 1, so the MASH would step twice a cycle.
     d_cosim's output delay defaults to 1 ns, which would hold the old modulus
-    for the first nanosecond of each cycle, so it is set to 20 ps.
+    for the first nanosecond of each cycle, so it is set to 20 ps. With model
+    set, the boundary bits and the ideal high-pass bit drive the fitted
+    oscillator and divider; every boundary bit ramps alike, so their
+    weighted sum moves monotonically.
     """
     # the Icarus shim maps each bracket onto a vector, most significant bit first
     code_nodes = " ".join(f"d_c{bit}" for bit in reversed(range(9)))
-    return f"""
+    count_nodes = " ".join(f"d_b{bit}" for bit in reversed(range(BOUNDARY_BITS)))
+    text = f"""
 .model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
 .model modulus_out dac_bridge(out_low=0 out_high={modulus_high} out_undef={modulus_high / 2} t_rise=50p t_fall=50p)
 .model code_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
+.model count_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=20p
-alogic_in [clk_div rst_n step] [d_clk d_rst_n d_step] to_logic
-acosim [d_clk d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes}] logic
+alogic_in [clk_div update rst_n step] [d_clk d_update d_rst_n d_step] to_logic
+acosim [d_clk d_update d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes} {count_nodes} d_highpass] logic
 amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
 acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] code_out
 """ + "".join(f"xcb{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n" for bit in range(9))
+    if model:
+        text += (f"acount [{count_nodes} d_highpass] ["
+                 + " ".join(f"b{bit}" for bit in reversed(range(BOUNDARY_BITS))) + " highpass] count_out\n"
+                 "bboundary boundary 0 v = " + " + ".join(f"{2 ** bit}*v(b{bit})" for bit in range(BOUNDARY_BITS))
+                 + "\n")
+    else:
+        text += "vupdate update 0 0\n"
+    return text
 
 
 # ------------------------------------------------------------------------------
@@ -405,35 +497,45 @@ def held_inputs(vdd, release):
             "xpreset preset preset_src vdd 0 sg13g2_buf_1\n"
             f"venable enable_src 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})\n"
             "xenable enable enable_src vdd 0 sg13g2_buf_1\n"
-            f"vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})\n")
+            f"vrst rst_n 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})\n")
+
+
+SETTLING_RUNS = {
+    # kind: (step time, end, DAC path live, ideal high-pass point)
+    "phase":     (None,      T_LOCK_END, True,  False),
+    "channel":   (T_RELEASE, T_LOCK_END, True,  False),
+    "two_point": (T_STEP,    T_STEP_END, True,  False),
+    "low_pass":  (T_STEP,    T_STEP_END, False, False),
+    "reference": (T_STEP,    T_STEP_END, False, True),
+}
 
 
 def settling_deck(setup, fit, plan, kind):
     vdd = setup["vdd"]
-    if kind == "phase":
-        delay = f"{PHASE_STEP}*min(max((time-{T_STEP})/2n, 0), 1)"
-        reference = f"bref ref_src 0 v = 0.6 + 0.3*sin(2*pi*{F_REF}*(time - {delay}))\n"
-    else:
-        reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\n"
-    reference += "rref ref_src ref_in 50\n"
-    step = "0" if kind == "phase" else f"pwl(0 0 {T_STEP} 0 {T_STEP + 100e-12} {vdd})"
+    step_at, end, dac_live, ideal = SETTLING_RUNS[kind]
+
+    # the phase run starts with the reference PHASE_STEP late
+    delay = PHASE_STEP if kind == "phase" else 0.0
+    reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {-360.0 * delay / T_REF})\nrref ref_src ref_in 50\n"
+    step = "0" if step_at is None else f"pwl(0 0 {step_at} 0 {step_at + 100e-12} {vdd})"
+    highpass = WORD_STEP * F_REF / STEPS if ideal else 0.0
 
     text = deck_head(setup, f"settling run, {kind} step", ["sg13g2_inv_1"])
     text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=False)
     text += held_inputs(vdd, T_RELEASE)
     text += f"vstep step 0 {step}\n"
     text += ".include " + os.path.join(ROOT, "benches/models/vco_divider_model.spice") + "\n"
-    text += (f"xosc vtune vmod m0 m1 m2 m3 clk_div_model vdd 0 vco_divider_model "
-             f"f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']} kmod={fit['kmod']} "
-             f"phase0={plan['phase0']}\n")
+    text += (f"xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model\n"
+             f"+ f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']} kmod={fit['kmod']} "
+             f"fhp={highpass} phase0={plan['phase0']}\n")
     text += "xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1\n"
-    text += logic_block(vdd, 1.0)
-    if kind == "low_pass":
-        text = text.replace("acode [", "* low-pass mode, DAC held at code zero\n* acode [")
+    text += logic_block(vdd, 1.0, model=True)
+    if not dac_live:
+        text = text.replace("acode [", "* DAC held at code zero\n* acode [")
         text += "".join(f"vc{bit} c{bit}_src 0 0\n" for bit in range(9))
     text += f"""
 .save v(clk_ref) v(clk_div) v(vtune)
-.tran 10p {T_SETTLE_END} 0 100p
+.tran 10p {end} 0 100p
 .control
 run
 wrdata settle.txt v(clk_ref) v(clk_div) v(vtune)
@@ -458,7 +560,7 @@ xpreset preset preset_src vdd 0 sg13g2_buf_1
 venable enable_src 0 pwl(0 0 {plan['enable_at']} 0 {plan['enable_at'] + 100e-12} {vdd})
 xenable enable enable_src vdd 0 sg13g2_buf_1
 vrestart restart 0 pwl(0 {vdd} {plan['restart_at']} {vdd} {plan['restart_at'] + 50e-12} 0)
-vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+vrst rst_n 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
 vstep step 0 0
 .include {os.path.join(ROOT, 'circuits/divider.spice')}
 xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
@@ -469,10 +571,13 @@ xbuf carrier_p carrier_n lo_p lo_n vdd 0 out_buffer
 xlo_p lo_p 0 cap_cmim w=12.9u l=12.9u
 xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
 """
-    text += logic_block(vdd, vdd)
+    text += logic_block(vdd, vdd, model=False)
     lock = plan["vlock"]
+    # The coupling capacitor starts with the charge it holds in steady state,
+    # so the squarer's delay does not settle through the ten cycles.
+    bias = plan["squarer_bias"] + 0.3 * np.sin(np.radians(phase))
     text += (f".ic v(vtune)={lock} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 v(tank_n)=0.58 "
-             "v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8\n")
+             f"v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
     text += f"""
 .tran 5p {end} 0 5p
 .control
@@ -488,14 +593,32 @@ wrdata cycle.txt v(clk_ref) v(clk_div) v(tank_p)-v(tank_n) i(vprobe) i(vdd) v(m0
 # Analysis
 # ------------------------------------------------------------------------------
 
-def settle_figures(folder, vdd):
+def edges_with_records(folder, div_edges):
+    """Edge records of the live divider edges given, in order."""
+    times, boundary, moduli, live = measure.read_edges(os.path.join(folder, "edges.txt"))
+    times, boundary, moduli = times[live], boundary[live], moduli[live]
+    index = measure.pair_records(div_edges, times)
+    return boundary[index], moduli[index]
+
+
+def settle_figures(folder, vdd, n_final, end):
+    """Time errors of the last 64 reference cycles, less the MASH phase.
+
+    Each divider edge is placed by the running sum of moduli that the edge
+    records give, so its MASH phase against the final channel is known
+    exactly and is taken out before the drift of the 32-cycle means.
+    """
     t, v = measure.read_wrdata(os.path.join(folder, "settle.txt"))
     ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
     div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
-    final = ref_edges[ref_edges < t[-1] - T_REF][-64:]
+    final = ref_edges[ref_edges < end - T_REF][-64:]
     errors = measure.pfd_time_errors(final, div_edges)
-    return {"errors": errors, "drift": measure.lock_drift(errors), "t": t, "vtune": v[:, 2],
-            "ref_edges": ref_edges, "div_edges": div_edges}
+    paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in final])
+    _, moduli = edges_with_records(folder, paired)
+    phase = measure.mash_phase(moduli, n_final) / (n_final * F_REF)
+    corrected = errors - phase
+    return {"errors": errors, "corrected": corrected, "drift": measure.lock_drift(corrected),
+            "raw_drift": measure.lock_drift(errors), "t": t, "vtune": v[:, 2]}
 
 
 def averaged(t, v, span):
@@ -506,16 +629,16 @@ def averaged(t, v, span):
     return grid, np.convolve(samples, kernel, mode="same")
 
 
-def step_response(run, hold):
-    """vtune of a step run less that of the run without a step, both averaged.
+def step_response(run, reference, start=T_STEP, end=T_STEP_END):
+    """vtune of a step run and of the reference run, both averaged, from the step on.
 
-    The two runs are the same circuit and stimulus up to the step, so the
-    difference holds the step's own effect without the common settling.
+    The two runs share the circuit, the stimulus and the MASH sequence, so
+    their difference holds only what the high-pass point leaves unmatched.
     """
     span = AVERAGE_CYCLES * T_REF
-    grid = np.arange(T_STEP, T_SETTLE_END - span, span / 64)
+    grid = np.arange(start, end - span, span / 64)
     traces = []
-    for source in (run, hold):
+    for source in (run, reference):
         fine, vtune = averaged(source["t"], source["vtune"], span)
         traces.append(np.interp(grid, fine, vtune))
     return traces[0], traces[1]
@@ -534,6 +657,16 @@ def cycle_figures(folder, vdd, plan):
         raise BenchError(f"cycle run holds {ref_in_run.size} reference cycles, 10 needed")
     errors = measure.pfd_time_errors(ref_in_run, div_edges)
 
+    # time errors less the MASH phase, against the mean that the preroll gives
+    paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in ref_in_run])
+    _, moduli = edges_with_records(folder, paired)
+    phase = plan["mash_start"] + np.concatenate(([0.0], np.cumsum(moduli[:-1] - plan["n_mean"])))
+    run_index = np.searchsorted(div_edges, paired[0] - 1e-12)
+    first_index = np.searchsorted(div_edges, plan["first_div"] - 1e-12)
+    if run_index != first_index:
+        raise BenchError("the cycle run's first paired edge is not the edge that the prefix placed")
+    corrected = errors - phase / (plan["n_mean"] * F_REF)
+
     # pump charge into the filter over the ten cycles, against the offset from lock
     net = measure.charge(t[window], v[window, 3])
     ratio = measure.correction_ratio(net, plan["icp_nominal"], errors - plan["lock_offset"])
@@ -541,16 +674,16 @@ def cycle_figures(folder, vdd, plan):
     # oscillator count against the modulus sent
     osc_edges = measure.crossing_times(t, v[:, 2], 0.0)
     counted = div_edges[(div_edges > plan["restart_at"]) & (div_edges < t[-1])]
-    moduli = []
+    sampled = []
     for start, stop in zip(counted[:-1], counted[1:]):
         sample = np.argmin(np.abs(t - (start + plan["modulus_sample"])))
         bits = v[sample, 5:9] > vdd / 2
-        moduli.append(16 + int(sum(int(bit) << k for k, bit in enumerate(bits))))
-    wrong, counts = measure.count_errors(osc_edges, counted, moduli)
+        sampled.append(16 + int(sum(int(bit) << k for k, bit in enumerate(bits))))
+    wrong, counts = measure.count_errors(osc_edges, counted, sampled)
 
     power = measure.supply_power(t[window], -v[window, 4], vdd)
-    return {"errors": errors, "net_charge": net, "ratio": ratio, "wrong": wrong,
-            "counts": counts, "moduli": moduli, "power": power}
+    return {"errors": errors, "corrected": corrected, "net_charge": net, "ratio": ratio, "wrong": wrong,
+            "counts": counts, "moduli": sampled, "power": power}
 
 
 # ------------------------------------------------------------------------------
@@ -560,23 +693,28 @@ def cycle_figures(folder, vdd, plan):
 def cycle_runs(setup, plan, parameters):
     """A short prefix finds the first divider edge after restart, then the run.
 
-    The pump is held in the prefix, so the divider edges of the run repeat
-    it, and the reference is placed CYCLE_OFFSET ahead of the first edge.
+    The pump is held in the prefix, and the datapath starts from the same
+    preroll in both, so the divider edges of the run repeat it. The
+    reference is placed CYCLE_OFFSET beyond the lock offset from the mean
+    edge that the first edge's MASH phase gives.
     """
     vdd = setup["vdd"]
     plan = dict(plan, restart_at=6e-9, ref_delay=0.0, enable_at=1.0,
                 cycle_prefix_end=6e-9 + 1.1 * T_REF, modulus_sample=T_REF / 2)
+    plan["n_mean"] = parameters["N_A_INT"] + (parameters["N_A_FRAC"] + parameters["WORD_A"]) / STEPS
+    plan["mash_start"] = mash_start(os.path.join(setup["dir"], "cycle_snapshot"), parameters)
     for name in ("cycle_prefix", "cycle"):
         os.makedirs(os.path.join(setup["dir"], name), exist_ok=True)
         compile_logic(os.path.join(setup["dir"], name), parameters)
     prefix, prefix_cpu, _ = run_deck(setup, "cycle_prefix", cycle_deck(setup, plan, True))
 
-    _, _, ref_edges, div_edges = cycle_edges(prefix, vdd)
+    _, _, _, div_edges = cycle_edges(prefix, vdd)
     first_div = div_edges[div_edges > plan["restart_at"]]
     if first_div.size == 0:
         raise BenchError("no divider edge after restart in the cycle prefix")
-    squarer_delay = np.median(ref_edges[-3:] % T_REF)
-    plan["ref_delay"] = (first_div[0] - plan["lock_offset"] - CYCLE_OFFSET - squarer_delay) % T_REF
+    mean_edge = first_div[0] - plan["mash_start"] / (plan["n_mean"] * F_REF)
+    plan["first_div"] = first_div[0]
+    plan["ref_delay"] = (mean_edge - plan["lock_offset"] - CYCLE_OFFSET - plan["squarer_delay"]) % T_REF
     plan["enable_at"] = first_div[0] - 2e-9
     plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
     folder, cycle_cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
@@ -597,10 +735,12 @@ def main():
 
     # block benches
     blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
-                           "align": (alignment_bench, (setup,))})
+                           "align": (alignment_bench, (setup,)),
+                           "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL))})
     points, frequencies, cpu["osc_fit"] = blocks["osc"]
     lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
-    ref_delay, div_delay, cpu["align"] = blocks["align"]
+    ref_delay, div_delay, squarer_bias, cpu["align"] = blocks["align"]
+    pole_delay, cpu["dac_step"] = blocks["dac_step"]
     fit = fit_oscillator(points, frequencies)
     lock_offset, charge_slope, cpu["offset"] = offset_bench(setup, ref_delay, vdd / 2)
     print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps, pump gain {charge_slope * 1e6:.1f} uA")
@@ -610,54 +750,80 @@ def main():
     print(f"kmod_mhz_per_v = {fit['kmod'] / 1e6:.3f}")
     print(f"fit_error_mhz = {fit['fit_error_hz'] / 1e6:.3f}")
 
-    # channel where the preset voltage locks, and the matched trim
+    # channel where the preset voltage locks, the matched trim and the DAC delay
     v_preset = vdd / 2
-    frequency = np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+    frequency = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+                 + fit["kmod"] * (vmod_zero - 0.6))
     n_a = channel_word(frequency / F_REF)
     n_b = channel_word(frequency / F_REF + CHANNEL_STEP / STEPS)
     trim, target = matched_trim(lsb, fit["kmod"])
+    dac_delay = dac_delay_for(pole_delay)
     print(f"# channel N = {n_a[0]} + {n_a[1]}/2^20, vmod at code zero {vmod_zero:.4f} V")
     print(f"# matched trim {trim} for {target * 1e3:.4f} mV a code (stands in for the LMS)")
-    plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6,
-            "phase0": ((div_delay - ref_delay) / T_REF) % 1.0, "vlock": v_preset,
-            "lock_offset": lock_offset}
+    print(f"# DAC pole delay {pole_delay * 1e9:.2f} ns, dac_delay {dac_delay}: the varactor step lies "
+          f"{(MODULUS_LATENCY - 1 - dac_delay) * T_REF * 1e9 - pole_delay * 1e9:+.2f} ns from the modulus edge")
     print(f"dac_trim = {trim}")
+    print(f"dac_delay = {dac_delay}")
 
     # settling runs
+    a = dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_A=0, WORD_B=0,
+             PREROLL=PREROLL, BOUNDARY_START=BOUNDARY_START, DAC_DELAY=dac_delay)
     parameters = {
-        "phase": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=0),
-        "channel": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_b[0], N_B_FRAC=n_b[1], WORD_B=0),
-        "two_point": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
-        "low_pass": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=WORD_STEP),
-        "hold": dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], WORD_A=0, N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_B=0),
+        "phase": a,
+        "channel": dict(a, N_B_INT=n_b[0], N_B_FRAC=n_b[1]),
+        "two_point": dict(a, WORD_B=WORD_STEP),
+        "low_pass": dict(a, WORD_B=WORD_STEP),
+        "reference": dict(a, WORD_B=WORD_STEP),
     }
+    # first edge at the lock offset from its reference edge, less its MASH phase
+    start = mash_start(os.path.join(setup["dir"], "settle_snapshot"), a)
+    first_crossing = (ref_delay - div_delay + lock_offset) % T_REF + T_REF + start / frequency
+    plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6, "vlock": v_preset,
+            "squarer_delay": ref_delay, "squarer_bias": squarer_bias,
+            "lock_offset": lock_offset, "phase0": BOUNDARY_START - frequency * first_crossing}
     jobs = {}
     for kind, values in parameters.items():
         folder = os.path.join(setup["dir"], "settle_" + kind)
         os.makedirs(folder, exist_ok=True)
-        compile_logic(folder, dict(values, DAC_DELAY=plan.get("dac_delay", 0)))
+        compile_logic(folder, values)
         jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
 
-    jobs["cycle"] = (cycle_runs, (setup, plan, dict(parameters["two_point"], WORD_A=WORD_STEP, DAC_DELAY=0)))
+    cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
+    jobs["cycle"] = (cycle_runs, (setup, plan, cycle))
     results = run_parallel(jobs)
     for name in parameters:
         cpu["settle_" + name] = results[name][1]
     folder, cpu["cycle_prefix"], cpu["cycle"], plan = results["cycle"]
 
-    # figures
-    settle = {kind: settle_figures(results[kind][0], vdd) for kind in parameters}
+    # lock
+    final_n = {kind: values["N_B_INT"] + (values["N_B_FRAC"] + values["WORD_B"]) / STEPS
+               for kind, values in parameters.items()}
+    settle = {kind: settle_figures(results[kind][0], vdd, final_n[kind], SETTLING_RUNS[kind][1])
+              for kind in parameters}
     for kind in ("phase", "channel", "two_point"):
-        print(f"# settling run {kind}: mean time error {settle[kind]['errors'][-32:].mean() * 1e12:.2f} ps")
-        print(f"lock_drift_ps = {settle[kind]['drift'] * 1e12:.3f}")
-    two_point, hold_two_point = step_response(settle["two_point"], settle["hold"])
-    low_pass, hold_low_pass = step_response(settle["low_pass"], settle["hold"])
-    residual = measure.two_point_residual(two_point, low_pass, hold_two_point, hold_low_pass)
-    print(f"# low-pass step excursion {np.max(np.abs(low_pass - hold_low_pass)) * 1e3:.3f} mV, "
-          f"two-point {np.max(np.abs(two_point - hold_two_point)) * 1e3:.3f} mV")
+        figures = settle[kind]
+        print(f"# settling run {kind}: mean time error {figures['corrected'][-32:].mean() * 1e12:.2f} ps "
+              f"less the MASH phase, drift {figures['raw_drift'] * 1e12:.2f} ps with it")
+        print(f"lock_drift_ps = {figures['drift'] * 1e12:.3f}")
+    means = settle["reference"]["corrected"].reshape(2, 32).mean(axis=1)
+    print(f"# reference run, 32-cycle means less the MASH phase: "
+          f"{' '.join(f'{mean * 1e12:.2f}' for mean in means)} ps")
+
+    # two-point step against the reference run
+    two_point, reference = step_response(settle["two_point"], settle["reference"])
+    low_pass, _ = step_response(settle["low_pass"], settle["reference"])
+    residual = measure.two_point_residual(two_point, low_pass, reference, reference)
+    print(f"# low-pass step excursion {np.max(np.abs(low_pass - reference)) * 1e3:.3f} mV, "
+          f"two-point {np.max(np.abs(two_point - reference)) * 1e3:.3f} mV")
     print(f"two_point_residual_pct = {residual:.2f}")
 
+    # cycle run
     cycle = cycle_figures(folder, vdd, plan)
     print(f"# cycle run time errors (ps): {' '.join(f'{e * 1e12:.0f}' for e in cycle['errors'])}")
+    expected = plan["lock_offset"] + CYCLE_OFFSET
+    print(f"# cycle run time errors less the MASH phase (ps), {expected * 1e12:.0f} expected: "
+          f"{' '.join(f'{e * 1e12:.0f}' for e in cycle['corrected'])}")
+    print(f"cycle_start_error_ps = {np.max(np.abs(cycle['corrected'] - expected)) * 1e12:.1f}")
     print(f"# cycle run counts {list(cycle['counts'])} moduli {cycle['moduli']}")
     print(f"count_errors = {cycle['wrong']}")
     print(f"correction_ratio = {cycle['ratio']:.3f}")

@@ -251,3 +251,31 @@ Each entry names the failure, its cause and its fix, in the order met.
    be the low-pass step alone (about 1.3 mV), yet it wanders by about
    1.5 mV. The wander of vtune under the 8-cycle average, not the DAC gain
    (trimmed to 0.475 mV a code for 992 Hz), sets the figure.
+
+4.11 Fitted divider counting at the old rate
+   The phase accumulator of the first settling runs integrated f/M with M
+   read from the modulus bridges, which move 20 ps after each clk_div edge
+   with a 50 ps ramp and up to one time step of bridge delay. Every cycle
+   whose modulus changed was too long or too short by a fraction of a
+   cycle, so the run without a step wandered by about 30 ps and two
+   machines gave 40.8 and 16.3 ps of drift for one channel step. The
+   accumulator now counts oscillator cycles and clk_div rises where that
+   count reaches a boundary that the co-simulated wrapper holds at the
+   running sum of moduli. The wrapper adds each modulus six oscillator
+   cycles after the edge, so no bridge timing enters the count.
+
+4.12 Trapezoidal ringing in the fitted divider's output
+   The new divider placed its edges 1 to 5 ps away from the exact sum of
+   moduli. The 200 ohm and 2 fF at its output have a 0.4 ps time constant
+   against a 100 ps step, and trap integration rang from point to point by
+   20 mV. The RC is gone and the edge is a ramp linear in phase, so the
+   interpolated crossing is exact. The edges now lie within 5 fs of the
+   sums (test_divider_model.py).
+
+4.13 Datapath never reset under a preroll
+   With the wrapper's preroll the modulus stayed unknown. The datapath's
+   registers reset on a clk_div edge while rst_n is low, and the loop decks
+   make no clk_div edge before rst_n rises. The wrapper now pulses the
+   datapath's reset when rst_n rises and then runs the preroll. d_cosim
+   also starts its inputs from an unknown level, so the boundary is added
+   to only on clean rising edges of update with a known modulus.

@@ -143,6 +143,65 @@ def lock_drift(errors, window=32):
     return abs(last - before)
 
 
+def read_edges(path):
+    """Edge records of the co-simulated datapath.
+
+    One row a clk_div edge: time in ns, boundary in oscillator cycles, the
+    modulus in force after the edge, and 1 once the preroll is over. Rows
+    of the preroll carry no meaningful time or boundary.
+    """
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: expected four fields: {line.strip()!r}")
+            try:
+                rows.append((float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not an edge record: {line.strip()!r}")
+    if not rows:
+        raise ValueError(f"{path}: no edge records")
+    time, boundary, modulus, live = (np.array(column) for column in zip(*rows))
+    if np.any((modulus < 16) | (modulus > 31)):
+        raise ValueError(f"{path}: a modulus lies outside 16 to 31")
+    return time, boundary, modulus, live.astype(bool)
+
+
+def mash_phase(moduli, n_mean):
+    """Divider phase in oscillator cycles at each edge, less its mean.
+
+    moduli[k] is the modulus in force after edge k, so the phase at edge k
+    is the sum of (modulus - n_mean) over the edges before it.
+    """
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.size < 2:
+        raise ValueError("two moduli or more are needed")
+    if not 16 <= n_mean <= 31:
+        raise ValueError(f"mean modulus {n_mean} lies outside 16 to 31")
+    phase = np.concatenate(([0.0], np.cumsum(moduli[:-1] - n_mean)))
+    return phase - phase.mean()
+
+
+def pair_records(div_edges, record_times, tolerance=1e-9):
+    """Index of the edge record nearest to each divider edge."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    record_times = np.asarray(record_times, dtype=float)
+    if record_times.size < 2:
+        raise ValueError("two edge records or more are needed to pair")
+    index = np.clip(np.searchsorted(record_times, div_edges), 1, record_times.size - 1)
+    left = record_times[index - 1]
+    right = record_times[np.minimum(index, record_times.size - 1)]
+    index = np.where(np.abs(div_edges - left) <= np.abs(right - div_edges), index - 1, index)
+    if np.any(np.abs(record_times[index] - div_edges) > tolerance):
+        raise ValueError("a divider edge has no edge record within tolerance")
+    if np.any(np.diff(index) != 1):
+        raise ValueError("divider edges do not pair with consecutive edge records")
+    return index
+
+
 def count_errors(osc_edges, div_edges, moduli):
     """Divider cycles whose oscillator count differs from the modulus sent.
 
@@ -183,6 +242,29 @@ def charge(t, current):
     if t.shape != current.shape or t.size < 2:
         raise ValueError("time and current arrays must match and hold two points or more")
     return float(np.sum((current[1:] + current[:-1]) * np.diff(t)) / 2)
+
+
+def step_delay(t, v, start):
+    """Area above a step response normalised to its final value, from start.
+
+    For a single pole this is the time constant. The final value is the mean
+    of the last tenth of the run, which must have settled.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 10:
+        raise ValueError("time and value arrays must match and hold ten points or more")
+    if not t[0] < start < t[-1]:
+        raise ValueError("the step lies outside the run")
+    before = np.interp(start, t, v)
+    tail = t >= t[-1] - (t[-1] - start) / 10
+    final = v[tail].mean()
+    if abs(final - before) < 1e-12 or np.ptp(v[tail]) > 0.02 * abs(final - before):
+        raise ValueError("the step has no size or has not settled by the end of the run")
+    after = t >= start
+    grid = np.concatenate(([start], t[after]))
+    shortfall = 1 - (np.concatenate(([before], v[after])) - before) / (final - before)
+    return float(np.sum((shortfall[1:] + shortfall[:-1]) * np.diff(grid)) / 2)
 
 
 def two_point_residual(two_point, low_pass, baseline_two_point, baseline_low_pass):

@@ -53,12 +53,26 @@ def test_averaged_removes_ripple():
     assert np.max(np.abs(mean[middle] - 0.6)) < 1e-4
 
 
-def test_step_response_against_hold():
-    t = np.arange(0, loop.T_SETTLE_END, 50e-12)
-    drift = 0.6 - 0.002 * t / loop.T_SETTLE_END
+def test_step_response_against_reference():
+    t = np.arange(0, loop.T_STEP_END, 50e-12)
+    drift = 0.6 - 0.002 * t / loop.T_STEP_END
     step = np.where(t > loop.T_STEP, 1e-3, 0.0)
-    run, hold = loop.step_response({"t": t, "vtune": drift + step}, {"t": t, "vtune": drift})
+    run, reference = loop.step_response({"t": t, "vtune": drift + step}, {"t": t, "vtune": drift})
     late = slice(len(run) // 2, None)
-    assert np.max(np.abs(run - hold)[late]) == pytest.approx(1e-3, rel=0.02)
-    down, hold = loop.step_response({"t": t, "vtune": drift - step}, {"t": t, "vtune": drift})
-    assert np.min((down - hold)[late]) == pytest.approx(-1e-3, rel=0.02)
+    assert np.max(np.abs(run - reference)[late]) == pytest.approx(1e-3, rel=0.02)
+    down, reference = loop.step_response({"t": t, "vtune": drift - step}, {"t": t, "vtune": drift})
+    assert np.min((down - reference)[late]) == pytest.approx(-1e-3, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# DAC delay
+# ------------------------------------------------------------------------------
+
+def test_dac_delay_from_pole():
+    # the modulus moves six edges after a code at dac_delay 0
+    assert loop.dac_delay_for(20e-9) == 3
+    assert loop.dac_delay_for(0.0) == 6
+    assert loop.dac_delay_for(3 * loop.T_REF) == 3
+    assert loop.dac_delay_for(5.4 * loop.T_REF) == 1
+    with pytest.raises(loop.BenchError):
+        loop.dac_delay_for(8 * loop.T_REF)

@@ -220,3 +220,108 @@ def test_duty_cycle_too_few_cycles():
     v = np.sin(2 * np.pi * 1e9 * t)
     with pytest.raises(ValueError):
         measure.duty_cycle(t, v, 0.0, settle=0.0, cycles=20)
+
+
+# ------------------------------------------------------------------------------
+# Edge records and MASH phase
+# ------------------------------------------------------------------------------
+
+def test_read_edges_known(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("1.0040 64 27 0\n10.0000 64 26 1\n17.4500 90 28 1\n")
+    times, boundary, moduli, live = measure.read_edges(str(path))
+    assert times[1] == pytest.approx(10e-9)
+    assert list(boundary) == [64, 64, 90]
+    assert list(moduli) == [27, 26, 28]
+    assert list(live) == [False, True, True]
+
+
+@pytest.mark.parametrize("text", ["", "10.0 64 x 1\n", "10.0 64 27\n", "10.0 64 12 1\n"])
+def test_read_edges_garbled(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_edges(str(path))
+
+
+def test_read_edges_missing(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_edges(str(tmp_path / "none.txt"))
+
+
+def test_mash_phase_known_and_scaled():
+    # two cycles of 28 then two of 26 around N = 27: phase 0, 1, 2, 1
+    phase = measure.mash_phase([28, 28, 26, 26], 27)
+    assert list(phase) == pytest.approx([-1, 0, 1, 0])
+    doubled = measure.mash_phase([29, 29, 25, 25], 27)
+    assert list(doubled) == pytest.approx([-2, 0, 2, 0])
+    reversed_order = measure.mash_phase([26, 26, 28, 28], 27)
+    assert list(reversed_order) == pytest.approx([1, 0, -1, 0])
+
+
+def test_mash_phase_bad_input():
+    with pytest.raises(ValueError):
+        measure.mash_phase([27], 27)
+    with pytest.raises(ValueError):
+        measure.mash_phase([27, 27], 40)
+
+
+def test_pair_records_nearest_and_consecutive():
+    records = np.array([1e-9, 8.7e-9, 16.4e-9, 24.1e-9])
+    assert list(measure.pair_records([8.75e-9, 16.35e-9], records)) == [1, 2]
+    with pytest.raises(ValueError):
+        measure.pair_records([8.7e-9, 24.1e-9], records)
+    with pytest.raises(ValueError):
+        measure.pair_records([12e-9], records)
+    with pytest.raises(ValueError):
+        measure.pair_records([8.7e-9], records[:1])
+
+
+def test_lock_drift_less_mash_phase():
+    # a loop in lock whose time error is the MASH phase alone
+    moduli = np.array([28, 26, 27, 29, 25, 27, 28, 26] * 8)
+    f = 27 * 130e6
+    errors = 200e-12 + measure.mash_phase(moduli, 27) / f
+    assert measure.lock_drift(errors - measure.mash_phase(moduli, 27) / f) == pytest.approx(0, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Step delay
+# ------------------------------------------------------------------------------
+
+def test_step_delay_single_pole_both_directions():
+    t = np.linspace(0, 300e-9, 30001)
+    rising = 0.5 + 0.1 * (t > 5e-9) * (1 - np.exp(-(t - 5e-9) / 20e-9))
+    assert measure.step_delay(t, rising, 5e-9) == pytest.approx(20e-9, rel=1e-3)
+    falling = 0.5 - 0.1 * (t > 5e-9) * (1 - np.exp(-(t - 5e-9) / 40e-9))
+    assert measure.step_delay(t, falling, 5e-9) == pytest.approx(40e-9, rel=0.01)
+
+
+def test_step_delay_pure_delay():
+    t = np.linspace(0, 100e-9, 10001)
+    late = np.where(t > 15e-9, 1.0, 0.0)
+    assert measure.step_delay(t, late, 5e-9) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_step_delay_unsettled_or_flat():
+    t = np.linspace(0, 50e-9, 5001)
+    slow = 0.1 * (t > 5e-9) * (1 - np.exp(-(t - 5e-9) / 40e-9))
+    with pytest.raises(ValueError):
+        measure.step_delay(t, slow, 5e-9)
+    with pytest.raises(ValueError):
+        measure.step_delay(t, np.zeros_like(t), 5e-9)
+    with pytest.raises(ValueError):
+        measure.step_delay(t, slow, 60e-9)
+
+
+def test_two_point_residual_doubled_high_pass():
+    # vtune against the reference run: the low-pass step needs the whole
+    # excursion, a doubled high-pass gain overdrives by the same amount
+    t = np.linspace(0, 2e-6, 2001)
+    shape = 1.3e-3 * (1 - np.exp(-t / 0.3e-6) * np.cos(2 * np.pi * t / 2e-6))
+    reference = np.full_like(t, 0.6)
+    low_pass = reference + shape
+    doubled = reference - shape
+    matched = reference + 0.02 * shape
+    assert measure.two_point_residual(doubled, low_pass, reference, reference) == pytest.approx(100, rel=1e-6)
+    assert measure.two_point_residual(matched, low_pass, reference, reference) == pytest.approx(2, rel=1e-6)

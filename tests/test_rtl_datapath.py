@@ -15,7 +15,7 @@ VERIF = os.path.join(ROOT, "verif")
 
 MASH = os.path.join(RTL, "mash111.sv")
 DATAPATH = os.path.join(RTL, "mod_datapath.sv")
-WRAPPER = os.path.join(RTL, "loop_cosim.sv")
+WRAPPER = os.path.join(ROOT, "benches", "models", "loop_cosim.sv")
 
 
 # ------------------------------------------------------------------------------
@@ -140,3 +140,44 @@ def test_cosim_wrapper_compiles_with_parameters(tmp_path):
     image = compile_sources(tmp_path, "loop_cosim.vvp",
                             [WRAPPER, DATAPATH, MASH], parameters)
     assert os.path.getsize(image) > 0
+
+
+# ------------------------------------------------------------------------------
+# Loop decks' co-simulation wrapper
+# ------------------------------------------------------------------------------
+
+def run_wrapper_bench(folder, **parameters):
+    image = compile_sources(folder, "tb_loop_cosim.vvp",
+                            [os.path.join(VERIF, "tb_loop_cosim.sv"), WRAPPER, DATAPATH, MASH],
+                            [(f"tb_loop_cosim.{key}", value) for key, value in parameters.items()])
+    result = subprocess.run([tool("vvp"), "-n", image], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = re.findall(r"edge (\d+) modulus (\d+) code (-?\d+) boundary (\d+) highpass (\d) step (\d)",
+                      result.stdout)
+    assert len(rows) > 60, result.stdout
+    return [tuple(int(field) for field in row) for row in rows]
+
+
+@pytest.mark.parametrize("dac_delay", [0, 3, 5])
+def test_wrapper_latencies(tmp_path, dac_delay):
+    # an integer channel step with a word: the modulus first carries the step
+    # where highpass rises, and the DAC code moves 6 - dac_delay edges before
+    rows = run_wrapper_bench(tmp_path, N_A_INT=26, N_A_FRAC=0, N_B_INT=27, N_B_FRAC=0,
+                             WORD_A=0, WORD_B=1092, DAC_DELAY=dac_delay, PREROLL=300)
+    live = [row for row in rows if row[0] > 3]
+    stepped = next(row[0] for row in live if row[5] == 1)
+    carried = next(row[0] for row in live if row[1] >= 27 and row[0] > stepped)
+    raised = next(row[0] for row in live if row[4] == 1)
+    coded = next(row[0] for row in live if row[2] != 0)
+    assert raised == carried == stepped + 7
+    assert carried - coded == 6 - dac_delay
+    assert next(row[2] for row in live if row[2] != 0) == 1092 >> 3
+
+
+def test_wrapper_boundary_is_sum_of_moduli(tmp_path):
+    rows = run_wrapper_bench(tmp_path, N_A_INT=26, N_A_FRAC=880803, N_B_INT=26, N_B_FRAC=880803,
+                             PREROLL=300)
+    live = [row for row in rows if row[0] > 3]
+    for before, after in zip(live[:-1], live[1:]):
+        assert after[3] - before[3] == before[1]
+    assert len({row[1] for row in live}) >= 4

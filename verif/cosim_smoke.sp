@@ -17,7 +17,7 @@ cosim smoke test of loop_cosim through d_cosim
 *   iverilog -g2012 -o loop_cosim.vvp -Ploop_cosim.N_A_INT=27 -Ploop_cosim.N_A_FRAC=0
 *     -Ploop_cosim.WORD_A=-1092 -Ploop_cosim.N_B_INT=27 -Ploop_cosim.N_B_FRAC=3226
 *     -Ploop_cosim.WORD_B=1092 -Ploop_cosim.DAC_DELAY=3
-*     rtl/loop_cosim.sv rtl/mod_datapath.sv rtl/mash111.sv
+*     benches/models/loop_cosim.sv rtl/mod_datapath.sv rtl/mash111.sv
 *   ngspice -b verif/cosim_smoke.sp
 
 .param vdd  = 1.2
@@ -35,9 +35,13 @@ vstep stp   0 pulse(0 {vdd} 40u 50p 50p 1 2)
 * Bridges and datapath
 * ------------------------------------------------------------------------------
 
-ain  [clk rst stp] [dclk drst dstp] to_digital
-acos [dclk drst dstp]
-+    [dm3 dm2 dm1 dm0 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] loop
+* The divider-count outputs (boundary bits and highpass) serve the fitted
+* divider of the loop decks and are left unbridged here; update stays low.
+vupd upd   0 0
+ain  [clk upd rst stp] [dclk dupd drst dstp] to_digital
+acos [dclk dupd drst dstp]
++    [dm3 dm2 dm1 dm0 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++     db16 db15 db14 db13 db12 db11 db10 db9 db8 db7 db6 db5 db4 db3 db2 db1 db0 dhp] loop
 aout [dm3 dm2 dm1 dm0 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 +    [m3 m2 m1 m0 d8 d7 d6 d5 d4 d3 d2 d1 d0] to_analog
 
