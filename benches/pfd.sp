@@ -22,7 +22,6 @@ vaux  vdd_aux 0 {vdd}
 vref  ref_src 0 dc 0 sin(0 0.3 130meg 0 0 0)
 rref  ref_src ref_in 50
 xsq   ref_in clk_ref vdd_sq 0 ref_squarer
-xw1   clk_ref 0 cparasitic c=10f
 xlog  ref_logic clk_ref vdd_aux 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------

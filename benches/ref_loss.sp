@@ -34,7 +34,6 @@ rref    ref_src ref_in 50
 * ------------------------------------------------------------------------------
 
 xsq   ref_in clk_ref vdd_sq 0 ref_squarer
-xw1   clk_ref 0 cparasitic c=10f
 xpfd  pfd_in    clk_ref vdd_aux 0 sg13g2_buf_2
 xlog  ref_logic clk_ref vdd_aux 0 sg13g2_buf_1
 

@@ -9,7 +9,6 @@
 * ------------------------------------------------------------------------------
 
 xc1  ref_in   bias_in  cap_cmim w=26u l=26u      ; 1 pF, high-pass far below 130 MHz
-xw1  bias_in  vss      cparasitic c=5f
 xr1  amp_out  bias_in  vss rppd w=0.5u l=60u     ; 31 kohm, light load on amp_out
 
 xm1  amp_out  bias_in  vss  vss  sg13_lv_nmos w=2u   l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u   ; gain at mid-rail
@@ -34,5 +33,21 @@ xm8  high_mid  trig_out  vss       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34
 
 x1   clk_mid  trig_out  vdd vss  sg13g2_inv_1
 x2   clk_ref  clk_mid   vdd vss  sg13g2_inv_4         ; PFD, logic and wire
+
+* ------------------------------------------------------------------------------
+* Pad and wire loads
+* ------------------------------------------------------------------------------
+
+* Keep the pad load when the block is drawn: the bond pad and its ESD diodes
+* lie outside the cell, so extraction does not return them.
+xpad    ref_in    vss  cparasitic c=300f     ; bond pad about 100 fF, ESD diode pair about 200 fF
+xwref   ref_in    vss  cparasitic c=20f      ; pad to block, about 100 um
+xwbias  bias_in   vss  cparasitic c=5f
+xwamp   amp_out   vss  cparasitic c=5f
+xwlow   low_mid   vss  cparasitic c=5f
+xwhigh  high_mid  vss  cparasitic c=5f
+xwtrig  trig_out  vss  cparasitic c=5f
+xwmid   clk_mid   vss  cparasitic c=5f
+xwclk   clk_ref   vss  cparasitic c=10f      ; route to PFD and logic
 
 .ends ref_squarer
