@@ -10,9 +10,9 @@ divider chain, modulus sequence from a 3.5 and a 4.0 GHz tank
 .param ftank   = 3.5e9
 .param tper    = {1/ftank}
 .param vpk     = 0.8
-.param trel    = 3n
-.param latency = 1.0n
-.param efirst  = {trel + 9*tper + latency}
+.param trel    = 1n
+.param latency = 0.2n
+.param efirst  = {trel + 12*tper + latency}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -35,18 +35,60 @@ xwtn     tank_n    0    cparasitic c=20f
 * ------------------------------------------------------------------------------
 * The bit patterns change half a divider cycle before the clk_div edge that takes
 * them, so the flip-flops launch each modulus on clk_div as the logic would. The
-* sequence holds 7, 15, 11, 8, 14 and 0 for two cycles each.
+* moduli run 24 23 30 16 31 16 17 18 25 19 20 27 28 21 22 29 26, one cycle each:
+* every modulus, both 16-31 steps, steps of +7 and -7, +1 steps that carry and the
+* step 24 to 23 that flips every bit. divider_post.py checks the same list.
 vrst     rst_src   0    pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 vrstb    rstb_src  0    pwl(0 0 {trel} 0 {trel+50p} {vdd})
-vd0      d0_src    0    pwl(0 {vdd} {efirst+148.5*tper} {vdd} {efirst+148.5*tper+50p} 0)
-vd1      d1_src    0    pwl(0 {vdd} {efirst+148.5*tper} {vdd} {efirst+148.5*tper+50p} 0
-+                           {efirst+198*tper} 0 {efirst+198*tper+50p} {vdd}
-+                           {efirst+255*tper} {vdd} {efirst+255*tper+50p} 0)
-vd2      d2_src    0    pwl(0 {vdd} {efirst+92.5*tper} {vdd} {efirst+92.5*tper+50p} 0
-+                           {efirst+198*tper} 0 {efirst+198*tper+50p} {vdd}
-+                           {efirst+255*tper} {vdd} {efirst+255*tper+50p} 0)
-vd3      d3_src    0    pwl(0 0 {efirst+34.5*tper} 0 {efirst+34.5*tper+50p} {vdd}
-+                           {efirst+255*tper} {vdd} {efirst+255*tper+50p} 0)
+vd0      d0_src    0    pwl(0 0
++                           {efirst+12*tper} 0 {efirst+12*tper+50p} {vdd}
++                           {efirst+35.5*tper} {vdd} {efirst+35.5*tper+50p} 0
++                           {efirst+85*tper} 0 {efirst+85*tper+50p} {vdd}
++                           {efirst+108.5*tper} {vdd} {efirst+108.5*tper+50p} 0
++                           {efirst+132*tper} 0 {efirst+132*tper+50p} {vdd}
++                           {efirst+148.5*tper} {vdd} {efirst+148.5*tper+50p} 0
++                           {efirst+166*tper} 0 {efirst+166*tper+50p} {vdd}
++                           {efirst+209.5*tper} {vdd} {efirst+209.5*tper+50p} 0
++                           {efirst+229*tper} 0 {efirst+229*tper+50p} {vdd}
++                           {efirst+252.5*tper} {vdd} {efirst+252.5*tper+50p} 0
++                           {efirst+280*tper} 0 {efirst+280*tper+50p} {vdd}
++                           {efirst+304.5*tper} {vdd} {efirst+304.5*tper+50p} 0
++                           {efirst+326*tper} 0 {efirst+326*tper+50p} {vdd}
++                           {efirst+351.5*tper} {vdd} {efirst+351.5*tper+50p} 0)
+vd1      d1_src    0    pwl(0 0
++                           {efirst+12*tper} 0 {efirst+12*tper+50p} {vdd}
++                           {efirst+62*tper} {vdd} {efirst+62*tper+50p} 0
++                           {efirst+85*tper} 0 {efirst+85*tper+50p} {vdd}
++                           {efirst+108.5*tper} {vdd} {efirst+108.5*tper+50p} 0
++                           {efirst+148.5*tper} 0 {efirst+148.5*tper+50p} {vdd}
++                           {efirst+166*tper} {vdd} {efirst+166*tper+50p} 0
++                           {efirst+187.5*tper} 0 {efirst+187.5*tper+50p} {vdd}
++                           {efirst+209.5*tper} {vdd} {efirst+209.5*tper+50p} 0
++                           {efirst+229*tper} 0 {efirst+229*tper+50p} {vdd}
++                           {efirst+252.5*tper} {vdd} {efirst+252.5*tper+50p} 0
++                           {efirst+304.5*tper} 0 {efirst+304.5*tper+50p} {vdd}
++                           {efirst+326*tper} {vdd} {efirst+326*tper+50p} 0
++                           {efirst+351.5*tper} 0 {efirst+351.5*tper+50p} {vdd})
+vd2      d2_src    0    pwl(0 0
++                           {efirst+12*tper} 0 {efirst+12*tper+50p} {vdd}
++                           {efirst+62*tper} {vdd} {efirst+62*tper+50p} 0
++                           {efirst+85*tper} 0 {efirst+85*tper+50p} {vdd}
++                           {efirst+108.5*tper} {vdd} {efirst+108.5*tper+50p} 0
++                           {efirst+209.5*tper} 0 {efirst+209.5*tper+50p} {vdd}
++                           {efirst+229*tper} {vdd} {efirst+229*tper+50p} 0
++                           {efirst+252.5*tper} 0 {efirst+252.5*tper+50p} {vdd}
++                           {efirst+351.5*tper} {vdd} {efirst+351.5*tper+50p} 0)
+vd3      d3_src    0    pwl(0 {vdd}
++                           {efirst+12*tper} {vdd} {efirst+12*tper+50p} 0
++                           {efirst+35.5*tper} 0 {efirst+35.5*tper+50p} {vdd}
++                           {efirst+62*tper} {vdd} {efirst+62*tper+50p} 0
++                           {efirst+85*tper} 0 {efirst+85*tper+50p} {vdd}
++                           {efirst+108.5*tper} {vdd} {efirst+108.5*tper+50p} 0
++                           {efirst+166*tper} 0 {efirst+166*tper+50p} {vdd}
++                           {efirst+187.5*tper} {vdd} {efirst+187.5*tper+50p} 0
++                           {efirst+229*tper} 0 {efirst+229*tper+50p} {vdd}
++                           {efirst+280*tper} {vdd} {efirst+280*tper+50p} 0
++                           {efirst+326*tper} 0 {efirst+326*tper+50p} {vdd})
 
 xbrst    restart   rst_src   vdd_bench 0  sg13g2_buf_1
 xbrstb   rstb      rstb_src  vdd_bench 0  sg13g2_buf_1
@@ -66,23 +108,30 @@ xdiv     tank_p tank_n   p0 p1 p2 p3   restart   clk_div   vdd_div 0  divider
 xwclk    clk_div   0    cparasitic c=20f
 
 * ------------------------------------------------------------------------------
+* Saved signals
+* ------------------------------------------------------------------------------
+.save v(tank_p) v(tank_n) v(clk_div) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdiv.out2) i(vdiv)
+
+* ------------------------------------------------------------------------------
 * Two runs
 * ------------------------------------------------------------------------------
+* Each run stops 1 ns after the planned 18th clk_div edge, at efirst plus 392 tank
+* cycles, and steps at most a fiftieth of a tank cycle.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 2p 98n 0 5p
-meas tran supply_3g5 avg i(vdiv) from=10n to=95n
+tran 5.714p 117.7n 0 5.714p
+meas tran supply_3g5 avg i(vdiv) from=10n to=115n
 let supply_ma_3g5 = -1000*supply_3g5
 echo "supply_ma_3g5 = $&supply_ma_3g5"
 wrdata divider_3g5.dat v(tank_p) v(tank_n) v(clk_div) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdiv.out2)
 
 alterparam ftank = 4.0e9
 reset
-tran 2p 86n 0 5p
-meas tran supply_4g0 avg i(vdiv) from=10n to=83n
+tran 5p 103.2n 0 5p
+meas tran supply_4g0 avg i(vdiv) from=10n to=100n
 let supply_ma = -1000*supply_4g0
 echo "supply_ma = $&supply_ma"
 wrdata divider_4g0.dat v(tank_p) v(tank_n) v(clk_div) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdiv.out2)
