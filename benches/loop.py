@@ -35,9 +35,10 @@ TRIM_NOMINAL = 42
 
 T_RESET = 1e-9                    # datapath reset released, preroll follows
 T_RELEASE = 0.05e-6               # preset and pump hold
-T_LOCK_END = 2.4e-6               # phase and channel runs
-T_STEP = 0.3e-6                   # two-point, low-pass and reference runs
-T_STEP_END = 1.3e-6
+T_PHASE_END = 2.8e-6              # phase run, whose R2-C2 tail is the slowest
+T_LOCK_END = 2.4e-6               # channel run
+T_STEP = 0.15e-6                  # two-point, low-pass and reference runs
+T_STEP_END = 1.0e-6
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
@@ -167,7 +168,7 @@ cd2 d2_n 0 10f
 """
     for index, (vtune, vmod) in enumerate(points):
         text += (f"alter vtsrc dc={vtune}\nalter vmsrc dc={vmod}\n"
-                 f"tran 5p 16n 3.5n 5p\n"
+                 f"tran 5p 11n 3.5n 5p\n"
                  f"wrdata point{index}.txt v(tank_p)-v(tank_n)\n"
                  f"destroy all\n")
     text += ".endc\n.end\n"
@@ -235,7 +236,8 @@ def alignment_bench(setup):
 
     clk_ref carries the PFD and its window detector, held. The model's
     boundary is held, so it crosses once, at a known time. The squarer's
-    input bias at the operating point is returned for the cycle run.
+    input bias over its last cycle is returned against the sine's phase,
+    in cycles, for the cycle run's initial condition.
     """
     vdd = setup["vdd"]
     model = os.path.join(ROOT, "benches/models/vco_divider_model.spice")
@@ -256,7 +258,7 @@ xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model
 + f0={frequency} k1=0 kmod=0 phase0={BOUNDARY_START - frequency * crossing}
 xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1
 xload clk_div_load clk_div vdd 0 sg13g2_buf_1
-.tran 5p {8 * T_REF} 0 20p
+.tran 5p {12 * T_REF} 0 20p
 .control
 run
 wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
@@ -265,9 +267,14 @@ wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
 """
     folder, cpu, _ = run_deck(setup, "align", text)
     t, v = measure.read_wrdata(os.path.join(folder, "align.txt"))
-    squarer_bias = v[0, 2]
-    late = t > 4 * T_REF
-    ref_delay = np.median(measure.crossing_times(t[late], v[late, 0], vdd / 2) % T_REF)
+
+    # the squarer's self-bias settles over about ten cycles, so read it late
+    ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
+    if ref_edges.size < 11:
+        raise BenchError(f"alignment run gave {ref_edges.size} reference edges, 11 needed")
+    ref_delay = np.median(ref_edges[-3:] % T_REF)
+    last = t >= t[-1] - T_REF
+    squarer_bias = ((t[last] / T_REF) % 1.0, v[last, 2])
     div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
     if div_edges.size != 1:
         raise BenchError(f"alignment run gave {div_edges.size} divider edges, 1 expected")
@@ -332,7 +339,7 @@ xenable enable enable_src vdd 0 sg13g2_buf_1
 vdiv div_src 0 pulse(0 {vdd} {delay} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 xdivbuf clk_div div_src vdd 0 sg13g2_buf_1
 .ic v(vtune)={vlock} v(vcp)={vlock} v(xlf.zero)={vlock}
-.tran 10p {9 * T_REF} 0 50p
+.tran 10p {7 * T_REF} 0 50p
 .control
 run
 wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe)
@@ -502,11 +509,11 @@ def held_inputs(vdd, release):
 
 SETTLING_RUNS = {
     # kind: (step time, end, DAC path live, ideal high-pass point)
-    "phase":     (None,      T_LOCK_END, True,  False),
-    "channel":   (T_RELEASE, T_LOCK_END, True,  False),
-    "two_point": (T_STEP,    T_STEP_END, True,  False),
-    "low_pass":  (T_STEP,    T_STEP_END, False, False),
-    "reference": (T_STEP,    T_STEP_END, False, True),
+    "phase":     (None,      T_PHASE_END, True,  False),
+    "channel":   (T_RELEASE, T_LOCK_END,  True,  False),
+    "two_point": (T_STEP,    T_STEP_END,  True,  False),
+    "low_pass":  (T_STEP,    T_STEP_END,  False, False),
+    "reference": (T_STEP,    T_STEP_END,  False, True),
 }
 
 
@@ -545,7 +552,7 @@ wrdata settle.txt v(clk_ref) v(clk_div) v(vtune)
     return text
 
 
-def cycle_deck(setup, plan, prefix):
+def cycle_deck(setup, plan, prefix, nudge=0.0):
     """Every block on transistors, ten reference cycles from lock."""
     vdd = setup["vdd"]
     end = plan["cycle_prefix_end"] if prefix else plan["cycle_end"]
@@ -573,9 +580,11 @@ xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
 """
     text += logic_block(vdd, vdd, model=False)
     lock = plan["vlock"]
-    # The coupling capacitor starts with the charge it holds in steady state,
-    # so the squarer's delay does not settle through the ten cycles.
-    bias = plan["squarer_bias"] + 0.3 * np.sin(np.radians(phase))
+    # The squarer's input starts where it sits in steady state at the sine's
+    # starting phase, so its delay does not settle through the ten cycles.
+    sine_phase, squarer_bias = plan["squarer_bias"]
+    order = np.argsort(sine_phase)
+    bias = np.interp((phase / 360.0) % 1.0, sine_phase[order], squarer_bias[order], period=1.0) + nudge
     text += (f".ic v(vtune)={lock} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 v(tank_n)=0.58 "
              f"v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
     text += f"""
@@ -598,7 +607,7 @@ def edges_with_records(folder, div_edges):
     times, boundary, moduli, live = measure.read_edges(os.path.join(folder, "edges.txt"))
     times, boundary, moduli = times[live], boundary[live], moduli[live]
     index = measure.pair_records(div_edges, times)
-    return boundary[index], moduli[index]
+    return boundary[index], moduli[index], index
 
 
 def settle_figures(folder, vdd, n_final, end):
@@ -614,7 +623,7 @@ def settle_figures(folder, vdd, n_final, end):
     final = ref_edges[ref_edges < end - T_REF][-64:]
     errors = measure.pfd_time_errors(final, div_edges)
     paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in final])
-    _, moduli = edges_with_records(folder, paired)
+    _, moduli, _ = edges_with_records(folder, paired)
     phase = measure.mash_phase(moduli, n_final) / (n_final * F_REF)
     corrected = errors - phase
     return {"errors": errors, "corrected": corrected, "drift": measure.lock_drift(corrected),
@@ -659,12 +668,10 @@ def cycle_figures(folder, vdd, plan):
 
     # time errors less the MASH phase, against the mean that the preroll gives
     paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in ref_in_run])
-    _, moduli = edges_with_records(folder, paired)
+    _, moduli, index = edges_with_records(folder, paired)
     phase = plan["mash_start"] + np.concatenate(([0.0], np.cumsum(moduli[:-1] - plan["n_mean"])))
-    run_index = np.searchsorted(div_edges, paired[0] - 1e-12)
-    first_index = np.searchsorted(div_edges, plan["first_div"] - 1e-12)
-    if run_index != first_index:
-        raise BenchError("the cycle run's first paired edge is not the edge that the prefix placed")
+    if index[0] != 0 or abs(paired[0] - plan["first_div"]) > 5e-12:
+        raise BenchError("the cycle run's first paired edge is not the first edge after the preroll")
     corrected = errors - phase / (plan["n_mean"] * F_REF)
 
     # pump charge into the filter over the ten cycles, against the offset from lock
@@ -717,8 +724,28 @@ def cycle_runs(setup, plan, parameters):
     plan["ref_delay"] = (mean_edge - plan["lock_offset"] - CYCLE_OFFSET - plan["squarer_delay"]) % T_REF
     plan["enable_at"] = first_div[0] - 2e-9
     plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
-    folder, cycle_cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False))
+    folder, cycle_cpu = run_cycle(setup, plan)
     return folder, prefix_cpu, cycle_cpu, plan
+
+
+def run_cycle(setup, plan):
+    """The cycle run, nudging the squarer's initial input if its operating point fails.
+
+    With the input held, the operating point can fail to converge where the
+    PFD's flip-flops sit at a metastable level (seen at fast). A 10 mV
+    nudge moves the squarer's delay by a few picoseconds.
+    """
+    for nudge in (0.0, 0.01, -0.01):
+        try:
+            folder, cpu, _ = run_deck(setup, "cycle", cycle_deck(setup, plan, False, nudge))
+        except BenchError:
+            log = open(os.path.join(setup["dir"], "cycle", "cycle.log")).read()
+            if "operating point could not be simulated" not in log:
+                raise
+            continue
+        plan["nudge"] = nudge
+        return folder, cpu
+    raise BenchError("the cycle run's operating point failed at every nudge")
 
 
 def run_parallel(jobs):
@@ -823,6 +850,8 @@ def main():
     expected = plan["lock_offset"] + CYCLE_OFFSET
     print(f"# cycle run time errors less the MASH phase (ps), {expected * 1e12:.0f} expected: "
           f"{' '.join(f'{e * 1e12:.0f}' for e in cycle['corrected'])}")
+    if plan["nudge"]:
+        print(f"# cycle run started with the squarer's input nudged by {plan['nudge'] * 1e3:+.0f} mV")
     print(f"cycle_start_error_ps = {np.max(np.abs(cycle['corrected'] - expected)) * 1e12:.1f}")
     print(f"# cycle run counts {list(cycle['counts'])} moduli {cycle['moduli']}")
     print(f"count_errors = {cycle['wrong']}")

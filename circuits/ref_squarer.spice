@@ -44,9 +44,9 @@ xpad    ref_in    vss  cparasitic c=300f     ; bond pad about 100 fF, ESD diode 
 xwref   ref_in    vss  cparasitic c=20f      ; pad to block, about 100 um
 xwbias  bias_in   vss  cparasitic c=5f
 xwamp   amp_out   vss  cparasitic c=5f
-xwlow   low_mid   vss  cparasitic c=5f
-xwhigh  high_mid  vss  cparasitic c=5f
-xwtrig  trig_out  vss  cparasitic c=5f
+xwlow   low_mid   vss  cparasitic c=20f      ; feedback wiring and the xm5/xm8 junctions
+xwhigh  high_mid  vss  cparasitic c=20f      ; feedback wiring and the xm5/xm8 junctions
+xwtrig  trig_out  vss  cparasitic c=20f      ; runs to both feedback gates and the inverter
 xwmid   clk_mid   vss  cparasitic c=5f
 xwclk   clk_ref   vss  cparasitic c=10f      ; route to PFD and logic
 

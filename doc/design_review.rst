@@ -169,3 +169,102 @@ it stands.
        from the reference clock, and the logic bench driving it from the
        reference.
      - Not built yet (shaper and logic bench).
+
+3. Findings of the review of the first loop
+===========================================
+
+The first transistor loop and its CI run were read as a designer reads
+them, with the netlists, the logs at the three corners and the waveforms of
+the settling and cycle runs. Each finding was shown with numbers from that
+run. The table gives the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The fitted divider integrated f/M with M read through the bridges,
+       so every cycle whose modulus changed miscounted and the lock rows
+       read an artifact (40.8 and 16.3 ps for one channel step on two
+       machines).
+     - high
+     - The divider counts oscillator cycles and clk_div rises where the
+       count reaches the running sum of moduli, held by the co-simulated
+       wrapper and added to six cycles after each edge.
+     - ``tests/test_divider_model.py`` drives the model alone with the
+       RTL's MASH sequence and holds every edge within 0.5 ps of the sum of
+       moduli. The ``loop`` bench prints the 32-cycle means of the reference
+       run, which has no net step. The lock rows take the time errors less
+       the MASH phase that the edge records give.
+   * - RV-2
+     - The two-point residual was taken against a run with another MASH
+       sequence.
+     - high
+     - A reference run shares the word at the MASH and steps the fitted
+       oscillator ideally with the first modulus that carries the word.
+     - ``loop`` bench (two_point_step row, three corners);
+       ``tests/test_measure.py`` reads about 100% for a doubled high-pass
+       gain; ``tests/test_rtl_datapath.py`` shows the ideal step rising
+       with that modulus.
+   * - RV-3
+     - The cycle run started six cycles at the datapath's reset modulus and
+       walked out of the lock window at slow.
+     - high
+     - The wrapper runs a 300-cycle preroll of the datapath and the MASH
+       before clk_div takes over, and the reference is placed against the
+       mean edge that the known MASH phase gives.
+     - ``loop`` bench prints the ten time errors less the MASH phase and
+       the project's row cycle_start holds the worst within 50 ps of the
+       lock offset plus 200 ps.
+   * - RV-4
+     - The static offset of PFD and pump (+217 ps at typ) lies inside the
+       MASH swing, grows at the training current and folds MASH noise.
+     - high
+     - Characterise net charge against time error at both currents, find
+       the source, then size the PFD and pump or add a switched bleed.
+     - ``charge`` design bench (``benches/pump_charge.sp``). The circuit
+       change is not made yet and stands in the pending list.
+   * - RV-5
+     - The loop was sized for 87 MHz/V and the oscillator has 104.7 MHz/V
+       at the preset band.
+     - medium
+     - Loop gain from the measured Kvco at each lock voltage.
+     - Not built yet (model).
+   * - RV-6
+     - The squarer's nodes and ref_in carried no capacitance, and the fast
+       settling runs stopped on a time-step failure.
+     - medium
+     - Pad and wire load on ref_in and a wire load on every squarer node.
+     - ``squarer`` design bench runs the loop's step at the three corners;
+       the ``loop`` bench at fast in CI.
+   * - RV-7
+     - The training correlation changes sign within the planned 4 to 6 µs
+       half-period.
+     - high
+     - Half-period of 2 to 3 µs.
+     - Not built yet (model and logic).
+   * - RV-8
+     - One pump code per band cannot follow Kvco within the band.
+     - high
+     - Loop gain that follows the lock voltage.
+     - Not built yet (model).
+   * - RV-9
+     - The high-pass point led the low-pass point by about 26 ns.
+     - high
+     - dac_delay from the pipeline depth and the benched DAC pole at each
+       corner.
+     - ``loop`` bench benches the DAC step, prints dac_delay and the
+       remaining timing; ``tests/test_rtl_datapath.py`` holds the DAC code
+       6 - dac_delay edges ahead of the modulus.
+   * - RV-10
+     - A fixed bleed cannot keep the charge characteristic one-sided at
+       both currents.
+     - medium
+     - A bleed, if chosen, follows the selected segments and is switched
+       by pump_enable.
+     - Not built yet (depends on the RV-4 circuit change).

@@ -231,19 +231,22 @@ Each entry names the failure, its cause and its fix, in the order met.
    first residual read 162%. A fifth settling run without a step is now the
    reference from which both step responses are taken.
 
-4.8 Lock drift after the channel step (open, first attempt recorded)
+4.8 Lock drift after the channel step
    In the CI run the channel-step settling run drifted 40.8 ps between its
    last two windows at typ and 46.4 ps at slow, against 20 ps. The run ends
    1.8 µs after the step, inside the tail that the R2-C2 zero (132 kHz)
    leaves. The phase-step run, 0.2 µs shorter in an earlier trial, had the
-   same tail. Next step: end the settling runs 3.5 µs after the step, which
-   the CI time allows.
+   same tail. Most of the drift was the fitted divider's miscount (4.11).
+   With the divider counting the sum of moduli and the MASH phase taken out
+   of the time errors, the channel run drifts 0.4 to 1.4 ps over the three
+   corners and the phase run, now 2.8 µs long, 1.8 to 15 ps (loop bench,
+   signoff sim at each corner).
 
-4.9 Time-step failure at ref_in at fast (open)
+4.9 Time-step failure at ref_in at fast
    At fast, the channel-step settling run stopped at 0.21 µs with "timestep
    too small" at ref_in, the node between the 50 Ω source and the squarer's
-   coupling capacitor, which carries no capacitance of its own. Next step:
-   give ref_in its estimated pad and wire load.
+   coupling capacitor, which carries no capacitance of its own. ref_in now
+   carries its pad and wire load (see 4.15 for the rest of the fix).
 
 4.10 Two-point residual, second attempt (open)
    Against a run without a step, the residual read 109% at typ and 136% at
@@ -279,3 +282,71 @@ Each entry names the failure, its cause and its fix, in the order met.
    datapath's reset when rst_n rises and then runs the preroll. d_cosim
    also starts its inputs from an unknown level, so the boundary is added
    to only on clean rising edges of update with a known modulus.
+
+4.14 Cycle run placed against a settling squarer
+   With the preroll in place, the cycle run's time errors less the MASH
+   phase still started 269 ps above the lock offset plus 200 ps at typ and
+   fell by 125 ps over the ten cycles. The squarer's delay settles over
+   about ten reference cycles from the operating point (611 ps on the first
+   edge, 413 ps in steady state at typ), and the prefix read it from its
+   first edges. The alignment bench now runs twelve cycles with the PFD
+   and its window detector as the load and reads the delay from its last
+   edges, and the cycle run starts the squarer's input at the level it
+   holds in steady state at the sine's starting phase.
+
+4.15 Time-step failure in the Schmitt stage at fast
+   With the pad load on ref_in and 5 fF on every squarer node, the fast
+   phase-step settling run still stopped at 0.76 us with "timestep too
+   small" at the Schmitt stage's node low_mid. The regenerative edge of the
+   stage at -40 C had only junctions and 5 fF to charge. The two feedback
+   nodes and trig_out now carry 20 fF, which is what the wiring to both
+   feedback gates adds, and the same run goes to its end.
+
+4.16 Coarser time step stopped the fast corner
+   To save CPU time the settling runs' step limit was raised from 100 ps to
+   250 ps. At fast, three of the five runs then stopped with "timestep too
+   small", two of them at the PFD's reference buffer at 0.1 us. The limit
+   is back at 100 ps. The runs' lengths were cut instead: the two-point,
+   low-pass and reference runs step at 0.15 us and end at 1.0 us, since
+   they start at the lock offset and the three share every transient
+   before the step.
+
+4.17 Two-point residual, third attempt (open)
+   Against the reference run, which shares the MASH sequence and steps the
+   fitted oscillator ideally, the residual reads 58.2% at typ, 31.9% at slow
+   and 45.8% at fast (loop bench, signoff sim at each corner). The
+   difference of the low-pass and reference runs is not a clean step
+   response: it wanders by about 1 mV under the 8-cycle average after the
+   step, against a 1.3 mV step. The pump's zero of net charge lies inside
+   the MASH swing at typ and slow (278 and 219 ps), so a few picoseconds of
+   mean phase shift change how the MASH phase folds through the pump's
+   characteristic, and vtune moves with it. Next step: move the zero out of
+   the swing or make the characteristic linear across it, as the charge
+   bench of the PFD and pump shows it.
+
+4.18 Cycle run walking at slow (open)
+   At slow the cycle run's time errors less the MASH phase start 5 ps from
+   the lock offset plus 200 ps and rise by 7.6 ps a cycle, so the tenth is
+   63 ps away against the project's 50 ps. The transistor oscillator in the
+   cycle run runs about 3 MHz below the frequency that the fit to the
+   oscillator bench gives at the preset voltage, and the channel is chosen
+   from that fit. Next step: choose the cycle run's channel from the
+   oscillator's frequency in the prefix, whose pump is held.
+
+4.19 Cycle run at fast without net charge (open)
+   At fast the cycle run counts right and starts 23 ps from the lock offset
+   plus 200 ps, but the pump delivers 0.081 of the charge that its time
+   errors call for, against at least 0.5 (the run was repeated by hand with
+   the loop bench's functions after the operating-point fix below). The
+   offset bench fits a line through three offsets (0, 200 and 400 ps) and
+   puts the zero of net charge at -38.5 ps at fast, so the lock offset that
+   the run starts from may be misplaced where the characteristic is not
+   linear. Next step: take the offset from the charge bench of the PFD and
+   pump, which sweeps -1.5 to +1.5 ns.
+
+4.20 Cycle run's operating point at fast
+   With the squarer's input held at its steady-state level, the fast cycle
+   run stopped at its first time point ("trouble with node up"). Levels
+   10 mV to either side converge. The bench now retries with the input
+   nudged by +10 mV, then -10 mV, when the operating point fails, and says
+   so in its output.

@@ -64,7 +64,7 @@ def tuning_curves(run):
 
 def lock_transient(run):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    for kind in ("phase", "channel", "two_point", "low_pass", "hold"):
+    for kind in ("phase", "channel", "two_point", "low_pass", "reference"):
         path = find(run, "loop", "typ", os.path.join(f"settle_{kind}", "settle.txt"))
         t, v = measure.read_wrdata(path)
         ref = measure.crossing_times(t, v[:, 0], 0.6)
