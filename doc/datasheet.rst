@@ -62,9 +62,10 @@ block's own bench.
 3. Results
 ==========
 
-The figures below come from the CI run of the project (``signoff run
-signoff/erdm.toml`` in a clean clone) on 2026-12-20, at the corners named.
-All are schematic figures. A row marked open stands in the pending list.
+The figures below come from the CI run of commit 61f3ea0 on 2026-12-20
+(``signoff run signoff/erdm.toml`` in a clean clone, HOME empty), at the
+corners named. All are schematic figures. A row marked open stands in the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -95,30 +96,35 @@ All are schematic figures. A row marked open stands in the pending list.
      -
      - 48 to 52
    * - power, two-point mode (mW)
-     - 25.5
+     - 25.6
      - 18.5 (not judged)
-     -
+     - 34.2 (not judged)
      - at most 80
-   * - lock drift, phase / channel / two-point step (ps)
-     - 11.0 / 40.8 / 12.8 (open)
-     - 5.1 / 46.4 / 36.5 (open)
-     - no value (open)
+   * - lock drift, phase / channel / two-point run (ps)
+     - 1.8 / 0.4 / 4.4
+     - 6.3 / 1.4 / 11.0
+     - 15.1 / 0.4 / 14.7
      - at most 20
    * - cycle run count errors
      - 0
      - 0
-     - no value (open)
+     - 0
      - 0
    * - cycle run correction ratio
-     - 0.968
-     - 0.649
-     - no value (open)
+     - 1.272
+     - 0.983
+     - 0.055 (open)
      - 0.5 to 2
    * - two-point residual (%)
-     - 109 (open)
-     - 136 (open)
-     - no value (open)
+     - 58.2 (open)
+     - 31.9 (open)
+     - 45.8 (open)
      - at most 20
+   * - cycle_start, own row (ps)
+     - 34.0
+     - 63.1 (open)
+     - 23.9
+     - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.2027
      - 1.1540
@@ -135,12 +141,40 @@ All are schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
 
-At fast the loop bench stopped when one settling run failed to converge at
-ref_in, so none of its rows has a value there. The loop bench also printed
-Kvco at the preset band (104.7 MHz/V at typ, 110.3 at fast), Kmod (2.09 and
-2.23 MHz/V), the trim that matches the DAC to the varactor (52 at typ, 36 at
-fast) and the PFD time error at which the pump gives no net charge (217 ps
-at typ). The two-point figures are open (see the failure notes).
+At fast the cycle run's operating point failed with the squarer's input at
+its steady-state level and converged with it 10 mV lower (the bench says so
+in its output).
+The loop bench also printed Kvco at the preset band (105.4 MHz/V at typ),
+Kmod (2.08 MHz/V at typ), the trim that matches the DAC to the varactor
+(52 at typ, 61 at slow, 36 at fast), the DAC's step delay (29.3, 43.5 and
+23.5 ns) with the dac_delay chosen from it (2, 0 and 3), and the PFD time
+error at which the pump gives no net charge (+278, +219 and -38.5 ps).
+
+3.1 How the loop is run
+-----------------------
+
+The settling runs put squarer, PFD, pump, bias, filter and DAC on
+transistors around a fitted oscillator and divider. The divider counts
+oscillator cycles and places each clk_div edge where that count reaches the
+running sum of moduli, which the co-simulated wrapper keeps, so every
+divider cycle lasts exactly its modulus (``tests/test_divider_model.py``
+holds every edge within 0.5 ps of the sum). Each edge's record gives its
+MASH phase, which is taken out of the PFD time errors before the drift of
+the 32-cycle means. The datapath starts from a 300-cycle preroll of the
+channel, and the first edge is placed at the lock offset from its reference
+edge. The phase run starts 0.5 ns off lock and runs 2.8 µs, the channel
+run steps by 3226 words (400 kHz at the oscillator) at release and runs
+2.4 µs, and the two-point, low-pass and reference runs step the word by
+1092 at 0.15 µs and run to 1.0 µs. The reference run holds the DAC at code
+zero and steps the fitted oscillator by the word's frequency on the edge of
+the first modulus that carries it, so the three step runs share one MASH
+sequence. dac_delay is chosen at each corner so that the DAC step, delayed
+by its benched pole, meets that edge.
+
+The cycle run has every block on transistors for ten reference cycles. The
+reference is placed 200 ps beyond the lock offset from the mean edge that
+the preroll's MASH phase gives, and the squarer's input starts at its
+steady-state level for the sine's starting phase.
 
 4. Benches and CPU time
 =======================
@@ -159,8 +193,8 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - 32 transients, 16 bands at vtune 0.3 and 0.9 V, with divider loads
      - 5 to 8 min (design runs at typ, slow, fast)
    * - divider
-     - chain at 3.5 and 4.0 GHz, moduli 16 to 31
-     - 15 to 17 min (design runs at slow, typ, fast)
+     - chain at 3.5 and 4.0 GHz, every modulus 16 to 31 once
+     - 10 to 13 min (design runs at typ, slow, fast)
    * - duty
      - divide-by-2 and buffer at 3.5 and 4.0 GHz, 20 mismatch samples at slow
      - 18 s a sample (design run at slow)
@@ -169,16 +203,16 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - 5 to 9 s (design runs)
    * - ref_loss
      - squarer with the reference stopped and seeded noise
-     - 80 to 87 s (design runs)
-   * - pfd
-     - seven offsets, reset pulse, lead and window
-     - 6 to 8 min (design runs)
+     - 91 to 97 s (design runs)
    * - loop
-     - oscillator, DAC, alignment and offset benches, five settling runs and
-       the cycle run side by side
-     - block benches 4 to 5 min, each settling run 14 to 15 min, cycle run
-       13 to 14 min plus a 3 min prefix (CI run, typ and slow); the whole
-       CI run took 41 min of wall time on 8 cores
+     - oscillator, DAC gain and step, alignment and offset benches, five
+       settling runs and the cycle run side by side
+     - block benches 5 min, phase run 17.5 min, channel run 15.5 min, each
+       step run 6.5 min, cycle run 4.5 min of prefix and 16 min (CI run at
+       typ), 71 to 80 min in all at the three corners
+
+The whole CI run took 48 min on 8 cores and 294 CPU-minutes, over the
+200-minute aim; this stands in the pending list.
 
 5. Open items
 =============

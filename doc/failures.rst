@@ -334,10 +334,10 @@ Each entry names the failure, its cause and its fix, in the order met.
    oscillator's frequency in the prefix, whose pump is held.
 
 4.19 Cycle run at fast without net charge (open)
-   At fast the cycle run counts right and starts 23 ps from the lock offset
-   plus 200 ps, but the pump delivers 0.081 of the charge that its time
-   errors call for, against at least 0.5 (the run was repeated by hand with
-   the loop bench's functions after the operating-point fix below). The
+   At fast the cycle run counts right and starts 24 ps from the lock offset
+   plus 200 ps, but the pump delivers 0.055 of the charge that its time
+   errors call for, against at least 0.5 (CI run; a run by hand with the
+   loop bench's functions gave 0.081 from a slightly different start). The
    offset bench fits a line through three offsets (0, 200 and 400 ps) and
    puts the zero of net charge at -38.5 ps at fast, so the lock offset that
    the run starts from may be misplaced where the characteristic is not
