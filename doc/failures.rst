@@ -350,3 +350,21 @@ Each entry names the failure, its cause and its fix, in the order met.
    10 mV to either side converge. The bench now retries with the input
    nudged by +10 mV, then -10 mV, when the operating point fails, and says
    so in its output.
+
+4.21 Pump offset from switch timing (open)
+   The charge bench of the PFD and pump (``benches/pump_charge.sp``, time
+   error taken at the PFD pins, -1.5 to +1.5 ns) puts the zero of net charge
+   at +162, +154 and +147 ps at full current and +262, +427 and +236 ps at
+   the training current at typ, slow and fast. Runs on copies of the
+   circuits at typ showed the cause in the pump's steering. The up switch
+   turns on before its idle partner turns off, so the two share current
+   and up loses charge. The idle dn switch turns off before the main one
+   turns on, so the sink node is refilled from vcp. The dn switch also
+   turns off 303 ps after dn falls, because its drivers run from vcas.
+   Making the idle gates exact complements of the main gates brought the
+   offset to 23 and 80 ps in the copy, against 165 and 265 ps. Next step:
+   drive each switch pair from complementary, delay-matched signals and
+   give the vcas-supplied drivers more strength. Note that the loop bench's
+   own offset runs read cycles 2 to 8 while vcas settles over about 300 ns,
+   which likely misplaces their zero (+278, +219 and -38.5 ps) and bears on
+   4.19.
