@@ -148,7 +148,7 @@ The loop bench also printed Kvco at the preset band (105.4 MHz/V at typ),
 Kmod (2.08 MHz/V at typ), the trim that matches the DAC to the varactor
 (52 at typ, 61 at slow, 36 at fast), the DAC's step delay (29.3, 43.5 and
 23.5 ns) with the dac_delay chosen from it (2, 0 and 3), and the PFD time
-error at which the pump gives no net charge (+278, +219 and -38.5 ps).
+error at which the pump gives no net charge (+297, +219 and -38.5 ps).
 
 3.1 How the loop is run
 -----------------------

@@ -318,7 +318,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    difference of the low-pass and reference runs is not a clean step
    response: it wanders by about 1 mV under the 8-cycle average after the
    step, against a 1.3 mV step. The pump's zero of net charge lies inside
-   the MASH swing at typ and slow (278 and 219 ps), so a few picoseconds of
+   the MASH swing at typ and slow (297 and 219 ps in the CI run), so a few picoseconds of
    mean phase shift change how the MASH phase folds through the pump's
    characteristic, and vtune moves with it. Next step: move the zero out of
    the swing or make the characteristic linear across it, as the charge
@@ -366,5 +366,5 @@ Each entry names the failure, its cause and its fix, in the order met.
    drive each switch pair from complementary, delay-matched signals and
    give the vcas-supplied drivers more strength. Note that the loop bench's
    own offset runs read cycles 2 to 8 while vcas settles over about 300 ns,
-   which likely misplaces their zero (+278, +219 and -38.5 ps) and bears on
+   which likely misplaces their zero (+297, +219 and -38.5 ps in the CI run) and bears on
    4.19.
