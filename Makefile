@@ -14,10 +14,18 @@ all: bench
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
 
+# Every bench at typ; a missed or unmeasured row is reported, not an error.
+# The job fails only when a bench cannot run.
+BENCHES := osc pump divider duty ref_loss model loop
+
 bench:
-	signoff sim signoff/erdm.toml osc --corner typ
-	signoff sim signoff/erdm.toml pump --corner typ
-	signoff sim signoff/erdm.toml loop --corner typ
+	@mkdir -p build/bench
+	@for bench in $(BENCHES); do \
+		echo "signoff sim signoff/erdm.toml $$bench --corner typ"; \
+		signoff sim signoff/erdm.toml $$bench --corner typ > build/bench/$$bench.log 2>&1; \
+		tail -n 1 build/bench/$$bench.log; \
+	done
+	@$(PYTHON) benches/summary.py erdm $(BENCHES)
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

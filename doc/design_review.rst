@@ -91,7 +91,10 @@ the sign-off configuration.
      - An open bank switch on bits 0 to 2 does not move carrier_low.
      - low
      - The planted bank fault names band_overlap.
-     - Not built yet (faults).
+     - ``[[fault]] open_bank_switch`` of ``signoff/erdm.toml``: the patch
+       ``tests/faults/open_bank_switch.patch`` leaves bit 1's switch open,
+       and the osc bench on the patched copy gave a worst overlap of -47% at
+       typ (``signoff sim`` on a patched copy; the fault check repeats it).
    * - DR-11
      - A 20-sample duty estimate has no margin on a 1.79% 3σ design.
      - medium

@@ -1,8 +1,10 @@
 # ==============================================================================
-# loop_gain.py         open-loop gain and filter sizing figures
+# loop_gain.py         open-loop gain, pump gain and loop figures
 # ==============================================================================
 
 import numpy as np
+
+import plant as plant_model
 
 
 # ------------------------------------------------------------------------------
@@ -19,6 +21,17 @@ def filter_impedance(s, c1, r2, c2, r3, c3):
     z_third = r3 + z_c3
     y_shunt = s * c1 + 1 / (r2 + 1 / (s * c2)) + 1 / z_third
     return (1 / y_shunt) * z_c3 / z_third
+
+
+def filter_transfers(s, c1, r2, c2, r3, c3):
+    """vtune per unit of pump current, of a source in series with R2 and with R3.
+
+    Returns (Z, T2, T3): V/A from the pump, and V/V from a voltage source in
+    series with R2 and with R3, with the pump open.
+    """
+    y_first = s * c1 + 1 / (r2 + 1 / (s * c2))
+    determinant = y_first + s * c3 * (1 + y_first * r3)
+    return 1 / determinant, (1 / (r2 + 1 / (s * c2))) / determinant, -y_first / determinant
 
 
 def open_loop_gain(f, icp, kvco, n, c1, r2, c2, r3, c3):
@@ -58,3 +71,117 @@ def loop_figures(icp, kvco, n, c1, r2, c2, r3, c3, f_low=1e3, f_high=1e9, points
         "bandwidth_hz": f[below[0]],
         "peaking_db": 20 * np.log10(closed.max()),
     }
+
+
+# ------------------------------------------------------------------------------
+# Pump gain from the charge characteristic
+# ------------------------------------------------------------------------------
+
+SLOPE_SPAN = 100e-12
+
+
+def lock_offset(t_err, q):
+    """Time error (s) at which the net charge per reference cycle is zero."""
+    t_err = np.asarray(t_err, dtype=float)
+    q = np.asarray(q, dtype=float)
+    if t_err.shape != q.shape or t_err.size < 3:
+        raise ValueError("charge table needs matching t_err and q of three points or more")
+    if not (np.all(np.isfinite(t_err)) and np.all(np.isfinite(q))):
+        raise ValueError("charge table holds a value that is not finite")
+    if np.any(np.diff(t_err) <= 0):
+        raise ValueError("charge table t_err must rise strictly")
+    rising = np.nonzero((q[:-1] < 0) & (q[1:] >= 0))[0]
+    if rising.size != 1 or np.any((q[:-1] > 0) & (q[1:] <= 0)):
+        raise ValueError("net charge must cross zero exactly once, rising with t_err")
+    index = rising[0]
+    share = -q[index] / (q[index + 1] - q[index])
+    return t_err[index] + share * (t_err[index + 1] - t_err[index])
+
+
+def pump_current(t_err, q, span=SLOPE_SPAN):
+    """Effective pump current dq/dt_err (A) at the lock offset.
+
+    Taken as a central difference over +/-span on the interpolated table, so
+    the gain is the characteristic's own at the lock point. The pump gain of
+    the loop is this current over 2 pi, in amperes per radian, because a
+    phase error of theta is a time error of theta / (2 pi f_ref) and the
+    charge flows once every 1 / f_ref.
+    """
+    offset = lock_offset(t_err, q)
+    t_err = np.asarray(t_err, dtype=float)
+    if offset - span < t_err[0] or offset + span > t_err[-1]:
+        raise ValueError("the charge table does not cover the lock offset by the slope span")
+    q_low, q_high = np.interp([offset - span, offset + span], t_err, q)
+    return (q_high - q_low) / (2 * span)
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def loop_polynomials(icp, kvco, n, c1, r2, c2, r3, c3, scale=1.0):
+    """Numerator and denominator of G(s), ascending powers of s / scale.
+
+    G = (Icp Kvco / N) (1 + s R2 C2) / (s^2 Q(s)), with Q the filter's
+    admittance polynomial less its zero at the origin. The scale keeps the
+    coefficients near one for root finding.
+    """
+    total = c1 + c2 + c3
+    first = r2 * c2 * (c1 + c3) + r3 * c3 * (c1 + c2)
+    second = c1 * c2 * c3 * r2 * r3
+    gain = icp * kvco / n
+    numerator = np.array([gain, gain * r2 * c2 * scale]) / (total * scale ** 2)
+    denominator = np.array([0.0, 0.0, total, first * scale, second * scale ** 2]) / total
+    return numerator, denominator
+
+
+def loop_transfers(f, icp, kvco, n, c1, r2, c2, r3, c3):
+    """(L, L/(1+L), 1/(1+L)) at frequencies f."""
+    gain = open_loop_gain(f, icp, kvco, n, c1, r2, c2, r3, c3)
+    return gain, gain / (1 + gain), 1 / (1 + gain)
+
+
+# ------------------------------------------------------------------------------
+# Loop at a channel
+# ------------------------------------------------------------------------------
+
+# icp[2:0] in twenty-fourths of the code 4 current; code 0 is the training eighth
+ICP_SHARES = {0: 3, 1: 18, 2: 20, 3: 22, 4: 24, 5: 26, 6: 28, 7: 30}
+FULL_SHARE = 24
+
+# Hand-worked design point of the filter
+DESIGN_ICP  = 100e-6
+DESIGN_KVCO = 87e6
+DESIGN_N    = 26.9
+DESIGN_R2   = 11.9e3
+
+
+def code_current(plant, code):
+    """Effective pump current (A) of an icp code at the lock offset."""
+    if code not in ICP_SHARES:
+        raise ValueError(f"icp code must be 0 to 7, not {code!r}")
+    pump = plant["pump"]
+    if code == 0:
+        return pump_current(pump["charge_training"]["t_err"], pump["charge_training"]["q"])
+    full = pump_current(pump["charge_full"]["t_err"], pump["charge_full"]["q"])
+    return full * ICP_SHARES[code] / FULL_SHARE
+
+
+def gain_factor(icp, kvco, n, r2):
+    """Loop gain Icp R2 Kvco / N against the hand-worked design point."""
+    return (icp * r2 * kvco / n) / (DESIGN_ICP * DESIGN_R2 * DESIGN_KVCO / DESIGN_N)
+
+
+def channel_loop(plant, f_carrier, code=4):
+    """Loop parameters at a carrier: lock point, Kvco there, N and the code's current."""
+    f_osc = 2 * f_carrier
+    band, lock = plant_model.lock_point(plant, f_osc)
+    values = plant["filter"]
+    loop = {
+        "icp": code_current(plant, code),
+        "kvco": float(plant_model.kvco_at(plant, band, lock)),
+        "n": f_osc / plant["f_ref"],
+        **{name: values[name] for name in plant_model.FILTER_KEYS},
+    }
+    factor = gain_factor(loop["icp"], loop["kvco"], loop["n"], values["r2"])
+    return {"band": band, "vtune": lock, "code": code, "factor": factor, "loop": loop}

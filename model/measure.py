@@ -285,3 +285,24 @@ def supply_power(t, current_drawn, vdd):
     if power < 0:
         raise ValueError("the circuit returns power to the supply; check the current's sign")
     return power
+
+
+def step_agreement(run, model, step, average=8):
+    """Largest difference of two step responses, percent of the step.
+
+    run and model hold one value a reference cycle from the cycle of the
+    step on; each is averaged over `average` cycles first, so the ripple of
+    a single cycle does not count. The shorter record sets the span.
+    """
+    run = np.asarray(run, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if step == 0 or not np.isfinite(step):
+        raise ValueError("the step has no size")
+    count = min(run.size, model.size)
+    if count < 2 * average:
+        raise ValueError("too few cycles to compare")
+    if not (np.all(np.isfinite(run[:count])) and np.all(np.isfinite(model[:count]))):
+        raise ValueError("a response holds a value that is not finite")
+    kernel = np.ones(average) / average
+    difference = np.convolve(run[:count] - model[:count], kernel, mode="valid")
+    return 100.0 * float(np.max(np.abs(difference))) / abs(step)

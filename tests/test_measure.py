@@ -325,3 +325,35 @@ def test_two_point_residual_doubled_high_pass():
     matched = reference + 0.02 * shape
     assert measure.two_point_residual(doubled, low_pass, reference, reference) == pytest.approx(100, rel=1e-6)
     assert measure.two_point_residual(matched, low_pass, reference, reference) == pytest.approx(2, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Step agreement
+# ------------------------------------------------------------------------------
+
+def test_step_agreement_known_answer():
+    cycles = np.arange(200)
+    model = -500e-12 * np.exp(-cycles / 40.0)
+    assert measure.step_agreement(model, model, 500e-12) == pytest.approx(0.0, abs=1e-9)
+    run = model + 50e-12 * (cycles >= 100)
+    assert measure.step_agreement(run, model, 500e-12) == pytest.approx(10.0, rel=1e-9)
+    assert measure.step_agreement(model, run, -500e-12) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_step_agreement_averages_cycle_ripple():
+    cycles = np.arange(160)
+    model = np.zeros(160)
+    run = 20e-12 * (-1.0) ** cycles
+    assert measure.step_agreement(run, model, 100e-12) == pytest.approx(0.0, abs=1e-9)
+    assert measure.step_agreement(run, model, 100e-12, average=1) == pytest.approx(20.0)
+
+
+def test_step_agreement_bad_input():
+    with pytest.raises(ValueError):
+        measure.step_agreement(np.zeros(100), np.zeros(100), 0.0)
+    with pytest.raises(ValueError):
+        measure.step_agreement(np.zeros(10), np.zeros(100), 1.0)
+    run = np.zeros(100)
+    run[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.step_agreement(run, np.zeros(100), 1.0)

@@ -1,0 +1,375 @@
+# ==============================================================================
+# time_rows.py         time-domain figures of the model at one corner
+# ==============================================================================
+
+import collections
+import math
+import sys
+import time
+
+import numpy as np
+
+import events
+import gmsk
+import mash
+import plant as plant_module
+
+
+# ------------------------------------------------------------------------------
+# Run lengths
+# ------------------------------------------------------------------------------
+
+SETTLE_CYCLES       = 5200
+SETTLE_LIMIT_HZ     = 178.0
+LOCK_CYCLES         = 2000
+TRIM_SEEDS          = (1, 2, 3)
+TRIM_LIMIT_CYCLES   = 1_200_000
+DEVICE_JITTER_S     = 1e-12
+BURST_BITS          = 148
+BURST_SEED          = 7
+MEASURED_BITS       = (3, 147)
+DELAY_SEARCH_CYCLES = 24
+SWITCH_BIT          = 74
+SPUR_CARRIER        = 1755.2e6
+SPUR_CYCLES         = 1 << 17
+SPUR_BAND_HZ        = (10e3, 1.0e6)
+STEP_CYCLES         = 390
+STEP_BEFORE_CYCLES  = 64
+CALIBRATION         = 1747.5e6
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def matched_code(model, carrier=CALIBRATION):
+    return int(round(model.matched_trim(2 * carrier)))
+
+
+def locked_loop(plant, carrier, settle=LOCK_CYCLES, **options):
+    loop = events.lock(plant, carrier, **options)
+    loop.run(settle)
+    return loop
+
+
+def cycle_frequency(rows):
+    """Oscillator frequency averaged over each reference cycle, from the phase."""
+    data = events.records(rows)
+    return data["time"][1:], np.diff(data["phase"]) / np.diff(data["time"])
+
+
+def carrier_phase(rows, n_ratio):
+    """Carrier phase in radians against an unmodulated carrier at n_ratio."""
+    data = events.records(rows)
+    cycles = np.arange(len(data["phase"]))
+    excess = (data["phase"] - data["phase"][0]) - n_ratio * cycles
+    return data["time"], math.pi * excess
+
+
+def random_bits(count, seed=BURST_SEED):
+    return np.random.default_rng(seed).integers(0, 2, count)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settle_time(plant, start, target, seed=1):
+    """Time (s) from a channel write to the last cycle outside 178 Hz.
+
+    The divider takes the exact fractional ratio, so the cycle-averaged
+    frequency carries none of the MASH's own phase wander, which would move
+    it by tens of kilohertz from cycle to cycle.
+    """
+    model = events.Model(plant)
+    loop = locked_loop(plant, start, seed=seed, divider="exact", trim=matched_code(model),
+                       calibration=CALIBRATION)
+    loop.write_channel(target)
+    written = loop.state.time
+    rows = loop.run(SETTLE_CYCLES, record=True)
+    times, frequency = cycle_frequency(rows)
+    error = np.abs(frequency / 2 - target)
+    outside = np.nonzero(error > SETTLE_LIMIT_HZ)[0]
+    if outside.size and outside[-1] == len(error) - 1:
+        raise RuntimeError(f"no settling to {target / 1e6:.1f} MHz within {SETTLE_CYCLES} cycles")
+    last = times[outside[-1]] if outside.size else written
+    return last - written, loop
+
+
+def settle_rows(plant, seed=1):
+    up, loop = settle_time(plant, 1710e6, 1785e6, seed)
+    band_up = loop.controls.band
+    down, loop = settle_time(plant, 1785e6, 1710e6, seed)
+    band_down = loop.controls.band
+    return [("1710 to 1785 MHz", round(up * 1e6, 2)),
+            ("1785 to 1710 MHz", round(down * 1e6, 2)),
+            ("bands", f"{band_up}, {band_down}"),
+            ("worst", round(max(up, down) * 1e6, 2))]
+
+
+# ------------------------------------------------------------------------------
+# Gain trim
+# ------------------------------------------------------------------------------
+
+def train(plant, seed, start=42, carrier=CALIBRATION, jitter_s=DEVICE_JITTER_S, **options):
+    """A loop locked at the calibration channel and trimmed from a start code."""
+    loop = events.lock(plant, carrier, seed=seed, jitter_s=jitter_s, **options)
+    loop.trim = start
+    loop.controls.trim = start
+    cycles = 0
+    while loop.sequence == "TRAIN" and cycles < TRIM_LIMIT_CYCLES:
+        loop.step()
+        cycles += 1
+    if loop.sequence == "TRAIN":
+        raise RuntimeError(f"trim still running after {TRIM_LIMIT_CYCLES} cycles")
+    if not (loop.trim_valid or loop.trim_out_of_range):
+        raise RuntimeError(f"training left for {loop.sequence} after {cycles} cycles"
+                           + (", lock lost" if loop.lock_lost else ""))
+    return loop, cycles
+
+
+def channel_mismatch(loop, carrier):
+    """Mismatch at a channel with the trim scaled as a channel write scales it."""
+    n = 2 * carrier / loop.model.f_ref
+    gain = (loop.calibration_trim + events.TRIM_MIDPOINT) * (loop.calibration_n / n) ** 3
+    code = int(round(gain - events.TRIM_MIDPOINT))
+    if not 0 <= code < events.TRIM_CODES:
+        return code, math.nan
+    return code, loop.model.mismatch(code, 2 * carrier)
+
+
+def trim_rows(plant):
+    rows = []
+    worst = 0.0
+    for seed in TRIM_SEEDS:
+        loop, cycles = train(plant, seed)
+        if loop.trim_out_of_range:
+            rows.append((f"seed {seed}", "trim_out_of_range"))
+            worst = math.nan
+            continue
+        figures = []
+        for carrier in plant_module.channels():
+            code, mismatch = channel_mismatch(loop, carrier)
+            figures.append(f"{carrier / 1e6:g} MHz code {code} {100 * mismatch:+.2f} %")
+            worst = max(worst, abs(100 * mismatch))
+        duration = cycles * loop.model.period * 1e6
+        rows.append((f"seed {seed}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
+                                     + ", ".join(figures)))
+    model = events.Model(plant)
+    rows.append(("matched trim at 1747.5 MHz", round(model.matched_trim(2 * CALIBRATION), 2)))
+    rows.append(("worst", round(worst, 2)))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# GMSK
+# ------------------------------------------------------------------------------
+
+def burst_run(plant, bits, two_point=True, switch_bit=None, jitter_s=0.0, seed=1,
+              carrier=CALIBRATION):
+    model = events.Model(plant)
+    loop = locked_loop(plant, carrier, seed=seed, jitter_s=jitter_s, trim=matched_code(model))
+    loop.highpass = two_point
+    loop.start_burst(bits)
+    total = (len(bits) + gmsk.SPAN_BITS) * gmsk.CYCLES_PER_BIT
+    rows = []
+    if switch_bit is not None:
+        rows += loop.run(switch_bit * gmsk.CYCLES_PER_BIT, record=True)
+        loop.request_mode(not two_point)
+        total -= switch_bit * gmsk.CYCLES_PER_BIT
+    rows += loop.run(total, record=True)
+    return loop, rows
+
+
+def phase_error(plant, bits, two_point=True, jitter_s=DEVICE_JITTER_S, seed=1):
+    """rms phase error (deg) over the measured bits, delay found by search."""
+    loop, rows = burst_run(plant, bits, two_point=two_point, jitter_s=jitter_s, seed=seed)
+    times, phase = carrier_phase(rows, loop.n_word / mash.ONE)
+    times = times - times[0]
+    bit_time = gmsk.CYCLES_PER_BIT / loop.model.f_ref
+    first, last = MEASURED_BITS
+    span = (times >= first * bit_time) & (times <= last * bit_time)
+
+    def error(delay_cycles):
+        ideal = gmsk.ideal_phase(bits, times[span] - delay_cycles / loop.model.f_ref)
+        return gmsk.rms_phase_error_deg(times[span], phase[span], ideal)
+
+    # delay by a coarse then a fine search, in reference cycles
+    coarse = min((error(delay), delay) for delay in np.arange(0.0, DELAY_SEARCH_CYCLES, 1.0))
+    fine = min((error(delay), delay) for delay in coarse[1] + np.arange(-1.0, 1.0001, 0.1))
+    return fine[0], fine[1] / loop.model.f_ref
+
+
+def gmsk_rows(plant, seed=1):
+    bits = random_bits(BURST_BITS)
+    two_point, delay = phase_error(plant, bits, True, seed=seed)
+    low_pass, delay_low = phase_error(plant, bits, False, seed=seed)
+    return ([("two-point", round(two_point, 3)), ("delay (ns)", round(delay * 1e9, 2))],
+            [("low-pass", round(low_pass, 3)), ("delay (ns)", round(delay_low * 1e9, 2))])
+
+
+def mode_switch_rows(plant):
+    """Largest carrier frequency change that a mode switch makes in a burst.
+
+    A run that switches mode at bit 74 is compared with a run that stays in
+    the first mode. Both share one MASH sequence, so the difference of their
+    cycle-averaged frequencies holds the switch alone.
+    """
+    bits = random_bits(BURST_BITS)
+    rows = []
+    worst = 0.0
+    for two_point, name in ((True, "two-point to low-pass"), (False, "low-pass to two-point")):
+        loop, switched = burst_run(plant, bits, two_point, switch_bit=SWITCH_BIT)
+        if loop.mode_request is not None or loop.highpass == two_point:
+            raise RuntimeError(f"{name}: the mode did not change")
+        _, steady = burst_run(plant, bits, two_point)
+        _, f_switched = cycle_frequency(switched)
+        _, f_steady = cycle_frequency(steady)
+        difference = np.abs(f_switched - f_steady) / 2
+        rows.append((f"{name} (kHz)", round(np.max(difference) / 1e3, 2)))
+        worst = max(worst, np.max(difference))
+    rows.append(("worst", round(worst / 1e3, 2)))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Fractional spur
+# ------------------------------------------------------------------------------
+
+def phase_spectrum(phase, f_ref):
+    """Single-tone level (dBc) of each bin of a carrier phase record.
+
+    A flat-top window keeps a tone between bins within 0.1 dB, and a tone
+    of phase amplitude beta reads 20 log(beta / 2), the level of each of its
+    sidebands.
+    """
+    phase = np.asarray(phase, dtype=float)
+    count = phase.size
+    cycles = np.arange(count)
+    trend = np.polyfit(cycles, phase, 1)
+    phase = phase - np.polyval(trend, cycles)
+
+    angle = 2 * np.pi * cycles / count
+    window = (0.21557895 - 0.41663158 * np.cos(angle) + 0.277263158 * np.cos(2 * angle)
+              - 0.083578947 * np.cos(3 * angle) + 0.006947368 * np.cos(4 * angle))
+    spectrum = np.fft.rfft(phase * window)
+    amplitude = 2 * np.abs(spectrum) / window.sum()
+    frequency = np.fft.rfftfreq(count, 1 / f_ref)
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitude / 2)
+    return frequency, level
+
+
+def largest_spur(frequency, level, band=SPUR_BAND_HZ):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not np.any(inside):
+        raise ValueError("no spectrum bin inside the spur band")
+    index = np.flatnonzero(inside)[np.argmax(level[inside])]
+    return frequency[index], level[index]
+
+
+def spur_rows(plant, seed=1):
+    loop = locked_loop(plant, SPUR_CARRIER, seed=seed, trim=matched_code(events.Model(plant)))
+    rows = loop.run(SPUR_CYCLES, record=True)
+    _, phase = carrier_phase(rows, loop.n_word / mash.ONE)
+    frequency, level = phase_spectrum(phase, loop.model.f_ref)
+    offset, worst = largest_spur(frequency, level)
+    inside = (frequency >= SPUR_BAND_HZ[0]) & (frequency <= SPUR_BAND_HZ[1])
+    resolution = loop.model.f_ref / SPUR_CYCLES
+    return [(f"{SPUR_CARRIER / 1e6:g} MHz", round(worst, 1)),
+            ("offset (kHz)", round(offset / 1e3, 1)),
+            ("median bin (dBc)", round(float(np.median(level[inside])), 1)),
+            ("resolution (kHz)", round(resolution / 1e3, 3))]
+
+
+# ------------------------------------------------------------------------------
+# Step responses
+# ------------------------------------------------------------------------------
+
+def step_record(loop, before, after):
+    """Responses against time from the step, less their means before it."""
+    data = events.records(before + after)
+    frequency = 2 * loop.carrier
+    less_mash = data["t_err"] - data["known_phase"] / frequency
+    count = len(before)
+    return {"time": data["time"] - data["time"][count],
+            "t_err": data["t_err"] - np.mean(data["t_err"][:count]),
+            "t_err_less_mash": less_mash - np.mean(less_mash[:count]),
+            "vtune": data["vtune"] - np.mean(data["vtune"][:count])}
+
+
+def phase_step_response(plant, step_s=0.5e-9, carrier=CALIBRATION, cycles=STEP_CYCLES, seed=1, band=None):
+    """Time error and vtune after the reference moves later by step_s, from lock.
+
+    t_err_less_mash takes out the known MASH phase of each edge, as the loop
+    bench does with its moduli. Every trace is taken less its mean over the
+    cycles before the step. A given band skips the band search.
+    """
+    loop = locked_loop(plant, carrier, seed=seed, trim=matched_code(events.Model(plant)), band=band)
+    before = loop.run(STEP_BEFORE_CYCLES - 1, record=True)
+    before += loop.run(1, record=True, period=loop.model.period + step_s)
+    after = loop.run(cycles, record=True)
+    return step_record(loop, before, after)
+
+
+def frequency_step_response(plant, words=3226, carrier=CALIBRATION, cycles=STEP_CYCLES, seed=1, band=None):
+    """Time error and vtune after the channel word steps by words, from lock."""
+    loop = locked_loop(plant, carrier, seed=seed, trim=matched_code(events.Model(plant)), band=band)
+    before = loop.run(STEP_BEFORE_CYCLES, record=True)
+    loop.n_frac += words
+    loop.n_int += loop.n_frac >> mash.FRACTION_BITS
+    loop.n_frac &= mash.FRACTION_MASK
+    after = loop.run(cycles, record=True)
+    return step_record(loop, before, after)
+
+
+def settle_fraction(record, fraction=0.1, key="t_err_less_mash", average=16):
+    """Time after which the averaged response stays within a fraction of its peak."""
+    values = np.convolve(record[key], np.ones(average) / average, mode="valid")
+    final = np.mean(values[-average:])
+    deviation = np.abs(values - final)
+    limit = fraction * np.max(deviation)
+    outside = np.flatnonzero(deviation > limit)
+    return record["time"][outside[-1] + average - 1] if outside.size else 0.0
+
+
+def step_rows(plant):
+    phase = phase_step_response(plant)
+    frequency = frequency_step_response(plant)
+    after = phase["time"] >= 0
+    return ([("first time error (ps)", round(1e12 * phase["t_err_less_mash"][after][0], 1)),
+             ("within 10 % (us)", round(settle_fraction(phase) * 1e6, 2))],
+            [("vtune step (mV)", round(1e3 * np.mean(frequency["vtune"][-32:]), 3)),
+             ("within 10 % (us)", round(settle_fraction(frequency, key="vtune") * 1e6, 2))])
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+def plain(rows):
+    return [(label, float(value) if isinstance(value, np.floating) else value)
+            for label, value in rows]
+
+
+def time_rows(plant, seed=1):
+    rows = collections.OrderedDict()
+    rows["settle_us"] = settle_rows(plant, seed)
+    rows["gain_mismatch_pct"] = trim_rows(plant)
+    rows["mode_switch_khz"] = mode_switch_rows(plant)
+    rows["gmsk_phase_error_deg"], rows["gmsk_phase_error_low_pass_deg"] = gmsk_rows(plant, seed)
+    rows["fractional_spur_dbc"] = spur_rows(plant, seed)
+    rows["phase_step_response"], rows["frequency_step_response"] = step_rows(plant)
+    return collections.OrderedDict((name, plain(figures)) for name, figures in rows.items())
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        corner = plant_module.load_plant(sys.argv[1])
+    else:
+        corner = plant_module.typical_plant()
+    started = time.process_time()
+    for name, figures in time_rows(corner).items():
+        for label, value in figures:
+            print(f"{name:32s} {label:32s} {value}")
+    print(f"cpu_s {time.process_time() - started:.1f}")

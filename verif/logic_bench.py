@@ -1,0 +1,922 @@
+# ==============================================================================
+# logic_bench.py       logic top closed around the phase-domain model
+# ==============================================================================
+
+import copy
+import heapq
+import json
+import math
+import os
+import sys
+import time
+import traceback
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import events   # noqa: E402
+import gmsk     # noqa: E402
+import mash     # noqa: E402
+import plant as plant_module   # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+F_REF            = 130e6
+REF_PS           = 1e12 / F_REF
+HALF_REF_PS      = 3846
+PLANT_DELAY_PS   = 2000
+CALL_AHEAD_PS    = 1600
+READ_DELAY_PS    = 1
+
+ADDR_CHANNEL     = 0x0
+ADDR_CONTROL     = 0x1
+ADDR_ICP_LOW     = 0x2
+ADDR_ICP_HIGH    = 0x3
+ADDR_TRIM        = 0x4
+ADDR_WINDOW      = 0x5
+ADDR_STATUS      = 0x6
+ADDR_DAC_DELAY   = 0x7
+
+CONTROL_START      = 0x01
+CONTROL_LOW_PASS   = 0x02
+CONTROL_MODULATION = 0x04
+
+STATE_RELEASE    = 3
+STATE_TRAIN      = 5
+STATE_READY      = 6
+
+VTUNE_LOW        = 0.35
+VTUNE_HIGH       = 0.85
+PHASE_ERROR_DEG  = 5.0
+TRIM_TOLERANCE   = 0.025
+HOLDOVER_HZ      = 1e6
+LOSS_EDGES       = 2
+MODE_WORDS       = 200
+
+# The product window is +-0.007 oscillator cycles, which uses about one
+# reference cycle in 300 and needs some 70,000 cycles a decision. The bench
+# opens it to +-0.25 cycles so a decision takes about 1,500 cycles.
+BENCH_WINDOW     = 262144
+
+BURST_BITS       = 16
+BURST_SEED       = 7
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def carrier_phase(phases, n, start_cycle=0):
+    """Carrier phase in radians from oscillator phases at reference edges.
+
+    phases are absolute oscillator phases in cycles, one a reference cycle,
+    and n is the channel's division ratio. The carrier is half the oscillator.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 3 or not np.all(np.isfinite(phases)):
+        raise ValueError("oscillator phases must be 3 or more finite values")
+    if not (math.isfinite(n) and n > 0):
+        raise ValueError(f"division ratio must be positive, not {n!r}")
+    cycles = start_cycle + np.arange(phases.size)
+    return math.pi * (phases - n * cycles)
+
+
+def burst_phase_error_deg(times, phase, bits, delays):
+    """Smallest rms phase error over candidate delays, and the delay.
+
+    times are seconds from the first bit's request, phase the carrier phase
+    in radians at those times, delays the candidate latencies in seconds.
+    """
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if len(bits) == 0:
+        raise ValueError("burst has no bits")
+    if len(delays) == 0:
+        raise ValueError("no delay to try")
+    best = None
+    for delay in delays:
+        shifted = times - delay
+        ideal = gmsk.ideal_phase(bits, shifted)
+        error = gmsk.rms_phase_error_deg(shifted, phase, ideal)
+        if best is None or error < best[0]:
+            best = (error, delay)
+    return best
+
+
+def fitted_burst_error_deg(times, phase, bits):
+    """rms phase error with the latency found coarse then fine, in reference cycles."""
+    period = 1 / F_REF
+    span = (gmsk.SPAN_BITS + 2) * gmsk.CYCLES_PER_BIT
+    coarse = burst_phase_error_deg(times, phase, bits, [c * period for c in range(0, span, 30)])
+    centre = int(round(coarse[1] / period))
+    fine = [c * period for c in range(max(centre - 30, 0), centre + 31)]
+    return burst_phase_error_deg(times, phase, bits, fine)
+
+
+def edges_between(edge_times, start, stop):
+    """clk_div edges in (start, stop], edge_times rising."""
+    if stop < start:
+        raise ValueError("the interval ends before it starts")
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edge times must be finite")
+    if np.any(np.diff(edges) < 0):
+        raise ValueError("edge times must rise")
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def worst_deviation(values, centre=0.0):
+    """The value furthest from centre, keeping its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("no finite values")
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def scaled_trim(code, n_calibration, n):
+    """Trim code for a new channel, or None outside 0..127."""
+    if not (0 <= code < events.TRIM_CODES) or n <= 0 or n_calibration <= 0:
+        raise ValueError("trim code or division ratio out of range")
+    gain = (code + events.TRIM_MIDPOINT) * (n_calibration / n) ** 3
+    scaled = math.floor(gain - events.TRIM_MIDPOINT + 0.5)
+    if not 0 <= scaled < events.TRIM_CODES:
+        return None
+    return scaled
+
+
+def channel_register(carrier):
+    n_int, n_frac = mash.channel_word(2 * carrier / F_REF)
+    return (n_int << mash.FRACTION_BITS) | n_frac
+
+
+# ------------------------------------------------------------------------------
+# Plants
+# ------------------------------------------------------------------------------
+
+def bench_plant(kmod_scale=1.0, pump_scale=1.0):
+    """Typical plant with Kmod and both pump currents scaled."""
+    plant = copy.deepcopy(plant_module.typical_plant())
+    plant["kmod"] *= kmod_scale
+    pump = plant["pump"]
+    pump["icp_full"] *= pump_scale
+    pump["icp_training"] *= pump_scale
+    for name in ("charge_full", "charge_training"):
+        pump[name]["q"] = [value * pump_scale for value in pump[name]["q"]]
+    return plant
+
+
+def matched_code(model, band, carrier):
+    f_osc = 2 * carrier
+    return int(round(model.matched_trim(f_osc)))
+
+
+# ------------------------------------------------------------------------------
+# Bench around the logic top
+# ------------------------------------------------------------------------------
+
+class Bench:
+    """The logic top and the plant, one plant call a reference cycle.
+
+    Plant time t maps to simulator time base + PLANT_DELAY_PS + t. The call
+    for reference edge k runs just after the logic has taken that edge, so
+    it sees the controls as the analog does. A divider edge that comes
+    before reference edge k is predicted CALL_AHEAD_PS before that edge
+    from the plant's phase and clocked into the logic then, and the call
+    takes the logic's modulus and DAC code after it. Later edges return the
+    present values, and the logic's values after them are put into the
+    plant before the next prediction.
+    """
+
+    def __init__(self, dut, plant, jitter_s=0.0, seed=1):
+        from cocotb.utils import get_sim_time
+
+        self.dut = dut
+        self.get_sim_time = get_sim_time
+        self.model = events.Model(plant, jitter_s=jitter_s, seed=seed)
+        self.state = events.PlantState(self.model.preset)
+        self.controls = events.Controls(preset=True, pump_enable=False)
+        self.base = (int(get_sim_time("ps")) // 1000 + 10) * 1000
+
+        self.queue = []
+        self.serial = 0
+        self.call_index = 0
+        self.reference_on = True
+        self.clk_div_high = False
+        self.div_serial = 0
+
+        # plant results per call
+        self.lead = False
+        self.in_window = False
+        self.results = {}
+        self.pending = []
+        self.patch = None
+        self.readouts = []
+        self.early = []
+        self.stale_edges = 0
+        self.clamped_edges = 0
+
+        # records
+        self.edge_times = []
+        self.reference_times = []
+        self.phases = []
+        self.vtunes = []
+        self.frequencies = []
+        self.monitors = []
+
+        # register and bit traffic
+        self.writes = []
+        self.write_active = False
+        self.bits = []
+        self.bit_index = 0
+        self.tx_valid = False
+        self.first_bit_call = None
+
+        for name in ("clk_ref", "clk_div", "lead", "in_window", "tx_data", "tx_valid",
+                     "reg_we", "reg_addr", "reg_wdata"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 0
+
+        self.push(self.call_time(0), "call", 0)
+        self.push(self.reference_time(0), "ref_rise", 0)
+
+    # times
+    def reference_time(self, k):
+        return self.base + PLANT_DELAY_PS + int(round(k * REF_PS))
+
+    def call_time(self, k):
+        return self.reference_time(k) + READ_DELAY_PS
+
+    def to_sim(self, plant_time):
+        return self.base + PLANT_DELAY_PS + int(round(plant_time * 1e12))
+
+    def push(self, when, kind, payload=None):
+        self.serial += 1
+        heapq.heappush(self.queue, (when, self.serial, kind, payload))
+
+    # signals
+    def read(self, name, signed=False):
+        return self.peek(name, signed)
+
+    def peek(self, path, signed=False):
+        handle = self.dut
+        for part in path.split("."):
+            handle = getattr(handle, part)
+        value = handle.value
+        if not hasattr(value, "to_unsigned"):
+            return int(value)
+        return value.to_signed() if signed else value.to_unsigned()
+
+    def write(self, address, value):
+        self.writes.append((address, value))
+
+    def start_burst(self, bits):
+        self.bits = list(bits)
+        self.bit_index = 0
+        self.first_bit_call = None
+
+    # --------------------------------------------------------------------------
+    # Event loop
+    # --------------------------------------------------------------------------
+
+    async def run(self, cycles, until=None):
+        """Run reference cycles, or fewer once until(bench) holds after a call."""
+        from cocotb.triggers import Timer
+
+        stop = self.call_index + cycles
+        while True:
+            when, _, kind, payload = self.queue[0]
+            if kind == "call" and payload >= stop:
+                return False
+            heapq.heappop(self.queue)
+            now = int(self.get_sim_time("ps"))
+            if when > now:
+                await Timer(when - now, unit="ps")
+            if kind == "call":
+                self.plant_call(payload)
+                if until is not None and until(self):
+                    return True
+            elif kind == "predict":
+                self.predict(payload)
+            elif kind == "ref_rise":
+                self.reference_rise(payload)
+            elif kind == "ref_fall":
+                self.reference_fall(payload)
+            elif kind == "div_rise":
+                await self.divider_rise(payload)
+            elif kind == "div_fall":
+                if payload == self.div_serial and self.clk_div_high:
+                    self.dut.clk_div.value = 0
+                    self.clk_div_high = False
+
+    async def run_until(self, condition, limit):
+        """Run until condition holds, at most limit cycles; the cycles used or None."""
+        first = self.call_index
+        met = await self.run(limit, until=condition)
+        return self.call_index - first if met else None
+
+    # --------------------------------------------------------------------------
+    # Plant call
+    # --------------------------------------------------------------------------
+
+    def divider_readout(self, edge_time):
+        if self.readouts:
+            modulus, code = self.readouts.pop(0)
+            self.early.append(True)
+            return mash.division(modulus), code
+        self.early.append(False)
+        return self.state.division, self.state.dac_code
+
+    def apply_patch(self, start):
+        edge_time, apply_from, modulus, code, trim, band = self.patch
+        self.patch = None
+        model, state = self.model, self.state
+        state.division = mash.division(modulus)
+        change = (code - state.dac_code) * model.lsb(trim)
+        rest = start - apply_from
+        if change and rest > 0:
+            decay = math.exp(-rest / model.dac_tau)
+            f_band = model.band_frequency(band, state.v[2])
+            state.vmod += change * (1 - decay)
+            state.phase += model.kmod_at(f_band) * change * (rest - model.dac_tau * (1 - decay))
+        state.dac_code = code
+        state.dac_target = code * model.lsb(trim)
+
+    def predict(self, k):
+        """Clock in the divider edges that come before reference edge k."""
+        model, state = self.model, self.state
+        if self.patch is not None:
+            self.apply_patch(k / F_REF)
+        if state.held or state.phase < state.division:
+            return
+        band = self.read("band")
+        vtune = model.preset if self.read("vtune_preset") else state.v[2]
+        f_band = model.band_frequency(band, vtune)
+        frequency = f_band + model.kmod_at(f_band) * state.vmod
+        phase = state.phase
+        now = int(self.get_sim_time("ps"))
+        while phase >= state.division:
+            phase -= state.division
+            when = max(self.to_sim(k / F_REF - phase / frequency), now + 1)
+            self.push(when, "div_rise", (None, None, None, None, "early"))
+            now = when
+
+    def plant_call(self, k):
+        state, controls = self.state, self.controls
+        start = k * (1 / F_REF)
+
+        controls.band = self.read("band")
+        controls.icp = self.read("icp")
+        controls.preset = bool(self.read("vtune_preset"))
+        controls.restart = bool(self.read("div_restart"))
+        controls.pump_enable = bool(self.read("pump_enable")) and self.reference_on
+        controls.trim = self.read("dac_trim")
+
+        if self.patch is not None:
+            self.stale_edges += 1
+            self.apply_patch(start)
+
+        self.early = []
+        state.time = start
+        edges, lead, in_window = events.plant_cycle(self.model, state, controls,
+                                                    self.divider_readout)
+        if self.readouts:
+            self.stale_edges += len(self.readouts)
+            self.readouts = []
+        late = [edge for edge, early in zip(edges, self.early) if not early]
+        if len(late) > 1:
+            self.stale_edges += len(late) - 1
+
+        # divider edges after the reference edge into the simulator
+        now = int(self.get_sim_time("ps"))
+        for index, edge in enumerate(late):
+            when = self.to_sim(edge)
+            if when <= now:
+                self.clamped_edges += 1
+                when = now + 1
+            apply_from = max(edge, start)
+            last = "last" if index == len(late) - 1 else ""
+            self.push(when, "div_rise", (edge, apply_from, controls.trim, controls.band, last))
+            now = when
+
+        self.results[k] = (lead, in_window)
+        self.phases.append(state.absolute_phase())
+        self.vtunes.append(state.v[2])
+        f_band = self.model.band_frequency(controls.band, state.v[2])
+        self.frequencies.append(f_band + self.model.kmod_at(f_band) * state.vmod)
+        self.call_index = k + 1
+        self.push(self.reference_time(k + 1) - CALL_AHEAD_PS, "predict", k + 1)
+        self.push(self.call_time(k + 1), "call", k + 1)
+        for monitor in self.monitors:
+            monitor(self, k)
+
+    # --------------------------------------------------------------------------
+    # Clocks
+    # --------------------------------------------------------------------------
+
+    def reference_rise(self, k):
+        dut = self.dut
+        if self.reference_on:
+            if self.tx_valid and self.read("tx_request"):
+                if self.first_bit_call is None:
+                    self.first_bit_call = k
+                self.bit_index += 1
+            dut.clk_ref.value = 1
+            self.reference_times.append(self.reference_time(k))
+        self.push(self.reference_time(k) + HALF_REF_PS, "ref_fall", k)
+        self.push(self.reference_time(k + 1), "ref_rise", k + 1)
+
+    def reference_fall(self, k):
+        dut = self.dut
+        dut.clk_ref.value = 0
+        lead, in_window = self.results.pop(k, (False, False))
+        if not self.reference_on:
+            lead = in_window = False
+        dut.lead.value = int(lead)
+        dut.in_window.value = int(in_window)
+
+        # one register write a cycle, strobed for one cycle
+        if self.write_active:
+            dut.reg_we.value = 0
+            self.write_active = False
+        elif self.writes and self.reference_on:
+            address, value = self.writes.pop(0)
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = value
+            dut.reg_we.value = 1
+            self.write_active = True
+
+        # bits
+        if self.bit_index < len(self.bits):
+            dut.tx_valid.value = 1
+            dut.tx_data.value = int(self.bits[self.bit_index])
+            self.tx_valid = True
+        else:
+            dut.tx_valid.value = 0
+            self.tx_valid = False
+
+    async def divider_rise(self, payload):
+        from cocotb.triggers import Timer
+
+        edge, apply_from, trim, band, last = payload
+        dut = self.dut
+        if self.clk_div_high:
+            dut.clk_div.value = 0
+            await Timer(READ_DELAY_PS, unit="ps")
+        dut.clk_div.value = 1
+        self.clk_div_high = True
+        self.div_serial += 1
+        self.edge_times.append(int(self.get_sim_time("ps")))
+        self.push(int(self.get_sim_time("ps")) + HALF_REF_PS, "div_fall", self.div_serial)
+        await Timer(READ_DELAY_PS, unit="ps")
+        modulus, code = self.read("modulus"), self.read("dac_code", signed=True)
+        if last == "early":
+            self.readouts.append((modulus, code))
+        elif last:
+            self.patch = (edge, apply_from, modulus, code, trim, band)
+
+    # --------------------------------------------------------------------------
+    # Sequences
+    # --------------------------------------------------------------------------
+
+    async def reset(self, cycles=8):
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+        await self.run(4)
+
+    async def settle_writes(self):
+        while self.writes or self.write_active:
+            await self.run(1)
+
+    def sequencer_state(self):
+        return self.peek("sequencer.state")
+
+    def carrier_error(self, first, last, n):
+        return carrier_phase(self.phases[first:last], n, first)
+
+
+# ------------------------------------------------------------------------------
+# Scenarios
+# ------------------------------------------------------------------------------
+
+class Result:
+    def __init__(self, name, description):
+        self.name = name
+        self.description = description
+        self.passed = False
+        self.figures = {}
+        self.notes = []
+        self.cycles = 0
+
+    def check(self, condition, note):
+        if not condition:
+            self.notes.append(note)
+        return condition
+
+    def as_dict(self):
+        return {"name": self.name, "description": self.description, "passed": self.passed,
+                "figures": self.figures, "notes": self.notes, "cycles": self.cycles}
+
+
+def burst_bits(count=BURST_BITS, seed=BURST_SEED):
+    return [int(bit) for bit in np.random.default_rng(seed).integers(0, 2, count)]
+
+
+async def power_up(bench, carrier, control=CONTROL_START, window=BENCH_WINDOW, trim=None):
+    """Reset, channel and start; a forced trim is written once the band is set."""
+    await bench.reset()
+    bench.write(ADDR_WINDOW, window)
+    if trim is not None:
+        bench.write(ADDR_TRIM, trim)
+    bench.write(ADDR_CHANNEL, channel_register(carrier))
+    bench.write(ADDR_CONTROL, control)
+    await bench.settle_writes()
+
+
+async def lock_with_forced_trim(bench, carrier, result, code=None, control=CONTROL_START):
+    """Power-up with the trim written valid during RELEASE, so TRAIN is skipped."""
+    await power_up(bench, carrier, control=control)
+    used = await bench.run_until(lambda b: b.sequencer_state() == STATE_RELEASE, 3000)
+    if not result.check(used is not None, "no RELEASE"):
+        return None
+    band = bench.read("band")
+    if code is None:
+        code = matched_code(bench.model, band, carrier)
+    bench.write(ADDR_TRIM, 0x80 | code)
+    used = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 4000)
+    result.figures["lock_cycles"] = bench.call_index
+    if not result.check(used is not None, "no READY after forced trim"):
+        return None
+    return band
+
+
+async def run_burst(bench, result, carrier, bits, tail=4):
+    """Send a burst and return its rms phase error, with lock kept."""
+    n = 2 * carrier / F_REF
+    losses = []
+    bench.monitors.append(lambda b, k: losses.append(k) if not b.read("locked") else None)
+    bench.start_burst(bits)
+    await bench.run((len(bits) + gmsk.SPAN_BITS + tail) * gmsk.CYCLES_PER_BIT)
+    bench.monitors.pop()
+    first = bench.first_bit_call
+    if not result.check(first is not None, "no bit taken"):
+        return None
+    last = len(bench.phases)
+    phase = bench.carrier_error(first, last, n)
+    times = (np.arange(last - first) + 1) / F_REF
+    error, delay = fitted_burst_error_deg(times, phase, bits)
+    result.figures["rms_phase_deg"] = round(error, 3)
+    result.figures["latency_cycles"] = int(round(delay * F_REF))
+    result.check(not losses, f"lock dropped in {len(losses)} cycles of the burst")
+    result.check(error < PHASE_ERROR_DEG, f"rms phase error {error:.2f} deg")
+    return error
+
+
+async def scenario_power_up(dut, result, carrier):
+    bench = Bench(dut, bench_plant(), seed=11)
+    await power_up(bench, carrier)
+    used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    result.check(used is not None, "no lock")
+    if used is not None:
+        result.figures["band"] = bench.read("band")
+        result.figures["lock_vtune"] = round(bench.vtunes[-1], 4)
+        result.check(VTUNE_LOW <= bench.vtunes[-1] <= VTUNE_HIGH, "lock vtune outside 0.35 to 0.85 V")
+    done = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 60000)
+    result.check(done is not None, "no READY after training")
+    code = bench.read("dac_trim")
+    f_osc = bench.frequencies[-1]
+    mismatch = bench.model.mismatch(code, f_osc)
+    result.figures.update(trim=code, mismatch=round(mismatch, 4),
+                          out_of_range=bench.read("trim_out_of_range"), mode=bench.read("mode"))
+    result.check(not bench.read("trim_out_of_range"), "trim_out_of_range")
+    result.check(abs(mismatch) <= TRIM_TOLERANCE, f"mismatch {mismatch:+.3f}")
+    bench.write(ADDR_CONTROL, CONTROL_START | CONTROL_MODULATION)
+    await bench.settle_writes()
+    await run_burst(bench, result, carrier, burst_bits(8))
+    result.cycles = bench.call_index
+    result.figures["stale_edges"] = bench.stale_edges
+
+
+async def scenario_band_sweep(dut, result, count):
+    bench = Bench(dut, bench_plant(), seed=12)
+    channels = plant_module.raster()
+    picks = [channels[int(round(i * (len(channels) - 1) / (count - 1)))] for i in range(count)]
+    await power_up(bench, picks[0], window=events.TRIM_WINDOW)
+    vtunes = []
+    for index, carrier in enumerate(picks):
+        if index:
+            bench.write(ADDR_CHANNEL, channel_register(carrier))
+            await bench.settle_writes()
+            await bench.run(2)
+        used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+        if not result.check(used is not None, f"no lock at {carrier / 1e6:.1f} MHz"):
+            continue
+        vtune = bench.vtunes[-1]
+        vtunes.append(vtune)
+        result.check(VTUNE_LOW <= vtune <= VTUNE_HIGH,
+                     f"vtune {vtune:.3f} V at {carrier / 1e6:.1f} MHz")
+    result.figures["channels"] = len(picks)
+    result.figures["locked"] = len(vtunes)
+    if vtunes:
+        result.figures["vtune_min"] = round(min(vtunes), 4)
+        result.figures["vtune_max"] = round(max(vtunes), 4)
+    result.cycles = bench.call_index
+
+
+async def scenario_channel_hop(dut, result):
+    bench = Bench(dut, bench_plant(), seed=13)
+    calibration = 1747.5e6
+    band = await lock_with_forced_trim(bench, calibration, result)
+    if band is None:
+        return
+    code = bench.read("dac_trim")
+    result.figures["trim_1747.5"] = code
+    for carrier in (1710e6, 1785e6):
+        bench.write(ADDR_CHANNEL, channel_register(carrier))
+        await bench.settle_writes()
+        used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+        if not result.check(used is not None, f"no lock at {carrier / 1e6:.1f} MHz"):
+            continue
+        expected = scaled_trim(code, 2 * calibration / F_REF, 2 * carrier / F_REF)
+        got = bench.read("dac_trim")
+        mismatch = bench.model.mismatch(got, bench.frequencies[-1])
+        label = f"{carrier / 1e6:g}"
+        result.figures[f"trim_{label}"] = got
+        result.figures[f"mismatch_{label}"] = round(mismatch, 4)
+        result.check(got == expected, f"trim {got} at {label} MHz, {expected} expected")
+        result.check(abs(mismatch) <= TRIM_TOLERANCE + 0.01, f"mismatch {mismatch:+.3f} at {label} MHz")
+        # the hop goes back to the calibration channel's code only by scaling
+        bench.write(ADDR_CHANNEL, channel_register(calibration))
+        await bench.settle_writes()
+        await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    result.cycles = bench.call_index
+
+
+async def scenario_reference_loss(dut, result):
+    bench = Bench(dut, bench_plant(), seed=14)
+    carrier = 1747.5e6
+    band = await lock_with_forced_trim(bench, carrier, result,
+                                       control=CONTROL_START | CONTROL_MODULATION)
+    if band is None:
+        return
+    trim = bench.read("dac_trim")
+    bench.start_burst(burst_bits(24))
+    await bench.run(4 * gmsk.CYCLES_PER_BIT)
+
+    # stop the reference for 10 us
+    stopped = bench.call_index
+    missing = bench.reference_time(stopped)
+    f_before = bench.frequencies[-1]
+    cut = []
+    ref_lost = []
+
+    def watch(b, k):
+        if not cut and not b.read("pump_enable"):
+            cut.append(int(b.get_sim_time("ps")))
+        if b.read("ref_lost"):
+            ref_lost.append(k)
+
+    bench.monitors.append(watch)
+    bench.reference_on = False
+    await bench.run(int(round(10e-6 * F_REF)))
+    f_holdover = worst_deviation(bench.frequencies[stopped:], f_before) - f_before
+    bench.reference_on = True
+    restart_seen = []
+    bench.monitors.append(lambda b, k: restart_seen.append(k) if b.read("div_restart") else None)
+    relock = await bench.run_until(lambda b: b.read("locked") == 1 and b.call_index > stopped + 1400, 4000)
+    bench.monitors.clear()
+
+    edges = edges_between(bench.edge_times, missing, cut[0]) if cut else None
+    result.figures.update(edges_to_cut=edges, ref_lost=bool(ref_lost),
+                          holdover_hz=round(f_holdover), relock_cycles=relock,
+                          trim_before=trim, trim_after=bench.read("dac_trim"),
+                          band_after=bench.read("band"))
+    result.check(edges is not None and edges <= LOSS_EDGES, f"pump cut after {edges} clk_div edges")
+    result.check(bool(ref_lost), "ref_lost never set")
+    result.check(abs(f_holdover) < HOLDOVER_HZ, f"holdover error {f_holdover / 1e3:.0f} kHz")
+    result.check(bool(restart_seen), "no divider restart on return")
+    result.check(relock is not None, "no relock")
+    result.check(bench.read("dac_trim") == trim, "trim moved")
+    result.cycles = bench.call_index
+
+
+async def scenario_lock_loss(dut, result):
+    bench = Bench(dut, bench_plant(), seed=15)
+    carrier = 1785e6
+    band = await lock_with_forced_trim(bench, carrier, result)
+    if band is None:
+        return
+    await bench.run(500)
+    # a 3 ns phase hit at the oscillator throws the edge out of the window
+    bench.state.phase += 3e-9 * bench.frequencies[-1]
+    lost = await bench.run_until(lambda b: b.read("lock_lost") == 1, 200)
+    relock = await bench.run_until(lambda b: b.read("locked") == 1, 5000)
+    result.figures.update(lost_after=lost, relock_cycles=relock, band_after=bench.read("band"),
+                          lock_vtune=round(bench.vtunes[-1], 4))
+    result.check(lost is not None, "lock_lost not set")
+    result.check(relock is not None, "no relock")
+    result.check(VTUNE_LOW <= bench.vtunes[-1] <= VTUNE_HIGH, "relock vtune out of range")
+    result.cycles = bench.call_index
+
+
+async def scenario_trim(dut, result, kmod_scale, start_code, pump_scale, seed):
+    plant = bench_plant(kmod_scale, pump_scale)
+    bench = Bench(dut, plant, jitter_s=1e-12, seed=seed)
+    await power_up(bench, 1747.5e6, trim=start_code)
+    used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    if not result.check(used is not None, "no lock"):
+        return
+    band = bench.read("band")
+    target = bench.model.matched_trim(bench.frequencies[-1])
+    done = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 70000)
+    code = bench.read("dac_trim")
+    mismatch = bench.model.mismatch(code, bench.frequencies[-1])
+    result.figures.update(band=band, start=start_code, matched=round(target, 1), trim=code,
+                          mismatch=round(mismatch, 4), valid=bench.peek("trim.trim_valid"),
+                          out_of_range=bench.read("trim_out_of_range"),
+                          train_cycles=done)
+    result.check(done is not None, "training did not end")
+    result.check(not bench.read("trim_out_of_range"), "trim_out_of_range")
+    result.check(abs(mismatch) <= TRIM_TOLERANCE, f"mismatch {mismatch:+.3f}")
+    result.cycles = bench.call_index
+
+
+async def scenario_trim_impossible(dut, result):
+    # Kmod at 2.5 times puts the match below code 0.
+    bench = Bench(dut, bench_plant(kmod_scale=2.5), jitter_s=1e-12, seed=16)
+    await power_up(bench, 1747.5e6)
+    used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    if not result.check(used is not None, "no lock"):
+        return
+    done = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 70000)
+    await bench.run(8)
+    code = bench.read("dac_trim")
+    result.figures.update(trim=code, out_of_range=bench.read("trim_out_of_range"),
+                          mode=bench.read("mode"), train_cycles=done,
+                          dac_enable=bench.read("dac_enable"))
+    result.check(done is not None, "training did not end")
+    result.check(bench.read("trim_out_of_range") == 1, "trim_out_of_range not set")
+    result.check(bench.read("mode") == 1, "low-pass mode not selected")
+    result.check(code == 0, f"trim left at {code}, the match lies below code 0")
+    result.cycles = bench.call_index
+
+
+async def scenario_mode_switch(dut, result):
+    bench = Bench(dut, bench_plant(), seed=17)
+    carrier = 1747.5e6
+    band = await lock_with_forced_trim(bench, carrier, result,
+                                       control=CONTROL_START | CONTROL_MODULATION)
+    if band is None:
+        return
+    switches = []
+    codes_after = []
+
+    def watch(b, k):
+        mode = b.peek("low_pass_div")
+        if mode and not switches:
+            switches.append(abs(b.peek("word", signed=True)))
+        if switches:
+            codes_after.append(b.read("dac_code", signed=True))
+
+    bench.monitors.append(watch)
+    bench.start_burst(burst_bits(24))
+    await bench.run(6 * gmsk.CYCLES_PER_BIT)
+    bench.write(ADDR_CONTROL, CONTROL_START | CONTROL_MODULATION | CONTROL_LOW_PASS)
+    lost = []
+    bench.monitors.append(lambda b, k: lost.append(k) if not b.read("locked") else None)
+    await bench.run(6 * gmsk.CYCLES_PER_BIT)
+    bench.monitors.clear()
+    result.figures.update(switched=bool(switches), word_at_switch=switches[0] if switches else None,
+                          mode=bench.read("mode"), dac_enable=bench.read("dac_enable"),
+                          nonzero_dac_after=sum(1 for code in codes_after[8:] if code))
+    result.check(bool(switches), "mode did not switch")
+    result.check(bool(switches) and switches[0] <= MODE_WORDS, "switched away from a zero word")
+    result.check(bench.read("mode") == 1, "mode status not low-pass")
+    result.check(bench.read("dac_enable") == 1, "DAC not held enabled")
+    result.check(not any(codes_after[8:]), "DAC code not zero in low-pass mode")
+    result.check(not lost, "lock dropped at the switch")
+    result.cycles = bench.call_index
+
+
+async def scenario_integer_burst(dut, result, carrier):
+    bench = Bench(dut, bench_plant(), seed=18)
+    band = await lock_with_forced_trim(bench, carrier, result,
+                                       control=CONTROL_START | CONTROL_MODULATION)
+    if band is None:
+        return
+    clipped = []
+    bench.monitors.append(lambda b, k: clipped.append(k) if b.peek("n_clipped") else None)
+    await run_burst(bench, result, carrier, burst_bits())
+    bench.monitors.clear()
+    result.figures["n_clipped"] = len(clipped)
+    result.check(not clipped, "datapath clipped N")
+    result.cycles = bench.call_index
+
+
+async def scenario_register_writes(dut, result):
+    bench = Bench(dut, bench_plant(), seed=19)
+    carrier = 1747.6e6
+    band = await lock_with_forced_trim(bench, carrier, result,
+                                       control=CONTROL_START | CONTROL_MODULATION)
+    if band is None:
+        return
+    trim = bench.read("dac_trim")
+    writes = [(ADDR_WINDOW, events.TRIM_WINDOW), (ADDR_ICP_LOW, 0x924924), (ADDR_ICP_HIGH, 0x924924),
+              (ADDR_DAC_DELAY, bench.model.dac_delay), (ADDR_STATUS, 0x6),
+              (ADDR_CONTROL, CONTROL_START | CONTROL_MODULATION)]
+
+    def burst_writes(b, k):
+        if b.first_bit_call is not None and k % 200 == 0 and k > b.first_bit_call + 500:
+            b.write(*writes[(k // 200) % len(writes)])
+
+    bench.monitors.append(burst_writes)
+    await run_burst(bench, result, carrier, burst_bits())
+    bench.monitors.clear()
+    await bench.settle_writes()
+    result.figures["trim_after"] = bench.read("dac_trim")
+    result.check(bench.read("dac_trim") == trim, "trim moved")
+    result.check(bench.read("mode") == 0, "mode left two-point")
+    result.cycles = bench.call_index
+
+
+# ------------------------------------------------------------------------------
+# Scenario table
+# ------------------------------------------------------------------------------
+
+TRIM_CASES = [(kmod, code, gain) for gain in (0.7, 1.46) for kmod in (1.1, 0.9) for code in (0, 42, 127)]
+
+
+def trim_name(kmod, code, gain):
+    return f"trim_{'plus' if kmod > 1 else 'minus'}10_code{code}_gain{gain:g}"
+
+
+SCENARIOS = {
+    "power_up_1710":    ("power-up to a burst at 1710 MHz, trained with the bench window",
+                         lambda dut, r: scenario_power_up(dut, r, 1710e6)),
+    "power_up_1747.5":  ("power-up to a burst at 1747.5 MHz, trained with the bench window",
+                         lambda dut, r: scenario_power_up(dut, r, 1747.5e6)),
+    "power_up_1785":    ("power-up to a burst at 1785 MHz, trained with the bench window",
+                         lambda dut, r: scenario_power_up(dut, r, 1785e6)),
+    "band_search":      ("band search and lock over 20 of the 374 channels, evenly spread",
+                         lambda dut, r: scenario_band_sweep(dut, r, 20)),
+    "channel_hop":      ("trim forced at 1747.5 MHz, hops to 1710 and 1785 MHz with (N_cal/N)^3",
+                         scenario_channel_hop),
+    "reference_loss":   ("reference stopped for 10 us during a burst and returned",
+                         scenario_reference_loss),
+    "lock_loss":        ("3 ns phase hit in lock, lock_lost and relock",
+                         scenario_lock_loss),
+    "trim_impossible":  ("Kmod x2.5 puts the match below code 0, low-pass fallback",
+                         scenario_trim_impossible),
+    "mode_switch":      ("two-point to low-pass request during a burst",
+                         scenario_mode_switch),
+    "burst_1754.8":     ("16-bit burst at 1754.8 MHz", lambda dut, r: scenario_integer_burst(dut, r, 1754.8e6)),
+    "burst_1755.0":     ("16-bit burst at 1755.0 MHz, N = 27 exactly",
+                         lambda dut, r: scenario_integer_burst(dut, r, 1755.0e6)),
+    "burst_1755.2":     ("16-bit burst at 1755.2 MHz", lambda dut, r: scenario_integer_burst(dut, r, 1755.2e6)),
+    "register_writes":  ("register writes every 200 cycles during a burst",
+                         scenario_register_writes),
+}
+
+for index, case in enumerate(TRIM_CASES):
+    kmod, code, gain = case
+    SCENARIOS[trim_name(*case)] = (
+        f"Kmod {'+' if kmod > 1 else '-'}10%, start code {code}, pump x{gain:g}, "
+        "MASH, 1 ps jitter, 160 ps offset, bench window",
+        lambda dut, r, case=case, index=index: scenario_trim(dut, r, case[0], case[1], case[2], 100 + index))
+
+
+# ------------------------------------------------------------------------------
+# cocotb entry
+# ------------------------------------------------------------------------------
+
+try:
+    import cocotb
+except ImportError:
+    cocotb = None
+
+if cocotb is not None:
+    @cocotb.test()
+    async def logic_scenarios(dut):
+        names = [name for name in os.environ.get("LOGIC_SCENARIOS", "").split(",") if name]
+        output = os.environ["LOGIC_RESULTS"]
+        rows = []
+        for name in names:
+            description, body = SCENARIOS[name]
+            result = Result(name, description)
+            started = time.process_time()
+            try:
+                await body(dut, result)
+                result.passed = not result.notes
+            except Exception as error:
+                result.notes.append(f"bench error: {error!r}")
+                result.notes.append(traceback.format_exc(limit=3))
+                result.passed = False
+            result.figures["cpu_s"] = round(time.process_time() - started, 1)
+            rows.append(result.as_dict())
+            with open(output, "w") as handle:
+                json.dump(rows, handle, indent=1)
