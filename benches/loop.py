@@ -44,6 +44,7 @@ PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
 MODULUS_LATENCY = 7               # clk_div edges from the step synchronizer to the modulus
 BOUNDARY_BITS = 17
+NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -361,7 +362,9 @@ wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe)
     slope, intercept = np.polyfit(errors, charges, 1)
     if slope <= 0:
         raise BenchError("pump charge does not rise with the PFD time error")
-    return -intercept / slope, slope, cpu
+    order = np.argsort(errors)
+    points = (np.array(errors)[order], np.array(charges)[order])
+    return -intercept / slope, slope, points, cpu
 
 
 def matched_trim(lsb, kmod):
@@ -630,6 +633,77 @@ def settle_figures(folder, vdd, n_final, end):
             "raw_drift": measure.lock_drift(errors), "t": t, "vtune": v[:, 2]}
 
 
+def error_record(folder, vdd, n_before, n_after, switch, start, end):
+    """Time errors less the MASH phase at every reference edge from start to end.
+
+    Moduli read before switch count against n_before, the rest against
+    n_after. A channel step moves N by 0.003 oscillator cycles, so a switch
+    placed one edge off shifts the record by about a picosecond.
+    """
+    t, v = measure.read_wrdata(os.path.join(folder, "settle.txt"))
+    ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
+    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
+    edges = ref_edges[(ref_edges > start) & (ref_edges < end - T_REF)]
+    errors = measure.pfd_time_errors(edges, div_edges)
+    paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in edges])
+    _, moduli, _ = edges_with_records(folder, paired)
+    n = np.where(paired < switch, n_before, n_after)
+    phase = np.concatenate(([0.0], np.cumsum(moduli[:-1] - n[:-1])))
+    return errors - phase / (n * F_REF)
+
+
+def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_points, filter_values):
+    """The model's plant from this bench's own block runs at the corner.
+
+    Only the preset band is benched here. The other bands are its curve moved
+    by whole nominal steps, which the model never selects because its runs
+    are released at the preset band as the settling runs are. The charge
+    table is the offset bench's three points, and the model carries it on at
+    the pump current beyond them.
+    """
+    vtune = np.round(np.arange(0.3, 0.9 + 1e-9, 0.1), 2)
+    preset = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], vtune - 0.6)
+              + fit["kmod"] * (vmod_zero - 0.6))
+    bands = [{"band": band, "vtune": vtune.tolist(),
+              "f_osc": (preset + (band - PRESET_BAND) * NOMINAL_BAND_STEP).tolist()} for band in range(16)]
+    trims = sorted(lsb)
+    errors, charges = charge_points
+    return {
+        "corner": setup["name"], "vdd": setup["vdd"], "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+        "f_ref": F_REF, "bands": bands, "kmod": fit["kmod"],
+        "dac": {"trim": [int(trim) for trim in trims], "lsb_v": [lsb[trim] for trim in trims],
+                "pole_hz": 1 / (2 * np.pi * pole_delay), "delay_cycles": int(dac_delay)},
+        "pump": {"icp_full": icp, "icp_training": icp / 8,
+                 "charge_full": {"t_err": errors.tolist(), "q": charges.tolist()},
+                 "charge_training": {"t_err": errors.tolist(), "q": (charges / 8).tolist()}},
+        "filter": {name: filter_values[name] for name in ("c1", "r2", "c2", "r3", "c3")},
+    }
+
+
+def model_agreement(plant, carrier, phase_run, channel_run):
+    """Model against the phase and channel runs, each in percent of its step.
+
+    Both responses are taken from the first reference edge with the pump
+    enabled and less their mean over the last 32 cycles. The phase step is
+    PHASE_STEP; the channel step's size is the model's peak time error.
+    """
+    import time_rows
+
+    settled = {}
+    for name, run, response in (
+            ("phase", phase_run, time_rows.phase_step_response(plant, step_s=PHASE_STEP, carrier=carrier,
+                                                               cycles=len(phase_run), band=PRESET_BAND)),
+            ("channel", channel_run, time_rows.frequency_step_response(plant, words=CHANNEL_STEP, carrier=carrier,
+                                                                       cycles=len(channel_run),
+                                                                       band=PRESET_BAND))):
+        model = response["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:][:len(run)]
+        settled[name] = (run - run[-32:].mean(), model - model[-32:].mean())
+    phase = measure.step_agreement(*settled["phase"], PHASE_STEP)
+    channel_model = settled["channel"][1]
+    channel = measure.step_agreement(*settled["channel"], np.max(np.abs(channel_model)))
+    return phase, channel, settled
+
+
 def averaged(t, v, span):
     """Mean of v over a sliding span, on a uniform grid."""
     grid = np.arange(t[0], t[-1], span / 64)
@@ -760,16 +834,23 @@ def main():
     vdd = setup["vdd"]
     cpu = {}
 
+    # The model bench's block runs import this script as "loop", so this
+    # running copy is registered under that name to keep one set of classes.
+    sys.modules.setdefault("loop", sys.modules[__name__])
+    import model_bench
+
     # block benches
     blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
                            "align": (alignment_bench, (setup,)),
-                           "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL))})
+                           "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL)),
+                           "filter": (model_bench.filter_bench, (setup,))})
     points, frequencies, cpu["osc_fit"] = blocks["osc"]
     lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
     ref_delay, div_delay, squarer_bias, cpu["align"] = blocks["align"]
     pole_delay, cpu["dac_step"] = blocks["dac_step"]
+    filter_values, cpu["filter"] = blocks["filter"]
     fit = fit_oscillator(points, frequencies)
-    lock_offset, charge_slope, cpu["offset"] = offset_bench(setup, ref_delay, vdd / 2)
+    lock_offset, charge_slope, charge_points, cpu["offset"] = offset_bench(setup, ref_delay, vdd / 2)
     print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps, pump gain {charge_slope * 1e6:.1f} uA")
     for (vtune, vmod), frequency in zip(points, frequencies):
         print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {frequency / 1e6:.2f} MHz")
@@ -843,6 +924,27 @@ def main():
     print(f"# low-pass step excursion {np.max(np.abs(low_pass - reference)) * 1e3:.3f} mV, "
           f"two-point {np.max(np.abs(two_point - reference)) * 1e3:.3f} mV")
     print(f"two_point_residual_pct = {residual:.2f}")
+
+    # model beside the phase and channel runs
+    plant = loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, charge_slope, charge_points,
+                       filter_values)
+    n_value = {name: values["N_A_INT"] + values["N_A_FRAC"] / STEPS for name, values in
+               (("a", parameters["phase"]), ("b", dict(N_A_INT=n_b[0], N_A_FRAC=n_b[1])))}
+    records = {
+        "phase": error_record(results["phase"][0], vdd, n_value["a"], n_value["a"], T_PHASE_END,
+                              T_RELEASE, T_PHASE_END),
+        "channel": error_record(results["channel"][0], vdd, n_value["a"], n_value["b"],
+                                T_RELEASE + MODULUS_LATENCY * T_REF, T_RELEASE, T_LOCK_END),
+    }
+    phase_error, channel_error, settled = model_agreement(plant, frequency / 2, records["phase"],
+                                                          records["channel"])
+    for name, (run, model) in settled.items():
+        print(f"# {name} step, run and model less their final means (ps), every 16th cycle:")
+        print("#   run   " + " ".join(f"{value * 1e12:.0f}" for value in run[::16]))
+        print("#   model " + " ".join(f"{value * 1e12:.0f}" for value in model[::16]))
+    print(f"# channel step's peak time error in the model {np.max(np.abs(settled['channel'][1])) * 1e12:.1f} ps")
+    print(f"phase_step_error_pct = {phase_error:.2f}")
+    print(f"frequency_step_error_pct = {channel_error:.2f}")
 
     # cycle run
     cycle = cycle_figures(folder, vdd, plan)

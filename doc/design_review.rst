@@ -28,15 +28,20 @@ the sign-off configuration.
        12 times it (C1 5.2 pF, R2 11.9 kΩ, C2 101 pF, R3 42 kΩ, C3 0.52 pF).
      - ``tests/test_loop_gain.py`` checks crossover, bandwidth, margin and
        peaking against the hand-worked case and that the missing 2π is
-       caught. The bandwidth and phase_margin rows need the model (not
-       built yet).
+       caught. The ``model`` bench prints bandwidth and phase_margin at the
+       lowest and highest channel of every band at each corner.
    * - DR-2
      - A sign-sign trim during GMSK bursts is blind under the MASH phase
        and walks to a rail.
      - high
      - Training state at an eighth of the pump current, using only
        reference cycles whose known MASH phase lies near the static offset.
-     - Not built yet (LMS, model and logic bench).
+     - The ``model`` bench trains with the MASH, 1 ps of device jitter and
+       the benched charge characteristic over three seeds at each corner
+       (gain_mismatch row). The ``logic`` bench trains the RTL around the
+       model from +10% and -10% at codes 0, 42 and 127 at 0.7 and 1.46
+       times the training gain (four of the twelve combinations, by CPU),
+       and ``tests/faults/lms_sign.patch`` is its planted fault.
    * - DR-3
      - Band overlap falls to 14% at slow because the cap_cmim bank moves
        and the MOS varactor does not.
@@ -52,13 +57,19 @@ the sign-off configuration.
        cells, released with a reference edge.
      - Restart on all four cells in ``circuits/div23_cml.spice`` and
        ``circuits/div23_tspc.spice``, shown by the ``divider`` bench. The
-       channel sweep of the band search is not built yet.
+       ``logic`` bench runs the RTL's search at 20 channels and checks the
+       released vtune. The sweep over all 374 channels at each corner is
+       not built yet.
    * - DR-5
      - The reference stops and the pump keeps driving DN to the rail.
      - medium
      - clk_div-domain detector clears the pump and the PFD directly.
-     - Not built yet (detector and logic bench). The PFD's enable input
-       clears both flip-flops.
+     - ``tests/test_rtl_logic.py`` (detector at 5.5, 7.7 and 9.1 ns) and
+       the ``logic`` bench's reference_loss case, which stops clk_ref for
+       10 µs in a burst and checks the pump is cut within two clk_div
+       cycles and the settled holdover within 1 MHz. The PFD's enable
+       input clears both flip-flops. The PFD and pump bench with the
+       reference stopped is not built yet.
    * - DR-6
      - A beta multiplier makes Icp·R2 ×1.48 at slow and ×0.72 at fast.
      - high
@@ -70,14 +81,18 @@ the sign-off configuration.
      - One trim code leaves ±6.5% across the band.
      - medium
      - Code scaled with N³ for a new channel (see SR-2 for the form).
-     - Not built yet (LMS and model).
+     - The ``model`` bench trains at 1747.5 MHz and prints the mismatch at
+       1710, 1747.5 and 1785 MHz with the scaled code (gain_mismatch row).
+       The ``logic`` bench's channel_hop case checks the RTL's scaled
+       codes.
    * - DR-8
      - 1755.0 MHz (N = 27.000) with a negative word wraps the fraction and
        steps the carrier by 65 MHz.
      - medium
      - Word added to the whole N before the split.
      - ``tests/test_rtl_datapath.py`` runs bursts at 1754.8, 1755.0 and
-       1755.2 MHz with negative words.
+       1755.2 MHz with negative words, and the ``logic`` bench runs GMSK
+       bursts at the three channels through the whole logic top.
    * - DR-9
      - A drawn 3.5 GHz waveform in the settling run costs hours.
      - medium
@@ -130,7 +145,9 @@ it stands.
      - Trim frozen while modulation is enabled, retrained at an eighth of
        the pump current between bursts. gain_mismatch is judged with the
        code used in a burst.
-     - Not built yet (LMS, model).
+     - Tracking in bursts is a register bit, off at reset. The ``logic``
+       bench's register_writes case checks that the trim holds through a
+       burst, and the model judges gain_mismatch with the trained code.
    * - SR-2
      - Scaling the trim code by (N_cal/N)³ ignores that code 0 is a gain
        of 0.6, so 1710 to 1785 MHz leaves 8% of error.
@@ -138,15 +155,19 @@ it stands.
      - Scale the gain, code + 63.5, then subtract 63.5 and round. A result
        outside 0 to 127 is trim_out_of_range. The model trains at one band
        edge and judges the other with the logic's code.
-     - Not built yet (LMS, model).
+     - ``tests/test_rtl_logic.py`` (test_trim_converges_and_scales) holds
+       the RTL's scaling to the formula, the ``logic`` bench's channel_hop
+       case checks it around the model, and the model uses the same form
+       for gain_mismatch at 1710 and 1785 MHz.
    * - SR-3
      - Two vtune ends hide a curved varactor, so a channel locked at
        0.35 V can have 0.66 MHz of bandwidth.
      - medium
      - Sweep vtune in 0.1 V steps and give the model the local slope at
        each channel's lock voltage, printing the worst bandwidth.
-     - The ``loop`` bench sweeps vtune in 0.1 V steps at the preset band
-       and fits a cubic. The model's use of the local slope is not built yet.
+     - The ``model`` bench sweeps vtune in 0.1 V steps in every band, and
+       the model takes the local slope of a cubic fit at each channel's
+       lock voltage for bandwidth and margin.
    * - SR-4
      - No window is defined between a modulus change and the 2/3 cells
        that read it, so one cell can read the next word.
@@ -171,7 +192,11 @@ it stands.
      - Bit-request output with a stated window, tx_data crossed safely
        from the reference clock, and the logic bench driving it from the
        reference.
-     - Not built yet (shaper and logic bench).
+     - tx_data and tx_valid are taken on clk_ref while tx_request is high
+       and cross through a four-entry FIFO with gray pointers.
+       ``tests/test_rtl_logic.py`` (test_bit_fifo_keeps_every_bit) sends 100
+       bits at two clock offsets with none lost or repeated, and the
+       ``logic`` bench drives its bursts from the reference side.
 
 3. Findings of the review of the first loop
 ===========================================
@@ -237,7 +262,9 @@ run. The table gives the fix and the test or run that covers it.
        at the preset band.
      - medium
      - Loop gain from the measured Kvco at each lock voltage.
-     - Not built yet (model).
+     - The ``model`` bench prints Kvco at the lock voltage and the loop-gain
+       factor beside bandwidth and phase_margin at the lowest and highest
+       channel of every band that holds a channel, at each corner.
    * - RV-6
      - The squarer's nodes and ref_in carried no capacitance, and the fast
        settling runs stopped on a time-step failure.
@@ -250,12 +277,19 @@ run. The table gives the fix and the test or run that covers it.
        half-period.
      - high
      - Half-period of 2 to 3 µs.
-     - Not built yet (model and logic).
+     - The logic and the model use 2.5 µs (325 reference cycles). The
+       ``model`` bench prints the correlation against half-period from 1
+       to 6 µs at the smallest and largest training gain at each corner
+       (training_correlation_min and _max).
    * - RV-8
      - One pump code per band cannot follow Kvco within the band.
      - high
      - Loop gain that follows the lock voltage.
-     - Not built yet (model).
+     - The ``model`` bench judges bandwidth and margin at the band-end
+       channels with the local Kvco, and prints the icp code that would
+       hold the gain in each third of the vtune range. The logic holds one
+       icp code a band from a register table; the reading of the locked
+       vtune that would choose among the thirds is not built.
    * - RV-9
      - The high-pass point led the low-pass point by about 26 ns.
      - high

@@ -102,7 +102,7 @@ class Model:
     """Constants of the plant at one corner, in the form the loop uses."""
 
     def __init__(self, plant, jitter_s=0.0, seed=1):
-        plant_module.check_plant(plant)
+        plant_module.check_plant(plant, noise=False)
         self.plant = plant
         self.f_ref = float(plant["f_ref"])
         self.period = 1 / self.f_ref

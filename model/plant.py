@@ -21,6 +21,7 @@ RASTER_COUNT  = 374
 KEYS = ("corner", "vdd", "temp", "f_ref", "bands", "kmod", "dac", "pump", "filter",
         "osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 DAC_KEYS    = ("trim", "lsb_v", "pole_hz", "noise_v2_hz", "delay_cycles")
+NOISE_KEYS  = ("osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 PUMP_KEYS   = ("icp_full", "icp_training", "charge_full", "charge_training", "noise_a2_hz")
 FILTER_KEYS = ("c1", "r2", "c2", "r3", "c3")
 
@@ -70,11 +71,17 @@ def _table(section, key, x_name, y_name, where, y_positive=False):
     _vector(table[y_name], f"{where}.{key}.{y_name}", length=len(x), positive=y_positive)
 
 
-def check_plant(plant):
-    """Raise on a missing key, a value that is not finite or a wrong length."""
+def check_plant(plant, noise=True):
+    """Raise on a missing key, a value that is not finite or a wrong length.
+
+    The event-driven loop reads no noise density, so it checks with
+    noise=False and a bench that benches only the loop's blocks passes.
+    """
     if not isinstance(plant, dict):
         raise ValueError("plant is not a table")
     for key in KEYS:
+        if key in NOISE_KEYS and not noise:
+            continue
         if key not in plant:
             raise KeyError(f"plant has no {key}")
 
@@ -84,8 +91,9 @@ def check_plant(plant):
     _number(plant["temp"], "temp", positive=False)
     _number(plant["f_ref"], "f_ref")
     _number(plant["kmod"], "kmod")
-    _number(plant["ref_jitter_s2_hz"], "ref_jitter_s2_hz")
-    _number(plant["div_jitter_s2_hz"], "div_jitter_s2_hz")
+    if noise:
+        _number(plant["ref_jitter_s2_hz"], "ref_jitter_s2_hz")
+        _number(plant["div_jitter_s2_hz"], "div_jitter_s2_hz")
 
     # bands
     bands = plant["bands"]
@@ -109,7 +117,7 @@ def check_plant(plant):
         raise ValueError("bands must hold every code once")
 
     # blocks
-    dac = _section(plant, "dac", DAC_KEYS)
+    dac = _section(plant, "dac", [key for key in DAC_KEYS if noise or key != "noise_v2_hz"])
     trim = dac["trim"]
     if not isinstance(trim, list) or not all(isinstance(code, int) and not isinstance(code, bool)
                                              for code in trim):
@@ -117,22 +125,26 @@ def check_plant(plant):
     _vector(trim, "dac.trim", minimum=2, positive=False, rising=True)
     _vector(dac["lsb_v"], "dac.lsb_v", length=len(trim), positive=True)
     _number(dac["pole_hz"], "dac.pole_hz")
-    _number(dac["noise_v2_hz"], "dac.noise_v2_hz")
+    if noise:
+        _number(dac["noise_v2_hz"], "dac.noise_v2_hz")
     delay = dac["delay_cycles"]
     if isinstance(delay, bool) or not isinstance(delay, int) or not 0 <= delay <= 7:
         raise ValueError(f"dac.delay_cycles must be a code 0 to 7: {delay!r}")
 
-    pump = _section(plant, "pump", PUMP_KEYS)
+    pump = _section(plant, "pump", [key for key in PUMP_KEYS if noise or key != "noise_a2_hz"])
     _number(pump["icp_full"], "pump.icp_full")
     _number(pump["icp_training"], "pump.icp_training")
     _table(pump, "charge_full", "t_err", "q", "pump")
     _table(pump, "charge_training", "t_err", "q", "pump")
-    _table(pump, "noise_a2_hz", "f", "s", "pump", y_positive=True)
+    if noise:
+        _table(pump, "noise_a2_hz", "f", "s", "pump", y_positive=True)
 
     filter_values = _section(plant, "filter", FILTER_KEYS)
     for name in FILTER_KEYS:
         _number(filter_values[name], f"filter.{name}")
 
+    if not noise:
+        return plant
     _table(plant, "osc_noise", "f", "l_dbc_hz", "plant")
     osc_noise = plant["osc_noise"]
     if osc_noise["f"][0] <= 0:

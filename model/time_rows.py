@@ -103,8 +103,7 @@ def settle_rows(plant, seed=1):
     band_down = loop.controls.band
     return [("1710 to 1785 MHz", round(up * 1e6, 2)),
             ("1785 to 1710 MHz", round(down * 1e6, 2)),
-            ("bands", f"{band_up}, {band_down}"),
-            ("worst", round(max(up, down) * 1e6, 2))]
+            ("bands", f"{band_up}, {band_down}")]
 
 
 # ------------------------------------------------------------------------------
@@ -139,26 +138,26 @@ def channel_mismatch(loop, carrier):
 
 
 def trim_rows(plant):
-    rows = []
-    worst = 0.0
+    notes = []
+    worst = {carrier: 0.0 for carrier in plant_module.channels()}
     for seed in TRIM_SEEDS:
         loop, cycles = train(plant, seed)
         if loop.trim_out_of_range:
-            rows.append((f"seed {seed}", "trim_out_of_range"))
-            worst = math.nan
+            notes.append((f"seed {seed}", "trim_out_of_range"))
+            worst = {carrier: math.nan for carrier in worst}
             continue
         figures = []
-        for carrier in plant_module.channels():
+        for carrier in worst:
             code, mismatch = channel_mismatch(loop, carrier)
             figures.append(f"{carrier / 1e6:g} MHz code {code} {100 * mismatch:+.2f} %")
-            worst = max(worst, abs(100 * mismatch))
+            worst[carrier] = max(worst[carrier], abs(100 * mismatch))
         duration = cycles * loop.model.period * 1e6
-        rows.append((f"seed {seed}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
-                                     + ", ".join(figures)))
+        notes.append((f"seed {seed}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
+                                      + ", ".join(figures)))
     model = events.Model(plant)
-    rows.append(("matched trim at 1747.5 MHz", round(model.matched_trim(2 * CALIBRATION), 2)))
-    rows.append(("worst", round(worst, 2)))
-    return rows
+    notes.append(("matched trim at 1747.5 MHz", f"{model.matched_trim(2 * CALIBRATION):.2f}"))
+    worst_rows = [(f"{carrier / 1e6:g} MHz, worst of seeds", round(value, 2)) for carrier, value in worst.items()]
+    return worst_rows + notes
 
 
 # ------------------------------------------------------------------------------
@@ -204,8 +203,8 @@ def gmsk_rows(plant, seed=1):
     bits = random_bits(BURST_BITS)
     two_point, delay = phase_error(plant, bits, True, seed=seed)
     low_pass, delay_low = phase_error(plant, bits, False, seed=seed)
-    return ([("two-point", round(two_point, 3)), ("delay (ns)", round(delay * 1e9, 2))],
-            [("low-pass", round(low_pass, 3)), ("delay (ns)", round(delay_low * 1e9, 2))])
+    return ([("two-point", round(two_point, 3)), ("delay (ns)", f"{delay * 1e9:.2f}")],
+            [("low-pass", round(low_pass, 3)), ("delay (ns)", f"{delay_low * 1e9:.2f}")])
 
 
 def mode_switch_rows(plant):
@@ -228,7 +227,6 @@ def mode_switch_rows(plant):
         difference = np.abs(f_switched - f_steady) / 2
         rows.append((f"{name} (kHz)", round(np.max(difference) / 1e3, 2)))
         worst = max(worst, np.max(difference))
-    rows.append(("worst", round(worst / 1e3, 2)))
     return rows
 
 
@@ -277,9 +275,9 @@ def spur_rows(plant, seed=1):
     inside = (frequency >= SPUR_BAND_HZ[0]) & (frequency <= SPUR_BAND_HZ[1])
     resolution = loop.model.f_ref / SPUR_CYCLES
     return [(f"{SPUR_CARRIER / 1e6:g} MHz", round(worst, 1)),
-            ("offset (kHz)", round(offset / 1e3, 1)),
-            ("median bin (dBc)", round(float(np.median(level[inside])), 1)),
-            ("resolution (kHz)", round(resolution / 1e3, 3))]
+            ("offset (kHz)", f"{offset / 1e3:.1f}"),
+            ("median bin (dBc)", f"{float(np.median(level[inside])):.1f}"),
+            ("resolution (kHz)", f"{resolution / 1e3:.3f}")]
 
 
 # ------------------------------------------------------------------------------
@@ -337,10 +335,10 @@ def step_rows(plant):
     phase = phase_step_response(plant)
     frequency = frequency_step_response(plant)
     after = phase["time"] >= 0
-    return ([("first time error (ps)", round(1e12 * phase["t_err_less_mash"][after][0], 1)),
-             ("within 10 % (us)", round(settle_fraction(phase) * 1e6, 2))],
-            [("vtune step (mV)", round(1e3 * np.mean(frequency["vtune"][-32:]), 3)),
-             ("within 10 % (us)", round(settle_fraction(frequency, key="vtune") * 1e6, 2))])
+    return ([("first time error (ps)", f"{1e12 * phase['t_err_less_mash'][after][0]:.1f}"),
+             ("within 10 % (us)", f"{settle_fraction(phase) * 1e6:.2f}")],
+            [("vtune step (mV)", f"{1e3 * np.mean(frequency['vtune'][-32:]):.3f}"),
+             ("within 10 % (us)", f"{settle_fraction(frequency, key='vtune') * 1e6:.2f}")])
 
 
 # ------------------------------------------------------------------------------

@@ -65,6 +65,36 @@ module ref_loss_detector (
   );
 
   assign edge_seen  = gray_div != gray_last;
+
+  // Quiet detection without the synchroniser's latency. quiet_high counts
+  // clk_div edges while clk_ref is high and is cleared while it is low,
+  // quiet_low the other way round. One clk_ref phase (3.85 ns) never holds
+  // two clk_div edges (5.5 ns at the least), so a set second flop means the
+  // reference has stopped, high or low.
+  logic [1:0] quiet_low;
+  logic [1:0] quiet_high;
+  logic       clear_low_n;
+  logic       clear_high_n;
+  logic       stopped;
+
+  assign clear_low_n  = rst_div_n && clk_ref;
+  assign clear_high_n = rst_div_n && !clk_ref;
+  assign stopped      = quiet_low[1] || quiet_high[1];
+
+  always_ff @(posedge clk_div or negedge clear_high_n) begin
+    if (!clear_high_n)
+      quiet_low <= '0;
+    else
+      quiet_low <= {quiet_low[0], 1'b1};
+  end
+
+  always_ff @(posedge clk_div or negedge clear_low_n) begin
+    if (!clear_low_n)
+      quiet_high <= '0;
+    else
+      quiet_high <= {quiet_high[0], 1'b1};
+  end
+
   assign quiet_next = edge_seen ? 2'd0 : (quiet_cycles == 2'd3 ? 2'd3 : quiet_cycles + 2'd1);
 
   // Two quiet clk_div cycles are never seen with the reference running,
@@ -80,7 +110,7 @@ module ref_loss_detector (
     end else begin
       gray_last    <= gray_div;
       quiet_cycles <= quiet_next;
-      if (armed && quiet_next >= 2'd2)
+      if (armed && (quiet_next >= 2'd2 || stopped))
         ref_lost <= 1'b1;
       else if (acknowledge_div && edge_seen)
         ref_lost <= 1'b0;
@@ -111,6 +141,6 @@ module ref_loss_detector (
 
   // Gated without a clk_ref register, because clk_ref is the clock that has
   // stopped.
-  assign pump_enable = pump_request && !ref_lost;
+  assign pump_enable = pump_request && !ref_lost && !(armed && stopped);
 
 endmodule

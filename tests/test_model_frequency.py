@@ -335,3 +335,17 @@ def test_rows_of_typical_plant():
         assert all(math.isfinite(value) for _, value in entries), name
     assert all(0.7 <= value <= 1.3 for _, value in rows["bandwidth_mhz"])
     assert all(value >= 3 for _, value in rows["doubled_gain_error_db"])
+
+
+def test_loop_check_skips_noise_only():
+    loop_only = plant.typical_plant()
+    for key in plant.NOISE_KEYS:
+        del loop_only[key]
+    del loop_only["pump"]["noise_a2_hz"]
+    del loop_only["dac"]["noise_v2_hz"]
+    plant.check_plant(loop_only, noise=False)
+    with pytest.raises(KeyError):
+        plant.check_plant(loop_only)
+    del loop_only["pump"]["charge_full"]
+    with pytest.raises(KeyError):
+        plant.check_plant(loop_only, noise=False)

@@ -23,13 +23,16 @@ import logic_bench   # noqa: E402
 
 WORKERS = 2
 
+# rough CPU weight of a scenario by the first word of its name
+WEIGHTS = {"power": 3, "trim": 6, "band": 2, "burst": 2}
+
 
 # ------------------------------------------------------------------------------
 # Folders and sources
 # ------------------------------------------------------------------------------
 
 def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic_E")
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     os.makedirs(folder, exist_ok=True)
     return os.path.abspath(folder)
 
@@ -66,7 +69,6 @@ def run_group(arguments):
     results = os.path.join(test_dir, "scenarios.json")
     if os.path.exists(results):
         os.remove(results)
-    started = time.time()
     runner.test(test_module="logic_bench", hdl_toplevel="erdm_logic", hdl_toplevel_lang="verilog",
                 build_dir=os.path.join(folder, "sim_build"), test_dir=test_dir,
                 extra_env={"LOGIC_SCENARIOS": ",".join(names), "LOGIC_RESULTS": results,
@@ -80,7 +82,7 @@ def run_group(arguments):
     missing = [name for name in names if name not in done]
     if missing:
         raise RuntimeError(f"group {index} did not finish {', '.join(missing)}")
-    return rows, time.time() - started
+    return rows
 
 
 def split(names, groups):
@@ -94,8 +96,6 @@ def split(names, groups):
         loads[index] += WEIGHTS.get(name.split("_")[0], 1)
     return [share for share in shares if share]
 
-
-WEIGHTS = {"power": 6, "trim": 6, "band": 4}
 
 
 # ------------------------------------------------------------------------------
@@ -148,7 +148,7 @@ def main():
         outcomes = pool.map(run_group, [(folder, rtl, index, share) for index, share in enumerate(groups)])
     unknowns = reset_unknowns(folder, rtl)
 
-    rows = {row["name"]: row for rows, _ in outcomes for row in rows}
+    rows = {row["name"]: row for group in outcomes for row in group}
     failures = sum(1 for name in names if not rows[name]["passed"])
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime
