@@ -5,15 +5,47 @@
 .subckt charge_pump up dn enable icp0 icp1 icp2 nbias vcp vdd vss
 
 * ------------------------------------------------------------------------------
-* Switch and code logic
+* Switch drive
 * ------------------------------------------------------------------------------
 
-xupnand  upoff  up     enable        vdd vss sg13g2_nand2_1
-xupinv   upon   upoff                vdd vss sg13g2_inv_1
-* The dn drivers run from vcas, so the conducting dn switch is also the
+* Each switch pair is driven through two paths of equal depth, an inverter in
+* one and a transmission gate in the other, each followed by a matched gate.
+* The idle gate then switches with the main gate instead of one stage later.
+* The idle gates ignore enable: the PFD holds up and dn low while enable is
+* low, and a forced up or dn leaves both switches of its pair off.
+
+* up pair
+* The gates swing between vdd and pcas, so the conducting up switch is a
+* cascode like the dn switch and source stays near urep whatever vcp and
+* steer are.
+xupinv   up_inv      up                         vdd vss sg13g2_inv_1
+xupgn    up          vdd     up_pass  vss       sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u  ; delay of xupinv
+xupgp    up          vss     up_pass  vdd       sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u  ; delay of xupinv
+xupoffp1 upoff       up_pass vdd      vdd       sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xupoffp2 upoff       enable  vdd      vdd       sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xupoffn1 upoff       up_pass upoff_stack vss    sg13_lv_nmos w=6u    l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; body effect above pcas
+xupoffn2 upoff_stack enable  pcas     vss       sg13_lv_nmos w=6u    l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; body effect above pcas
+xuponp1  upon        up_inv  vdd      vdd       sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xuponp2  upon        vdd     vdd      vdd       sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; matches xupoffp2
+xuponn1  upon        up_inv  upon_stack vss     sg13_lv_nmos w=6u    l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; body effect above pcas
+xuponn2  upon_stack  vdd     pcas     vss       sg13_lv_nmos w=6u    l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches xupoffn2
+
+* dn pair
+* The last stage runs from vcas, so the conducting dn switch is also the
 * cascode of the sink segments and sink stays put when dn toggles.
-xdnnand  dnoff  dn     enable        vcas vss sg13g2_nand2_1
-xdninv   dnon   dnoff                vcas vss sg13g2_inv_1
+xdninv   dn_inv      dn                         vdd vss sg13g2_inv_1
+xdngn    dn          vdd     dn_pass  vss       sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u  ; delay of xdninv
+xdngp    dn          vss     dn_pass  vdd       sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u  ; delay of xdninv
+xdnnand  dnon_n      dn_pass enable             vdd vss sg13g2_nand2_1
+xdnxnand dnoff_n     dn_inv  vdd                vdd vss sg13g2_nand2_1
+xdnonp   dnon        dnon_n  vcas     vcas      sg13_lv_pmos w=4u    l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=5.52u ps=10.72u  ; pulls up with only vcas of drive
+xdnonn   dnon        dnon_n  vss      vss       sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdnoffp  dnoff       dnoff_n vcas     vcas      sg13_lv_pmos w=4u    l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=5.52u ps=10.72u  ; pulls up with only vcas of drive
+xdnoffn  dnoff       dnoff_n vss      vss       sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ------------------------------------------------------------------------------
+* Code logic
+* ------------------------------------------------------------------------------
 
 xanyor   any    icp0   icp1   icp2   vdd vss sg13g2_or3_1
 xanyinv  anyb   any                  vdd vss sg13g2_inv_1
@@ -30,13 +62,20 @@ xmnd   nbdrn nbias  vss  vss  sg13_lv_nmos w=6u   l=8u    ng=1 m=6 ad=2.04p as=2
 xmndc  nbias vcas   nbdrn vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u   ; matches sink level
 xmnc   cpdrn nbias  vss  vss  sg13_lv_nmos w=6u   l=8u    ng=1 m=6 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; copy for source side
 xmncc  pgate vcas   cpdrn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; matches sink level
-xmpd   pgate pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=6 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; weak inversion, low VSD
+xmpdc  pgate pcas   pddrn vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; holds xmpd at source level
+xmpd   pddrn pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=6 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; weak inversion, low VSD
 
-* cascode bias
-xmpv   vcas  pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; one unit
-xmvs   vcas  vcas   vrep vss  sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ad=0.07p as=0.07p pd=1.08u ps=1.08u   ; switch density
-xmvb   vrep  vcas   vss  vss  sg13_lv_nmos w=0.4u l=4u    ng=1 m=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u   ; sets segment drain level
+* sink cascode bias
+xmpv   vcas  pgate  vdd  vdd  sg13_lv_pmos w=16u  l=3u    ng=1 m=6 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; six units, feeds the dn drive
+xmvs   vcas  vcas   vrep vss  sg13_lv_nmos w=0.2u l=0.13u ng=1 m=6 ad=0.07p as=0.07p pd=1.08u ps=1.08u   ; switch density
+xmvb   vrep  vcas   vss  vss  sg13_lv_nmos w=0.4u l=4u    ng=1 m=6 ad=0.14p as=0.14p pd=1.48u ps=1.48u   ; sets segment drain level
 xcvc   vcas  vss          cap_cmim w=36u l=36u                                                         ; supplies dn driver charge
+
+* source cascode bias
+xmun   pcas  nbias  vss  vss  sg13_lv_nmos w=6u   l=8u    ng=1 m=6 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; six units, drains the up drive
+xmus   pcas  pcas   urep vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; switch density
+xmub   urep  pcas   vdd  vdd  sg13_lv_pmos w=1u   l=4u    ng=1 m=6 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; sets segment drain level
+xcuc   pcas  vdd          cap_cmim w=36u l=36u                                                         ; absorbs up driver charge
 
 * pgate and vcas start each other, so a trickle keeps vcas off zero.
 xmvk   vcas  vss    vdd  vdd  sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; weak start current
@@ -89,7 +128,7 @@ xmps2  source gpb2  vdd vdd   sg13_lv_pmos w=16u l=3u ng=1 m=8  ad=5.44p as=5.44
 
 * Both idle branches end at steer, where the two currents cancel while
 * up and dn are low.
-xmup   vcp    upoff  source vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 15 mV at 125 uA
+xmup   vcp    upoff  source vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 24 units of 0.33u
 xmupx  steer  upon   source vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matches xmup
 xmdn   vcp    dnon   sink   vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u ; 24 units of 0.2u
 xmdnx  steer  dnoff  sink   vss sg13_lv_nmos w=4.8u l=0.13u ng=1 m=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u ; matches xmdn

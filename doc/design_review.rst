@@ -255,8 +255,11 @@ run. The table gives the fix and the test or run that covers it.
      - high
      - Characterise net charge against time error at both currents, find
        the source, then size the PFD and pump or add a switched bleed.
-     - ``charge`` design bench (``benches/pump_charge.sp``). The circuit
-       change is not made yet and stands in the pending list.
+     - ``charge`` design bench (``benches/pump_charge.sp``) at the three
+       corners. Complementary, delay-matched drive of each switch pair and
+       cascoded up switches put the zero of net charge within 23 ps at
+       both currents (failure notes 4.21 to 4.25). Its move with vcp (note
+       4.26) stands in the pending list.
    * - RV-5
      - The loop was sized for 87 MHz/V and the oscillator has 104.7 MHz/V
        at the preset band.
@@ -304,4 +307,5 @@ run. The table gives the fix and the test or run that covers it.
      - medium
      - A bleed, if chosen, follows the selected segments and is switched
        by pump_enable.
-     - Not built yet (depends on the RV-4 circuit change).
+     - No bleed is needed, because the offset is small at both currents
+       (``charge`` bench at the three corners, RV-4).

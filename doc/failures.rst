@@ -351,7 +351,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    nudged by +10 mV, then -10 mV, when the operating point fails, and says
    so in its output.
 
-4.21 Pump offset from switch timing (open)
+4.21 Pump offset from switch timing
    The charge bench of the PFD and pump (``benches/pump_charge.sp``, time
    error taken at the PFD pins, -1.5 to +1.5 ns) puts the zero of net charge
    at +162, +154 and +147 ps at full current and +262, +427 and +236 ps at
@@ -368,3 +368,67 @@ Each entry names the failure, its cause and its fix, in the order met.
    own offset runs read cycles 2 to 8 while vcas settles over about 300 ns,
    which likely misplaces their zero (+297, +219 and -38.5 ps in the CI run) and bears on
    4.19.
+
+   Both switch pairs are now driven from complementary paths of equal
+   depth (4.22), the vcas drivers have 4 µm PMOS pull-ups fed by a six-unit
+   replica, and the up switches are cascodes (4.24, 4.25). The charge bench
+   puts the zero at -4.4, -22.9 and -14.4 ps at full current and -4.3, -7.0
+   and +3.1 ps at training current at typ, slow and fast. The gains on the
+   two sides of it differ by at most 4% at full current and 11% at training
+   current (fast). The window detector's lead decision at 0 ± 20 ps needs
+   no change. The zero still moves with vcp (4.26).
+
+4.22 Idle gates one NAND edge apart
+   The first complementary drive split each pair after its NAND, the main
+   gate through an inverter and the idle gate through a transmission gate,
+   with both dn drivers from vcas. Run alone at typ with vcp held at 0.6 V,
+   the pump gave zero net charge at -47 ps at full current. Every idle
+   turn-off began with the NAND's slow falling edge and every main turn-off
+   with its rising edge, so the two switches of a pair did not turn off
+   symmetrically, and the dn switch turned on 48 ps after its idle partner
+   turned off. The split now sits ahead of the NAND, so both paths of a pair
+   end in the same NAND edge, and the vcas drivers have 4 µm PMOS pull-ups.
+
+4.23 Cross-coupled latch on the switch gates
+   A weak cross-coupled inverter pair between the two gates of each switch
+   pair was tried to force their crossings together. It slowed every edge by
+   10 to 20 ps and moved the zero from 31 to 44 ps at full current and from
+   31 to 64 ps at training current (pump alone at typ). It was removed.
+
+4.24 Pump offset following vcp
+   With the switch timing fixed, a shortened charge bench (seven errors
+   within ±600 ps) put the zero at -23 and +19 ps at typ and -38 and +37 ps
+   at slow (full and training current), but the pump alone at typ gave -9 ps
+   with vcp held at 0.6 V and -144 ps at 0.4 V. The up switches were plain
+   switches, so the source node, about 190 fF of segment drains, sat at vcp
+   while up was on and at steer while it was off, and each cycle moved
+   C·(Vsteer - Vvcp) into vcp. This charge does not scale with the pump
+   current, so at the training current it moves the zero eight times as far.
+   The up gates now swing between vdd and pcas, so the conducting up switch
+   is a cascode like the dn switch. pcas comes from a replica of the switch
+   density (xmus) over a long PMOS (xmub).
+
+4.25 Slow turn-on of the cascoded up switch
+   The first cascoded drive used a NOR and an inverter from vdd to pcas. The
+   up switch conducts only once its gate is near pcas, and the inverter's
+   NMOS works against body effect there, so the switch turned on 55 to 115 ps
+   after its idle partner turned off and the source node kept part of the
+   charge (zero at 31 to 123 ps, pump alone at typ). The up current was also
+   3% below dn, because the segments had 0.2 V of VSD against 0.47 V at the
+   reference diode. The last stage is now a NAND to pcas with 6 µm NMOS, the
+   reference diode has its own cascode (xmpdc) at the segments' drain level,
+   and xmub is 4 µm long, which leaves the segments 0.33 V. With xmub at
+   2 µm the pump bench's compliance at slow was 5.8%, against 3.6% now.
+
+4.26 Pump offset still moving with vcp (open)
+   The charge bench presets vcp to vdd/2. Run alone at typ with vcp held,
+   the pump gives zero net charge at -66, +17 and +145 ps at full current
+   with vcp at 0.4, 0.6 and 0.8 V, and at -315 and +28 ps at training
+   current with vcp at 0.4 and 0.6 V. At 0.8 V the training current leaves
+   -11 fC a cycle, which puts the zero beyond +1 ns. The same runs on the
+   pump of 4.21 gave -49 fC at full and -40 fC at training current at
+   0.8 V. Above about 0.77 V the up switch leaves saturation (source at
+   0.87 V at typ) and the source node follows vcp again. Below that the
+   likely cause is that the 0.13 µm switches are weak cascodes, which is not
+   yet shown. Next step: run the charge bench with the filter preset to 0.35
+   and 0.85 V, then try longer switches or a steer node driven to vcp.

@@ -59,7 +59,7 @@ python3 -m pip install -r requirements.txt && make bench    # benches and figure
 bash .ci/run                                                # installs what it uses, then: make test
 ```
 
-`make bench` runs every bench of `signoff/erdm.toml` that holds a row (osc, pump, divider, duty, ref_loss, model and loop) through `signoff sim` at the typical corner, then prints one table of the rows met, missed and not measured, with their figures. A missed or unmeasured row is reported in the table and does not stop the job; the job fails only when a bench cannot run (its command or deck fails, or it writes no table). The logs are in `build/bench/`. At the typical corner it takes about an hour of CPU, most of it in the loop bench.
+`make bench` runs every bench of `signoff/erdm.toml` that holds a row (osc, pump, divider, duty, ref_loss, model, logic and loop) through `signoff sim` at the typical corner, then prints one table of the rows met, missed and not measured, with their figures. A missed or unmeasured row is reported in the table and does not stop the job; the job fails only when a bench cannot run (its command or deck fails, or it writes no table). The logs are in `build/bench/`. At the typical corner it takes about an hour of CPU, most of it in the loop bench.
 
 `make test` runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/`, then prints the pending list.
 
