@@ -151,5 +151,19 @@ xmcll  vss    clamplo steer vdd sg13_lv_pmos w=20u l=0.13u ng=1 m=1 ad=6.8p as=6
 xwsrc  source vss                 cparasitic c=5f
 xwsnk  sink   vss                 cparasitic c=5f
 xwvcp  vcp    vss                 cparasitic c=10f
+* drive nets, a few microns each; the stack nodes are short. Without them the
+* settling run stopped at fast on a time step of 1e-22 s.
+xwupi  up_inv      vss            cparasitic c=2f
+xwupp  up_pass     vss            cparasitic c=2f
+xwupo  upoff       vss            cparasitic c=3f
+xwupn  upon        vss            cparasitic c=3f
+xwuos  upoff_stack vss            cparasitic c=1f
+xwuns  upon_stack  vss            cparasitic c=1f
+xwdni  dn_inv      vss            cparasitic c=2f
+xwdnp  dn_pass     vss            cparasitic c=2f
+xwdnn  dnon_n      vss            cparasitic c=2f
+xwdfn  dnoff_n     vss            cparasitic c=2f
+xwdno  dnon        vss            cparasitic c=3f
+xwdfo  dnoff       vss            cparasitic c=3f
 
 .ends charge_pump

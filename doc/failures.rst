@@ -432,3 +432,61 @@ Each entry names the failure, its cause and its fix, in the order met.
    likely cause is that the 0.13 µm switches are weak cascodes, which is not
    yet shown. Next step: run the charge bench with the filter preset to 0.35
    and 0.85 V, then try longer switches or a steer node driven to vcp.
+
+4.27 Training correlation with the wrong sign
+   The first written form of the windowed trim lowered the code when the
+   accumulated correlation was positive, on the reasoning that a high-pass
+   gain too large makes the divider edge lead early in each half-period.
+   The model showed the opposite: averaged over the pattern with the MASH
+   phase taken out, the edge is about 9 ps late at the start of the positive
+   half-period at trim 75 (gain 19% high) and early at trim 30. Once the
+   pattern repeats, the error follows the gain error times the pattern's
+   zero-mean phase, a triangle, with almost no phase turn at a 2.5 µs
+   half-period. The model and the RTL raise the code on a positive sum, and
+   an open-loop two-point test through the logic top lands on the matching
+   code from 20 and 120 (``tests/test_rtl_logic.py``). The reversed sign is
+   kept as the planted fault ``tests/faults/lms_sign.patch``.
+
+4.28 Reference-loss detector tripping on the MASH's own jitter
+   A single clk_ref toggle synchronised into clk_div gave 295 false trips in
+   20,000 cycles with clk_div at 7.7 ± 1.1 ns, because one clk_div period
+   then holds two reference edges often enough to hide a toggle. A 2-bit
+   gray count of clk_ref edges gave none (``tests/test_rtl_logic.py`` at
+   5.5, 7.7 and 9.1 ns).
+
+4.29 Reference-loss cut after four clk_div cycles
+   With the gray count alone, the pump was cut on the fourth clk_div edge
+   after the missing reference edge (two synchroniser stages, the edge test
+   and the two quiet cycles). In the logic bench's reference_loss case that
+   left 2.36 pC of dn charge and a settled holdover of -1.9 MHz against
+   DR-5's 1 MHz. Two 2-flop chains on clk_div, each cleared by one level
+   of clk_ref, now flag a stopped reference, because one clk_ref phase
+   (3.85 ns) never holds two clk_div edges (at least 5.5 ns apart). The cut
+   comes after two edges, with 0.82 pC and -0.58 MHz. clk_ref acts as an
+   asynchronous clear there, which the flow's constraints must carry.
+
+4.30 Modulation response not flat at slow (open)
+   The model's flatness from 10 kHz to 1 MHz with matched gains is 0.23 dB
+   at typ and 0.10 dB at fast, but 0.53 dB at slow against 0.25 dB. The
+   DAC's step delay benches at 43 ns at slow (a 3.7 MHz pole), so even at
+   dac_delay 0 the high-pass point droops and lags near the top of the
+   band. Next step: a faster DAC output pole at slow, or half-cycle DAC
+   steps on the falling clk_div edge as the review of the changed plan
+   suggests.
+
+4.31 Loop bench's offset runs misplace the lock point (open)
+   With the pump of 4.21 to 4.25, the loop bench's three offset runs (seven
+   reference cycles each, clk_div from a pulse source) put the zero of net
+   charge at -86 ps at typ and -153 ps at slow, while the settling runs
+   settle to +30 to +48 ps and +59 to +89 ps less the MASH phase, and the
+   charge bench gives -4 and -23 ps. The pump's cascode biases (vcas and
+   pcas, each on a 36 µm square capacitor) carry the drivers' charge and
+   settle over a few hundred nanoseconds of switching, which the short
+   runs do not reach. Every figure placed against that zero reads it: the
+   settling runs start 130 to 200 ps off their own lock point, so the
+   model comparison of the phase and channel steps reads the start
+   transient (25.9% and 776% at typ), and the cycle run starts about
+   100 ps closer to lock than its 200 ps offset, which halves the
+   correction ratio at slow (0.264). Next step: take the zero from a run
+   long enough for the biases to settle, or from the reference run's
+   settled mean before the cycle run is placed.

@@ -68,10 +68,10 @@ bash .ci/run                                                # installs what it u
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `divider.spice` is a level, not a leaf |
-| `benches/` | ngspice decks, their post scripts and the closed-loop script `loop.py`; `benches/models/` holds the fitted oscillator and divider of the settling runs and the datapath wrapper that the loop decks co-simulate |
-| `doc/plots/` | PNG plots and `make_plots.py`, which draws them from a sign-off run |
-| `rtl/`, `verif/` | MASH 1-1-1, modulation datapath and their testbenches |
-| `model/` | measurement and loop-gain code |
+| `benches/` | ngspice decks, their post scripts, the command benches `loop.py` (closed loop) and `model_bench.py` (block figures, then the model's rows), the waveform readers `measure.py` and the main job's `summary.py`; `benches/models/` holds the fitted oscillator and divider of the settling runs and the datapath wrapper that the loop decks co-simulate |
+| `doc/plots/` | PNG plots, `make_plots.py`, which draws the loop's from a sign-off run, and `model_plots.py`, which draws phase noise by source and the modulation steps from a model bench's `plant.json` |
+| `rtl/`, `verif/` | logic top `erdm_logic.sv` and its modules, testbenches, the cocotb logic bench `logic_bench.py` with its command `run_logic.py`, and the Icarus reset test |
+| `model/` | the phase-domain model: plant, loop gain, noise, two-point transfer, MASH, GMSK shaper, event-driven loop and the rows |
 | `signoff/` | configuration, copied limits, pending list |
 | `doc/` | datasheet, design review findings, failure notes, plots |
-| `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
+| `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted faults of `signoff/erdm.toml` (open bank switch, halved pump mirror, inverted LMS sign) |
