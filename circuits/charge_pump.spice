@@ -152,7 +152,8 @@ xwsrc  source vss                 cparasitic c=5f
 xwsnk  sink   vss                 cparasitic c=5f
 xwvcp  vcp    vss                 cparasitic c=10f
 * drive nets, a few microns each; the stack nodes are short. Without them the
-* settling run stopped at fast on a time step of 1e-22 s.
+* settling run stopped at fast on a time step of 1e-22 s, and with them it
+* ran to its end.
 xwupi  up_inv      vss            cparasitic c=2f
 xwupp  up_pass     vss            cparasitic c=2f
 xwupo  upoff       vss            cparasitic c=3f

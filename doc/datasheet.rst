@@ -14,9 +14,12 @@ from a 20-bit MASH 1-1-1. GMSK data enters at two points: the shaped word is
 added to N (low-pass point) and, shifted right by 3, drives a 9-bit DAC onto
 a small modulation varactor (high-pass point).
 
-Every figure below comes from the schematic: kit transistors with junction
-areas and estimated wire loads, simulated in ngspice. No block is drawn yet,
-and the phase-domain model is not built yet, so the model's rows are open.
+The logic top (``rtl/erdm_logic.sv``) runs the loop from power-up through
+band search, lock and gain training to modulation, and a phase-domain model
+fed by block benches at each corner gives the rows that a transistor run
+cannot reach. Every transistor figure below comes from the schematic: kit
+transistors with junction areas and estimated wire loads, simulated in
+ngspice. Model figures say so. No block is drawn yet.
 
 2. Blocks
 =========
@@ -42,10 +45,12 @@ block's own bench.
      - lead decides between -20 and +20 ps, window ±1.5 ns (pfd)
    * - charge_pump, cp_bias
      - up, dn, enable, icp[2:0], nbias, vcp
-     - 101.7 µA, Icp·R2 1.2027 V, mismatch 0.32% at 0.6 V (pump)
+     - 101.4 µA, Icp·R2 1.2000 V, mismatch 0.44% at 0.6 V, zero of net
+       charge -4.4 ps (full) and -4.3 ps (training) (pump, charge)
    * - loop_filter
      - vcp, vtune, preset
-     - C1 5.2 pF, R2 11.9 kΩ, C2 101 pF, R3 42 kΩ, C3 0.3 pF, preset to vdd/2
+     - C1 5.2 pF, R2 11.8 kΩ, C2 101 pF, R3 41.5 kΩ, C3 0.81 pF with the
+       loop varactor, preset to vdd/2 (model)
    * - vco, coil
      - tank_p, tank_n, vtune, vmod, band[3:0]
      - 3.22 to 3.78 GHz in 16 bands, 4.9 to 5.8 mW (osc)
@@ -176,7 +181,401 @@ reference is placed 200 ps beyond the lock offset from the mean edge that
 the preroll's MASH phase gives, and the squarer's input starts at its
 steady-state level for the sine's starting phase.
 
-4. Benches and CPU time
+The lock offset comes from three short offset runs of squarer, PFD and
+pump, which place the zero 130 to 200 ps below the point where the
+settling runs settle, because the pump's cascode biases are still moving
+in their seven cycles (failure note 4.31). Every loop figure placed against
+that offset reads it: the settling runs start off their own lock point, and
+the cycle run starts closer to lock than its 200 ps.
+
+The model runs beside the settling runs with a plant from the loop bench's
+own block runs (the fitted preset band, Kmod, the DAC, the offset runs'
+charge points and the filter), released at the preset band as the runs
+are. Its time errors after the 0.5 ns phase step and after the channel
+step are compared with those of the phase and channel runs, each less its
+final mean and averaged over 8 cycles.
+
+4. Phase-domain model
+=====================
+
+The model in ``model/`` is the loop in the form of its equations. Its
+frequency-domain part gives the open-loop gain G(s) with the pump gain
+taken as the slope of the benched charge characteristic at its zero, the
+closed-loop bandwidth and margin, the noise transfer of each source to the
+carrier and the jitter integral from 10 kHz to 40 MHz, and the two-point
+transfer with the DAC path's delay and pole. Its time-domain part steps the
+loop one reference cycle at a time: the oscillator phase from the band's
+tuning curve and Kmod, the divider edge where that phase reaches the sum of
+moduli, the net pump charge from the benched table with saturation near
+the rails, the filter's state over the cycle in closed form, the MASH and
+the DAC path exactly as the RTL computes them, band search, the windowed
+trim, the GMSK shaper and the mode switch, written as the logic does them.
+``tests/test_model_frequency.py``, ``tests/test_model_time.py`` and
+``tests/test_model_mash.py`` check it against hand-worked cases (DR-1's
+filter, a jitter integral in closed form, an ideal two-point modulator, a
+doubled high-pass gain) and the MASH against the RTL for 6000 cycles.
+
+4.1 Block figures
+-----------------
+
+The ``model`` bench (``benches/model_bench.py``) measures the blocks at the
+corner on transistors and writes them to ``plant.json``: every band at
+vtune 0.3 to 0.9 V in 0.1 V steps with the divider, divide-by-2 and buffer
+loads, Kmod, the tank's impulse sensitivity from 20 charge kicks and its
+device noise from ``.noise`` at eight points of the cycle, the pump's net
+charge against time error over ±1.5 ns at full and training current and
+its output noise, the filter's elements and the loop varactor, the DAC's
+LSB against trim, step delay and noise, and the edge jitter of squarer,
+PFD input, CML-to-CMOS converter and divider buffer. ngspice has no
+periodic noise analysis, so the phase noise and jitter figures are
+estimates from simulated sensitivities and device noise. The table gives
+the figures of the runs ``signoff sim build/model_CORNER.toml model`` of
+commit 3cf0f01 at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - band span (MHz, oscillator)
+     - 3222.8 to 3781.8
+     - 3105.5 to 3668.7
+     - 3340.2 to 3889.6
+   * - Kvco at band 8, 0.6 V (MHz/V)
+     - 100.9
+     - 105.9
+     - 102.0
+   * - Kmod (MHz/V)
+     - 2.16
+     - 2.18
+     - 2.27
+   * - pump current, full / training (µA)
+     - 99.3 / 11.9
+     - 85.6 / 11.1
+     - 117.8 / 14.6
+   * - zero of net charge, full / training (ps)
+     - -2.5 / +16.7
+     - -12.5 / +8.9
+     - -10.0 / +2.5
+   * - C3 with the loop varactor (pF)
+     - 0.81
+     - 0.78
+     - 0.84
+   * - DAC pole (MHz) and dac_delay
+     - 5.44, 2
+     - 3.66, 0
+     - 6.78, 3
+   * - oscillator L at 1 MHz (dBc/Hz, estimate)
+     - -122.5
+     - -120.7
+     - -123.4
+   * - reference / divider edge jitter (fs rms, estimate)
+     - 252 / 100
+     - 284 / 197
+     - 259 / 61
+
+C3 includes 476 fF of loop varactor at rest, read from an ``.ac`` run
+without oscillation, where the filter's sizing assumed 0.2 pF. The margins
+below are computed with the measured value.
+
+4.2 Model rows
+--------------
+
+The rows below come from the same runs. Bandwidth and margin are taken at
+the lowest and highest channel of every band that the band search selects,
+with Kvco at each channel's lock voltage. Jitter, mismatch, flatness and
+the doubled-gain error are taken at 1710, 1747.5 and 1785 MHz, and the
+table gives the worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - jitter, two-point and low-pass (ps rms)
+     - 0.511
+     - 0.670
+     - 0.397
+     - at most 1.5
+   * - gain_mismatch after trim, worst of 3 seeds (%)
+     - 0.83
+     - 0.40
+     - 1.08
+     - at most 3
+   * - settling 1710 to 1785 MHz and back (µs)
+     - 12.75
+     - 15.05
+     - 9.82
+     - at most 20
+   * - bandwidth (MHz)
+     - 0.924 to 1.023
+     - 0.841 to 1.078
+     - 0.889 to 1.030
+     - 0.7 to 1.3
+   * - phase_margin (°)
+     - 56.3
+     - 54.7
+     - 56.2
+     - at least 50
+   * - mode_switch (kHz)
+     - 9.56
+     - 9.97
+     - 10.0
+     - at most 50
+   * - flat_matched (dB)
+     - 0.234
+     - 0.526 (open)
+     - 0.097
+     - at most 0.25
+   * - doubled_gain_error (dB)
+     - 6.79
+     - 6.81
+     - 6.62
+     - at least 3
+   * - GMSK phase error, two-point / low-pass (°, stretch)
+     - 0.23 / 1.47
+     - 0.40 / 1.80
+     - 0.19 / 1.39
+     - at most 2
+   * - fractional spur at 1755.2 MHz (dBc, stretch)
+     - -43.3
+     - -44.6
+     - -44.3
+     - at most -45
+
+The jitter is the same in both modes because the DAC sits at code zero in
+low-pass mode and its noise still reaches vmod. Kvco at the lock voltage
+spans 79 to 101 MHz/V at typ, 85 to 105 at slow and 64 to 102 at fast, and
+the loop-gain factor against the design point stays within 0.87 to 1.11.
+The training correlation at a 2.5 µs half-period is 1.09 to 1.20 at the
+smallest and largest training gain at every corner, and its sign first
+turns between 4.5 and 6 µs (RV-7). The DAC step lands 1.5, 2.7 and
+-0.4 ns from the modulus edge at typ, slow and fast, which biases the trim
+by at most 0.5% (RV-9). The flatness miss at slow is failure note 4.30.
+
+.. image:: plots/model_phase_noise.png
+
+The plot above gives the carrier's phase noise by source at 1747.5 MHz
+from the typical model run, and the one below the modulation step of both
+modes and of a doubled high-pass gain from the same plant.
+
+.. image:: plots/model_modulation_step.png
+
+5. Logic
+========
+
+The logic top ``rtl/erdm_logic.sv`` holds the sequencer, band search, lock
+and loss-of-lock detection, the reference-loss detector, the register
+block, the Gaussian shaper with its bit FIFO, the modulation datapath and
+MASH, the windowed sign-sign trim and the mode switch. Yosys with
+``read_slang`` synthesises it with no latch and no undriven output
+(``tests/test_rtl_logic.py``, 5377 cells of which 1159 are flip-flops before
+mapping to the kit's cells).
+
+5.1 Pins
+--------
+
+The table lists the logic pins and the clock each is timed by.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Dir
+     - Clock
+     - Function
+   * - clk_ref, clk_div
+     - in
+     -
+     - squared reference, divider output (5.5 to 9.1 ns)
+   * - rst_n
+     - in
+     - async
+     - reset, asserted asynchronously, released through a synchroniser in
+       each domain
+   * - lead, in_window
+     - in
+     - clk_ref
+     - reference edge first, time error inside the lock window
+   * - tx_data, tx_valid, tx_request
+     - in, in, out
+     - clk_ref
+     - GMSK bits, taken while tx_request is high
+   * - reg_addr[3:0], reg_wdata[31:0], reg_we, reg_rdata[31:0]
+     - in, in, in, out
+     - clk_ref
+     - register block
+   * - band[3:0], icp[2:0], vtune_preset, div_restart
+     - out
+     - clk_ref
+     - analog controls
+   * - pump_enable
+     - out
+     - clk_ref, cleared from clk_div
+     - low while the pump is held or the reference is lost
+   * - modulus[3:0], dac_code[8:0]
+     - out
+     - clk_div
+     - P inputs of the 2/3 chain (N = 16 + P), high-pass point
+   * - dac_trim[6:0], dac_enable
+     - out
+     - clk_ref
+     - DAC reference trim and enable
+   * - locked, lock_lost, trim_out_of_range, mode
+     - out
+     - clk_ref
+     - status
+   * - ref_lost
+     - out
+     - clk_div
+     - reference lost
+
+5.2 Registers
+-------------
+
+The registers are written and read on clk_ref. reg_rdata follows reg_addr
+one clk_ref cycle later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Field
+   * - 0x0
+     - CHANNEL
+     - 24:20, 19:0
+     - RW
+     - 27, 0
+     - n_int, n_frac (2^-20); a write starts a band search
+   * - 0x1
+     - CONTROL
+     - 0, 1, 2, 3, 4
+     - RW, RW, RW, W1, RW
+     - 0
+     - start, low-pass mode, modulation enable, retrain request, burst
+       tracking
+   * - 0x2, 0x3
+     - ICP_LOW, ICP_HIGH
+     - 23:0
+     - RW
+     - 0x924924
+     - icp code of bands 0 to 7 and 8 to 15, three bits a band
+   * - 0x4
+     - TRIM
+     - 6:0, 7
+     - RW
+     - 42, 0
+     - trim code, trim valid
+   * - 0x5
+     - WINDOW
+     - 22:0
+     - RW
+     - 7340
+     - training window half-width in 2^-20 oscillator cycles (±2 ps)
+   * - 0x6
+     - STATUS
+     - 0 to 4, 11:8, 15:12
+     - R (1 and 2 W1C)
+     - 0
+     - locked, lock_lost, trim_out_of_range, mode, ref_lost, sequencer
+       state, band
+   * - 0x7
+     - DAC_DELAY
+     - 2:0
+     - RW
+     - 3
+     - DAC code delay in clk_div cycles
+
+5.3 Operation
+-------------
+
+After start the sequencer holds the pump with vtune preset to vdd/2 for 260
+reference cycles, then runs a 4-bit successive-approximation band search.
+Each trial restarts the divider on a reference edge with the target plus
+half a nominal band step in the MASH word, counts clk_div edges over 128
+reference cycles and keeps the bit unless the oscillator is fast. The loop
+is released at the chosen band, and lock is declared after 64 cycles in the
+window. Unless a valid trim exists for the band, the trim trains next: the
+pump drops to an eighth after 1024 cycles, a ±1092-word square pattern with
+a 2.5 µs half-period goes through both points, and lead is used only in
+cycles whose known MASH phase lies inside the window around the tracked
+static offset. Its sign, less the sign the known phase predicts, times the
+sign of the pattern's zero-mean phase is summed over 256 used cycles a
+decision, and the step halves from 16 at each change of direction. A code
+that reaches 0 or 127 still pushing sets trim_out_of_range and selects
+low-pass mode. A new channel rescales the trained code as (code + 63.5)
+(N_cal/N)³ − 63.5. The trim is frozen in bursts unless burst tracking is
+set.
+
+The shaper takes one bit every 480 clk_div cycles and updates the word every
+30 cycles from a 64-entry pulse table (BT 0.3, four bits, each phase's four
+entries summing to 1092), generated by ``python3 model/gmsk.py`` into
+``rtl/gmsk_pulse.svh``. A mode change waits for a word within 200 steps of
+zero and takes effect on a clk_div edge.
+
+The reference-loss detector runs on clk_div. Two 2-flop chains, each
+cleared by one level of clk_ref, flag a reference that has stopped high or
+low, and a gray count of clk_ref edges covers the rest. The flag clears
+pump_enable without a clk_ref register and freezes band, trim and MASH.
+
+5.4 Logic bench
+---------------
+
+The ``logic`` bench (``verif/run_logic.py``) runs the logic top on Icarus
+under cocotb with the model as the plant: each reference cycle the model
+turns band, icp, preset, restart, pump_enable, modulus, DAC code and trim
+into the next clk_div edge times, lead and in_window. The plant is the
+model's typical plant, not a benched corner. Training uses a bench window
+of ±0.25 oscillator cycles through the WINDOW register, because the
+product's window would need about 70,000 cycles a decision. The table gives
+the scenarios of the run ``signoff sim signoff/erdm.toml logic`` of
+commit 3cf0f01 (324 CPU-seconds); every scenario passed, and the Icarus
+reset test counted no unknown output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Figures
+   * - power-up at 1747.5 MHz with training
+     - band 7, lock at 0.769 V, trim 54, mismatch +1.2%, burst 1.39° rms
+   * - power-up at 1710 and 1785 MHz (trim written valid)
+     - bands 5 and 10, lock at 0.676 and 0.508 V, bursts 1.38° and 1.82°
+   * - band search at 20 of the 374 channels
+     - 20 locked, vtune 0.448 to 0.786 V, every band equal to the model's
+   * - channel hop (DR-7)
+     - trim 53 scaled to 61 at 1710 MHz and 46 at 1785 MHz, +0.6% and +0.3%
+   * - reference stopped 10 µs in a burst (DR-5)
+     - pump cut after 2 clk_div edges, 0.82 pC, holdover -0.58 MHz, relock
+       in 113 cycles, trim kept
+   * - loss of lock
+     - lock_lost after 5 cycles, relock in 787 cycles
+   * - trim that cannot succeed (Kmod ×2.5)
+     - code 0, trim_out_of_range, low-pass mode, DAC enabled
+   * - mode switch in a burst
+     - switched at word 184, DAC at code 0 after it
+   * - bursts at 1754.8, 1755.0, 1755.2 MHz (DR-8)
+     - 1.61°, 1.94°, 1.64° rms, no clipping of N
+   * - register writes in a burst
+     - 1.49° rms, trim unchanged
+   * - trim from ±10% at codes 0, 127, 42 at 0.7 and 1.46 times the
+       training gain (four of twelve)
+     - mismatch -2.0%, -0.4%, -0.1%, +0.4%
+
+Applied to a copy of the RTL before the reference-loss change of failure
+note 4.29, ``tests/faults/lms_sign.patch`` raised the bench's failures from
+1 to 7. The sign-off's fault check repeats it on the present RTL.
+
+6. Benches and CPU time
 =======================
 
 The CPU times below were measured on this machine with other runs beside
@@ -204,21 +603,36 @@ runs named; the loop bench's runs print their own CPU time in its log.
    * - ref_loss
      - squarer with the reference stopped and seeded noise
      - 91 to 97 s (design runs)
+   * - model
+     - 16 bands at 7 vtune points, Kmod, charge kicks and tank noise, pump
+       charge at two currents and noise, filter, DAC, edge jitter, then the
+       model's rows (about 1.5 min of Python)
+     - 14.7 to 16.1 min of ngspice (runs at typ, slow, fast, commit 3cf0f01,
+       with three corners and three loop runs beside them)
+   * - logic
+     - 17 cocotb scenarios around the model and the Icarus reset test, no
+       corners
+     - 5.4 min (run of commit 3cf0f01)
    * - loop
-     - oscillator, DAC gain and step, alignment and offset benches, five
-       settling runs and the cycle run side by side
-     - block benches 5 min, phase run 17.5 min, channel run 15.5 min, each
-       step run 6.5 min, cycle run 4.5 min of prefix and 16 min (CI run at
-       typ), 71 to 80 min in all at the three corners
+     - oscillator, DAC gain and step, alignment, offset and filter benches,
+       five settling runs and the cycle run side by side, then the model's
+       phase and channel steps
+     - block benches 5 min, phase run 18 to 19 min, channel run 15.5 to
+       16 min, each step run 7 to 7.5 min, cycle run 4 min of prefix and
+       15 to 17 min (runs at typ and slow, commit 3cf0f01), about 82 min a
+       corner
 
-The whole CI run took 48 min on 8 cores and 294 CPU-minutes, over the
-200-minute aim; this stands in the pending list.
+The charge design bench takes about 32 CPU-minutes a corner with the pump
+of section 2 (runs at typ, slow and fast) and is not part of CI. With the
+model and logic benches and the three planted faults, the sign-off run
+needs well over the 200 CPU-minute aim; this stands in the pending list.
 
-5. Open items
+7. Open items
 =============
 
 The rows and parts that are not met or not built are listed in
-``signoff/pending``, which CI prints after the sign-off run. They include
-the phase-domain model and every row that it judges, the spur bench, the
-logic top with its bench, the OpenROAD flow, the drawn CML 2/3 cell and the
-four planted faults.
+``signoff/pending``, which CI prints after the sign-off run, each with its
+figure or the reason it is not built. They include flat_matched at slow,
+the loop rows that the offset runs' misplaced zero bears on (failure note
+4.31), the two-point residual, the spur bench, the OpenROAD flow, the drawn
+CML 2/3 cell and its planted fault.

@@ -487,6 +487,11 @@ Each entry names the failure, its cause and its fix, in the order met.
    model comparison of the phase and channel steps reads the start
    transient (25.9% and 776% at typ), and the cycle run starts about
    100 ps closer to lock than its 200 ps offset, which halves the
-   correction ratio at slow (0.264). Next step: take the zero from a run
-   long enough for the biases to settle, or from the reference run's
-   settled mean before the cycle run is placed.
+   correction ratio at slow (0.264). The middle offset run of typ, run by
+   hand for 60 cycles, shows why: the net charge falls from 39 fC a cycle
+   in cycles 2 to 3 to 28.3 fC by cycle 30 and 28.0 fC by cycle 55, and the
+   time error at the PFD moves from 210 to 276 ps over the first five
+   cycles while the squarer's input settles. At the pump gain of 92 µA the
+   charge alone moves the zero by about 100 ps. Next step: offset runs of
+   about 40 cycles read over their last 16, which costs about 260 CPU
+   seconds more a corner.
