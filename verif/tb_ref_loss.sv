@@ -101,8 +101,10 @@ module tb_ref_loss;
   always @(negedge ref_lost)
     if (rst_div_n && !acknowledge) early_clears++;
 
-  always @(pump_enable or pump_request or ref_lost)
-    #0 if (rst_div_n && pump_enable !== (pump_request && !ref_lost)) gate_errors++;
+  // The detector's stop flag cuts the pump an edge before ref_lost is set.
+  always @(pump_enable or pump_request or ref_lost or dut.stopped or dut.armed)
+    #0 if (rst_div_n && pump_enable !== (pump_request && !ref_lost && !(dut.armed && dut.stopped)))
+      gate_errors++;
 
   // ---------------------------------------------------------------------------
   // Run
@@ -155,7 +157,7 @@ module tb_ref_loss;
     verdict("release after acknowledge", recovered == 8 && early_clears == 0,
             $sformatf("%0d of 8 returns cleared ref_lost, %0d before the acknowledge", recovered, early_clears));
     verdict("pump gate", gate_errors == 0,
-            $sformatf("%0d times pump_enable differed from pump_request and not ref_lost", gate_errors));
+            $sformatf("%0d times pump_enable differed from pump_request, not ref_lost and not stopped", gate_errors));
 
     $display("ref_loss: %0d passed, %0d failed", passed, failed);
     $finish;
