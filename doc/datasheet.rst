@@ -67,10 +67,13 @@ block's own bench.
 3. Results
 ==========
 
-The figures below come from the CI run of commit 61f3ea0 on 2026-12-20
-(``signoff run signoff/erdm.toml`` in a clean clone, HOME empty), at the
-corners named. All are schematic figures. A row marked open stands in the
-pending list.
+The oscillator, duty, divider and reference-loss figures below come from
+the CI run of commit 61f3ea0 (``signoff run signoff/erdm.toml`` in a clean
+clone, HOME empty), whose circuits these blocks still are. The pump figures
+come from ``signoff sim`` runs of the pump bench with the pump of section 2.
+The loop figures come from the CI run of commit 9f0ca5b on 2026-12-20
+(``signoff run signoff/erdm.toml`` in a clean clone, HOME empty). All are
+schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -101,14 +104,14 @@ pending list.
      -
      - 48 to 52
    * - power, two-point mode (mW)
-     - 25.6
-     - 18.5 (not judged)
-     - 34.2 (not judged)
+     - 25.7
+     - 18.6 (not judged)
+     - 34.3 (not judged)
      - at most 80
    * - lock drift, phase / channel / two-point run (ps)
-     - 1.8 / 0.4 / 4.4
-     - 6.3 / 1.4 / 11.0
-     - 15.1 / 0.4 / 14.7
+     - 9.5 / 2.5 / 19.3
+     - 12.4 / 4.1 / 0.1
+     - 3.3 / 1.0 / 0.7
      - at most 20
    * - cycle run count errors
      - 0
@@ -116,24 +119,34 @@ pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 1.272
-     - 0.983
-     - 0.055 (open)
+     - 0.928
+     - 0.344 (open)
+     - 0.862
      - 0.5 to 2
    * - two-point residual (%)
-     - 58.2 (open)
-     - 31.9 (open)
-     - 45.8 (open)
+     - 55.8 (open)
+     - 203 (open)
+     - 69.4 (open)
+     - at most 20
+   * - model against the phase run (%)
+     - 9.7
+     - 31.0 (open)
+     - 17.0
+     - at most 20
+   * - model against the channel run (%)
+     - 153 (open)
+     - 818 (open)
+     - 334 (open)
      - at most 20
    * - cycle_start, own row (ps)
-     - 34.0
-     - 63.1 (open)
-     - 23.9
+     - 39.7
+     - 69.7 (open)
+     - 13.1
      - at most 50
    * - icp_r2_tracking, own row (V)
-     - 1.2027
-     - 1.1540
-     - 1.2626
+     - 1.2000
+     - 1.1530
+     - 1.2571
      - 1.1426 to 1.2628
    * - ref_loss_quiet, own row (edges)
      - 0
@@ -146,14 +159,13 @@ pending list.
      - 0
      - 0
 
-At fast the cycle run's operating point failed with the squarer's input at
-its steady-state level and converged with it 10 mV lower (the bench says so
-in its output).
-The loop bench also printed Kvco at the preset band (105.4 MHz/V at typ),
-Kmod (2.08 MHz/V at typ), the trim that matches the DAC to the varactor
-(52 at typ, 61 at slow, 36 at fast), the DAC's step delay (29.3, 43.5 and
-23.5 ns) with the dac_delay chosen from it (2, 0 and 3), and the PFD time
-error at which the pump gives no net charge (+297, +219 and -38.5 ps).
+The loop bench also printed Kvco at the preset band (105.4, 102.1 and
+111.4 MHz/V at typ, slow and fast), the trim that matches the DAC to the
+varactor (52, 61 and 36), the DAC's step delay with the dac_delay chosen
+from it (2, 0 and 3), and the PFD time error at which its offset runs put
+the zero of net charge (-2.3, -134.0 and -64.8 ps), against settled means
+of the three settling runs less the MASH phase of +17 to +38, +25 to +36
+and -24 to -12 ps.
 
 3.1 How the loop is run
 -----------------------
@@ -182,7 +194,7 @@ the preroll's MASH phase gives, and the squarer's input starts at its
 steady-state level for the sine's starting phase.
 
 The lock offset comes from three short offset runs of squarer, PFD and
-pump, which place the zero 130 to 200 ps below the point where the
+pump, which place the zero 20 to 160 ps below the point where the
 settling runs settle, because the pump's cascode biases are still moving
 in their seven cycles (failure note 4.31). Every loop figure placed against
 that offset reads it: the settling runs start off their own lock point, and
@@ -252,13 +264,13 @@ commit 3cf0f01 at each corner.
      - 2.18
      - 2.27
    * - pump current, full / training (µA)
-     - 99.3 / 11.9
-     - 85.6 / 11.1
-     - 117.8 / 14.6
+     - 101.0 / 12.7
+     - 85.8 / 11.1
+     - 118.8 / 14.6
    * - zero of net charge, full / training (ps)
-     - -2.5 / +16.7
-     - -12.5 / +8.9
-     - -10.0 / +2.5
+     - -9.9 / -8.9
+     - -14.3 / -2.2
+     - -17.4 / -20.3
    * - C3 with the loop varactor (pF)
      - 0.81
      - 0.78
@@ -273,17 +285,19 @@ commit 3cf0f01 at each corner.
      - -123.4
    * - reference / divider edge jitter (fs rms, estimate)
      - 252 / 100
-     - 284 / 197
+     - 281 / 197
      - 259 / 61
 
 C3 includes 476 fF of loop varactor at rest, read from an ``.ac`` run
 without oscillation, where the filter's sizing assumed 0.2 pF. The margins
-below are computed with the measured value.
+below are computed with the measured value. The DAC pole is taken from the
+area above its step (the single-pole time constant), where the dac bench's
+8.1 MHz comes from the rise time.
 
 4.2 Model rows
 --------------
 
-The rows below come from the same runs. Bandwidth and margin are taken at
+The rows below come from the same run. Bandwidth and margin are taken at
 the lowest and highest channel of every band that the band search selects,
 with Kvco at each channel's lock voltage. Jitter, mismatch, flatness and
 the doubled-gain error are taken at 1710, 1747.5 and 1785 MHz, and the
@@ -298,9 +312,9 @@ table gives the worst.
      - fast
      - Limit
    * - jitter, two-point and low-pass (ps rms)
-     - 0.511
-     - 0.670
-     - 0.397
+     - 0.508
+     - 0.668
+     - 0.394
      - at most 1.5
    * - gain_mismatch after trim, worst of 3 seeds (%)
      - 0.83
@@ -308,50 +322,50 @@ table gives the worst.
      - 1.08
      - at most 3
    * - settling 1710 to 1785 MHz and back (µs)
-     - 12.75
-     - 15.05
-     - 9.82
+     - 12.78
+     - 15.06
+     - 9.85
      - at most 20
    * - bandwidth (MHz)
-     - 0.924 to 1.023
-     - 0.841 to 1.078
-     - 0.889 to 1.030
+     - 0.923 to 1.050
+     - 0.847 to 1.085
+     - 0.851 to 1.031
      - 0.7 to 1.3
    * - phase_margin (°)
-     - 56.3
+     - 56.1
      - 54.7
      - 56.2
      - at least 50
    * - mode_switch (kHz)
-     - 9.56
-     - 9.97
-     - 10.0
+     - 9.46
+     - 9.96
+     - 9.94
      - at most 50
    * - flat_matched (dB)
-     - 0.234
-     - 0.526 (open)
-     - 0.097
+     - 0.235
+     - 0.527 (open)
+     - 0.096
      - at most 0.25
    * - doubled_gain_error (dB)
-     - 6.79
+     - 6.78
      - 6.81
-     - 6.62
+     - 6.60
      - at least 3
    * - GMSK phase error, two-point / low-pass (°, stretch)
-     - 0.23 / 1.47
+     - 0.30 / 1.45
      - 0.40 / 1.80
-     - 0.19 / 1.39
+     - 0.24 / 1.38
      - at most 2
    * - fractional spur at 1755.2 MHz (dBc, stretch)
-     - -43.3
-     - -44.6
-     - -44.3
+     - -44.2 (open)
+     - -45.2
+     - -43.3 (open)
      - at most -45
 
 The jitter is the same in both modes because the DAC sits at code zero in
 low-pass mode and its noise still reaches vmod. Kvco at the lock voltage
 spans 79 to 101 MHz/V at typ, 85 to 105 at slow and 64 to 102 at fast, and
-the loop-gain factor against the design point stays within 0.87 to 1.11.
+the loop-gain factor against the design point stays within 0.87 to 1.12.
 The training correlation at a 2.5 µs half-period is 1.09 to 1.20 at the
 smallest and largest training gain at every corner, and its sign first
 turns between 4.5 and 6 µs (RV-7). The DAC step lands 1.5, 2.7 and
@@ -537,9 +551,9 @@ into the next clk_div edge times, lead and in_window. The plant is the
 model's typical plant, not a benched corner. Training uses a bench window
 of ±0.25 oscillator cycles through the WINDOW register, because the
 product's window would need about 70,000 cycles a decision. The table gives
-the scenarios of the run ``signoff sim signoff/erdm.toml logic`` of
-commit 3cf0f01 (324 CPU-seconds); every scenario passed, and the Icarus
-reset test counted no unknown output.
+the scenarios of the CI run of commit 9f0ca5b (372 CPU-seconds, the same
+figures as the ``signoff sim`` run of commit 3cf0f01); every scenario
+passed, and the Icarus reset test counted no unknown output.
 
 .. list-table::
    :header-rows: 1
@@ -607,20 +621,20 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - 16 bands at 7 vtune points, Kmod, charge kicks and tank noise, pump
        charge at two currents and noise, filter, DAC, edge jitter, then the
        model's rows (about 1.5 min of Python)
-     - 14.7 to 16.1 min of ngspice (runs at typ, slow, fast, commit 3cf0f01,
-       with three corners and three loop runs beside them)
+     - 13.2 to 16.1 min of ngspice (CI run of commit 9f0ca5b and earlier
+       runs with other runs beside them)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
-     - 5.4 min (run of commit 3cf0f01)
+     - 5.4 to 6.2 min (run of commit 3cf0f01, CI run of commit 9f0ca5b)
    * - loop
      - oscillator, DAC gain and step, alignment, offset and filter benches,
        five settling runs and the cycle run side by side, then the model's
        phase and channel steps
-     - block benches 5 min, phase run 18 to 19 min, channel run 15.5 to
-       16 min, each step run 7 to 7.5 min, cycle run 4 min of prefix and
-       15 to 17 min (runs at typ and slow, commit 3cf0f01), about 82 min a
-       corner
+     - block benches 4 to 5 min, phase run 16.5 to 19 min, channel run 14
+       to 16 min, each step run 6.5 to 7.5 min, cycle run 4 to 5 min of
+       prefix and 15 to 17 min, 74 to 84 min a corner (signoff sim runs at
+       typ and slow of commit 3cf0f01 and at fast of commit a71d138)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. With the

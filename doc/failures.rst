@@ -479,15 +479,18 @@ Each entry names the failure, its cause and its fix, in the order met.
    reference cycles each, clk_div from a pulse source) put the zero of net
    charge at -86 ps at typ and -153 ps at slow, while the settling runs
    settle to +30 to +48 ps and +59 to +89 ps less the MASH phase, and the
-   charge bench gives -4 and -23 ps. The pump's cascode biases (vcas and
+   charge bench gives -4 and -23 ps. With the wire loads of the pump's
+   drive nets (CI run of commit 9f0ca5b) the offset runs give -2.3, -134
+   and -64.8 ps against settled means of +17 to +38, +25 to +36 and -24 to
+   -12 ps at typ, slow and fast. The pump's cascode biases (vcas and
    pcas, each on a 36 µm square capacitor) carry the drivers' charge and
    settle over a few hundred nanoseconds of switching, which the short
    runs do not reach. Every figure placed against that zero reads it: the
-   settling runs start 130 to 200 ps off their own lock point, so the
-   model comparison of the phase and channel steps reads the start
-   transient (25.9% and 776% at typ), and the cycle run starts about
-   100 ps closer to lock than its 200 ps offset, which halves the
-   correction ratio at slow (0.264). The middle offset run of typ, run by
+   settling runs start off their own lock point, so the model comparison
+   of the phase and channel steps reads the start transient (31.0% and
+   818% at slow in the CI run), and the cycle run starts about 160 ps
+   closer to lock than its 200 ps offset at slow, which lowers the
+   correction ratio there (0.344). The middle offset run of typ, run by
    hand for 60 cycles, shows why: the net charge falls from 39 fC a cycle
    in cycles 2 to 3 to 28.3 fC by cycle 30 and 28.0 fC by cycle 55, and the
    time error at the PFD moves from 210 to 276 ps over the first five
