@@ -637,9 +637,11 @@ runs named; the loop bench's runs print their own CPU time in its log.
        typ and slow of commit 3cf0f01 and at fast of commit a71d138)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
-of section 2 (runs at typ, slow and fast) and is not part of CI. With the
-model and logic benches and the three planted faults, the sign-off run
-needs well over the 200 CPU-minute aim; this stands in the pending list.
+of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
+of commit 9f0ca5b took 79 minutes on 8 cores and 469 CPU-minutes, of which
+the three planted faults took 19 minutes of wall time. That is over the
+30-minute aim, the 60-minute bound and the 200 CPU-minute aim, and stands
+in the pending list.
 
 7. Open items
 =============

@@ -63,7 +63,7 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
-CPU time, measured on this machine with other runs beside: the osc bench 5 to 8 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 17 min, logic 5.4 min (once), and the loop bench 74 to 84 min a corner (about 5 min of block benches, then five settling runs of 6.5 to 19 min and the cycle run of about 20 min side by side). With the three planted faults the sign-off is well over the 200 CPU-minute aim, which the pending list records.
+CPU time, measured on this machine with other runs beside: the osc bench 5 to 8 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 17 min, logic 5.4 min (once), and the loop bench 74 to 84 min a corner (about 5 min of block benches, then five settling runs of 6.5 to 19 min and the cycle run of about 20 min side by side). The CI run of commit 9f0ca5b took 79 min on 8 cores and 469 CPU-minutes with the three planted faults, over the 200 CPU-minute aim, which the pending list records.
 
 ## 3. Set-up and commands
 
