@@ -659,8 +659,13 @@ def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_po
     by whole nominal steps, which the model never selects because its runs
     are released at the preset band as the settling runs are. The charge
     table is the offset bench's three points, and the model carries it on at
-    the pump current beyond them.
+    the pump current beyond them. The training entries are those points
+    scaled by the pump's code ratio of 3 to 24; no training current is
+    benched here, and the step responses run at full current only.
     """
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BenchError("not run by signoff: SIGNOFF_TEMP unset")
     vtune = np.round(np.arange(0.3, 0.9 + 1e-9, 0.1), 2)
     preset = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], vtune - 0.6)
               + fit["kmod"] * (vmod_zero - 0.6))
@@ -669,7 +674,7 @@ def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_po
     trims = sorted(lsb)
     errors, charges = charge_points
     return {
-        "corner": setup["name"], "vdd": setup["vdd"], "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+        "corner": setup["name"], "vdd": setup["vdd"], "temp": float(temp),
         "f_ref": F_REF, "bands": bands, "kmod": fit["kmod"],
         "dac": {"trim": [int(trim) for trim in trims], "lsb_v": [lsb[trim] for trim in trims],
                 "pole_hz": 1 / (2 * np.pi * pole_delay), "delay_cycles": int(dac_delay)},

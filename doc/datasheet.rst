@@ -374,9 +374,11 @@ by at most 0.5% (RV-9). The flatness miss at slow is failure note 4.30.
 
 .. image:: plots/model_phase_noise.png
 
-The plot above gives the carrier's phase noise by source at 1747.5 MHz
-from the typical model run, and the one below the modulation step of both
-modes and of a doubled high-pass gain from the same plant.
+The plot above gives the carrier's phase noise by source at 1747.5 MHz,
+drawn by ``doc/plots/model_plots.py`` from the ``plant.json`` of the model
+bench's run at typ of commit 3cf0f01 (``signoff sim``, before the pump's
+drive-net wire loads), and the one below the modulation step of both modes
+and of a doubled high-pass gain from the same plant. Both are model figures.
 
 .. image:: plots/model_modulation_step.png
 

@@ -756,7 +756,7 @@ async def scenario_reference_loss(dut, result):
     bench.monitors.clear()
 
     edges = edges_between(bench.edge_times, missing, down["cut"]) if "cut" in down else None
-    result.figures.update(edges_to_cut=edges, down_charge_pc=round(down.get("charge", 0.0) * 1e12, 3),
+    result.figures.update(edges_to_cut=edges, down_charge_pc=round(down["charge"] * 1e12, 3) if "charge" in down else None,
                           ref_lost=bool(ref_lost), holdover_hz=round(f_holdover), peak_hz=round(f_peak),
                           relock_cycles=relock, trim_before=trim, trim_after=bench.read("dac_trim"),
                           band_after=bench.read("band"))

@@ -150,6 +150,10 @@ def main():
 
     rows = {row["name"]: row for group in outcomes for row in group}
     failures = sum(1 for name in names if not rows[name]["passed"])
+    # A scenario that stopped on a bench error is a failure and did not run
+    # to its end, so it is not counted among the scenarios.
+    finished = sum(1 for name in names
+                   if not any(note.startswith("bench error") for note in rows[name]["notes"]))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime
 
@@ -162,10 +166,10 @@ def main():
     print(f"cpu_seconds = {cpu:.0f}")
     print(f"wall_seconds = {time.time() - wall:.0f}")
     print(f"failures = {failures}")
-    print(f"scenarios = {len(names)}")
+    print(f"scenarios = {finished}")
     print(f"reset_unknowns = {unknowns}")
     with open(os.path.join(folder, "logic_bench.json"), "w") as handle:
-        json.dump({"failures": failures, "scenarios": len(names), "reset_unknowns": unknowns,
+        json.dump({"failures": failures, "scenarios": finished, "reset_unknowns": unknowns,
                    "rows": [rows[name] for name in names]}, handle, indent=1)
 
 
