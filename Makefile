@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test unit signoff pending plots clean
+.PHONY: all bench test unit signoff pending plots band-sweep clean
 
 all: bench
 
@@ -29,6 +29,19 @@ bench:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+
+# Band search at all 374 channels on the typ, slow and fast plants of the
+# model bench. It takes some 10 CPU-minutes, so it is kept out of CI.
+band-sweep:
+	$(PYTHON) verif/run_logic.py --workers 2 \
+		--plant tests/cases/plant_typ.json \
+		--plant tests/cases/plant_slow.json \
+		--plant tests/cases/plant_fast.json \
+		--summary doc/results/band_sweep.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

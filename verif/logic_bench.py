@@ -66,6 +66,7 @@ BENCH_WINDOW     = 262144
 SETTLE_CYCLES    = 1500
 BURST_BITS       = 16
 BURST_SEED       = 7
+SWEEP_SEED       = 12
 
 
 # ------------------------------------------------------------------------------
@@ -643,24 +644,38 @@ async def scenario_power_up(dut, result, carrier, train):
     result.figures["stale_edges"] = bench.stale_edges
 
 
-async def scenario_band_sweep(dut, result, count):
-    bench = Bench(dut, bench_plant(), seed=12)
-    channels = plant_module.raster()
-    picks = [channels[int(round(i * (len(channels) - 1) / (count - 1)))] for i in range(count)]
+async def search_channels(bench, picks):
+    """Power-up at the first carrier, then a channel write for each next one.
+
+    Gives (carrier, band, vtune) for every carrier, with vtune taken as
+    locked rises, and band and vtune None where no lock came in 4000 cycles.
+    """
     await power_up(bench, picks[0], window=events.TRIM_WINDOW)
-    vtunes = []
-    off_model = []
+    records = []
     for index, carrier in enumerate(picks):
         if index:
             bench.write(ADDR_CHANNEL, channel_register(carrier))
             await bench.settle_writes()
             await bench.run(2)
         used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
-        if not result.check(used is not None, f"no lock at {carrier / 1e6:.1f} MHz"):
+        if used is None:
+            records.append((carrier, None, None))
+        else:
+            records.append((carrier, bench.read("band"), bench.vtunes[-1]))
+    return records
+
+
+async def scenario_band_sweep(dut, result, count):
+    bench = Bench(dut, bench_plant(), seed=12)
+    channels = plant_module.raster()
+    picks = [channels[int(round(i * (len(channels) - 1) / (count - 1)))] for i in range(count)]
+    vtunes = []
+    off_model = []
+    for carrier, band, vtune in await search_channels(bench, picks):
+        if not result.check(vtune is not None, f"no lock at {carrier / 1e6:.1f} MHz"):
             continue
-        vtune = bench.vtunes[-1]
         vtunes.append(vtune)
-        if bench.read("band") != plant_module.search_band(bench.model.plant, 2 * carrier):
+        if band != plant_module.search_band(bench.model.plant, 2 * carrier):
             off_model.append(carrier)
         result.check(VTUNE_LOW <= vtune <= VTUNE_HIGH,
                      f"vtune {vtune:.3f} V at {carrier / 1e6:.1f} MHz")
@@ -909,6 +924,77 @@ async def scenario_register_writes(dut, result):
 
 
 # ------------------------------------------------------------------------------
+# Band search over every channel
+# ------------------------------------------------------------------------------
+
+def sweep_channels():
+    """Every carrier of the 200 kHz raster, 1710.2 to 1784.8 MHz (Hz)."""
+    steps = range(plant_module.RASTER_COUNT)
+    return [float(round(plant_module.RASTER_FIRST + plant_module.RASTER_STEP * step)) for step in steps]
+
+
+def deal_channels(channels, workers):
+    """Contiguous shares of near-equal length, one a worker, in channel order."""
+    channels = list(channels)
+    if not channels:
+        raise ValueError("no channels to deal")
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"workers must be a count of 1 or more, not {workers!r}")
+    count = min(workers, len(channels))
+    bounds = [index * len(channels) // count for index in range(count + 1)]
+    return [channels[bounds[index]:bounds[index + 1]] for index in range(count)]
+
+
+def channels_text(channels):
+    return ",".join(f"{carrier:.0f}" for carrier in channels)
+
+
+def parse_channels(text):
+    """Carriers (Hz) from a comma-separated list of whole hertz."""
+    channels = [float(word) for word in text.split(",") if word.strip()]
+    if not channels or not all(math.isfinite(carrier) and carrier > 0 for carrier in channels):
+        raise ValueError(f"no carriers in {text!r}")
+    return channels
+
+
+def band_reaches(plant, band, f_osc):
+    """True when a band's benched curve spans f_osc."""
+    vtune, _ = plant_module.band_curve(plant, band)
+    low = plant_module.band_frequency(plant, band, vtune[0])
+    high = plant_module.band_frequency(plant, band, vtune[-1])
+    return min(low, high) <= f_osc <= max(low, high)
+
+
+def channel_faults(plant, carrier, band, vtune):
+    """Reasons a channel of the sweep fails, empty when it passes."""
+    label = f"{carrier / 1e6:.1f} MHz"
+    if vtune is None:
+        return [f"no lock at {label}"]
+    faults = []
+    if not band_reaches(plant, band, 2 * carrier):
+        faults.append(f"band {band} cannot reach {label}")
+    if not VTUNE_LOW <= vtune <= VTUNE_HIGH:
+        faults.append(f"vtune {vtune:.3f} V at {label}")
+    return faults
+
+
+async def scenario_band_sweep_all(dut, result):
+    plant = plant_module.load_plant(os.environ["LOGIC_PLANT"])
+    picks = parse_channels(os.environ["LOGIC_CHANNELS"])
+    bench = Bench(dut, plant, seed=SWEEP_SEED)
+    rows = []
+    for carrier, band, vtune in await search_channels(bench, picks):
+        faults = channel_faults(plant, carrier, band, vtune)
+        result.notes.extend(faults)
+        rows.append({"carrier": carrier, "band": band,
+                     "model_band": plant_module.search_band(plant, 2 * carrier),
+                     "vtune": None if vtune is None else round(vtune, 4), "faults": faults})
+    result.figures["corner"] = plant["corner"]
+    result.figures["channels"] = rows
+    result.cycles = bench.call_index
+
+
+# ------------------------------------------------------------------------------
 # Scenario table
 # ------------------------------------------------------------------------------
 
@@ -955,6 +1041,13 @@ for index, (kmod, code, gain) in enumerate(TRIM_CASES):
         "MASH, 1 ps jitter, 160 ps offset, bench window",
         lambda dut, r, case=(kmod, code, gain, 100 + index): scenario_trim(dut, r, *case))
 
+# Too long for CI, so run by name with a plant file and a channel list in
+# LOGIC_PLANT and LOGIC_CHANNELS, and the results recorded.
+SWEEPS = {
+    "band_sweep_all":   ("band search and lock at every channel of the raster, one corner's plant",
+                         scenario_band_sweep_all),
+}
+
 
 # ------------------------------------------------------------------------------
 # cocotb entry
@@ -972,7 +1065,7 @@ if cocotb is not None:
         output = os.environ["LOGIC_RESULTS"]
         rows = []
         for name in names:
-            description, body = SCENARIOS[name]
+            description, body = {**SCENARIOS, **SWEEPS}[name]
             result = Result(name, description)
             started = time.process_time()
             try:

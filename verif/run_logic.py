@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+import textwrap
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,8 +32,8 @@ WEIGHTS = {"power": 3, "trim": 6, "band": 2, "burst": 2}
 # Folders and sources
 # ------------------------------------------------------------------------------
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+def run_folder(name="logic"):
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", name)
     os.makedirs(folder, exist_ok=True)
     return os.path.abspath(folder)
 
@@ -60,11 +61,11 @@ def build(folder, rtl):
 
 
 def run_group(arguments):
-    folder, rtl, index, names = arguments
+    folder, test_root, index, names, environment = arguments
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    test_dir = os.path.join(folder, f"group{index}")
+    test_dir = os.path.join(test_root, f"group{index}")
     os.makedirs(test_dir, exist_ok=True)
     results = os.path.join(test_dir, "scenarios.json")
     if os.path.exists(results):
@@ -72,7 +73,8 @@ def run_group(arguments):
     runner.test(test_module="logic_bench", hdl_toplevel="erdm_logic", hdl_toplevel_lang="verilog",
                 build_dir=os.path.join(folder, "sim_build"), test_dir=test_dir,
                 extra_env={"LOGIC_SCENARIOS": ",".join(names), "LOGIC_RESULTS": results,
-                           "PYTHONPATH": VERIF + os.pathsep + os.environ.get("PYTHONPATH", "")},
+                           "PYTHONPATH": VERIF + os.pathsep + os.environ.get("PYTHONPATH", ""),
+                           **environment},
                 log_file=os.path.join(test_dir, "sim.log"))
     if not os.path.exists(results):
         raise RuntimeError(f"group {index} wrote no results, see {test_dir}/sim.log")
@@ -96,6 +98,132 @@ def split(names, groups):
         loads[index] += WEIGHTS.get(name.split("_")[0], 1)
     return [share for share in shares if share]
 
+
+
+# ------------------------------------------------------------------------------
+# Band search over every channel
+# ------------------------------------------------------------------------------
+
+def children_cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def sweep_plants(paths):
+    """(path, plant) of each plant file, read and checked before any run."""
+    if not paths:
+        raise ValueError("no plant file given")
+    plants = []
+    corners = set()
+    for path in paths:
+        plant = logic_bench.plant_module.load_plant(path)
+        if plant["corner"] in corners:
+            raise ValueError(f"{path} repeats the {plant['corner']} corner")
+        corners.add(plant["corner"])
+        plants.append((path, plant))
+    return plants
+
+
+def sweep_corner(folder, path, plant, workers):
+    """Every channel at one plant, dealt over the workers; a summary table."""
+    corner = plant["corner"]
+    shares = logic_bench.deal_channels(logic_bench.sweep_channels(), workers)
+    environment = {"LOGIC_PLANT": os.path.abspath(path)}
+    jobs = [(folder, os.path.join(folder, corner), index, ["band_sweep_all"],
+             {**environment, "LOGIC_CHANNELS": logic_bench.channels_text(share)})
+            for index, share in enumerate(shares)]
+
+    started = children_cpu()
+    with multiprocessing.Pool(len(jobs)) as pool:
+        outcomes = pool.map(run_group, jobs)
+    cpu = children_cpu() - started
+
+    rows = []
+    for index, (share, group) in enumerate(zip(shares, outcomes)):
+        row = group[0]
+        errors = [note for note in row["notes"] if note.startswith("bench error")]
+        if errors:
+            raise RuntimeError(f"{corner} group {index} stopped: {errors[0]}")
+        channels = row["figures"]["channels"]
+        if [channel["carrier"] for channel in channels] != share:
+            raise RuntimeError(f"{corner} group {index} did not run its {len(share)} channels")
+        rows.extend(channels)
+
+    vtunes = [row["vtune"] for row in rows if row["vtune"] is not None]
+    summary = {"corner": corner, "plant": path, "channels": len(rows),
+               "failed": [row for row in rows if row["faults"]],
+               "vtune_min": min(vtunes) if vtunes else None,
+               "vtune_max": max(vtunes) if vtunes else None,
+               "bands_off_model": sum(1 for row in rows if row["vtune"] is not None
+                                      and row["band"] != row["model_band"]),
+               "cpu_seconds": cpu}
+    with open(os.path.join(folder, corner, "band_sweep.json"), "w") as handle:
+        json.dump({**summary, "rows": rows}, handle, indent=1)
+    return summary
+
+
+def volts(value):
+    return "-" if value is None else f"{value:.3f}"
+
+
+def sweep_text(summaries, command, workers):
+    """The recorded summary, with no date so reruns compare line by line."""
+    about = (f"Band search and lock at each of the {logic_bench.plant_module.RASTER_COUNT} channels from "
+             "1710.2 to 1784.8 MHz, run on the RTL in the logic bench harness at each corner plant "
+             f"with bench seed {logic_bench.SWEEP_SEED}. The channels are dealt in {workers} contiguous "
+             "shares, one a worker, and each worker powers up at the first channel of its share "
+             "and then writes each next channel in turn. A channel fails when it does not lock "
+             "within 4000 reference cycles, when the band picked cannot reach the carrier on its "
+             f"benched curve, or when vtune lies outside {logic_bench.VTUNE_LOW} to "
+             f"{logic_bench.VTUNE_HIGH} V as locked rises. A band off the model is one where the "
+             "RTL search picks another band than the plant model's search. CPU is the user and "
+             "system time of the simulations. Plant files used:")
+    lines = ["# band_sweep.txt       generated by verif/run_logic.py, do not edit",
+             f"# command: {command}",
+             ""]
+    lines += textwrap.wrap(about, 80) + [""]
+    for summary in summaries:
+        lines.append(f"  {summary['corner']:<6}{summary['plant']}")
+    lines += ["",
+              f"{'corner':<8}{'channels':>9}{'failed':>8}{'vtune_min':>11}{'vtune_max':>11}"
+              f"{'bands_off_model':>17}{'cpu_s':>8}"]
+    for summary in summaries:
+        lines.append(f"{summary['corner']:<8}{summary['channels']:>9}{len(summary['failed']):>8}"
+                     f"{volts(summary['vtune_min']):>11}{volts(summary['vtune_max']):>11}"
+                     f"{summary['bands_off_model']:>17}{summary['cpu_seconds']:>8.0f}")
+    lines += ["", "Failed channels:", ""]
+    failed = [(summary["corner"], row) for summary in summaries for row in summary["failed"]]
+    if not failed:
+        lines.append("  none")
+    else:
+        lines.append(f"{'corner':<8}{'carrier_mhz':>12}{'band':>6}{'model_band':>12}  fault")
+    for corner, row in failed:
+        band = "-" if row["band"] is None else row["band"]
+        lines.append(f"{corner:<8}{row['carrier'] / 1e6:>12.1f}{band:>6}{row['model_band']:>12}  "
+                     + "; ".join(row["faults"]))
+    return "\n".join(lines) + "\n"
+
+
+def run_sweep(options):
+    plants = sweep_plants(options.plant)
+    folder = run_folder("band_sweep")
+    rtl = os.path.abspath(options.rtl)
+    build(folder, rtl)
+    summaries = []
+    for path, plant in plants:
+        summary = sweep_corner(folder, path, plant, max(1, options.workers))
+        summaries.append(summary)
+        print(f"corner {summary['corner']}: channels={summary['channels']} "
+              f"failed={len(summary['failed'])} vtune_min={volts(summary['vtune_min'])} "
+              f"vtune_max={volts(summary['vtune_max'])} bands_off_model={summary['bands_off_model']} "
+              f"cpu_seconds={summary['cpu_seconds']:.0f}")
+        for row in summary["failed"]:
+            print(f"    {'; '.join(row['faults'])}")
+    if options.summary:
+        command = " ".join(["python3", os.path.relpath(sys.argv[0])] + sys.argv[1:])
+        os.makedirs(os.path.dirname(os.path.abspath(options.summary)), exist_ok=True)
+        with open(options.summary, "w") as handle:
+            handle.write(sweep_text(summaries, command, max(1, options.workers)))
 
 
 # ------------------------------------------------------------------------------
@@ -130,7 +258,18 @@ def main():
     parser.add_argument("--only", help="comma-separated scenario names")
     parser.add_argument("--rtl", default=RTL, help="RTL folder, for a patched copy")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--plant", action="append",
+                        help="plant file; runs band_sweep_all at each one given instead of the bench")
+    parser.add_argument("--summary", help="file for the band sweep's summary")
     options = parser.parse_args()
+
+    if options.plant:
+        if options.only:
+            raise SystemExit("--only and --plant do not go together")
+        run_sweep(options)
+        return
+    if options.summary:
+        raise SystemExit("--summary needs --plant")
 
     names = list(logic_bench.SCENARIOS)
     if options.only:
@@ -145,7 +284,8 @@ def main():
     build(folder, rtl)
     groups = split(names, max(1, options.workers))
     with multiprocessing.Pool(len(groups)) as pool:
-        outcomes = pool.map(run_group, [(folder, rtl, index, share) for index, share in enumerate(groups)])
+        outcomes = pool.map(run_group, [(folder, folder, index, share, {})
+                                        for index, share in enumerate(groups)])
     unknowns = reset_unknowns(folder, rtl)
 
     rows = {row["name"]: row for group in outcomes for row in group}
