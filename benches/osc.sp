@@ -25,12 +25,11 @@ xbuf_band3     band3        band_in3     vdd_logic  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Loop filter output and modulation input
 * ------------------------------------------------------------------------------
-vtune_source   tune_source  0    0.3
-* The varactors lift vtune by some tens of millivolts as the oscillation
-* builds, and R3 with C3 needs about 20 ns to pull it back. The figures hold
-* for vtune as it sits behind the filter, which is what the loop sees.
-xr3            tune_source  vtune        0    rppd      w=0.5u   l=82.5u     ; 42 kOhm
-xc3            vtune        0    cap_cmim  w=18.26u l=18.26u                 ; 0.5 pF
+* vtune is driven directly. Behind R3 and C3 the varactors lift vtune by up
+* to about 50 mV as the oscillation builds, and the lift decays over some
+* 40 ns, far longer than these runs. The settled frequency is the one the
+* loop sees.
+vtune_source   vtune        0    0.3
 vmod_source    mod_source   0    0.6
 xr_mod         mod_source   vmod         0    rppd      w=0.5u   l=19.4u     ; 10 kOhm
 
@@ -61,9 +60,17 @@ xdivide2       tank_p tank_n carrier_p carrier_n vdd_div 0 div2_cml
 xw_carrier_p   carrier_p    0    cparasitic c=10f
 xw_carrier_n   carrier_n    0    cparasitic c=10f
 
-* Start from a small differential kick. The divide-by-2 also starts from a
-* set master latch, because its balanced state is metastable.
-.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdivide2.master_p)=1.2 v(xdivide2.master_n)=0.8
+* ------------------------------------------------------------------------------
+* Start-up kick
+* ------------------------------------------------------------------------------
+* A 2 pC kick brings the tank to about 90% of its settled swing by 0.8 ns at
+* every corner. With 1 pC the lowest bands at slow still grow for about
+* 10 ns, and their frequency with them. An initial condition on the tank
+* would shift the AC-coupled varactor gates, whose bias takes tens of
+* nanoseconds to return. The divide-by-2 starts from a set master latch,
+* because its balanced state is metastable.
+istart         tank_n       tank_p       pulse(0 16m 0 20p 20p 110p 1)
+.ic v(xdivide2.master_p)=1.2 v(xdivide2.master_n)=0.8
 
 .options method=trap
 
@@ -85,14 +92,14 @@ while code < 16
 
   * Low end of vtune
   alter vtune_source dc = 0.3
-  tran 5p 10.5n 3.5n 5p
+  tran 5p 2.8n 0.8n 5p
   wrdata osc_band{$&code}_low.dat v(tank_p)-v(tank_n)
   let current_ma = -1000 * mean(i(vsupply_vco))
   echo "band $&code vtune 0.3 V supply $&current_ma mA"
 
   * High end of vtune
   alter vtune_source dc = 0.9
-  tran 5p 10.5n 3.5n 5p
+  tran 5p 2.8n 0.8n 5p
   wrdata osc_band{$&code}_high.dat v(tank_p)-v(tank_n)
   let current_ma = -1000 * mean(i(vsupply_vco))
   echo "band $&code vtune 0.9 V supply $&current_ma mA"

@@ -58,8 +58,11 @@ the sign-off configuration.
      - Restart on all four cells in ``circuits/div23_cml.spice`` and
        ``circuits/div23_tspc.spice``, shown by the ``divider`` bench. The
        ``logic`` bench runs the RTL's search at 20 channels and checks the
-       released vtune. The sweep over all 374 channels at each corner is
-       not built yet.
+       released vtune. ``make band-sweep`` runs it at all 374 channels on
+       the typ, slow and fast plants (``doc/results/band_sweep.txt``):
+       every channel locks, but 5 channels at slow and 6 at fast settle
+       outside 0.35 to 0.85 V on the band next to the model's choice
+       (failure note 4.32, open).
    * - DR-5
      - The reference stops and the pump keeps driving DN to the rail.
      - medium

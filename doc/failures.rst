@@ -498,3 +498,36 @@ Each entry names the failure, its cause and its fix, in the order met.
    charge alone moves the zero by about 100 ps. Next step: offset runs of
    about 40 cycles read over their last 16, which costs about 260 CPU
    seconds more a corner.
+
+4.32 Band search picks a neighbour band near band edges (open)
+   The band search over all 374 channels (``make band-sweep``, RTL in the
+   logic bench harness on the model bench's plants of the CI run of
+   commit 9f0ca5b, recorded in ``doc/results/band_sweep.txt``) locks at
+   every channel, but at 5 channels of slow (1769.8 to 1771.0 MHz) and 6
+   of fast (1713.2 to 1728.2 MHz) the search takes the band next to the
+   one that the model's search takes, and vtune settles at 0.857 to 0.903
+   V (slow) or 0.199 to 0.334 V (fast), outside 0.35 to 0.85 V. Typ passes
+   every channel (0.364 to 0.840 V) with 14 bands off the model's choice,
+   all inside the range. A throwaway run shows that the choice at
+   1726.2 MHz at fast depends on the channel before the hop, so the
+   decision sits at the trial's resolution: each trial compares 128
+   reference cycles with 128 divider cycles plus the lead sample, and the
+   divider's phase at restart is part of that comparison. Next step: a
+   longer count, or a last trial that compares the chosen band with its
+   neighbour, and the sweep again at the three plants.
+
+4.33 Oscillator bench read during the vtune lift
+   The ``osc`` bench fed vtune through R3 and C3 and read each band from
+   3.5 to 10.5 ns. Shortening its runs for CPU time showed that those
+   figures were never settled: the varactors lift vtune by up to about
+   50 mV as the oscillation builds, and the lift decays over some 40 ns
+   because the varactors add to C3, so any window of a few nanoseconds
+   reads a different point of that decay (carrier_high 1.4 MHz and the
+   band overlap 4 points apart at fast between two windows). Fix: vtune is
+   driven directly, as in the model bench, the tank starts from a 2 pC
+   kick, and each band is read from 0.8 to 2.8 ns. The settled figures
+   (design runs of the changed bench) are 1611.5, 1553.6 and 1670.1 MHz
+   for carrier_low, 1890.9, 1834.3 and 1944.8 MHz for carrier_high and
+   at least 53.6, 44.3 and 62.5 % overlap at typ, slow and fast, at 2.4 to
+   2.9 CPU-minutes a corner against 5 to 8 before. The open bank switch
+   still gives -48.4 % overlap at typ.
