@@ -71,8 +71,13 @@ the sign-off configuration.
        the ``logic`` bench's reference_loss case, which stops clk_ref for
        10 µs in a burst and checks the pump is cut within two clk_div
        cycles and the settled holdover within 1 MHz. The PFD's enable
-       input clears both flip-flops. The PFD and pump bench with the
-       reference stopped is not built yet.
+       input clears both flip-flops. The ``ref_stop`` design bench runs
+       squarer, PFD, pump, bias and filter on transistors with the
+       reference stopped high and low and the cut at the second clk_div
+       edge: vtune moves by 7.3, 5.2 and 9.1 mV over 10 µs at typ, slow
+       and fast (0.77, 0.55 and 0.96 MHz at the typ Kvco of 105.4 MHz/V,
+       1.01 MHz at fast with its own 111.4 MHz/V), against about 580 mV
+       and 63 MHz without the cut.
    * - DR-6
      - A beta multiplier makes Icp·R2 ×1.48 at slow and ×0.72 at fast.
      - high
