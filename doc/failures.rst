@@ -531,3 +531,16 @@ Each entry names the failure, its cause and its fix, in the order met.
    at least 53.6, 44.3 and 62.5 % overlap at typ, slow and fast, at 2.4 to
    2.9 CPU-minutes a corner against 5 to 8 before. The open bank switch
    still gives -48.4 % overlap at typ.
+
+4.34 Hold-over at fast just over 1 MHz (open)
+   The ``ref_stop`` design bench (squarer, PFD, pump, bias and filter on
+   transistors, the reference stopped high and low, pump_enable and the
+   PFD's clear falling at the second clk_div edge after the last
+   reference edge) shows DN held for one reference period before the cut
+   and vtune then moving by 9.1 mV net over 10 µs at fast, while the
+   charge left on C1 spreads into C2. At the fast corner's own Kvco of
+   111.4 MHz/V that is 1.01 MHz against the 1 MHz of the design review's
+   finding DR-5 (0.77 and 0.55 MHz at typ and slow). The step to the cut
+   is the larger part (30 mV at fast, against 19.5 mV of recovery). Next
+   step: the detector's cut at the first clk_div edge after a missing
+   reference edge, which halves the DN time.
