@@ -80,6 +80,8 @@ bash .ci/run                                                # installs what it u
 
 `make test` runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/`, then prints the pending list.
 
+`make band-sweep` runs the logic's band search at all 374 channels on the model bench's plants of the three corners (`tests/cases/plant_*.json`) and writes `doc/results/band_sweep.txt`. It takes about 10 CPU-minutes and is kept out of CI; its recorded result is committed. The design bench `ref_stop` (reference stopped, pump cut by the detector's timing) runs by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
+
 ## 4. Layout of the project
 
 | Folder | Contents |
@@ -90,5 +92,5 @@ bash .ci/run                                                # installs what it u
 | `rtl/`, `verif/` | logic top `erdm_logic.sv` and its modules, testbenches, the cocotb logic bench `logic_bench.py` with its command `run_logic.py`, and the Icarus reset test |
 | `model/` | the phase-domain model: plant, loop gain, noise, two-point transfer, MASH, GMSK shaper, event-driven loop and the rows |
 | `signoff/` | configuration, copied limits, pending list |
-| `doc/` | datasheet, design review findings, failure notes, plots |
+| `doc/` | datasheet, design review findings, failure notes, plots, and `doc/results/` for recorded make targets |
 | `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted faults of `signoff/erdm.toml` (open bank switch, halved pump mirror, inverted LMS sign) |
