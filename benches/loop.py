@@ -35,10 +35,15 @@ TRIM_NOMINAL = 42
 
 T_RESET = 1e-9                    # datapath reset released, preroll follows
 T_RELEASE = 0.05e-6               # preset and pump hold
-T_PHASE_END = 2.8e-6              # phase run, whose R2-C2 tail is the slowest
-T_LOCK_END = 2.4e-6               # channel run
+T_PHASE_LONGEST = 2.8e-6          # phase run, whose R2-C2 tail is the slowest
+T_LOCK_LONGEST = 2.4e-6           # channel run
+SHORTEST_CYCLES = 128             # after release, for the model comparison's tail
+DRIFT_BUDGET = 5e-12              # model drift left at a run's end, a quarter of the lock limit
 T_STEP = 0.15e-6                  # two-point, low-pass and reference runs
 T_STEP_END = 1.0e-6
+OFFSETS = (-400e-12, 0.0, 400e-12)   # clk_div from clk_ref, about the MASH swing
+OFFSET_CYCLES = 44                # the pump's cascode biases settle over the first 20
+OFFSET_READ = 24
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
@@ -319,52 +324,82 @@ def dac_delay_for(pole_delay):
     return delay
 
 
-def offset_bench(setup, ref_delay, vlock):
+def offset_bench(setup, ref_delay, vlock, mash_times):
     """PFD time error at which the pump gives no net charge, and the charge slope.
 
-    clk_div comes from a pulse source through a kit buffer at three offsets
-    from clk_ref; the filter starts at the lock voltage.
+    clk_div comes from a source through a kit buffer, its edges moved by the
+    MASH phase of the channel (mash_times, one a cycle) about three offsets
+    from clk_ref, so that the pump sees the swing it sees in lock and the
+    zero carries what the swing does to the mean charge. The filter starts
+    at the lock voltage. Each run is read over its last OFFSET_READ cycles,
+    once the squarer's input and the pump's cascode biases have settled, and
+    the middle run's bias levels start the settling and cycle runs.
     """
     vdd = setup["vdd"]
-    runs = {}
-    for index, offset in enumerate((0.0, 200e-12, 400e-12)):
-        delay = (ref_delay + offset) % T_REF
+    if len(mash_times) < OFFSET_CYCLES:
+        raise BenchError(f"{len(mash_times)} MASH edges for {OFFSET_CYCLES} offset cycles")
+    mash_times = np.asarray(mash_times[:OFFSET_CYCLES]) - np.mean(mash_times[:OFFSET_CYCLES])
+    runs, edges = {}, {}
+    for index, offset in enumerate(OFFSETS):
+        delay = (ref_delay + offset) % T_REF + T_REF
+        edges[f"offset{index}"] = delay + np.arange(OFFSET_CYCLES) * T_REF + mash_times
+        points = []
+        for edge in edges[f"offset{index}"]:
+            points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 50e-12, 0.0)]
+        pwl = " ".join(f"{time:.6e} {value:g}" for time, value in [(0.0, 0.0)] + points)
         reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\nrref ref_src ref_in 50\n"
         text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", ["sg13g2_inv_1"])
-        text += front_end(vdd, TRIM_NOMINAL, 4, reference, window=False)
-        text = text.replace("xdac " + " ".join(f"c{bit}" for bit in range(9)), "xdac" + " zero" * 9)
+        text += front_end(vdd, TRIM_NOMINAL, 4, reference, window=False, dac=False)
         text += f"""vpreset preset_src 0 0
 xpreset preset preset_src vdd 0 sg13g2_buf_1
 venable enable_src 0 {vdd}
 xenable enable enable_src vdd 0 sg13g2_buf_1
-vdiv div_src 0 pulse(0 {vdd} {delay} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
+vdiv div_src 0 pwl({pwl})
 xdivbuf clk_div div_src vdd 0 sg13g2_buf_1
 .ic v(vtune)={vlock} v(vcp)={vlock} v(xlf.zero)={vlock}
-.tran 10p {7 * T_REF} 0 50p
+.tran 10p {(OFFSET_CYCLES + 2.5) * T_REF} 0 50p
 .control
 run
-wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe)
+wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe) v(xcp.vcas) v(xcp.pcas)
 .endc
 .end
 """
         runs[f"offset{index}"] = (run_deck, (setup, f"offset{index}", text))
     results = run_parallel(runs)
-    errors, charges, cpu = [], [], 0.0
-    for name, (folder, seconds, _) in results.items():
+    errors, charges, cpu, biases = [], [], 0.0, {}
+    for name, (folder, seconds, _) in sorted(results.items()):
         cpu += seconds
         t, v = measure.read_wrdata(os.path.join(folder, "offset.txt"))
         ref = measure.crossing_times(t, v[:, 0], vdd / 2)
-        ref = ref[(ref > 2 * T_REF) & (ref < t[-1] - T_REF)]
-        error = measure.pfd_time_errors(ref, measure.crossing_times(t, v[:, 1], vdd / 2))
+        ref = ref[(ref > 2 * T_REF) & (ref < t[-1] - T_REF)][-OFFSET_READ:]
+        if ref.size < OFFSET_READ:
+            raise BenchError(f"{name} gave {ref.size} reference edges to read, {OFFSET_READ} needed")
+        div = measure.crossing_times(t, v[:, 1], vdd / 2)
+        if div.size != OFFSET_CYCLES:
+            raise BenchError(f"{name} gave {div.size} divider edges, {OFFSET_CYCLES} sent")
+        error = measure.pfd_time_errors(ref, div)
+        sent = np.array([np.argmin(np.abs(div - (edge + value))) for edge, value in zip(ref, error)])
         window = (t >= ref[0] - T_REF / 2) & (t < ref[-1] + T_REF / 2)
-        errors.append(error.mean())
+        errors.append(np.mean(error - mash_times[sent]))
         charges.append(measure.charge(t[window], v[window, 2]) / ref.size)
-    slope, intercept = np.polyfit(errors, charges, 1)
-    if slope <= 0:
-        raise BenchError("pump charge does not rise with the PFD time error")
+        if name == "offset1":
+            last = t >= ref[-1] - T_REF / 2
+            biases = {"xcp.vcas": float(np.mean(v[last, 3])), "xcp.pcas": float(np.mean(v[last, 4]))}
     order = np.argsort(errors)
     points = (np.array(errors)[order], np.array(charges)[order])
-    return -intercept / slope, slope, points, cpu
+    return charge_zero(*points), np.polyfit(*points, 1)[0], points, biases, cpu
+
+
+def charge_zero(errors, charges):
+    """Time error of zero net charge, interpolated between the two points that bracket it."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size < 2 or np.any(np.diff(errors) <= 0):
+        raise BenchError("charge points must rise in time error")
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("pump charge does not rise with the PFD time error")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise BenchError(f"no zero of net charge between {errors[0] * 1e12:.0f} and {errors[-1] * 1e12:.0f} ps")
+    return float(np.interp(0.0, charges, errors))
 
 
 def matched_trim(lsb, kmod):
@@ -412,12 +447,13 @@ def compile_logic(folder, parameters, top="loop_cosim", bench=None):
     return image
 
 
-def mash_start(folder, parameters):
+def mash_start(folder, parameters, edges=0):
     """MASH phase of the first clk_div edge after the preroll, in oscillator cycles.
 
     An Icarus run of the same wrapper and parameters repeats the preroll of
     the loop decks exactly. The phase is taken against its mean over the
-    preroll's last 256 edges.
+    preroll's last 256 edges. With edges given, the moduli in force after
+    that many edges from the first are returned too.
     """
     os.makedirs(folder, exist_ok=True)
     names = ("N_A_INT", "N_A_FRAC", "N_B_INT", "N_B_FRAC", "WORD_A", "WORD_B", "PREROLL")
@@ -434,7 +470,12 @@ def mash_start(folder, parameters):
     n_mean = parameters["N_A_INT"] + (parameters["N_A_FRAC"] + parameters["WORD_A"]) / STEPS
     span = moduli[preroll[-256]:first_live[0] + 1]
     phase = np.concatenate(([0.0], np.cumsum(span[:-1] - n_mean)))
-    return phase[-1] - phase[:-1].mean()
+    if not edges:
+        return phase[-1] - phase[:-1].mean()
+    following = moduli[first_live[0]:][:edges]
+    if following.size < edges:
+        raise BenchError(f"preroll run gave {following.size} edges after the preroll, {edges} needed")
+    return phase[-1] - phase[:-1].mean(), following
 
 
 def logic_block(vdd, modulus_high, model):
@@ -477,11 +518,12 @@ acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] c
 # Closed-loop decks
 # ------------------------------------------------------------------------------
 
-def front_end(vdd, trim, icp_code, reference, window):
+def front_end(vdd, trim, icp_code, reference, window, dac=True):
     """Squarer, PFD, pump, bias, filter and DAC, on transistors.
 
     The PFD's lead and window detector feeds only the logic, which is not in
-    these runs, so the settling runs leave it out.
+    these runs, so the settling runs leave it out. The offset runs leave out
+    the DAC, which loads only vmod.
     """
     text = reference
     text += "xsq ref_in clk_ref vdd 0 ref_squarer\n"
@@ -497,6 +539,8 @@ def front_end(vdd, trim, icp_code, reference, window):
     icp = " ".join(level((icp_code >> bit) & 1) for bit in range(3))
     trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
     text = text.replace("enable icp0 icp1 icp2", "enable " + icp)
+    if not dac:
+        return text
     text += "xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
     return text
 
@@ -511,18 +555,28 @@ def held_inputs(vdd, release):
 
 
 SETTLING_RUNS = {
-    # kind: (step time, end, DAC path live, ideal high-pass point)
-    "phase":     (None,      T_PHASE_END, True,  False),
-    "channel":   (T_RELEASE, T_LOCK_END,  True,  False),
-    "two_point": (T_STEP,    T_STEP_END,  True,  False),
-    "low_pass":  (T_STEP,    T_STEP_END,  False, False),
-    "reference": (T_STEP,    T_STEP_END,  False, True),
+    # kind: (step time, DAC path live, ideal high-pass point)
+    "phase":     (None,      True,  False),
+    "channel":   (T_RELEASE, True,  False),
+    "two_point": (T_STEP,    True,  False),
+    "low_pass":  (T_STEP,    False, False),
+    "reference": (T_STEP,    False, True),
 }
+
+
+def bias_start(plan):
+    """The pump's cascode biases at their level under switching, from the offset runs.
+
+    They sit on large capacitors and otherwise take a few hundred
+    nanoseconds of switching to settle, which moves the lock point.
+    """
+    return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in plan["biases"].items())
 
 
 def settling_deck(setup, fit, plan, kind):
     vdd = setup["vdd"]
-    step_at, end, dac_live, ideal = SETTLING_RUNS[kind]
+    step_at, dac_live, ideal = SETTLING_RUNS[kind]
+    end = plan["ends"][kind]
 
     # the phase run starts with the reference PHASE_STEP late
     delay = PHASE_STEP if kind == "phase" else 0.0
@@ -543,6 +597,7 @@ def settling_deck(setup, fit, plan, kind):
     if not dac_live:
         text = text.replace("acode [", "* DAC held at code zero\n* acode [")
         text += "".join(f"vc{bit} c{bit}_src 0 0\n" for bit in range(9))
+    text += bias_start(plan) + "\n"
     text += f"""
 .save v(clk_ref) v(clk_div) v(vtune)
 .tran 10p {end} 0 100p
@@ -590,6 +645,7 @@ xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
     bias = np.interp((phase / 360.0) % 1.0, sine_phase[order], squarer_bias[order], period=1.0) + nudge
     text += (f".ic v(vtune)={lock} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 v(tank_n)=0.58 "
              f"v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
+    text += bias_start(plan) + "\n"
     text += f"""
 .tran 5p {end} 0 5p
 .control
@@ -685,28 +741,79 @@ def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_po
     }
 
 
+def settled_cycles(errors, first, budget=DRIFT_BUDGET, hold=64, step=8):
+    """First cycle count from which the lock drift of errors stays within budget.
+
+    The drift is that of the lock rows, two 32-cycle means, read every step
+    cycles from first on. It must stay within the budget for a further hold
+    cycles, or to the end of the record. None when it never does.
+    """
+    counts = range(first, len(errors) + 1, step)
+    drift = {cycles: measure.lock_drift(errors[:cycles]) for cycles in counts}
+    for cycles in counts:
+        if all(value <= budget for later, value in drift.items() if cycles <= later <= cycles + hold):
+            return cycles, drift[cycles]
+    return None, drift[counts[-1]]
+
+
+def run_ends(plant, carrier):
+    """Ends of the phase and channel runs, where the model's drift has fallen to DRIFT_BUDGET."""
+    import time_rows
+
+    ends, drifts = {}, {}
+    for kind, longest, response in (
+            ("phase", T_PHASE_LONGEST, time_rows.phase_step_response),
+            ("channel", T_LOCK_LONGEST, time_rows.frequency_step_response)):
+        most = int((longest - T_RELEASE) / T_REF) - 2
+        options = {"step_s": PHASE_STEP} if kind == "phase" else {"words": CHANNEL_STEP}
+        record = response(plant, carrier=carrier, cycles=most, band=PRESET_BAND, **options)
+        errors = record["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:][:most]
+        cycles, drifts[kind] = settled_cycles(errors, SHORTEST_CYCLES)
+        ends[kind] = longest if cycles is None else T_RELEASE + (cycles + 2) * T_REF
+    return ends, drifts
+
+
+def stepped_response(plant, carrier, cycles, offset, words=0):
+    """The model's time error less the MASH phase, from lock, after the reference moves by offset.
+
+    words, when given, steps the channel on the same cycle. A positive
+    offset moves the reference later, so the time error falls.
+    """
+    import events
+    import mash
+    import time_rows
+
+    loop = time_rows.locked_loop(plant, carrier, trim=time_rows.matched_code(events.Model(plant)),
+                                 band=PRESET_BAND)
+    before = loop.run(time_rows.STEP_BEFORE_CYCLES - 1, record=True)
+    before += loop.run(1, record=True, period=loop.model.period + offset)
+    loop.n_frac += words
+    loop.n_int += loop.n_frac >> mash.FRACTION_BITS
+    loop.n_frac &= mash.FRACTION_MASK
+    after = loop.run(cycles, record=True)
+    return time_rows.step_record(loop, before, after)["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:]
+
+
 def model_agreement(plant, carrier, phase_run, channel_run):
     """Model against the phase and channel runs, each in percent of its step.
 
     Both responses are taken from the first reference edge with the pump
-    enabled and less their mean over the last 32 cycles. The phase step is
-    PHASE_STEP; the channel step's size is the model's peak time error.
+    enabled and less their mean over the last 32 cycles. The model starts
+    from the run's own first time error against the run's final mean, so a
+    run placed off its lock point is compared with the same start. The
+    phase step is that first error; the channel step's size is the model's
+    peak time error for the channel step alone.
     """
-    import time_rows
-
-    settled = {}
-    for name, run, response in (
-            ("phase", phase_run, time_rows.phase_step_response(plant, step_s=PHASE_STEP, carrier=carrier,
-                                                               cycles=len(phase_run), band=PRESET_BAND)),
-            ("channel", channel_run, time_rows.frequency_step_response(plant, words=CHANNEL_STEP, carrier=carrier,
-                                                                       cycles=len(channel_run),
-                                                                       band=PRESET_BAND))):
-        model = response["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:][:len(run)]
+    settled, steps = {}, {}
+    for name, run, words in (("phase", phase_run, 0), ("channel", channel_run, CHANNEL_STEP)):
+        start = run[0] - run[-32:].mean()
+        model = stepped_response(plant, carrier, len(run), -start, words)[:len(run)]
         settled[name] = (run - run[-32:].mean(), model - model[-32:].mean())
-    phase = measure.step_agreement(*settled["phase"], PHASE_STEP)
-    channel_model = settled["channel"][1]
-    channel = measure.step_agreement(*settled["channel"], np.max(np.abs(channel_model)))
-    return phase, channel, settled
+        steps[name] = start
+    steps["channel"] = np.max(np.abs(stepped_response(plant, carrier, len(channel_run), 0.0, CHANNEL_STEP)))
+    phase = measure.step_agreement(*settled["phase"], steps["phase"])
+    channel = measure.step_agreement(*settled["channel"], steps["channel"])
+    return phase, channel, settled, steps
 
 
 def averaged(t, v, span):
@@ -855,20 +962,32 @@ def main():
     pole_delay, cpu["dac_step"] = blocks["dac_step"]
     filter_values, cpu["filter"] = blocks["filter"]
     fit = fit_oscillator(points, frequencies)
-    lock_offset, charge_slope, charge_points, cpu["offset"] = offset_bench(setup, ref_delay, vdd / 2)
-    print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps, pump gain {charge_slope * 1e6:.1f} uA")
+
+    # channel where the preset voltage locks, and its MASH edges
+    v_preset = vdd / 2
+    frequency = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+                 + fit["kmod"] * (vmod_zero - 0.6))
+    n_a = channel_word(frequency / F_REF)
+    n_b = channel_word(frequency / F_REF + CHANNEL_STEP / STEPS)
+    a = dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_A=0, WORD_B=0,
+             PREROLL=PREROLL, BOUNDARY_START=BOUNDARY_START)
+    start, moduli = mash_start(os.path.join(setup["dir"], "settle_snapshot"), a, edges=OFFSET_CYCLES)
+    n_mean = n_a[0] + n_a[1] / STEPS
+    mash_times = (start + np.concatenate(([0.0], np.cumsum(moduli[:-1] - n_mean)))) / frequency
+
+    lock_offset, charge_slope, charge_points, biases, cpu["offset"] = offset_bench(setup, ref_delay, v_preset,
+                                                                                   mash_times)
+    print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps less the MASH phase, "
+          f"pump gain {charge_slope * 1e6:.1f} uA")
+    print("# offset runs, time error less the MASH phase (ps) and net charge a cycle (fC): "
+          + ", ".join(f"{error * 1e12:.1f} {charge * 1e15:.2f}" for error, charge in zip(*charge_points)))
     for (vtune, vmod), frequency in zip(points, frequencies):
         print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {frequency / 1e6:.2f} MHz")
     print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.2f}")
     print(f"kmod_mhz_per_v = {fit['kmod'] / 1e6:.3f}")
     print(f"fit_error_mhz = {fit['fit_error_hz'] / 1e6:.3f}")
 
-    # channel where the preset voltage locks, the matched trim and the DAC delay
-    v_preset = vdd / 2
-    frequency = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
-                 + fit["kmod"] * (vmod_zero - 0.6))
-    n_a = channel_word(frequency / F_REF)
-    n_b = channel_word(frequency / F_REF + CHANNEL_STEP / STEPS)
+    # matched trim and DAC delay
     trim, target = matched_trim(lsb, fit["kmod"])
     dac_delay = dac_delay_for(pole_delay)
     print(f"# channel N = {n_a[0]} + {n_a[1]}/2^20, vmod at code zero {vmod_zero:.4f} V")
@@ -878,9 +997,17 @@ def main():
     print(f"dac_trim = {trim}")
     print(f"dac_delay = {dac_delay}")
 
+    # run lengths from the model's step responses at this corner
+    plant = loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, charge_slope, charge_points,
+                       filter_values)
+    ends, model_drift = run_ends(plant, frequency / 2)
+    ends.update(two_point=T_STEP_END, low_pass=T_STEP_END, reference=T_STEP_END)
+    for kind in ("phase", "channel"):
+        print(f"# {kind} run ends at {ends[kind] * 1e6:.2f} us, where the model's drift is "
+              f"{model_drift[kind] * 1e12:.1f} ps")
+
     # settling runs
-    a = dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_A=0, WORD_B=0,
-             PREROLL=PREROLL, BOUNDARY_START=BOUNDARY_START, DAC_DELAY=dac_delay)
+    a["DAC_DELAY"] = dac_delay
     parameters = {
         "phase": a,
         "channel": dict(a, N_B_INT=n_b[0], N_B_FRAC=n_b[1]),
@@ -889,11 +1016,11 @@ def main():
         "reference": dict(a, WORD_B=WORD_STEP),
     }
     # first edge at the lock offset from its reference edge, less its MASH phase
-    start = mash_start(os.path.join(setup["dir"], "settle_snapshot"), a)
     first_crossing = (ref_delay - div_delay + lock_offset) % T_REF + T_REF + start / frequency
     plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6, "vlock": v_preset,
             "squarer_delay": ref_delay, "squarer_bias": squarer_bias,
-            "lock_offset": lock_offset, "phase0": BOUNDARY_START - frequency * first_crossing}
+            "lock_offset": lock_offset, "phase0": BOUNDARY_START - frequency * first_crossing,
+            "biases": biases, "ends": ends}
     jobs = {}
     for kind, values in parameters.items():
         folder = os.path.join(setup["dir"], "settle_" + kind)
@@ -911,8 +1038,7 @@ def main():
     # lock
     final_n = {kind: values["N_B_INT"] + (values["N_B_FRAC"] + values["WORD_B"]) / STEPS
                for kind, values in parameters.items()}
-    settle = {kind: settle_figures(results[kind][0], vdd, final_n[kind], SETTLING_RUNS[kind][1])
-              for kind in parameters}
+    settle = {kind: settle_figures(results[kind][0], vdd, final_n[kind], ends[kind]) for kind in parameters}
     for kind in ("phase", "channel", "two_point"):
         figures = settle[kind]
         print(f"# settling run {kind}: mean time error {figures['corrected'][-32:].mean() * 1e12:.2f} ps "
@@ -931,23 +1057,23 @@ def main():
     print(f"two_point_residual_pct = {residual:.2f}")
 
     # model beside the phase and channel runs
-    plant = loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, charge_slope, charge_points,
-                       filter_values)
     n_value = {name: values["N_A_INT"] + values["N_A_FRAC"] / STEPS for name, values in
                (("a", parameters["phase"]), ("b", dict(N_A_INT=n_b[0], N_A_FRAC=n_b[1])))}
     records = {
-        "phase": error_record(results["phase"][0], vdd, n_value["a"], n_value["a"], T_PHASE_END,
-                              T_RELEASE, T_PHASE_END),
+        "phase": error_record(results["phase"][0], vdd, n_value["a"], n_value["a"], ends["phase"],
+                              T_RELEASE, ends["phase"]),
         "channel": error_record(results["channel"][0], vdd, n_value["a"], n_value["b"],
-                                T_RELEASE + MODULUS_LATENCY * T_REF, T_RELEASE, T_LOCK_END),
+                                T_RELEASE + MODULUS_LATENCY * T_REF, T_RELEASE, ends["channel"]),
     }
-    phase_error, channel_error, settled = model_agreement(plant, frequency / 2, records["phase"],
-                                                          records["channel"])
+    phase_error, channel_error, settled, steps = model_agreement(plant, frequency / 2, records["phase"],
+                                                                 records["channel"])
+    print(f"# first time error against the final mean: phase run {steps['phase'] * 1e12:.1f} ps, "
+          f"channel run {(records['channel'][0] - records['channel'][-32:].mean()) * 1e12:.1f} ps")
     for name, (run, model) in settled.items():
         print(f"# {name} step, run and model less their final means (ps), every 16th cycle:")
         print("#   run   " + " ".join(f"{value * 1e12:.0f}" for value in run[::16]))
         print("#   model " + " ".join(f"{value * 1e12:.0f}" for value in model[::16]))
-    print(f"# channel step's peak time error in the model {np.max(np.abs(settled['channel'][1])) * 1e12:.1f} ps")
+    print(f"# channel step's peak time error in the model {steps['channel'] * 1e12:.1f} ps")
     print(f"phase_step_error_pct = {phase_error:.2f}")
     print(f"frequency_step_error_pct = {channel_error:.2f}")
 

@@ -76,3 +76,65 @@ def test_dac_delay_from_pole():
     assert loop.dac_delay_for(5.4 * loop.T_REF) == 1
     with pytest.raises(loop.BenchError):
         loop.dac_delay_for(8 * loop.T_REF)
+
+
+# ------------------------------------------------------------------------------
+# Run lengths from the model
+# ------------------------------------------------------------------------------
+
+def test_settled_cycles_of_an_exponential_tail():
+    # 100 ps decaying with 50 cycles: two 32-cycle means drift by 100 ps * a * exp(-(c - 64) / 50),
+    # with a = (1 - e^(-32/50))^2 / (32 (1 - e^(-1/50))), so within 5 ps from c = 161.7 on, and the grid of eight from 128 gives 168
+    errors = 100e-12 * np.exp(-np.arange(400) / 50.0)
+    cycles, drift = loop.settled_cycles(errors, first=128)
+    assert cycles == 168
+    assert 4.3e-12 < drift <= loop.DRIFT_BUDGET
+
+
+def test_settled_cycles_skips_a_passing_dip():
+    # flat, then a 40 ps step at cycle 160: flat records ahead of it do not count as settled
+    errors = np.where(np.arange(420) < 160, 0.0, 40e-12)
+    cycles, drift = loop.settled_cycles(errors, first=128)
+    assert cycles == 224
+    assert drift == 0.0
+
+
+def test_settled_cycles_never_settling():
+    errors = 1e-12 * np.arange(300)
+    cycles, drift = loop.settled_cycles(errors, first=128)
+    assert cycles is None
+    assert abs(drift - 32e-12) < 1e-15
+
+
+def test_settled_cycles_garbled():
+    errors = np.full(300, np.nan)
+    with pytest.raises(ValueError):
+        loop.settled_cycles(errors, first=128)
+
+
+# ------------------------------------------------------------------------------
+# Zero of net charge
+# ------------------------------------------------------------------------------
+
+def test_charge_zero_between_bracketing_points():
+    # 100 uA below zero and 50 uA above it: the zero lies at +40 ps, not where one line through all three puts it
+    errors = np.array([-400e-12, 30e-12, 400e-12])
+    charges = np.array([-44e-15, -0.5e-15, 18.0e-15])
+    assert abs(loop.charge_zero(errors, charges) - 40e-12) < 0.5e-12
+
+
+def test_charge_zero_sign():
+    # charge rising through zero at -60 ps: a swapped sign would give +60
+    errors = np.array([-300e-12, 0.0, 300e-12])
+    charges = 100e-6 * (errors + 60e-12)
+    assert abs(loop.charge_zero(errors, charges) + 60e-12) < 1e-15
+
+
+def test_charge_zero_refuses_bad_points():
+    errors = np.array([-300e-12, 0.0, 300e-12])
+    with pytest.raises(loop.BenchError):
+        loop.charge_zero(errors, np.array([5e-15, 10e-15, 20e-15]))       # no zero inside
+    with pytest.raises(loop.BenchError):
+        loop.charge_zero(errors, np.array([-5e-15, 10e-15, 8e-15]))       # falls
+    with pytest.raises(loop.BenchError):
+        loop.charge_zero(errors[::-1], np.array([-5e-15, 1e-15, 8e-15]))  # errors out of order
