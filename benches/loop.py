@@ -370,13 +370,13 @@ wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe) v(xcp.vcas) v(xcp.pcas)
     for name, (folder, seconds, _) in sorted(results.items()):
         cpu += seconds
         t, v = measure.read_wrdata(os.path.join(folder, "offset.txt"))
-        ref = measure.crossing_times(t, v[:, 0], vdd / 2)
-        ref = ref[(ref > 2 * T_REF) & (ref < t[-1] - T_REF)][-OFFSET_READ:]
-        if ref.size < OFFSET_READ:
-            raise BenchError(f"{name} gave {ref.size} reference edges to read, {OFFSET_READ} needed")
         div = measure.crossing_times(t, v[:, 1], vdd / 2)
         if div.size != OFFSET_CYCLES:
             raise BenchError(f"{name} gave {div.size} divider edges, {OFFSET_CYCLES} sent")
+        ref = measure.crossing_times(t, v[:, 0], vdd / 2)
+        ref = ref[(ref > 2 * T_REF) & (ref < min(t[-1] - T_REF, div[-1] + T_REF / 2))][-OFFSET_READ:]
+        if ref.size < OFFSET_READ:
+            raise BenchError(f"{name} gave {ref.size} reference edges to read, {OFFSET_READ} needed")
         error = measure.pfd_time_errors(ref, div)
         sent = np.array([np.argmin(np.abs(div - (edge + value))) for edge, value in zip(ref, error)])
         window = (t >= ref[0] - T_REF / 2) & (t < ref[-1] + T_REF / 2)

@@ -31,7 +31,7 @@ WORKERS          = 2
 BANDS            = 16
 PRESET_BAND      = 8
 PRESET_VTUNE     = 0.6
-VTUNE_POINTS     = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+VTUNE_POINTS     = [0.3, 0.4, 0.6, 0.8, 0.9]
 TRIM_NOMINAL     = 42
 TRIMS            = [0, 21, 42, 63, 84, 105, 127]
 MODULUS          = 27
@@ -48,7 +48,7 @@ T_RESTART        = 0.8e-9
 
 # charge kicks
 ISF_STEP         = 2e-12
-ISF_KICKS        = 20
+ISF_KICKS        = 12
 ISF_START        = 2.5e-9
 ISF_SPACING      = 5.382          # cycles, so the kick walks round the cycle
 ISF_AMPLITUDE    = 1.5e-3
@@ -57,15 +57,21 @@ ISF_SETTLE       = 2.0            # cycles after a kick before the phase is read
 BIAS_POINTS      = 8
 WHITE_REFERENCE  = 100e6          # tank noise is white above this
 
-# Thirteen time errors at full current and nine at training current, denser
-# within 0.6 ns of zero. The filter is not preset between them, so the largest
-# errors run last: their charge holds vcp off on C1 for several cycles while
-# it spreads into C2.
-PUMP_ERRORS      = [0.0, 0.1e-9, -0.2e-9, 0.2e-9, 0.3e-9, -0.4e-9, 0.4e-9, -0.6e-9, 0.6e-9,
-                    -1.0e-9, 1.0e-9, -1.5e-9, 1.5e-9]
-TRAINING_ERRORS  = [0.0, 0.1e-9, -0.2e-9, 0.2e-9, 0.4e-9, -0.6e-9, 0.6e-9, -1.5e-9, 1.5e-9]
-PUMP_WARM        = 6              # reference edges while the squarer's bias settles
+# Seven time errors at each current, five within the 0.6 ns span of the gain
+# fit and one at 1.5 ns either side, where the charge is linear in the error.
+# The far point below zero is -0.55 ns, not -0.6 ns, so it stays inside the
+# span for a pump zero up to 40 ps late. The filter is not preset between
+# them, so the largest errors run last: their charge holds vcp off on C1 for
+# several cycles while it spreads into C2.
+PUMP_ERRORS      = [0.0, -0.2e-9, 0.2e-9, 0.4e-9, -0.55e-9, -1.5e-9, 1.5e-9]
+PUMP_WARM        = 2              # reference edges before the schedule is timed
 PUMP_BLOCK       = 2              # cycles at each time error, the first not read
+
+# The squarer's coupling node starts at 0.52 of the supply, about 40 mV above
+# its settled self-bias, because the first reference cycle pulls it down by
+# that much. Its delay is then settled from the first edge, where a start at
+# the quiescent trip point moves it by over 100 ps across the first 8 edges.
+SQUARER_BIAS     = 0.52
 
 # noise analyses
 NOISE_LOW        = 1e3
@@ -94,6 +100,14 @@ def wrapped(setup, title, deck, parameters, extra=""):
         lines.append(extra.rstrip("\n"))
     lines += [f".include {os.path.join(ROOT, 'benches', deck)}", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def point_lines(vtune, vmod):
+    """The .csparam lines of an oscillator deck's points, in run order."""
+    if len(vtune) != len(vmod) or not vtune:
+        raise ValueError("every oscillator point needs one vtune and one vmod")
+    return "\n".join(f".csparam vtune{index} = {tune}\n.csparam vmod{index} = {mod}"
+                     for index, (tune, mod) in enumerate(zip(vtune, vmod)))
 
 
 def band_levels(vdd, band):
@@ -163,12 +177,11 @@ def gain(x, y):
 
 def band_bench(setup, band):
     vdd = setup["vdd"]
-    parameters = dict(band_levels(vdd, band), vtune_first=VTUNE_POINTS[0],
-                      vtune_step=round(VTUNE_POINTS[1] - VTUNE_POINTS[0], 6), vmod_first=0.6,
-                      vmod_step=0, points=len(VTUNE_POINTS), t_stop=OSC_STOP, t_step=OSC_STEP,
-                      kick_amp=0, kick_start=1, kick_width=ISF_WIDTH, kick_period=1)
+    parameters = dict(band_levels(vdd, band), points=len(VTUNE_POINTS), t_stop=OSC_STOP,
+                      t_step=OSC_STEP, kick_amp=0, kick_start=1, kick_width=ISF_WIDTH, kick_period=1)
     name = f"band{band:02d}"
-    text = wrapped(setup, f"oscillator band {band}", "model_osc.sp", parameters)
+    text = wrapped(setup, f"oscillator band {band}", "model_osc.sp", parameters,
+                   point_lines(VTUNE_POINTS, [0.6] * len(VTUNE_POINTS)))
     folder, cpu, _ = run_deck(setup, name, text)
     frequencies = []
     for index in range(len(VTUNE_POINTS)):
@@ -321,11 +334,11 @@ def isf_bench(setup, frequency_guess):
     period = 1 / frequency_guess
     spacing = ISF_SPACING * period
     stop = ISF_START + (ISF_KICKS + 0.6) * spacing
-    parameters = dict(band_levels(vdd, PRESET_BAND), vtune_first=PRESET_VTUNE, vtune_step=0,
-                      vmod_first=0.6, vmod_step=0, points=1, t_stop=stop, t_step=ISF_STEP,
+    parameters = dict(band_levels(vdd, PRESET_BAND), points=1, t_stop=stop, t_step=ISF_STEP,
                       kick_amp=ISF_AMPLITUDE, kick_start=ISF_START, kick_width=ISF_WIDTH,
                       kick_period=spacing)
-    text = wrapped(setup, "charge kicks at the preset band", "model_osc.sp", parameters)
+    text = wrapped(setup, "charge kicks at the preset band", "model_osc.sp", parameters,
+                   point_lines([PRESET_VTUNE], [0.6]))
     folder, cpu, _ = run_deck(setup, "isf", text)
     t, v = measure.read_wrdata(os.path.join(folder, "point0.txt"))
     kicks = ISF_START + 5e-12 + ISF_WIDTH / 2 + spacing * np.arange(ISF_KICKS)
@@ -463,11 +476,11 @@ def pump_characteristic(errors, charges, name):
 def pump_bench(setup, code):
     vdd = setup["vdd"]
     name = "pump_full" if code == 4 else "pump_training"
-    schedule = PUMP_ERRORS if code == 4 else TRAINING_ERRORS
     parameters = {f"icp{bit}": vdd * ((code >> bit) & 1) for bit in range(3)}
-    parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(schedule))
+    parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(PUMP_ERRORS),
+                      squarer_bias=round(SQUARER_BIAS * vdd, 6))
     lines = "\n".join(f".csparam error{index} = {error}\n.csparam code{index} = {code}"
-                       for index, error in enumerate(schedule))
+                       for index, error in enumerate(PUMP_ERRORS))
     text = wrapped(setup, f"pump charge at icp code {code}", "model_pump.sp", parameters, lines)
     folder, cpu, _ = run_deck(setup, name, text)
     rows = log_lines(folder, name, "schedule")
@@ -475,7 +488,7 @@ def pump_bench(setup, code):
         raise BenchError(f"{name}: the schedule line is missing")
     t_zero = rows[0][0]
     t, v = measure.read_wrdata(os.path.join(folder, "pump.txt"))
-    starts = t_zero + PUMP_BLOCK * T_REF * np.arange(len(schedule))
+    starts = t_zero + PUMP_BLOCK * T_REF * np.arange(len(PUMP_ERRORS))
     block_errors, block_charges = cycle_charges(t, v[:, 0], v[:, 1], v[:, 2], vdd / 2, starts, PUMP_BLOCK)
     errors, charges, zero, icp = pump_characteristic(block_errors, block_charges, name)
 

@@ -4,8 +4,9 @@
 * model_osc.sp         oscillator points and impulse-sensitivity kicks
 * ==============================================================================
 
-* The including deck sets band0 to band3, the vtune and vmod points, the
-* run length and step, and the kick train.
+* The including deck sets band0 to band3, the run length and step, the kick
+* train, and each point's vtune and vmod (vtune0, vmod0, vtune1, vmod1, ...)
+* as .csparam values.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -13,10 +14,6 @@
 vsupply_vco    vdd_vco      0    {vdd}
 vsupply_logic  vdd_logic    0    {vdd}
 
-.csparam vtune_first = {vtune_first}
-.csparam vtune_step  = {vtune_step}
-.csparam vmod_first  = {vmod_first}
-.csparam vmod_step   = {vmod_step}
 .csparam points      = {points}
 .csparam t_stop      = {t_stop}
 .csparam t_step      = {t_step}
@@ -37,10 +34,10 @@ xbuf_band3     band3        band_in3     vdd_logic  0  sg13g2_buf_1
 * Tuning and modulation inputs
 * ------------------------------------------------------------------------------
 * vtune is driven directly. Behind R3 and C3 the varactors lift vtune at
-* start-up and the lift decays over about 20 ns, which would put a few MHz
+* start-up and the lift decays over some 40 ns, which would put a few MHz
 * on a run of a few nanoseconds. The settled frequency is the one the loop sees.
-vtune_source   vtune        0    {vtune_first}
-vmod_source    mod_source   0    {vmod_first}
+vtune_source   vtune        0    0
+vmod_source    mod_source   0    0
 xr_mod         mod_source   vmod         0    rppd      w=0.5u   l=19.4u     ; 10 kOhm
 
 * ------------------------------------------------------------------------------
@@ -85,8 +82,8 @@ ikick          tank_n       tank_p       pulse(0 {kick_amp} {kick_start} 5p 5p {
 .control
 let index = 0
 while index < points
-  let vtune_value = vtune_first + index * vtune_step
-  let vmod_value = vmod_first + index * vmod_step
+  let vtune_value = vtune$&index
+  let vmod_value = vmod$&index
   alter vtune_source dc = $&vtune_value
   alter vmod_source dc = $&vmod_value
   save tank_p tank_n

@@ -5,9 +5,10 @@
 * ==============================================================================
 
 * The including deck sets the icp levels at the start, the warm-up and block
-* lengths, and each block's time error and icp code (error0, code0, error1,
-* code1, ...) as .csparam values in run order. A code change moves the bias
-* of the pump's cascode, which then settles over many cycles.
+* lengths, the squarer's starting bias, and each block's time error and icp
+* code (error0, code0, error1, code1, ...) as .csparam values in run order. A
+* code change moves the bias of the pump's cascode, which then settles over
+* many cycles.
 
 .csparam vh            = {vdd}
 .csparam warm_edges    = {warm_edges}
@@ -29,6 +30,9 @@ rref  ref_src   ref_in  50
 xsq   ref_in    clk_ref vdd 0 ref_squarer
 xw1   clk_ref   0       cparasitic c=10f
 xlr   ref_logic clk_ref vdd_aux 0 sg13g2_buf_1
+
+* The squarer's coupling node is preset, so its delay holds from the first edge.
+.ic v(xsq.bias_in)={squarer_bias}
 
 * ------------------------------------------------------------------------------
 * Divider clock and controls
@@ -92,7 +96,7 @@ let per   = 1/130e6
 let tedge = 100e-12
 let width = per/2 - tedge
 
-* The pump stays disabled while the squarer's self-bias settles. The run then
+* The pump stays disabled while the squarer's first edges are timed. The run then
 * stops 2 ns before each later block's first reference edge, where the divider
 * clock is low for both delays, and resumes with the block's delay.
 let t_warm = (warm_edges + 1)*per

@@ -333,6 +333,14 @@ Each entry names the failure, its cause and its fix, in the order met.
    from that fit. Next step: choose the cycle run's channel from the
    oscillator's frequency in the prefix, whose pump is held.
 
+   With the lock point of 4.31 the slow cycle run starts 4 ps from the
+   lock offset plus 200 ps and still rises by 6 to 9 ps a cycle, so the
+   tenth lies 62.9 ps away (design run of commit 37da3e1); placing the
+   run better does not touch the walk. The oscillator bench's finding of
+   4.33 suggests part of the cause: the tank starts from an initial
+   condition and the varactors' lift of vtune decays over some 40 ns,
+   which spans the whole cycle run.
+
 4.19 Cycle run at fast without net charge (open)
    At fast the cycle run counts right and starts 24 ps from the lock offset
    plus 200 ps, but the pump delivers 0.055 of the charge that its time
@@ -474,7 +482,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    steps on the falling clk_div edge as the review of the changed plan
    suggests.
 
-4.31 Loop bench's offset runs misplace the lock point (open)
+4.31 Loop bench's offset runs misplace the lock point
    With the pump of 4.21 to 4.25, the loop bench's three offset runs (seven
    reference cycles each, clk_div from a pulse source) put the zero of net
    charge at -86 ps at typ and -153 ps at slow, while the settling runs
@@ -495,9 +503,31 @@ Each entry names the failure, its cause and its fix, in the order met.
    in cycles 2 to 3 to 28.3 fC by cycle 30 and 28.0 fC by cycle 55, and the
    time error at the PFD moves from 210 to 276 ps over the first five
    cycles while the squarer's input settles. At the pump gain of 92 µA the
-   charge alone moves the zero by about 100 ps. Next step: offset runs of
-   about 40 cycles read over their last 16, which costs about 260 CPU
-   seconds more a corner.
+   charge alone moves the zero by about 100 ps.
+
+   First fix tried: offset runs of 36 cycles read over their last 16, with
+   clk_div still at a fixed offset. The zero moved to -46.6 ps at typ, and
+   the three points showed why a line through them misleads: the charge
+   rises by 98 µA from 84 to 282 ps but by only 62 µA from 282 to 482 ps.
+   The model, fed the model bench's charge table, settles within 2 to 4 ps
+   of that table's static zero, so the bend alone does not explain the
+   +17 to +38 ps of the settling runs.
+
+   Fix: the offset runs' clk_div edges carry the MASH phase of the channel
+   (from the same Icarus run that starts the settling runs) about
+   offsets of -400, 0 and +400 ps, 44 cycles each, read over the last 24
+   and taken less the MASH phase, so the pump sees the swing that it sees
+   in lock; the zero is interpolated between the two points that bracket
+   it, and the cascode biases at the end of the middle run start the
+   settling and cycle runs. The loop bench's design runs of commit 37da3e1
+   (with offset runs 1.5 cycles shorter) give zeros of +9.8 and +9.7 ps
+   at typ and slow; the runs then start within 45 ps (typ) and 26 ps
+   (slow) of their own settled mean, against 130 to 200 ps before; the
+   cycle run's correction ratio is 1.013 and 0.971 (0.928 and 0.344
+   before) and its first error lies 18 ps and 4 ps from the intended
+   offset. The model is started from each run's own first time error,
+   so the phase agreement reads 8.1 and 12.2 % (9.7 and 31.0 % before).
+   The offset runs cost about 320 CPU seconds a corner, 230 more.
 
 4.32 Band search picks a neighbour band near band edges (open)
    The band search over all 374 channels (``make band-sweep``, RTL in the
@@ -544,3 +574,15 @@ Each entry names the failure, its cause and its fix, in the order met.
    is the larger part (30 mV at fast, against 19.5 mV of recovery). Next
    step: the detector's cut at the first clk_div edge after a missing
    reference edge, which halves the DN time.
+
+4.35 Channel step too small for the model comparison (open)
+   The channel run's step (3226 words, 400 kHz at the oscillator) gives a
+   peak time error of 27 to 31 ps in the model, while the run's time
+   error less the MASH phase wanders by 20 to 40 ps between 16-cycle
+   samples once it has settled. With the run started off its lock point
+   (CI run of commit 9f0ca5b) the comparison read 153, 818 and 334 % at
+   typ, slow and fast. With the lock point of 4.31 and the model started
+   from the run's own first time error (design runs of commit 37da3e1) it
+   reads 112.8 and 72.5 % at typ and slow, still against 20 %. Next step:
+   a channel step of several channels, whose transient stands well above
+   the wander, with the channel run's length again from the model.

@@ -50,6 +50,23 @@ def test_frequency_of_a_dead_tank_raises():
         bench.oscillator_frequency(t, np.sin(2 * np.pi * 3.5e9 * t), 2.99e-9)
 
 
+def test_point_lines_in_run_order():
+    lines = bench.point_lines([0.3, 0.9], [0.5, 0.7]).splitlines()
+    assert lines == [".csparam vtune0 = 0.3", ".csparam vmod0 = 0.5",
+                     ".csparam vtune1 = 0.9", ".csparam vmod1 = 0.7"]
+    with pytest.raises(ValueError):
+        bench.point_lines([0.3, 0.9], [0.6])
+    with pytest.raises(ValueError):
+        bench.point_lines([], [])
+
+
+def test_band_points_hold_the_preset_and_both_ends():
+    points = bench.VTUNE_POINTS
+    assert points == sorted(points) and len(points) >= 5
+    assert bench.PRESET_VTUNE in points
+    assert points[0] == plant_model.VTUNE_LOW and points[-1] == plant_model.VTUNE_HIGH
+
+
 def test_gain_is_the_slope_in_either_order():
     assert bench.gain([0.5, 0.7], [3.5e9, 3.5004e9]) == pytest.approx(2e6)
     assert bench.gain([0.7, 0.5], [3.5004e9, 3.5e9]) == pytest.approx(2e6)
@@ -181,6 +198,18 @@ def test_pump_characteristic_in_any_order():
     assert icp == pytest.approx(100e-6, rel=0.01)
     with pytest.raises(bench.BenchError):
         bench.pump_characteristic(np.array([0.0, 0.0, 1e-10]), np.array([-1e-15, -1e-15, 1e-15]), "full")
+
+
+@pytest.mark.parametrize("zero", [-20e-12, 0.0, 40e-12])
+def test_pump_schedule_fits_the_gain_on_both_sides(zero):
+    errors = np.array(bench.PUMP_ERRORS)
+    lean = np.where(errors < zero, 0.9, 1.1)
+    charges = 100e-6 * (errors - zero) * lean
+    _, _, found, icp = bench.pump_characteristic(errors, charges, "full")
+    assert found == pytest.approx(zero, abs=10e-12)
+    assert icp == pytest.approx(100e-6, rel=0.01)
+    halved = bench.pump_characteristic(errors, charges / 2, "full")[3]
+    assert halved == pytest.approx(icp / 2, rel=1e-6)
 
 
 def test_switch_fraction():
