@@ -179,33 +179,40 @@ holds every edge within 0.5 ps of the sum). Each edge's record gives its
 MASH phase, which is taken out of the PFD time errors before the drift of
 the 32-cycle means. The datapath starts from a 300-cycle preroll of the
 channel, and the first edge is placed at the lock offset from its reference
-edge. The phase run starts 0.5 ns off lock and runs 2.8 µs, the channel
-run steps by 3226 words (400 kHz at the oscillator) at release and runs
-2.4 µs, and the two-point, low-pass and reference runs step the word by
-1092 at 0.15 µs and run to 1.0 µs. The reference run holds the DAC at code
-zero and steps the fitted oscillator by the word's frequency on the edge of
-the first modulus that carries it, so the three step runs share one MASH
-sequence. dac_delay is chosen at each corner so that the DAC step, delayed
-by its benched pole, meets that edge.
+edge. The phase run starts 0.5 ns off lock and the channel run steps by
+3226 words (400 kHz at the oscillator) at release. Each runs until the
+model's drift of the 32-cycle means, at the corner's own plant, has stayed
+within 5 ps (a quarter of the lock limit) for 64 cycles, at most 2.8 and
+2.4 µs (2.65 and 1.36 µs at typ and slow). The two-point, low-pass and
+reference runs step the word by 1092 at 0.15 µs and run to 1.0 µs. The
+reference run holds the DAC at code zero and steps the fitted oscillator by
+the word's frequency on the edge of the first modulus that carries it, so
+the three step runs share one MASH sequence. dac_delay is chosen at each
+corner so that the DAC step, delayed by its benched pole, meets that edge.
 
 The cycle run has every block on transistors for ten reference cycles. The
 reference is placed 200 ps beyond the lock offset from the mean edge that
 the preroll's MASH phase gives, and the squarer's input starts at its
 steady-state level for the sine's starting phase.
 
-The lock offset comes from three short offset runs of squarer, PFD and
-pump, which place the zero 20 to 160 ps below the point where the
-settling runs settle, because the pump's cascode biases are still moving
-in their seven cycles (failure note 4.31). Every loop figure placed against
-that offset reads it: the settling runs start off their own lock point, and
-the cycle run starts closer to lock than its 200 ps.
+The lock offset comes from three offset runs of squarer, PFD, pump, bias
+and filter, 44 reference cycles each, whose clk_div edges carry the MASH
+phase of the channel about offsets of -400, 0 and +400 ps. Each is read
+over its last 24 cycles, once the squarer's input and the pump's cascode
+biases have settled, and taken less the MASH phase; the zero is
+interpolated between the two points that bracket it. The cascode biases at
+the end of the middle run start the settling and cycle runs (failure note
+4.31).
 
 The model runs beside the settling runs with a plant from the loop bench's
 own block runs (the fitted preset band, Kmod, the DAC, the offset runs'
 charge points and the filter), released at the preset band as the runs
-are. Its time errors after the 0.5 ns phase step and after the channel
-step are compared with those of the phase and channel runs, each less its
-final mean and averaged over 8 cycles.
+are. It starts from each run's own first time error against that run's
+final mean, so the phase step of the comparison is the error with which
+the run actually starts. Its time errors are compared with those of the
+phase and channel runs, each less its final mean and averaged over 8
+cycles; the channel comparison is taken in percent of the model's peak
+time error for the channel step alone.
 
 4. Phase-domain model
 =====================
@@ -232,11 +239,11 @@ doubled high-pass gain) and the MASH against the RTL for 6000 cycles.
 
 The ``model`` bench (``benches/model_bench.py``) measures the blocks at the
 corner on transistors and writes them to ``plant.json``: every band at
-vtune 0.3 to 0.9 V in 0.1 V steps with the divider, divide-by-2 and buffer
-loads, Kmod, the tank's impulse sensitivity from 20 charge kicks and its
+vtune 0.3, 0.4, 0.6, 0.8 and 0.9 V with the divider, divide-by-2 and buffer
+loads, Kmod, the tank's impulse sensitivity from 12 charge kicks and its
 device noise from ``.noise`` at eight points of the cycle, the pump's net
-charge against time error over ±1.5 ns at full and training current and
-its output noise, the filter's elements and the loop varactor, the DAC's
+charge against time error at seven points over ±1.5 ns at full and
+training current and its output noise, the filter's elements and the loop varactor, the DAC's
 LSB against trim, step delay and noise, and the edge jitter of squarer,
 PFD input, CML-to-CMOS converter and divider buffer. ngspice has no
 periodic noise analysis, so the phase noise and jitter figures are
@@ -605,8 +612,9 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - Contents
      - CPU at one corner
    * - osc
-     - 32 transients, 16 bands at vtune 0.3 and 0.9 V, with divider loads
-     - 5 to 8 min (design runs at typ, slow, fast)
+     - 32 transients of 2.8 ns, 16 bands at vtune 0.3 and 0.9 V, with
+       divider loads
+     - 2.4 to 2.9 min (design runs at typ, slow, fast)
    * - divider
      - chain at 3.5 and 4.0 GHz, every modulus 16 to 31 once
      - 10 to 13 min (design runs at typ, slow, fast)
@@ -620,11 +628,11 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - squarer with the reference stopped and seeded noise
      - 91 to 97 s (design runs)
    * - model
-     - 16 bands at 7 vtune points, Kmod, charge kicks and tank noise, pump
-       charge at two currents and noise, filter, DAC, edge jitter, then the
-       model's rows (about 1.5 min of Python)
-     - 13.2 to 16.1 min of ngspice (CI run of commit 9f0ca5b and earlier
-       runs with other runs beside them)
+     - 16 bands at 5 vtune points, Kmod, 12 charge kicks and tank noise,
+       pump charge at 7 points at two currents and noise, filter, DAC, edge
+       jitter, then the model's rows (about 1.5 min of Python)
+     - about 9.7 min of ngspice, scaled from the design runs at typ and slow
+       by their count of time points (13.2 to 16.1 min before)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
@@ -633,10 +641,10 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - oscillator, DAC gain and step, alignment, offset and filter benches,
        five settling runs and the cycle run side by side, then the model's
        phase and channel steps
-     - block benches 4 to 5 min, phase run 16.5 to 19 min, channel run 14
-       to 16 min, each step run 6.5 to 7.5 min, cycle run 4 to 5 min of
-       prefix and 15 to 17 min, 74 to 84 min a corner (signoff sim runs at
-       typ and slow of commit 3cf0f01 and at fast of commit a71d138)
+     - block benches 3.5 min, offset runs 5 to 5.5 min, phase run 18 to 21
+       min, channel run 10 to 11 min, each step run 7.5 to 8.5 min, cycle
+       run 4.5 to 5 min of prefix and 16.5 to 19 min, 80 to 91 min a corner
+       (signoff sim runs at typ and slow of commit 37da3e1)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
