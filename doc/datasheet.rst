@@ -641,10 +641,11 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - oscillator, DAC gain and step, alignment, offset and filter benches,
        five settling runs and the cycle run side by side, then the model's
        phase and channel steps
-     - block benches 3.5 min, offset runs 5 to 5.5 min, phase run 18 to 21
-       min, channel run 10 to 11 min, each step run 7.5 to 8.5 min, cycle
-       run 4.5 to 5 min of prefix and 16.5 to 19 min, 80 to 91 min a corner
-       (signoff sim runs at typ and slow of commit 37da3e1)
+     - block benches 3.3 to 3.5 min, offset runs 5.1 to 5.5 min, phase run
+       18.4 to 21.2 min, channel run 9.6 to 10.8 min, each step run 7.3 to
+       8.5 min, cycle run 4.6 to 5.3 min of prefix and 16.5 to 19.3 min,
+       80 to 91 min a corner (signoff sim runs at typ and slow of commit
+       37da3e1)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
