@@ -41,6 +41,7 @@ SHORTEST_CYCLES = 128             # after release, for the model comparison's ta
 DRIFT_BUDGET = 5e-12              # model drift left at a run's end, a quarter of the lock limit
 T_STEP = 0.15e-6                  # two-point, low-pass and reference runs
 T_STEP_END = 1.0e-6
+SETTLING_STEPS = ("100p", "97p", "91p")   # largest time steps tried in turn
 OFFSETS = (-400e-12, 0.0, 400e-12)   # clk_div from clk_ref, about the MASH swing
 OFFSET_CYCLES = 44                # the pump's cascode biases settle over the first 20
 OFFSET_READ = 24
@@ -934,6 +935,25 @@ def run_cycle(setup, plan):
     raise BenchError("the cycle run's operating point failed at every nudge")
 
 
+def run_settling(setup, name, text):
+    """A settling run, again with a slightly smaller largest step if ngspice's time step collapses.
+
+    At fast a run can stop on a time step of 1e-22 s at one reference edge,
+    and a run of the same deck that differs only by an unused parameter
+    passes it, so the collapse is a matter of where the time points fall.
+    """
+    for step in SETTLING_STEPS:
+        try:
+            return run_deck(setup, name, text.replace(" 0 100p\n.control", f" 0 {step}\n.control", 1))
+        except BenchError:
+            log = open(os.path.join(setup["dir"], name, name + ".log")).read()
+            if "Timestep too small" not in log:
+                raise
+            # the CPU time printed for the run is that of its last attempt
+            print(f"# {name}: time step too small with a largest step of {step}, run again")
+    raise BenchError(f"{name}: time step too small at every largest step")
+
+
 def run_parallel(jobs):
     workers = max(1, min(len(jobs), os.cpu_count() or 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -1026,7 +1046,7 @@ def main():
         folder = os.path.join(setup["dir"], "settle_" + kind)
         os.makedirs(folder, exist_ok=True)
         compile_logic(folder, values)
-        jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
+        jobs[kind] = (run_settling, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
 
     cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
     jobs["cycle"] = (cycle_runs, (setup, plan, cycle))

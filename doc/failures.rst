@@ -586,3 +586,38 @@ Each entry names the failure, its cause and its fix, in the order met.
    reads 112.8 and 72.5 % at typ and slow, still against 20 %. Next step:
    a channel step of several channels, whose transient stands well above
    the wander, with the channel run's length again from the model.
+
+4.36 CI over its CPU time (open)
+   The CI run of commit 9f0ca5b took 79 minutes on 8 cores and 469
+   CPU-minutes against 200, so a machine of 2 cores would pass its two
+   hours. The loop bench takes 74 to 91 CPU-minutes a corner, the model
+   bench 13 to 15 and runs six times (three corners and the halved pump
+   mirror's three), the oscillator bench 5 to 8 and also runs six times,
+   and the divider bench 10 to 13.
+
+   First attempt, larger time steps in the settling runs. A 0.4 µs piece of
+   the typ phase run took 8385 time points and 34862 Newton iterations at
+   a largest step of 100 ps, and 6400 to 6800 time points but still 31000
+   to 34000 iterations at 200 or 300 ps, for the same CPU time; at 400 ps
+   and 1 ns the run stopped on convergence, and at 200 ps the fitted
+   divider's edges moved by up to 124 ps, because its edge ramp spans
+   about 0.3 ns. The cost is set by the iterations at the edges, about
+   85000 a microsecond at 4.4 ms each for some 400 PSP transistors.
+
+   Second attempt, a 10 ps largest step in the cycle run. It saves 16 %,
+   but the transistor oscillator's crossings move by 43 ps over 20 ns,
+   because the trapezoidal rule's frequency error grows with the step, so
+   the 5 ps step stays.
+
+   Third attempt, cheaper benches and run lengths from the model. The
+   oscillator bench now drives vtune directly and reads 2.8 ns runs (4.33),
+   2.4 to 2.9 CPU-minutes a corner; the model bench takes five vtune
+   points a band, 12 kicks and seven pump points at each current, about
+   9.7 minutes a corner; the loop bench ends its channel run where the
+   model's drift has fallen to 5 ps (1.36 µs at typ against 2.4 µs), but
+   its longer offset runs (4.31) add 230 s, so it stays at 80 to 91
+   minutes a corner. The floor of the loop bench as built is about 75
+   minutes a corner: 7 µs of settling runs at some 400 s a microsecond and
+   the ten-cycle transistor run. Next step: fewer or shorter settling runs
+   at slow and fast, which the rows of every corner do not allow as they
+   stand, or a cheaper transistor count in the runs' bench parts.
