@@ -621,3 +621,16 @@ Each entry names the failure, its cause and its fix, in the order met.
    the ten-cycle transistor run. Next step: fewer or shorter settling runs
    at slow and fast, which the rows of every corner do not allow as they
    stand, or a cheaper transistor count in the runs' bench parts.
+
+4.37 Settling runs at fast stopping on a collapsed time step
+   With the cascode biases of 4.31 as initial conditions, three of the five
+   settling runs at fast (design run of commit 9dceec7) stopped with
+   ngspice's time step at 1.25e-22 s, two of them at the same instant
+   (107.97 ns, at a reference edge) and the channel run at 231.1 ns. The
+   reference run, whose deck differs from the low-pass run's only by the
+   ideal high-pass frequency (multiplied by zero until the step), passed
+   both instants, so the collapse depends on where the time points fall
+   rather than on the circuit. The wire loads of the pump's drive nets had
+   cleared the same stop in the CI run of commit 9f0ca5b. Fix: a settling
+   run that stops this way runs again with a largest step of 97 ps, then
+   91 ps, and the bench prints each repeat.
