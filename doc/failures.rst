@@ -527,7 +527,11 @@ Each entry names the failure, its cause and its fix, in the order met.
    before) and its first error lies 18 ps and 4 ps from the intended
    offset. The model is started from each run's own first time error,
    so the phase agreement reads 8.1 and 12.2 % (9.7 and 31.0 % before).
-   The offset runs cost about 320 CPU seconds a corner, 230 more.
+   At fast (design run of commit 62a874c) the zero lies at -22.0 ps, the
+   runs start within 45 ps of their settled means, the correction ratio is
+   1.134, the cycle run starts 2 ps from its intended offset, and the
+   phase agreement reads 7.3 %. The offset runs cost about 310 to 370 CPU
+   seconds a corner, some 230 more than before.
 
 4.32 Band search picks a neighbour band near band edges (open)
    The band search over all 374 channels (``make band-sweep``, RTL in the
