@@ -638,3 +638,16 @@ Each entry names the failure, its cause and its fix, in the order met.
    cleared the same stop in the CI run of commit 9f0ca5b. Fix: a settling
    run that stops this way runs again with a largest step of 97 ps, then
    91 ps, and the bench prints each repeat.
+
+4.38 Lock drift at slow on the limit (open)
+   In the CI run of commit 45c9983 the slow two-point run's drift of its
+   last two 32-cycle means is 20.8 ps against 20 (16.6 and 19.6 ps in the
+   phase and channel runs), while the design run of commit 37da3e1, whose
+   offset runs were 1.5 cycles shorter and so placed the runs 4 ps
+   differently, gave 6.9, 2.1 and 11.1 ps. The model's own drift at the
+   runs' ends is 5 ps, so most of the figure is the wander of the runs'
+   time error less the MASH phase that also limits the two-point residual
+   (4.17) and the channel comparison (4.35): 20 to 40 ps between 16-cycle
+   samples at slow, moved by a few picoseconds of start placement. Next
+   step: find the source of that wander (the pump's zero moving with vcp,
+   4.26, is the first suspect), before any longer run.
