@@ -71,8 +71,9 @@ The oscillator, duty, divider and reference-loss figures below come from
 the CI run of commit 61f3ea0 (``signoff run signoff/erdm.toml`` in a clean
 clone, HOME empty), whose circuits these blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from the CI run of commit 9f0ca5b on 2026-12-20
-(``signoff run signoff/erdm.toml`` in a clean clone, HOME empty). All are
+The loop figures come from the spec check of the CI run of commit 45c9983
+on 2026-12-21 (``signoff run signoff/erdm.toml`` in a clean clone, HOME
+empty), whose loop bench is that of the commits after it. All are
 schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
@@ -109,9 +110,9 @@ schematic figures. A row marked open stands in the pending list.
      - 34.3 (not judged)
      - at most 80
    * - lock drift, phase / channel / two-point run (ps)
-     - 9.5 / 2.5 / 19.3
-     - 12.4 / 4.1 / 0.1
-     - 3.3 / 1.0 / 0.7
+     - 12.5 / 7.3 / 9.7
+     - 16.6 / 19.6 / 20.8 (open)
+     - 6.6 / 1.6 / 3.2
      - at most 20
    * - cycle run count errors
      - 0
@@ -119,29 +120,29 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 0.928
-     - 0.344 (open)
-     - 0.862
+     - 1.029
+     - 0.952
+     - 1.134
      - 0.5 to 2
    * - two-point residual (%)
-     - 55.8 (open)
-     - 203 (open)
-     - 69.4 (open)
+     - 73.1 (open)
+     - 94.2 (open)
+     - 76.2 (open)
      - at most 20
    * - model against the phase run (%)
-     - 9.7
-     - 31.0 (open)
-     - 17.0
+     - 7.1
+     - 10.4
+     - 7.3
      - at most 20
    * - model against the channel run (%)
-     - 153 (open)
-     - 818 (open)
-     - 334 (open)
+     - 92.3 (open)
+     - 75.9 (open)
+     - 106.5 (open)
      - at most 20
    * - cycle_start, own row (ps)
-     - 39.7
-     - 69.7 (open)
-     - 13.1
+     - 37.9
+     - 63.1 (open)
+     - 9.3
      - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.2000
@@ -162,10 +163,10 @@ schematic figures. A row marked open stands in the pending list.
 The loop bench also printed Kvco at the preset band (105.4, 102.1 and
 111.4 MHz/V at typ, slow and fast), the trim that matches the DAC to the
 varactor (52, 61 and 36), the DAC's step delay with the dac_delay chosen
-from it (2, 0 and 3), and the PFD time error at which its offset runs put
-the zero of net charge (-2.3, -134.0 and -64.8 ps), against settled means
-of the three settling runs less the MASH phase of +17 to +38, +25 to +36
-and -24 to -12 ps.
+from it (2, 0 and 3), and the PFD time error less the MASH phase at which
+its offset runs put the zero of net charge (+13.6, +5.6 and -22.0 ps). The
+runs then start within 48 ps of their own settled mean (the phase run's
+first error is -547, -509 and -522 ps against its 0.5 ns step).
 
 3.1 How the loop is run
 -----------------------
