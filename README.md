@@ -63,34 +63,4 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
-CPU time, measured on this machine with other runs beside: the osc bench 5 to 8 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 17 min, logic 5.4 min (once), and the loop bench 74 to 84 min a corner (about 5 min of block benches, then five settling runs of 6.5 to 19 min and the cycle run of about 20 min side by side). The CI run of commit 9f0ca5b took 79 min on 8 cores and 469 CPU-minutes with the three planted faults, over the 200 CPU-minute aim, which the pending list records.
-
-## 3. Set-up and commands
-
-The machine needs ngspice 45 with XSPICE and `ivlng.so`, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT` (the `chip` machine image has them), and the `signoff` command. `signoff` is the project's sign-off tool; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
-
-On a fresh machine, from the project's root:
-
-```
-python3 -m pip install -r requirements.txt && make bench    # benches and figures at the typical corner
-bash .ci/run                                                # installs what it uses, then: make test
-```
-
-`make bench` runs every bench of `signoff/erdm.toml` that holds a row (osc, pump, divider, duty, ref_loss, model, logic and loop) through `signoff sim` at the typical corner, then prints one table of the rows met, missed and not measured, with their figures. A missed or unmeasured row is reported in the table and does not stop the job; the job fails only when a bench cannot run (its command or deck fails, or it writes no table). The logs are in `build/bench/`. At the typical corner it takes about an hour of CPU, most of it in the loop bench.
-
-`make test` runs the unit tests (`pytest`), then `signoff run` on each configuration in `signoff/`, then prints the pending list.
-
-`make band-sweep` runs the logic's band search at all 374 channels on the model bench's plants of the three corners (`tests/cases/plant_*.json`) and writes `doc/results/band_sweep.txt`. It takes about 10 CPU-minutes and is kept out of CI; its recorded result is committed. The design bench `ref_stop` (reference stopped, pump cut by the detector's timing) runs by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
-
-## 4. Layout of the project
-
-| Folder | Contents |
-|---|---|
-| `circuits/` | one SPICE subcircuit a block; `divider.spice` is a level, not a leaf |
-| `benches/` | ngspice decks, their post scripts, the command benches `loop.py` (closed loop) and `model_bench.py` (block figures, then the model's rows), the waveform readers `measure.py` and the main job's `summary.py`; `benches/models/` holds the fitted oscillator and divider of the settling runs and the datapath wrapper that the loop decks co-simulate |
-| `doc/plots/` | PNG plots, `make_plots.py`, which draws the loop's from a sign-off run, and `model_plots.py`, which draws phase noise by source and the modulation steps from a model bench's `plant.json` |
-| `rtl/`, `verif/` | logic top `erdm_logic.sv` and its modules, testbenches, the cocotb logic bench `logic_bench.py` with its command `run_logic.py`, and the Icarus reset test |
-| `model/` | the phase-domain model: plant, loop gain, noise, two-point transfer, MASH, GMSK shaper, event-driven loop and the rows |
-| `signoff/` | configuration, copied limits, pending list |
-| `doc/` | datasheet, design review findings, failure notes, plots, and `doc/results/` for recorded make targets |
-| `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted faults of `signoff/erdm.toml` (open bank switch, halved pump mirror, inverted LMS sign) |
+CPU time, measured on this machine with other runs beside: the osc bench 2.4 to 2.9 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 10 min, logic 5.4 min (once), and the loop bench 80 to 91 min a corner (about 3.5 min of block benches and 5 min of offset runs, then five settling runs of 7 to 21 min and the cycle run of about 22 min side by side). With the three planted faults, which run the osc, model and logic benches again, CI takes about 400 CPU-minutes, twice the 200 CPU-minute aim, and over an hour on 8 cores; the pending list records it and failure note 4.36 the attempts.
