@@ -67,13 +67,16 @@ block's own bench.
 3. Results
 ==========
 
-The oscillator, duty, divider and reference-loss figures below come from
-the CI run of commit 61f3ea0 (``signoff run signoff/erdm.toml`` in a clean
-clone, HOME empty), whose circuits these blocks still are. The pump figures
+The oscillator figures come from the CI run of commit afcde5f, with vtune
+driven directly (failure note 4.33). The duty, divider and reference-loss
+figures come from the CI run of commit 61f3ea0 (``signoff run
+signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
+blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from the spec check of the CI run of commit 45c9983
-on 2026-12-21 (``signoff run signoff/erdm.toml`` in a clean clone, HOME
-empty), whose loop bench is that of the commits after it. All are
+The loop figures come from the CI runs of commits 45c9983 and afcde5f on
+2026-12-21 (``signoff run signoff/erdm.toml`` in a clean clone, HOME
+empty), which gave the same figures; the second differs from the first
+only in the pending list. All are
 schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
@@ -85,19 +88,19 @@ schematic figures. A row marked open stands in the pending list.
      - fast
      - Limit
    * - carrier_low (MHz)
-     - 1611.9
-     - 1553.9
-     - 1670.2
+     - 1611.5
+     - 1553.6
+     - 1670.1
      - at most 1710
    * - carrier_high (MHz)
-     - 1892.7
-     - 1835.5
-     - 1947.6
+     - 1890.9
+     - 1834.3
+     - 1944.8
      - at least 1785
    * - band_overlap, worst pair (%)
-     - 57.8
-     - 44.8
-     - 73.3
+     - 53.6
+     - 44.3
+     - 62.5
      - at least 20
    * - duty_cycle, 3σ of 20 samples (%)
      -

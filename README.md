@@ -24,38 +24,38 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 | Row | Figure | Unit | Where | Source | Run |
 |---|---|---|---|---|---|
-| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| carrier_high | 1893 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| band_overlap | 63.5, 63, 62.7, 62.2, 61.8, 61.5, 61.1, 60.8, 60.2, 59.9, 59.4, 59, 58.6, 58.2, 57.8 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| jitter_two_point | 0.5077, 0.5038, 0.5015 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| jitter_low_pass | 0.5077, 0.5038, 0.5015 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| gain_mismatch | 0.83, 0.48, 0.68 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| settling | 12.78, 10.81 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| bandwidth | 0.9428, 0.9639, 0.923, 0.9731, 0.9522, 0.9756, 0.9865, 0.9828, 1.015, 1.05 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| phase_margin | 56.77, 56.65, 56.88, 56.6, 56.72, 56.58, 56.52, 56.54, 56.33, 56.09 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| mode_switch | 9.46 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| flat_matched (pending) | 0.2307, 0.2349, 0.2347 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| doubled_gain_error | 6.806, 6.776, 6.779 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| gmsk_phase_error | 0.296 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| gmsk_phase_error_low_pass | 1.452 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| fractional_spur | -44.2 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| power | 25.65 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| lock_typical | 9.51, 2.516, 19.26 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| lock_every_corner | 9.51, 2.516, 19.26 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| cycle_correction (pending) | 0.928 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| two_point_step (pending) | 55.77 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| agree_phase_step (pending) | 9.74 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| agree_frequency_step (pending) | 153.1 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
-| cycle_start (pending) | 39.7 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 9f0ca5b, 2026-12-20) |
+| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| jitter_two_point | 0.4953, 0.4987, 0.4966 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| jitter_low_pass | 0.4953, 0.4987, 0.4966 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| gain_mismatch | 0.83, 0.48, 0.68 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| bandwidth | 1.023, 0.95, 0.9111, 0.9595, 0.9397, 0.9623, 0.9734, 0.9693, 1.001, 1.035 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| phase_margin | 56.28, 56.73, 56.94, 56.68, 56.79, 56.66, 56.6, 56.62, 56.42, 56.2 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| mode_switch | 9.46 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| flat_matched (pending) | 0.2339, 0.2345, 0.2343 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| doubled_gain_error | 6.789, 6.782, 6.785 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| gmsk_phase_error | 0.28 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| power | 25.65 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| lock_typical | 12.54, 7.289, 9.668 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| lock_every_corner (pending) | 12.54, 7.289, 9.668 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| cycle_correction | 1.029 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| two_point_step (pending) | 73.08 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| agree_phase_step | 7.09 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| agree_frequency_step (pending) | 92.3 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| cycle_start (pending) | 37.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
 
 <!-- end of results table -->
 
