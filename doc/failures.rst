@@ -624,7 +624,8 @@ Each entry names the failure, its cause and its fix, in the order met.
    minutes a corner: 7 µs of settling runs at some 400 s a microsecond and
    the ten-cycle transistor run. Next step: fewer or shorter settling runs
    at slow and fast, which the rows of every corner do not allow as they
-   stand, or a cheaper transistor count in the runs' bench parts.
+   stand, or a cheaper transistor count in the runs' bench parts. The CI
+   run of commit afcde5f took 76 minutes on 8 cores and 433 CPU-minutes.
 
 4.37 Settling runs at fast stopping on a collapsed time step
    With the cascode biases of 4.31 as initial conditions, three of the five

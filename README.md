@@ -63,4 +63,4 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
-CPU time, measured on this machine with other runs beside: the osc bench 2.4 to 2.9 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 10 min, logic 5.4 min (once), and the loop bench 80 to 91 min a corner (about 3.5 min of block benches and 5 min of offset runs, then five settling runs of 7 to 21 min and the cycle run of about 22 min side by side). With the three planted faults, which run the osc, model and logic benches again, CI takes about 400 CPU-minutes, twice the 200 CPU-minute aim, and over an hour on 8 cores; the pending list records it and failure note 4.36 the attempts.
+CPU time, measured on this machine with other runs beside: the osc bench 2.4 to 2.9 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 10 min, logic 5.4 min (once), and the loop bench 80 to 91 min a corner (about 3.5 min of block benches and 5 min of offset runs, then five settling runs of 7 to 21 min and the cycle run of about 22 min side by side). With the three planted faults, which run the osc, model and logic benches again, the CI run of commit afcde5f took 433 CPU-minutes, over twice the 200 CPU-minute aim, and 76 minutes on 8 cores; the pending list records it and failure note 4.36 the attempts.
