@@ -340,12 +340,11 @@ def offset_bench(setup, ref_delay, vlock, mash_times):
     if len(mash_times) < OFFSET_CYCLES:
         raise BenchError(f"{len(mash_times)} MASH edges for {OFFSET_CYCLES} offset cycles")
     mash_times = np.asarray(mash_times[:OFFSET_CYCLES]) - np.mean(mash_times[:OFFSET_CYCLES])
-    runs, edges = {}, {}
+    runs = {}
     for index, offset in enumerate(OFFSETS):
         delay = (ref_delay + offset) % T_REF + T_REF
-        edges[f"offset{index}"] = delay + np.arange(OFFSET_CYCLES) * T_REF + mash_times
         points = []
-        for edge in edges[f"offset{index}"]:
+        for edge in delay + np.arange(OFFSET_CYCLES) * T_REF + mash_times:
             points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 50e-12, 0.0)]
         pwl = " ".join(f"{time:.6e} {value:g}" for time, value in [(0.0, 0.0)] + points)
         reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\nrref ref_src ref_in 50\n"

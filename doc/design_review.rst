@@ -75,7 +75,8 @@ the sign-off configuration.
        squarer, PFD, pump, bias and filter on transistors with the
        reference stopped high and low and the cut at the second clk_div
        edge: vtune moves by 7.3, 5.2 and 9.1 mV over 10 µs at typ, slow
-       and fast (0.77, 0.55 and 0.96 MHz at the typ Kvco of 105.4 MHz/V,
+       and fast (signoff sim design runs of the bench as committed in
+       a0d85d0) (0.77, 0.55 and 0.96 MHz at the typ Kvco of 105.4 MHz/V,
        1.01 MHz at fast with its own 111.4 MHz/V), against about 580 mV
        and 63 MHz without the cut.
    * - DR-6
