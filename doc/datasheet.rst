@@ -253,7 +253,11 @@ PFD input, CML-to-CMOS converter and divider buffer. ngspice has no
 periodic noise analysis, so the phase noise and jitter figures are
 estimates from simulated sensitivities and device noise. The table gives
 the figures of the runs ``signoff sim build/model_CORNER.toml model`` of
-commit 3cf0f01 at each corner.
+commit 3cf0f01 at each corner. Those runs used the bench of that commit,
+with seven vtune points a band, 20 kicks and 13 and 9 pump points; the
+present bench's rows at typ, from the CI run of commit afcde5f, are in the
+README's table, and its block figures at every corner are not yet
+gathered here.
 
 .. list-table::
    :header-rows: 1
