@@ -16,7 +16,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_deck, run_parallel, static_levels  # noqa: E402
+from model_bench import MODULUS_LATENCY, dac_delay_for, dac_step_bench, filter_bench  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
@@ -48,100 +51,8 @@ OFFSET_READ = 24
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
-MODULUS_LATENCY = 7               # clk_div edges from the step synchronizer to the modulus
 BOUNDARY_BITS = 17
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
-
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Running ngspice
-# ------------------------------------------------------------------------------
-
-def corner():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "dir": os.environ["SIGNOFF_DIR"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {os.path.join(OSDI, name)}" for name in
-              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def kit_cells(netlist, names):
-    """Kit cell definitions used by a bench but absent from signoff's cells."""
-    have = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
-    text = open(KIT_CELLS).read()
-    picked = []
-    for name in names:
-        if name in have:
-            continue
-        match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", text, re.M | re.S)
-        if not match:
-            raise BenchError(f"kit cell {name} not found")
-        picked.append(match.group(0))
-    return "\n".join(picked)
-
-
-def run_deck(setup, name, text):
-    folder = os.path.join(setup["dir"], name)
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    start = time.time()
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    log_text = open(os.path.join(folder, name + ".log")).read()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", log_text, re.M | re.I):
-        raise BenchError(f"{name}: ngspice failed, see {folder}/{name}.log")
-    return folder, usage.ru_utime + usage.ru_stime, time.time() - start
-
-
-def deck_head(setup, title, extra_cells=()):
-    head = [f"* {title}",
-            f".include {setup['header']}",
-            f".include {setup['netlist']}",
-            kit_cells(setup["netlist"], ["sg13g2_buf_1", *extra_cells]),
-            f".param vddv={setup['vdd']}",
-            "* XSPICE lowers trtol to 1 by default and doubles the time points. The bridges",
-            "* and d_cosim here need no truncation control, so trtol stays at 7.",
-            "vdd vdd 0 {vddv}",
-            ".options method=trap xtrtol=7"]
-    return "\n".join(head) + "\n"
-
-
-def static_levels(vdd):
-    """Static logic one and zero, each from a kit buffer, for settings that never move."""
-    return (f"vone_src one_src 0 {vdd}\nxone one one_src vdd 0 sg13g2_buf_1\n"
-            "vzero_src zero_src 0 0\nxzero zero zero_src vdd 0 sg13g2_buf_1\n")
-
-
-def level(value):
-    return "one" if value else "zero"
-
 
 # ------------------------------------------------------------------------------
 # Block benches at the corner
@@ -286,43 +197,6 @@ wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
     if div_edges.size != 1:
         raise BenchError(f"alignment run gave {div_edges.size} divider edges, 1 expected")
     return ref_delay, div_edges[0] - crossing, squarer_bias, cpu
-
-
-def dac_step_bench(setup, trim):
-    """Delay of vmod after a code step, as the area above its normalised step.
-
-    For a single pole this is its time constant, the delay that the DAC path
-    adds to the high-pass point at low frequencies.
-    """
-    vdd = setup["vdd"]
-    start = 5e-9
-    text = deck_head(setup, "dac step response")
-    text += static_levels(vdd)
-    for bit in range(9):
-        source = f"pulse(0 {vdd} {start} 30p 30p 1 2)" if bit == 7 else "0"
-        text += f"vc{bit} c{bit}_src 0 {source}\nxc{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n"
-    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
-    text += ("xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
-             "xcv vmod 0 cap_cmim w=4.5u l=4.5u\n"
-             f".tran 20p 300n 0 200p\n.control\nrun\nwrdata dac_step.txt v(c7) v(vmod)\n.endc\n.end\n")
-    folder, cpu, _ = run_deck(setup, "dac_step", text)
-    t, v = measure.read_wrdata(os.path.join(folder, "dac_step.txt"))
-    edge = measure.crossing_times(t, v[:, 0], vdd / 2)
-    if edge.size != 1:
-        raise BenchError(f"dac step run gave {edge.size} code edges, 1 expected")
-    return measure.step_delay(t, v[:, 1], edge[0]), cpu
-
-
-def dac_delay_for(pole_delay):
-    """dac_delay that brings the varactor step to the edge of the first modulus carrying the word.
-
-    With dac_delay d the code moves on edge 1 + d after the word is sampled,
-    and the modulus on edge MODULUS_LATENCY.
-    """
-    delay = int(round(MODULUS_LATENCY - 1 - pole_delay / T_REF))
-    if not 0 <= delay <= 7:
-        raise BenchError(f"DAC pole delay {pole_delay * 1e9:.1f} ns needs dac_delay {delay}, outside 0 to 7")
-    return delay
 
 
 def offset_bench(setup, ref_delay, vlock, mash_times):
@@ -953,28 +827,16 @@ def run_settling(setup, name, text):
     raise BenchError(f"{name}: time step too small at every largest step")
 
 
-def run_parallel(jobs):
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(function, *arguments) for name, (function, arguments) in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
-
-
 def main():
     setup = corner()
     vdd = setup["vdd"]
     cpu = {}
 
-    # The model bench's block runs import this script as "loop", so this
-    # running copy is registered under that name to keep one set of classes.
-    sys.modules.setdefault("loop", sys.modules[__name__])
-    import model_bench
-
     # block benches
     blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
                            "align": (alignment_bench, (setup,)),
                            "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL)),
-                           "filter": (model_bench.filter_bench, (setup,))})
+                           "filter": (filter_bench, (setup,))})
     points, frequencies, cpu["osc_fit"] = blocks["osc"]
     lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
     ref_delay, div_delay, squarer_bias, cpu["align"] = blocks["align"]

@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import plant as plant_model  # noqa: E402
 import pump_charge_post  # noqa: E402
-from loop import BenchError, corner, dac_delay_for, dac_step_bench, kit_cells, run_deck  # noqa: E402
+from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_deck, static_levels  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -35,6 +35,7 @@ VTUNE_POINTS     = [0.3, 0.4, 0.6, 0.8, 0.9]
 TRIM_NOMINAL     = 42
 TRIMS            = [0, 21, 42, 63, 84, 105, 127]
 MODULUS          = 27
+MODULUS_LATENCY  = 7              # clk_div edges from the step synchronizer to the modulus
 
 # oscillator runs
 OSC_STEP         = 5e-12          # 57 points a cycle at 3.5 GHz
@@ -538,6 +539,43 @@ def dac_lsb(rows, trims):
     if any(value <= 0 for value in lsb):
         raise ValueError("the DAC output falls with the code")
     return lsb
+
+
+def dac_step_bench(setup, trim):
+    """Delay of vmod after a code step, as the area above its normalised step.
+
+    For a single pole this is its time constant, the delay that the DAC path
+    adds to the high-pass point at low frequencies.
+    """
+    vdd = setup["vdd"]
+    start = 5e-9
+    text = deck_head(setup, "dac step response")
+    text += static_levels(vdd)
+    for bit in range(9):
+        source = f"pulse(0 {vdd} {start} 30p 30p 1 2)" if bit == 7 else "0"
+        text += f"vc{bit} c{bit}_src 0 {source}\nxc{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n"
+    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
+    text += ("xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
+             "xcv vmod 0 cap_cmim w=4.5u l=4.5u\n"
+             f".tran 20p 300n 0 200p\n.control\nrun\nwrdata dac_step.txt v(c7) v(vmod)\n.endc\n.end\n")
+    folder, cpu, _ = run_deck(setup, "dac_step", text)
+    t, v = measure.read_wrdata(os.path.join(folder, "dac_step.txt"))
+    edge = measure.crossing_times(t, v[:, 0], vdd / 2)
+    if edge.size != 1:
+        raise BenchError(f"dac step run gave {edge.size} code edges, 1 expected")
+    return measure.step_delay(t, v[:, 1], edge[0]), cpu
+
+
+def dac_delay_for(pole_delay):
+    """dac_delay that brings the varactor step to the edge of the first modulus carrying the word.
+
+    With dac_delay d the code moves on edge 1 + d after the word is sampled,
+    and the modulus on edge MODULUS_LATENCY.
+    """
+    delay = int(round(MODULUS_LATENCY - 1 - pole_delay / T_REF))
+    if not 0 <= delay <= 7:
+        raise BenchError(f"DAC pole delay {pole_delay * 1e9:.1f} ns needs dac_delay {delay}, outside 0 to 7")
+    return delay
 
 
 def dac_bench(setup):
