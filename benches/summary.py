@@ -43,10 +43,40 @@ def status_of(text):
     raise ValueError(f"unknown status {text!r}")
 
 
-def run_failures(log_text, bench):
-    """Lines in which signoff sim says that a run of the bench failed."""
-    pattern = re.compile(rf"^{re.escape(bench)} \S+( sample \d+)?: ")
+def run_lines(log_text, bench):
+    """The lines in which signoff sim reports a run of the bench, one for each corner or group."""
+    pattern = re.compile(rf"^{re.escape(bench)} [^:]+: ")
     return [line for line in log_text.splitlines() if pattern.match(line)]
+
+
+def is_figure(word):
+    """True for a figure as signoff sim prints it: name=1.2, name=0.4..1.8, name=none."""
+    name, equals, value = word.partition("=")
+    if not name or not equals or any(mark in name for mark in " :;"):
+        return False
+    if value == "none":
+        return True
+    value = re.sub(r"\(sigma \S+\)$", "", value)
+    try:
+        for number in value.split(".."):
+            float(number)
+    except ValueError:
+        return False
+    return True
+
+
+def ran(line):
+    """True when a run line holds figures, and not the reason why the run failed."""
+    text = line.split(": ", 1)[1]
+    if text == "no line 'name = number' was printed":
+        return True
+    words = re.sub(r" and \d+ more$", "", text).split(", ")
+    return all(is_figure(word) for word in words)
+
+
+def failed_runs(log_text, bench):
+    """Run lines of the bench that give a failure in place of figures."""
+    return [line for line in run_lines(log_text, bench) if not ran(line)]
 
 
 # ------------------------------------------------------------------------------
@@ -63,13 +93,17 @@ def summarise(build, config, benches):
         table_path = os.path.join(build, "signoff", f"{config}.sim.{bench}", "spec", "table.md")
         try:
             with open(log_path) as handle:
-                failures = run_failures(handle.read(), bench)
+                log_text = handle.read()
             rows = read_table(table_path)
         except (OSError, ValueError) as error:
             broken.append(f"{bench}: {error}")
             continue
-        if failures:
-            broken.extend(failures)
+
+        # A log without a run line means that signoff sim stopped before the runs.
+        if not run_lines(log_text, bench):
+            broken.append(f"{bench}: {log_path} reports no run of the bench")
+        broken.extend(failed_runs(log_text, bench))
+
         for row in rows:
             status = status_of(row["Status"])
             counts[status] += 1
