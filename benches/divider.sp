@@ -1,4 +1,4 @@
-divider chain, modulus sequence from a 3.5 and a 4.0 GHz tank
+divider chain, modulus sequence from a 4.0 GHz tank
 
 * ==============================================================================
 * divider.sp           2/3 chain count, restart and supply testbench
@@ -7,7 +7,7 @@ divider chain, modulus sequence from a 3.5 and a 4.0 GHz tank
 .include circuits/divider.spice
 .options method=trap
 
-.param ftank   = 3.5e9
+.param ftank   = 4.0e9
 .param tper    = {1/ftank}
 .param vpk     = 0.8
 .param trel    = 1n
@@ -113,23 +113,18 @@ xwclk    clk_div   0    cparasitic c=20f
 .save v(tank_p) v(tank_n) v(clk_div) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdiv.out2) i(vdiv)
 
 * ------------------------------------------------------------------------------
-* Two runs
+* Run at the margin clock
 * ------------------------------------------------------------------------------
-* Each run stops 1 ns after the planned 18th clk_div edge, at efirst plus 392 tank
+* The tank runs at the 4.0 GHz margin clock alone, 12% above the highest
+* oscillator clock of 3.57 GHz. The last cell reads p3 eight tank cycles after
+* clk_div rises, so every lower clock leaves the chain more time to count.
+* The run stops 1 ns after the planned 18th clk_div edge, at efirst plus 392 tank
 * cycles, and steps at most a fiftieth of a tank cycle.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 5.714p 117.7n 0 5.714p
-meas tran supply_3g5 avg i(vdiv) from=10n to=115n
-let supply_ma_3g5 = -1000*supply_3g5
-echo "supply_ma_3g5 = $&supply_ma_3g5"
-wrdata divider_3g5.dat v(tank_p) v(tank_n) v(clk_div) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdiv.out2)
-
-alterparam ftank = 4.0e9
-reset
 tran 5p 103.2n 0 5p
 meas tran supply_4g0 avg i(vdiv) from=10n to=100n
 let supply_ma = -1000*supply_4g0

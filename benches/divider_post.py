@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import measure  # noqa: E402
 
-RUNS = (("3g5", "divider_3g5.dat"), ("4g0", "divider_4g0.dat"))
+RUNS = (("4g0", "divider_4g0.dat"),)
 
 # moduli launched on successive clk_div edges, as in divider.sp
 PLAN = (24, 23, 30, 16, 31, 16, 17, 18, 25, 19, 20, 27, 28, 21, 22, 29, 26)

@@ -146,13 +146,12 @@ def test_restart_never_released_fails():
         divider_post.check_run(table, VDD)
 
 
-def test_script_passes_known_runs(tmp_path):
-    table = waves()
-    write(tmp_path, "divider_3g5.dat", table)
-    write(tmp_path, "divider_4g0.dat", table)
+def test_script_passes_known_run(tmp_path):
+    write(tmp_path, "divider_4g0.dat", waves())
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "count_errors = 0" in result.stdout
+    assert "cycles_checked_4g0 = 17" in result.stdout
 
 
 def test_missing_run_fails(tmp_path):
@@ -163,7 +162,6 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_garbled_run_fails(tmp_path):
-    write(tmp_path, "divider_3g5.dat", waves())
     with open(tmp_path / "divider_4g0.dat", "w") as handle:
         handle.write(" ".join(NAMES) + "\n" + "0.0 0.6 0.6\n" * 200)
     result = run_script(tmp_path)
