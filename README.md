@@ -64,3 +64,52 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
 CPU time, measured on this machine with other runs beside: the osc bench 2.4 to 2.9 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 10 min, logic 5.4 min (once), and the loop bench 80 to 91 min a corner (about 3.5 min of block benches and 5 min of offset runs, then five settling runs of 7 to 21 min and the cycle run of about 22 min side by side). With the three planted faults, which run the osc, model and logic benches again, the CI run of commit afcde5f took 433 CPU-minutes, over twice the 200 CPU-minute aim, and 76 minutes on 8 cores; the pending list records it and failure note 4.36 the attempts.
+
+## 3. Set-up and commands
+
+The project runs on a Linux machine with the tools below. `.ci/run` checks each of them before it starts. The versions are those of the machine on which the commands below were timed.
+
+| Tool | Version | Used for |
+|---|---|---|
+| `signoff` | 1.6c | the project's sign-off (`signoff run`) and single bench runs (`signoff sim`) |
+| ngspice | 45, with d_cosim and its Icarus library `/usr/local/lib/ngspice/ivlng.so` | transistor benches, and the loop decks that co-simulate the datapath |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 | logic bench, RTL testbenches and d_cosim |
+| Yosys | 0.69 | synthesis checks of the logic in the unit tests |
+| Python 3 | 3.11, with the packages of `requirements.txt` | post scripts, model, logic bench and unit tests |
+| IHP SG13G2 PDK | as installed | device models and standard cells, from `$PDK_ROOT/ihp-sg13g2` (`$PDK_ROOT` is `/opt/pdk` unless set) |
+| make, patch | as installed | the make targets, and the planted faults of `signoff/erdm.toml` |
+
+Only the last line of a `signoff run` gives the verdict. `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, so the design is not signed off yet.
+
+From a fresh clone, two commands are run in the project's root:
+
+```
+bash .ci/run    # installs make and patch where missing and the Python packages, then make test
+make bench      # every bench at the typical corner, then one table of their rows
+```
+
+The make targets are listed in the following table.
+
+| Target | Action | Time |
+|---|---|---|
+| `make bench` | runs the osc, pump, divider, duty, ref_loss, model, logic and loop benches with `signoff sim signoff/erdm.toml BENCH --corner typ`, keeps their logs in `build/bench/` and prints one table of the rows met, missed and not measured | 49 min and 114 CPU-minutes |
+| `make test` | `make unit`, then `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
+| `make unit` | the unit tests (`pytest -q tests`) | 3.9 min |
+| `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
+| `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
+
+A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on a clean clone of commit 042e535, where its 284 tests took as much CPU time as wall time, with other simulations running beside it. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
+
+The project's folders are listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and `divider.spice`, the level that holds the 2/3 chain |
+| `benches/` | ngspice decks and their post scripts, the command benches `loop.py` (closed loop) and `model_bench.py` (block figures, then the model's rows), the shared ngspice runner `ngspice_run.py` of those two, the waveform readers `measure.py` and the main job's `summary.py` |
+| `benches/models/` | fitted oscillator and divider of the settling runs, and the datapath wrapper that the loop decks co-simulate |
+| `rtl/` | logic top `erdm_logic.sv` and its modules |
+| `verif/` | testbenches, the cocotb logic bench `logic_bench.py` and its command `run_logic.py`, which also runs the Icarus reset test |
+| `model/` | phase-domain model (plant, loop gain, noise, two-point transfer, MASH, GMSK shaper, event-driven loop and the rows) |
+| `signoff/` | configuration `erdm.toml`, the limits files and the pending list |
+| `doc/` | datasheet, design review findings, failure notes and plots, and `doc/results/` for the results of recorded make targets |
+| `tests/` | unit tests, with `tests/cases/` for inputs written in the project and `tests/faults/` for the planted faults |
