@@ -9,6 +9,7 @@ import math
 import numpy as np
 
 import gmsk
+import loop_gain
 import mash
 import plant as plant_module
 
@@ -20,9 +21,9 @@ import plant as plant_module
 PFD_WINDOW_S        = 1.5e-9
 COMPLIANCE_LOW      = 0.3
 COMPLIANCE_HIGH     = 0.9
-ICP_NOMINAL_CODE    = 4
-ICP_TRAINING_CODE   = 0
-ICP_CODE_STEP       = 1 / 12
+ICP_NOMINAL_CODE    = loop_gain.FULL_CODE
+ICP_TRAINING_CODE   = loop_gain.TRAINING_CODE
+ICP_CODE_STEP       = 1 / 12          # design step a code, read by the logic bench's reference-stop charge
 
 BIAS_CYCLES         = 260
 SEARCH_CYCLES       = 128
@@ -201,14 +202,14 @@ class Model:
         at one period of full current, as the PFD holds one output at most
         that long.
         """
-        if icp_code == ICP_TRAINING_CODE:
-            times, charges = self.charge_training
-            current = self.icp_training
-            scale = 1.0
-        else:
+        if icp_code == ICP_NOMINAL_CODE:
             times, charges = self.charge_full
             current = self.icp_full
-            scale = 1 + (icp_code - ICP_NOMINAL_CODE) * ICP_CODE_STEP
+        elif icp_code == ICP_TRAINING_CODE:
+            times, charges = self.charge_training
+            current = self.icp_training
+        else:
+            raise ValueError(f"icp code {icp_code!r} has no benched charge table")
         if t_err < times[0]:
             q = charges[0] + current * (t_err - times[0])
         elif t_err > times[-1]:
@@ -216,7 +217,7 @@ class Model:
         else:
             q = interpolate(times, charges, t_err)
         limit = current * self.period
-        return scale * min(max(q, -limit), limit)
+        return min(max(q, -limit), limit)
 
     def compliance(self, charge, v_pump):
         if charge > 0:
@@ -432,7 +433,11 @@ class Loop:
         self.controls = Controls(preset=True, pump_enable=False)
         self.state = PlantState(self.model.preset)
         self.dac_delay = self.model.dac_delay if dac_delay is None else dac_delay
-        self.icp_table = [ICP_NOMINAL_CODE] * plant_module.BANDS if icp_table is None else list(icp_table)
+        self.icp_table = list(loop_gain.ICP_TABLE if icp_table is None else icp_table)
+        unbenched = sorted(set(self.icp_table) - set(loop_gain.BENCHED_CODES))
+        if len(self.icp_table) != plant_module.BANDS or unbenched:
+            raise ValueError(f"the icp table needs {plant_module.BANDS} benched codes, "
+                             f"not {self.icp_table} (unbenched {unbenched})")
 
         # channel
         self.set_channel(carrier)

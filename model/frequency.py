@@ -9,82 +9,6 @@ import modulation
 import noise
 import plant as plant_model
 
-LOCK_LOW     = 0.35
-LOCK_HIGH    = 0.85
-THIRDS       = 3
-RUN_CODES    = (1, 2, 3, 4, 5, 6, 7)
-TRAINING     = 0
-
-# The loop gain was shown to hold 0.7 to 1.3 MHz and 50 degrees over x0.77 to
-# x1.27. Icp R2 tracking (+/-5%) and the rest (+/-3%) take their share of that
-# spread, so the factor at a lock point must stay inside the remainder.
-FACTOR_LOW   = 0.77 / (0.95 * 0.97)
-FACTOR_HIGH  = 1.27 / (1.05 * 1.03)
-
-
-# ------------------------------------------------------------------------------
-# Pump code per band
-# ------------------------------------------------------------------------------
-
-def third_of(vtune):
-    """Coarse reading of a lock voltage: 0, 1 or 2 over 0.35 to 0.85 V."""
-    width = (LOCK_HIGH - LOCK_LOW) / THIRDS
-    return int(np.clip((vtune - LOCK_LOW) // width, 0, THIRDS - 1))
-
-
-def third_centre(third):
-    width = (LOCK_HIGH - LOCK_LOW) / THIRDS
-    return LOCK_LOW + (third + 0.5) * width
-
-
-def nearest_code(plant, kvco, n):
-    """icp code whose loop gain factor lies nearest one, on a log scale."""
-    r2 = plant["filter"]["r2"]
-    factors = [loop_gain.gain_factor(loop_gain.code_current(plant, code), kvco, n, r2)
-               for code in RUN_CODES]
-    return RUN_CODES[int(np.argmin(np.abs(np.log(factors))))]
-
-
-def icp_codes(plant):
-    """icp[2:0] per band, and per band and vtune third if one code is not enough.
-
-    A band's code is chosen at its mid channel. One code is enough when the
-    band's lowest and highest channel keep the factor inside FACTOR_LOW to
-    FACTOR_HIGH.
-    """
-    picked = plant_model.band_channels(plant)
-    per_band = {}
-    ends = {}
-    enough = True
-    for band, (lowest, highest) in picked.items():
-        middle = (lowest + highest) / 2
-        channel = loop_gain.channel_loop(plant, middle)
-        if channel["band"] != band:
-            raise ValueError(f"the mid channel of band {band} locks in band {channel['band']}")
-        per_band[band] = nearest_code(plant, channel["loop"]["kvco"], channel["loop"]["n"])
-        ends[band] = []
-        for carrier in (lowest, highest):
-            point = loop_gain.channel_loop(plant, carrier, per_band[band])
-            ends[band].append(point)
-            if not FACTOR_LOW <= point["factor"] <= FACTOR_HIGH:
-                enough = False
-
-    per_third = {}
-    for band, (lowest, highest) in picked.items():
-        n = (lowest + highest) / plant["f_ref"]
-        per_third[band] = tuple(
-            nearest_code(plant, float(plant_model.kvco_at(plant, band, third_centre(third))), n)
-            for third in range(THIRDS))
-    return {"per_band": per_band, "enough": enough, "per_third": per_third, "ends": ends}
-
-
-def run_code(codes, band, vtune):
-    """icp code in use at a lock point."""
-    if codes["enough"]:
-        return codes["per_band"][band]
-    return codes["per_third"][band][third_of(vtune)]
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -108,7 +32,7 @@ def training_extremes(plant):
     entries = []
     for lowest, highest in plant_model.band_channels(plant).values():
         for carrier in (lowest, highest):
-            point = loop_gain.channel_loop(plant, carrier, TRAINING)
+            point = loop_gain.channel_loop(plant, carrier, loop_gain.TRAINING_CODE)
             entries.append((point, point["factor"]))
     return extreme(entries)[0], extreme(entries, largest=True)[0]
 
@@ -116,14 +40,13 @@ def training_extremes(plant):
 def frequency_rows(plant):
     """Figure name to a list of (label, value), rows first, then the extras."""
     plant_model.check_plant(plant)
-    codes = icp_codes(plant)
+    table = loop_gain.ICP_TABLE
 
     # loop at every band end
     bandwidth, margin, kvco, factor = [], [], [], []
     for band, (lowest, highest) in plant_model.band_channels(plant).items():
         for carrier in (lowest, highest):
-            band_here, vtune = plant_model.lock_point(plant, 2 * carrier)
-            point = loop_gain.channel_loop(plant, carrier, run_code(codes, band_here, vtune))
+            point = loop_gain.channel_loop(plant, carrier)
             figures = loop_gain.loop_figures(**point["loop"])
             label = f"band {band} {_megahertz(carrier)}"
             bandwidth.append((label, figures["bandwidth_hz"] / 1e6))
@@ -134,8 +57,7 @@ def frequency_rows(plant):
     # jitter and modulation at the three channels
     jitter, jitter_low_pass, flatness, doubled = [], [], [], []
     for carrier in plant_model.channels():
-        band, vtune = plant_model.lock_point(plant, 2 * carrier)
-        code = run_code(codes, band, vtune)
+        code = table[plant_model.search_band(plant, 2 * carrier)]
         label = _megahertz(carrier)
         jitter.append((label, noise.jitter_by_source(plant, carrier, "two_point", code)["total"] * 1e12))
         jitter_low_pass.append((label, noise.jitter_by_source(plant, carrier, "low_pass", code)["total"] * 1e12))
@@ -153,12 +75,11 @@ def frequency_rows(plant):
         bias.append((f"{name} gain {modulation.CHOSEN_HALF * 1e6:.1f} us",
                      100 * modulation.trim_bias(plant, point["loop"], modulation.CHOSEN_HALF)))
 
-    # pump codes in use
-    if codes["enough"]:
-        icp = [(f"band {band}", code) for band, code in codes["per_band"].items()]
-    else:
-        icp = [(f"band {band} third {third}", code)
-               for band, thirds in codes["per_third"].items() for third, code in enumerate(thirds)]
+    # pump codes of the register table
+    words = ", ".join(f"0x{word:06x}" for word in loop_gain.ICP_REGISTER_RESET)
+    icp = [("register reset", f"ICP_LOW and ICP_HIGH {words}, codes by band "
+                              + " ".join(str(code) for code in table)
+                              + f", training code {loop_gain.TRAINING_CODE}")]
 
     return {
         "bandwidth_mhz": bandwidth,

@@ -145,9 +145,40 @@ def loop_transfers(f, icp, kvco, n, c1, r2, c2, r3, c3):
 # Loop at a channel
 # ------------------------------------------------------------------------------
 
-# icp[2:0] in twenty-fourths of the code 4 current; code 0 is the training eighth
-ICP_SHARES = {0: 3, 1: 18, 2: 20, 3: 22, 4: 24, 5: 26, 6: 28, 7: 30}
-FULL_SHARE = 24
+# ICP_LOW and ICP_HIGH at reset, three bits a band from band 0 up
+ICP_REGISTER_RESET = (0x924924, 0x924924)
+ICP_CODE_BITS      = 3
+FULL_CODE          = 4
+TRAINING_CODE      = 0
+
+# icp codes with a benched charge table, and the plant entry that holds it
+BENCHED_CODES = {FULL_CODE: "charge_full", TRAINING_CODE: "charge_training"}
+
+
+def register_table(words=ICP_REGISTER_RESET):
+    """icp code of each band from the ICP_LOW and ICP_HIGH words."""
+    if len(words) != 2 or any(isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << 24
+                              for word in words):
+        raise ValueError(f"ICP_LOW and ICP_HIGH must be two 24-bit words, not {words!r}")
+    mask = (1 << ICP_CODE_BITS) - 1
+    return tuple((words[band // 8] >> (ICP_CODE_BITS * (band % 8))) & mask for band in range(plant_model.BANDS))
+
+
+ICP_TABLE = register_table()
+
+
+def table_codes(table=ICP_TABLE):
+    """Every icp code the logic can set: the table's and the training code."""
+    return sorted(set(table) | {TRAINING_CODE})
+
+
+def charge_table(plant, code):
+    """(t_err, q) of the benched charge characteristic of an icp code."""
+    if code not in BENCHED_CODES:
+        raise ValueError(f"icp code {code!r} has no benched charge table")
+    table = plant["pump"][BENCHED_CODES[code]]
+    return table["t_err"], table["q"]
+
 
 # Hand-worked design point of the filter
 DESIGN_ICP  = 100e-6
@@ -157,14 +188,8 @@ DESIGN_R2   = 11.9e3
 
 
 def code_current(plant, code):
-    """Effective pump current (A) of an icp code at the lock offset."""
-    if code not in ICP_SHARES:
-        raise ValueError(f"icp code must be 0 to 7, not {code!r}")
-    pump = plant["pump"]
-    if code == 0:
-        return pump_current(pump["charge_training"]["t_err"], pump["charge_training"]["q"])
-    full = pump_current(pump["charge_full"]["t_err"], pump["charge_full"]["q"])
-    return full * ICP_SHARES[code] / FULL_SHARE
+    """Effective pump current (A) of a benched icp code at the lock offset."""
+    return pump_current(*charge_table(plant, code))
 
 
 def gain_factor(icp, kvco, n, r2):
@@ -172,10 +197,15 @@ def gain_factor(icp, kvco, n, r2):
     return (icp * r2 * kvco / n) / (DESIGN_ICP * DESIGN_R2 * DESIGN_KVCO / DESIGN_N)
 
 
-def channel_loop(plant, f_carrier, code=4):
-    """Loop parameters at a carrier: lock point, Kvco there, N and the code's current."""
+def channel_loop(plant, f_carrier, code=None, table=ICP_TABLE):
+    """Loop parameters at a carrier: lock point, Kvco there, N and the pump current.
+
+    The pump runs at the code that the register table gives the lock band,
+    unless a code (the training code) is given.
+    """
     f_osc = 2 * f_carrier
     band, lock = plant_model.lock_point(plant, f_osc)
+    code = table[band] if code is None else code
     values = plant["filter"]
     loop = {
         "icp": code_current(plant, code),

@@ -28,17 +28,15 @@ def oscillator_density(plant, f):
 
 
 def pump_density(plant, f, code):
-    """Pump output current noise (A^2/Hz) at an icp code.
-
-    The benched density is for code 4. Other codes select more or fewer
-    parallel segments, so the density is scaled with the current.
-    """
+    """Pump output current noise (A^2/Hz) at an icp code; only the full code is benched."""
+    if code != loop_gain.FULL_CODE:
+        raise ValueError(f"pump noise was benched at icp code {loop_gain.FULL_CODE}, not {code!r}")
     table = plant["pump"]["noise_a2_hz"]
     offsets = np.asarray(table["f"], dtype=float)
     if f.min() < offsets[0] or f.max() > offsets[-1]:
         raise ValueError("the pump noise table does not span the integration band")
     density = 10 ** np.interp(np.log10(f), np.log10(offsets), np.log10(np.asarray(table["s"], dtype=float)))
-    return density * loop_gain.ICP_SHARES[code] / loop_gain.FULL_SHARE
+    return density
 
 
 def mash_density(f, f_ref):
@@ -58,13 +56,14 @@ def mash_density(f, f_ref):
 # Transfer to the oscillator
 # ------------------------------------------------------------------------------
 
-def oscillator_phase_noise(plant, f_carrier, f, code=4):
+def oscillator_phase_noise(plant, f_carrier, f, code=None):
     """Oscillator phase noise S_phi by source (rad^2/Hz) with the loop closed.
 
     Every entry is the oscillator's own phase, at offsets f from it.
     """
     f = np.asarray(f, dtype=float)
     channel = loop_gain.channel_loop(plant, f_carrier, code)
+    code = channel["code"]
     loop = channel["loop"]
     values = plant["filter"]
     s = 2j * np.pi * f
@@ -123,7 +122,7 @@ def integrated_jitter(f, s_phi, f_carrier, low=JITTER_LOW, high=JITTER_HIGH):
     return np.sqrt(power) / (2 * np.pi * f_carrier)
 
 
-def carrier_phase_noise(plant, f_carrier, mode="two_point", code=4, f=None):
+def carrier_phase_noise(plant, f_carrier, mode="two_point", code=None, f=None):
     """Carrier phase noise S_phi by source (rad^2/Hz), a quarter of the oscillator's.
 
     In low-pass mode the DAC is held enabled at code zero, and its output
@@ -137,7 +136,7 @@ def carrier_phase_noise(plant, f_carrier, mode="two_point", code=4, f=None):
     return f, {name: density / 4 for name, density in sources.items()}
 
 
-def jitter_by_source(plant, f_carrier, mode="two_point", code=4):
+def jitter_by_source(plant, f_carrier, mode="two_point", code=None):
     """rms jitter (s) at the carrier of every source and their total."""
     f, sources = carrier_phase_noise(plant, f_carrier, mode, code)
     figures = {name: integrated_jitter(f, density, f_carrier) for name, density in sources.items()}

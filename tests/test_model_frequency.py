@@ -320,16 +320,15 @@ def test_extreme_in_both_orders():
         frequency.extreme([("a", float("nan")), ("b", 1.0)])
 
 
-def test_third_of_vtune():
-    assert [frequency.third_of(v) for v in (0.3, 0.4, 0.6, 0.8, 0.9)] == [0, 0, 1, 2, 2]
-
-
 def test_rows_of_typical_plant():
     rows = frequency.frequency_rows(plant.typical_plant())
     assert list(rows)[:6] == ["bandwidth_mhz", "phase_margin_deg", "jitter_ps", "jitter_low_pass_ps",
                               "flatness_db", "doubled_gain_error_db"]
     assert len(rows["jitter_ps"]) == 3
     assert len(rows["bandwidth_mhz"]) == 2 * len(plant.band_channels(plant.typical_plant()))
+    note = rows.pop("icp_code")
+    assert note == [("register reset", "ICP_LOW and ICP_HIGH 0x924924, 0x924924, codes by band "
+                                       + " ".join(["4"] * 16) + ", training code 0")]
     for name, entries in rows.items():
         assert entries, name
         assert all(math.isfinite(value) for _, value in entries), name
