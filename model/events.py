@@ -121,9 +121,17 @@ class Model:
         self.vtune_low = float(first[0])
         self.vtune_high = float(first[-1])
 
-        # Kmod was benched at band 8 and the preset, and scales as f^3
-        self.kmod = float(plant["kmod"])
-        self.kmod_frequency = float(plant_module.band_frequency(plant, 8, self.preset))
+        # Kmod, a power law between benched channels or f^3 from band 8
+        kmod = plant["kmod"]
+        if isinstance(kmod, dict):
+            self.kmod_f = [float(f) for f in kmod["f_osc"]]
+            self.kmod_values = [float(value) for value in kmod["kmod"]]
+            self.kmod_exponents = [math.log(k1 / k0) / math.log(f1 / f0) for f0, f1, k0, k1 in zip(
+                self.kmod_f, self.kmod_f[1:], self.kmod_values, self.kmod_values[1:])]
+        else:
+            self.kmod_f = [float(plant_module.band_frequency(plant, plant_module.KMOD_BAND, self.preset))]
+            self.kmod_values = [float(kmod)]
+            self.kmod_exponents = [3.0]
         self.step_hz = self.f_ref / mash.ONE
 
         # filter
@@ -169,7 +177,8 @@ class Model:
         return a1 + vtune * (2 * a2 + 3 * vtune * a3)
 
     def kmod_at(self, f_osc):
-        return self.kmod * (f_osc / self.kmod_frequency) ** 3
+        segment = min(max(bisect.bisect_right(self.kmod_f, f_osc) - 1, 0), len(self.kmod_exponents) - 1)
+        return self.kmod_values[segment] * (f_osc / self.kmod_f[segment]) ** self.kmod_exponents[segment]
 
     # DAC
     def lsb(self, trim):

@@ -5,6 +5,7 @@
 import numpy as np
 
 import loop_gain
+import plant as plant_model
 
 WORD_STEP_SHIFT   = 3
 WORD_BITS         = 20
@@ -21,8 +22,8 @@ HALF_PERIODS      = (1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 4.5e-6, 5e-
 # Gains and timing
 # ------------------------------------------------------------------------------
 
-def gain_ratio(plant, trim):
-    """High-pass over low-pass gain at a trim code.
+def gain_ratio(plant, trim, f_osc):
+    """High-pass over low-pass gain at a trim code and oscillator frequency.
 
     One DAC code carries 2^3 word steps of f_ref / 2^20 each.
     """
@@ -31,13 +32,13 @@ def gain_ratio(plant, trim):
         raise ValueError(f"trim {trim} lies outside the benched codes")
     lsb = np.interp(trim, dac["trim"], dac["lsb_v"])
     step = (1 << WORD_STEP_SHIFT) * plant["f_ref"] / 2 ** WORD_BITS
-    return lsb * plant["kmod"] / step
+    return lsb * plant_model.kmod_at(plant, f_osc) / step
 
 
-def matched_trim(plant):
+def matched_trim(plant, f_osc):
     """Trim (a real number) at which the two points have equal gain."""
     dac = plant["dac"]
-    ratios = [gain_ratio(plant, code) for code in dac["trim"]]
+    ratios = [gain_ratio(plant, code, f_osc) for code in dac["trim"]]
     if np.any(np.diff(ratios) <= 0):
         raise ValueError("DAC LSB does not rise with trim")
     if not ratios[0] <= 1 <= ratios[-1]:

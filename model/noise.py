@@ -5,6 +5,7 @@
 import numpy as np
 
 import loop_gain
+import plant as plant_model
 
 BOLTZMANN     = 1.380649e-23
 JITTER_LOW    = 10e3
@@ -73,7 +74,8 @@ def oscillator_phase_noise(plant, f_carrier, f, code=None):
 
     # vtune to oscillator phase, closed loop
     vtune_to_phase = np.abs(2 * np.pi * loop["kvco"] / s * error) ** 2
-    vmod_to_phase = np.abs(2 * np.pi * plant["kmod"] / s * error) ** 2
+    kmod = plant_model.kmod_at(plant, 2 * f_carrier)
+    vmod_to_phase = np.abs(2 * np.pi * kmod / s * error) ** 2
 
     # filter resistors
     impedance, through_r2, through_r3 = loop_gain.filter_transfers(

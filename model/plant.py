@@ -2,6 +2,7 @@
 # plant.py             block figures at one corner, bands and lock points
 # ==============================================================================
 
+import bisect
 import json
 import math
 
@@ -14,6 +15,7 @@ VTUNE_LOW     = 0.3
 VTUNE_HIGH    = 0.9
 BAND_BITS     = 4
 CHANNELS      = (1710e6, 1747.5e6, 1785e6)
+KMOD_BAND     = 8
 RASTER_FIRST  = 1710.2e6
 RASTER_STEP   = 200e3
 RASTER_COUNT  = 374
@@ -23,6 +25,7 @@ KEYS = ("corner", "vdd", "temp", "f_ref", "bands", "kmod", "dac", "pump", "filte
 DAC_KEYS    = ("trim", "lsb_v", "pole_hz", "noise_v2_hz", "delay_cycles")
 NOISE_KEYS  = ("osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 PUMP_KEYS   = ("icp_full", "icp_training", "charge_full", "charge_training", "noise_a2_hz")
+KMOD_KEYS   = ("carrier", "f_osc", "kmod", "band", "vtune")
 FILTER_KEYS = ("c1", "r2", "c2", "r3", "c3")
 
 
@@ -71,6 +74,24 @@ def _table(section, key, x_name, y_name, where, y_positive=False):
     _vector(table[y_name], f"{where}.{key}.{y_name}", length=len(x), positive=y_positive)
 
 
+def _kmod(kmod):
+    """A single Kmod (Hz/V), or a table of Kmod against the channel's oscillator frequency."""
+    if not isinstance(kmod, dict):
+        _number(kmod, "kmod")
+        return
+    for name in KMOD_KEYS:
+        if name not in kmod:
+            raise KeyError(f"plant.kmod has no {name}")
+    f_osc = _vector(kmod["f_osc"], "kmod.f_osc", positive=True, rising=True)
+    _vector(kmod["kmod"], "kmod.kmod", length=len(f_osc), positive=True)
+    _vector(kmod["carrier"], "kmod.carrier", length=len(f_osc), positive=True, rising=True)
+    _vector(kmod["vtune"], "kmod.vtune", length=len(f_osc), positive=True)
+    bands = kmod["band"]
+    if not isinstance(bands, list) or len(bands) != len(f_osc) or not all(
+            isinstance(code, int) and not isinstance(code, bool) and 0 <= code < BANDS for code in bands):
+        raise ValueError(f"kmod.band must hold one band code 0 to {BANDS - 1} a point")
+
+
 def check_plant(plant, noise=True):
     """Raise on a missing key, a value that is not finite or a wrong length.
 
@@ -90,7 +111,7 @@ def check_plant(plant, noise=True):
     _number(plant["vdd"], "vdd")
     _number(plant["temp"], "temp", positive=False)
     _number(plant["f_ref"], "f_ref")
-    _number(plant["kmod"], "kmod")
+    _kmod(plant["kmod"])
     if noise:
         _number(plant["ref_jitter_s2_hz"], "ref_jitter_s2_hz")
         _number(plant["div_jitter_s2_hz"], "div_jitter_s2_hz")
@@ -273,6 +294,34 @@ def band_step(plant):
 
 
 # ------------------------------------------------------------------------------
+# Modulation gain
+# ------------------------------------------------------------------------------
+
+def power_interp(x, xs, ys):
+    """ys at x on straight lines in log-log, the end segments carried on beyond the points."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ValueError("a power-law interpolation needs two points or more, one y each")
+    index = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    x0, x1 = xs[index - 1], xs[index]
+    y0, y1 = ys[index - 1], ys[index]
+    exponent = math.log(y1 / y0) / math.log(x1 / x0)
+    return y0 * (x / x0) ** exponent
+
+
+def kmod_at(plant, f_osc):
+    """Kmod (Hz/V) at an oscillator frequency.
+
+    A benched table is interpolated between its channels as a power law. A
+    single figure was benched at band 8 and the preset vtune, and is scaled
+    from there by f^3.
+    """
+    kmod = plant["kmod"]
+    if isinstance(kmod, dict):
+        return power_interp(float(f_osc), [float(f) for f in kmod["f_osc"]], [float(k) for k in kmod["kmod"]])
+    return float(kmod) * (f_osc / float(band_frequency(plant, KMOD_BAND, PRESET_VTUNE))) ** 3
+
+
+# ------------------------------------------------------------------------------
 # Band search and lock
 # ------------------------------------------------------------------------------
 
@@ -340,3 +389,25 @@ def band_channels(plant):
         low, high = picked.get(band, (carrier, carrier))
         picked[band] = (min(low, carrier), max(high, carrier))
     return dict(sorted(picked.items()))
+
+
+def raster_channel(carrier):
+    """The raster channel nearest a carrier (Hz)."""
+    return RASTER_FIRST + RASTER_STEP * round((carrier - RASTER_FIRST) / RASTER_STEP)
+
+
+def kmod_channels(plant):
+    """Carriers (Hz) at which Kmod is benched, rising.
+
+    The three named channels, and the middle raster channel of the band next
+    to each end channel's lock band, inwards.
+    """
+    picked = band_channels(plant)
+    inner = []
+    for carrier, inwards in ((CHANNELS[0], 1), (CHANNELS[-1], -1)):
+        band = search_band(plant, 2 * carrier) + inwards
+        if band not in picked:
+            raise ValueError(f"no channel locks in band {band}, next to {carrier / 1e6:.1f} MHz")
+        lowest, highest = picked[band]
+        inner.append(raster_channel((lowest + highest) / 2))
+    return sorted(set(CHANNELS) | set(inner))

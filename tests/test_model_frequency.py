@@ -265,9 +265,18 @@ def test_dac_timing():
 
 def test_matched_trim():
     typical = plant.typical_plant()
-    trim = modulation.matched_trim(typical)
-    assert modulation.gain_ratio(typical, trim) == pytest.approx(1, rel=1e-3)
+    preset = float(plant.band_frequency(typical, plant.KMOD_BAND, plant.PRESET_VTUNE))
+    trim = modulation.matched_trim(typical, preset)
+    assert modulation.gain_ratio(typical, trim, preset) == pytest.approx(1, rel=1e-3)
     assert 42 < trim < 60
+
+    # a tenth more Kmod at the top of the band needs a tenth less LSB there
+    typical["kmod"] = {"carrier": [1710e6, 1785e6], "f_osc": [3420e6, 3570e6], "kmod": [2.0e6, 2.2e6],
+                       "band": [5, 10], "vtune": [0.68, 0.51]}
+    low, high = modulation.matched_trim(typical, 3420e6), modulation.matched_trim(typical, 3570e6)
+    assert modulation.gain_ratio(typical, low, 3420e6) == pytest.approx(1, rel=1e-3)
+    assert modulation.gain_ratio(typical, high, 3570e6) == pytest.approx(1, rel=1e-3)
+    assert modulation.gain_ratio(typical, low, 3570e6) == pytest.approx(1.1, rel=1e-3)
 
 
 def test_trim_bias_follows_lead():
