@@ -22,7 +22,8 @@ import plant as plant_module
 SETTLE_CYCLES       = 5200
 SETTLE_LIMIT_HZ     = 178.0
 LOCK_CYCLES         = 2000
-TRIM_SEEDS          = (1, 2, 3)
+TRIM_STARTS         = (0, 42, 127)
+TRIM_SEED           = 1
 TRIM_LIMIT_CYCLES   = 1_200_000
 DEVICE_JITTER_S     = 1e-12
 BURST_BITS          = 148
@@ -127,36 +128,78 @@ def train(plant, seed, start=42, carrier=CALIBRATION, jitter_s=DEVICE_JITTER_S, 
     return loop, cycles
 
 
-def channel_mismatch(loop, carrier):
-    """Mismatch at a channel with the trim scaled as a channel write scales it."""
-    n = 2 * carrier / loop.model.f_ref
-    gain = (loop.calibration_trim + events.TRIM_MIDPOINT) * (loop.calibration_n / n) ** 3
-    code = int(round(gain - events.TRIM_MIDPOINT))
-    if not 0 <= code < events.TRIM_CODES:
+def scaled_code(code, trained_at, carrier):
+    """Trim code carried from one carrier to another by the (N_cal/N)^3 rule, halves up."""
+    gain = (code + events.TRIM_MIDPOINT) * (trained_at / carrier) ** 3
+    return int(math.floor(gain - events.TRIM_MIDPOINT + 0.5))
+
+
+def training_channels(plant, carrier):
+    """Channels whose trim the logic keeps for a carrier: those of its own lock band.
+
+    The band's lowest and highest raster channel, the carrier itself and the
+    calibration channel if it lies in the band.
+    """
+    band = plant_module.search_band(plant, 2 * carrier)
+    lowest, highest = plant_module.band_channels(plant)[band]
+    found = {lowest, highest, carrier}
+    if plant_module.search_band(plant, 2 * CALIBRATION) == band:
+        found.add(CALIBRATION)
+    return sorted(found)
+
+
+def carried_mismatch(model, offset, trained_at, carrier):
+    """Mismatch at a carrier after training at another channel of its band.
+
+    The training leaves the code offset (trained less matched) that it left
+    at the calibration channel, and the code is then scaled by the cube rule.
+    """
+    trained = int(round(model.matched_trim(2 * trained_at) + offset))
+    code = scaled_code(trained, trained_at, carrier)
+    if not (0 <= trained < events.TRIM_CODES and 0 <= code < events.TRIM_CODES):
         return code, math.nan
-    return code, loop.model.mismatch(code, 2 * carrier)
+    return code, model.mismatch(code, 2 * carrier)
+
+
+def worse(first, second):
+    """The larger of two figures, or NaN if either is NaN."""
+    if math.isnan(first) or math.isnan(second):
+        return math.nan
+    return max(first, second)
 
 
 def trim_rows(plant):
+    # The logic scales a trim by (N_cal/N)^3 only within the band it was
+    # trained in and trains again in another band, so each channel is judged
+    # after training at every channel of its own band that can precede it.
+    model = events.Model(plant)
+    matched = model.matched_trim(2 * CALIBRATION)
+    judged = plant_module.kmod_channels(plant)
+    sources = {carrier: training_channels(plant, carrier) for carrier in judged}
+    worst = {carrier: 0.0 for carrier in judged}
     notes = []
-    worst = {carrier: 0.0 for carrier in plant_module.channels()}
-    for seed in TRIM_SEEDS:
-        loop, cycles = train(plant, seed)
+    for start in TRIM_STARTS:
+        loop, cycles = train(plant, TRIM_SEED, start=start)
         if loop.trim_out_of_range:
-            notes.append((f"seed {seed}", "trim_out_of_range"))
+            notes.append((f"start {start}", "trim_out_of_range"))
             worst = {carrier: math.nan for carrier in worst}
             continue
+        offset = loop.calibration_trim - matched
         figures = []
-        for carrier in worst:
-            code, mismatch = channel_mismatch(loop, carrier)
+        for carrier, channels in sources.items():
+            found = [carried_mismatch(model, offset, trained_at, carrier) for trained_at in channels]
+            code, mismatch = max(found, key=lambda item: math.inf if math.isnan(item[1]) else abs(item[1]))
             figures.append(f"{carrier / 1e6:g} MHz code {code} {100 * mismatch:+.2f} %")
-            worst[carrier] = max(worst[carrier], abs(100 * mismatch))
+            worst[carrier] = worse(worst[carrier], abs(100 * mismatch))
         duration = cycles * loop.model.period * 1e6
-        notes.append((f"seed {seed}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
-                                      + ", ".join(figures)))
-    model = events.Model(plant)
-    notes.append(("matched trim at 1747.5 MHz", f"{model.matched_trim(2 * CALIBRATION):.2f}"))
-    worst_rows = [(f"{carrier / 1e6:g} MHz, worst of seeds", round(value, 2)) for carrier, value in worst.items()]
+        notes.append((f"start {start}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
+                                        f"{100 * model.mismatch(loop.calibration_trim, 2 * CALIBRATION):+.2f} % "
+                                        f"at {CALIBRATION / 1e6:g} MHz; worst " + ", ".join(figures)))
+    notes.append(("matched trim at 1747.5 MHz", f"{matched:.2f}"))
+    notes.append(("scheme", "trim scaled by (N_cal/N)^3 within its band and trained again in another band, "
+                            "as the logic does; each channel judged after training at its band's ends"))
+    worst_rows = [(f"{carrier / 1e6:g} MHz, worst of start codes", round(value, 2))
+                  for carrier, value in worst.items()]
     return worst_rows + notes
 
 
