@@ -9,12 +9,14 @@ import math
 import os
 import re
 import sys
+import time
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import plant as plant_model  # noqa: E402
 import pump_charge_post  # noqa: E402
@@ -42,8 +44,9 @@ OSC_STEP         = 5e-12          # 57 points a cycle at 3.5 GHz
 OSC_STOP         = 2.2e-9
 OSC_SETTLE       = 1.0e-9         # earliest reading; later if the swing still grows
 KMOD_STEP        = 5e-12
-KMOD_STOP        = 6.0e-9         # holds the first clk_div edge after restart
-KMOD_SETTLE      = 2.0e-9
+KMOD_STOP        = 3.5e-9         # every point is read to here
+KMOD_SLEW_STOP   = 4.5e-9         # the first point runs on to the first clk_div edge after restart
+KMOD_SETTLE      = 1.5e-9
 KMOD_SPAN        = 0.1            # vmod either side of the DAC's code-zero level
 T_RESTART        = 0.8e-9
 
@@ -140,12 +143,12 @@ def read_spectrum(path):
 # Oscillator frequency
 # ------------------------------------------------------------------------------
 
-def oscillator_frequency(t, v, start, settled=0.9):
-    """Mean frequency of a differential tank waveform once its swing has built up.
+def settled_crossings(t, v, start, settled=0.9):
+    """Zero crossings of a differential tank waveform once its swing has built up.
 
-    Both zero crossings are used, from start on and from the first half
-    cycle after which every peak reaches settled times the last one, so a
-    slow start-up at a weak corner does not enter the figure.
+    Both crossings are used, from start on and from the first half cycle
+    after which every peak reaches settled times the last one, so a slow
+    start-up at a weak corner does not enter the figure.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -164,7 +167,24 @@ def oscillator_frequency(t, v, start, settled=0.9):
     crossings = crossings[first:]
     if crossings.size < 5:
         raise ValueError(f"the swing settles {crossings.size} zero crossings before the end, 5 needed")
+    return crossings
+
+
+def oscillator_frequency(t, v, start, settled=0.9):
+    """Mean frequency of a tank waveform from its first and last settled zero crossing."""
+    crossings = settled_crossings(t, v, start, settled)
     return (crossings.size - 1) / (2 * (crossings[-1] - crossings[0]))
+
+
+def fitted_frequency(t, v, start, settled=0.9):
+    """Frequency of a tank waveform from a line through all its settled zero crossings.
+
+    Every crossing weighs in, so a short run gives a steadier figure than
+    the first and last crossing alone.
+    """
+    crossings = settled_crossings(t, v, start, settled)
+    slope = np.polyfit(np.arange(crossings.size), crossings, 1)[0]
+    return 1 / (2 * slope)
 
 
 def gain(x, y):
@@ -191,28 +211,52 @@ def band_bench(setup, band):
     return {"band": band, "vtune": list(VTUNE_POINTS), "f_osc": frequencies}, cpu
 
 
-def kmod_bench(setup, vmod_mid):
-    """Kmod about the DAC's code-zero level, with the loop's divider and carrier loads."""
+def kmod_points(plant, vmod_mid, vdd):
+    """(carrier, band, vtune) of each Kmod channel, and the deck's .csparam lines.
+
+    Every channel runs at its lock band and vtune, once at each vmod either
+    side of the DAC's code-zero level.
+    """
+    channels = [(carrier, *plant_model.lock_point(plant, 2 * carrier))
+                for carrier in plant_model.kmod_channels(plant)]
+    lines = []
+    for index, (carrier, band, vtune) in enumerate(channels):
+        levels = list(band_levels(vdd, band).values())
+        for side, vmod in enumerate((vmod_mid - KMOD_SPAN, vmod_mid + KMOD_SPAN)):
+            point = 2 * index + side
+            lines += [f".csparam bit{bit}at{point} = {level}" for bit, level in enumerate(levels)]
+            lines += [f".csparam vtune{point} = {vtune:.6f}", f".csparam vmod{point} = {vmod:.6f}",
+                      f".csparam stop{point} = {KMOD_SLEW_STOP if point == 0 else KMOD_STOP}"]
+    return channels, "\n".join(lines)
+
+
+def kmod_bench(setup, bands, vmod_mid):
+    """Kmod at the lock point of each Kmod channel, with the loop's divider and carrier loads."""
     vdd = setup["vdd"]
     modulus = MODULUS - 16
-    parameters = dict(band_levels(vdd, PRESET_BAND), vtune_first=PRESET_VTUNE, vtune_step=0,
-                      vmod_first=vmod_mid - KMOD_SPAN, vmod_step=2 * KMOD_SPAN, points=2,
-                      t_stop=KMOD_STOP, t_step=KMOD_STEP, t_restart=T_RESTART,
+    channels, lines = kmod_points({"bands": bands, "f_ref": F_REF}, vmod_mid, vdd)
+    parameters = dict(points=2 * len(channels), t_step=KMOD_STEP, t_restart=T_RESTART,
                       **{f"modulus{bit}": vdd * ((modulus >> bit) & 1) for bit in range(4)})
-    text = wrapped(setup, "modulation gain at the preset band", "model_kmod.sp", parameters,
-                   f".include {os.path.join(ROOT, 'circuits/divider.spice')}")
+    text = wrapped(setup, "modulation gain at the Kmod channels", "model_kmod.sp", parameters,
+                   lines + f"\n.include {os.path.join(ROOT, 'circuits/divider.spice')}")
     folder, cpu, _ = run_deck(setup, "kmod", text)
-    frequencies, waves = [], []
-    for index in range(2):
-        t, v = measure.read_wrdata(os.path.join(folder, f"point{index}.txt"))
-        frequencies.append(oscillator_frequency(t, v[:, 0] - v[:, 1], KMOD_SETTLE))
-        waves.append((t, v))
-    kmod = gain([vmod_mid - KMOD_SPAN, vmod_mid + KMOD_SPAN], frequencies)
-    if kmod <= 0:
-        raise BenchError(f"Kmod {kmod / 1e6:.3f} MHz/V: the modulation varactor has no gain")
+    table = {"carrier": [], "f_osc": [], "kmod": [], "band": [], "vtune": [], "f_measured": []}
+    for index, (carrier, band, vtune) in enumerate(channels):
+        frequencies = []
+        for side in range(2):
+            t, v = measure.read_wrdata(os.path.join(folder, f"point{2 * index + side}.txt"))
+            read = t <= KMOD_STOP
+            frequencies.append(fitted_frequency(t[read], v[read, 0] - v[read, 1], KMOD_SETTLE))
+        kmod = gain([vmod_mid - KMOD_SPAN, vmod_mid + KMOD_SPAN], frequencies)
+        if kmod <= 0:
+            raise BenchError(f"Kmod {kmod / 1e6:.3f} MHz/V at {carrier / 1e6:.1f} MHz: "
+                             "the modulation varactor has no gain")
+        for name, value in (("carrier", carrier), ("f_osc", 2 * carrier), ("kmod", kmod), ("band", band),
+                            ("vtune", vtune), ("f_measured", float(np.mean(frequencies)))):
+            table[name].append(value)
 
     # divider stage slews for the edge jitter, input then output of each stage
-    t, v = waves[0]
+    t, v = measure.read_wrdata(os.path.join(folder, "point0.txt"))
     after = t >= T_RESTART + 1e-9
     t, v = t[after], v[after]
     difference = v[:, 2] - v[:, 3]
@@ -220,7 +264,7 @@ def kmod_bench(setup, vmod_mid):
                            edge_slew(t, v[:, 4], difference, 0.0, "both")),
              "buffer": (edge_slew(t, v[:, 6], v[:, 6], vdd / 2, "rise"),
                         edge_slew(t, v[:, 5], v[:, 5], vdd / 2, "rise"))}
-    return kmod, slews, cpu
+    return table, slews, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -474,9 +518,22 @@ def pump_characteristic(errors, charges, name):
     return errors, charges, zero, icp
 
 
+def pump_codes(table=None):
+    """The icp codes the logic can set, each of which needs a charge run.
+
+    The plant holds the full and the training code only, so a register table
+    that sets another code stops the bench.
+    """
+    codes = loop_gain.table_codes() if table is None else loop_gain.table_codes(table)
+    unbenched = [code for code in codes if code not in loop_gain.BENCHED_CODES]
+    if unbenched:
+        raise BenchError(f"icp codes {unbenched} of the register table have no place in the plant")
+    return codes
+
+
 def pump_bench(setup, code):
     vdd = setup["vdd"]
-    name = "pump_full" if code == 4 else "pump_training"
+    name = f"pump_code{code}"
     parameters = {f"icp{bit}": vdd * ((code >> bit) & 1) for bit in range(3)}
     parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(PUMP_ERRORS),
                       squarer_bias=round(SQUARER_BIAS * vdd, 6))
@@ -760,27 +817,30 @@ def run_all(setup):
     try:
         dac_job = pool.submit(dac_bench, setup)
         isf_job = pool.submit(isf_bench, setup, 3.5e9)
-        full_job = pool.submit(pump_bench, setup, 4)
-        training_job = pool.submit(pump_bench, setup, 0)
+        pump_jobs = {code: pool.submit(pump_bench, setup, code) for code in pump_codes()}
         band_jobs = [pool.submit(band_bench, setup, band) for band in range(BANDS)]
         step_job = pool.submit(dac_step_bench, setup, TRIM_NOMINAL)
         filter_job = pool.submit(filter_bench, setup)
         jitter_job = pool.submit(jitter_bench, setup)
         noise_jobs = [pool.submit(pump_noise_bench, setup, on) for on in (False, True)]
 
+        # Kmod at the lock points, which the band curves give
         dac, cpu["dac"] = dac_job.result()
-        kmod_job = pool.submit(kmod_bench, setup, dac["zero"])
-        isf, cpu["isf"] = isf_job.result()
-        tank_jobs = [pool.submit(tank_noise_bench, setup, isf["bias"], index) for index in range(BIAS_POINTS)]
-
-        full, cpu["pump_full"] = full_job.result()
-        training, cpu["pump_training"] = training_job.result()
         bands = []
         cpu["bands"] = 0.0
         for job in band_jobs:
             band, seconds = job.result()
             bands.append(band)
             cpu["bands"] += seconds
+        kmod_job = pool.submit(kmod_bench, setup, bands, dac["zero"])
+        isf, cpu["isf"] = isf_job.result()
+        tank_jobs = [pool.submit(tank_noise_bench, setup, isf["bias"], index) for index in range(BIAS_POINTS)]
+
+        pumps = {}
+        for code, job in pump_jobs.items():
+            pumps[code], cpu[f"pump_code{code}"] = job.result()
+        full = pumps[loop_gain.FULL_CODE]
+        training = pumps[loop_gain.TRAINING_CODE]
         pole_delay, cpu["dac_step"] = step_job.result()
         filter_values, cpu["filter"] = filter_job.result()
         jitter, cpu["jitter"] = jitter_job.result()
@@ -848,7 +908,7 @@ def plant_figures(plant, details):
         ("band_f_low_mhz", f_low / 1e6),
         ("band_f_high_mhz", f_high / 1e6),
         ("kvco_preset_mhz_per_v", plant_model.kvco_at(plant, PRESET_BAND, PRESET_VTUNE) / 1e6),
-        ("kmod_mhz_per_v", plant["kmod"] / 1e6),
+        *[("kmod_mhz_per_v", kmod / 1e6) for kmod in plant["kmod"]["kmod"]],
         ("dac_lsb_mv", lsb[TRIM_NOMINAL] * 1e3),
         ("dac_trim_span_low", lsb[TRIMS[0]] / lsb[TRIM_NOMINAL]),
         ("dac_trim_span_high", lsb[TRIMS[-1]] / lsb[TRIM_NOMINAL]),
@@ -885,10 +945,17 @@ def main():
 
     for band in plant["bands"]:
         print(f"# band {band['band']:2d}: " + " ".join(f"{f / 1e6:8.2f}" for f in band["f_osc"]) + " MHz")
-    print("# pump charge, t_err (ps) and q (fC), full then training current")
+    print(f"# pump charge, t_err (ps) and q (fC), full (code {loop_gain.FULL_CODE}) then training "
+          f"(code {loop_gain.TRAINING_CODE}) current; every code of the icp register table is benched")
     for key in ("charge_full", "charge_training"):
         table = plant["pump"][key]
         print("# " + " ".join(f"{t * 1e12:.0f}:{q * 1e15:.2f}" for t, q in zip(table["t_err"], table["q"])))
+    kmod = plant["kmod"]
+    print("# Kmod at the lock point of each channel, in the order of the kmod_mhz_per_v figures")
+    for carrier, band, vtune, f_osc, value in zip(kmod["carrier"], kmod["band"], kmod["vtune"],
+                                                  kmod["f_measured"], kmod["kmod"]):
+        print(f"# {carrier / 1e6:7.1f} MHz: band {band:2d}, vtune {vtune:.3f} V, oscillator {f_osc / 1e6:8.2f} MHz, "
+              f"Kmod {value / 1e6:.4f} MHz/V")
     print(f"# carrier {details['carrier'] / 1e6:.1f} MHz, loop varactor {details['varactor'] * 1e15:.1f} fF, "
           f"switch share at lock {details['fraction']:.3f}, DAC code zero at {details['vmod_zero']:.4f} V")
     for name, value in plant_figures(plant, details):
@@ -897,6 +964,7 @@ def main():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
 
+    started = time.process_time()
     rows, missing = model_rows(plant)
     if rows is None:
         print("model bench: model/" + " and model/".join(missing) + " not found, so the model rows "
@@ -905,6 +973,7 @@ def main():
     for name, values in rows.items():
         for label, value in values:
             print_row(name, label, value)
+    print(f"cpu_model_rows_s = {time.process_time() - started:.1f}")
 
 
 def print_row(name, label, value):

@@ -1,11 +1,12 @@
 * model_kmod: modulation gain and divider edges with the loop's tank load
 
 * ==============================================================================
-* model_kmod.sp        Kmod at the preset band, divider and carrier loads
+* model_kmod.sp        Kmod points with divider and carrier loads
 * ==============================================================================
 
-* The including deck sets the band and modulus levels, vtune, the vmod points
-* and the run length, and includes the divider chain.
+* The including deck sets the modulus levels and the time step, includes the
+* divider chain, and gives each point's band bits, vtune, vmod and run length
+* as .csparam values (bit0at0 to bit3at0, vtune0, vmod0, stop0, bit0at1, ...).
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -14,21 +15,16 @@ vsupply_vco    vdd_vco      0    {vdd}
 vsupply_logic  vdd_logic    0    {vdd}
 vsupply_div    vdd_div      0    {vdd}
 
-.csparam vtune_first = {vtune_first}
-.csparam vtune_step  = {vtune_step}
-.csparam vmod_first  = {vmod_first}
-.csparam vmod_step   = {vmod_step}
 .csparam points      = {points}
-.csparam t_stop      = {t_stop}
 .csparam t_step      = {t_step}
 
 * ------------------------------------------------------------------------------
 * Band, modulus and restart through kit buffers
 * ------------------------------------------------------------------------------
-vband0         band_in0     0    {band0}
-vband1         band_in1     0    {band1}
-vband2         band_in2     0    {band2}
-vband3         band_in3     0    {band3}
+vband0         band_in0     0    0
+vband1         band_in1     0    0
+vband2         band_in2     0    0
+vband3         band_in3     0    0
 xbuf_band0     band0        band_in0     vdd_logic  0  sg13g2_buf_1
 xbuf_band1     band1        band_in1     vdd_logic  0  sg13g2_buf_1
 xbuf_band2     band2        band_in2     vdd_logic  0  sg13g2_buf_1
@@ -49,8 +45,8 @@ xbuf_restart   restart      restart_in   vdd_logic  0  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Tuning and modulation inputs
 * ------------------------------------------------------------------------------
-vtune_source   vtune        0    {vtune_first}
-vmod_source    mod_source   0    {vmod_first}
+vtune_source   vtune        0    0
+vmod_source    mod_source   0    0
 xr_mod         mod_source   vmod         0    rppd      w=0.5u   l=19.4u     ; 10 kOhm
 
 * ------------------------------------------------------------------------------
@@ -78,12 +74,21 @@ istart         tank_n       tank_p       pulse(0 16m 0 20p 20p 60p 1)
 .control
 let index = 0
 while index < points
-  let vtune_value = vtune_first + index * vtune_step
-  let vmod_value = vmod_first + index * vmod_step
+  let bit_value = bit0at$&index
+  alter vband0 dc = $&bit_value
+  let bit_value = bit1at$&index
+  alter vband1 dc = $&bit_value
+  let bit_value = bit2at$&index
+  alter vband2 dc = $&bit_value
+  let bit_value = bit3at$&index
+  alter vband3 dc = $&bit_value
+  let vtune_value = vtune$&index
+  let vmod_value = vmod$&index
   alter vtune_source dc = $&vtune_value
   alter vmod_source dc = $&vmod_value
   save tank_p tank_n xdiv.out1_p xdiv.out1_n xdiv.xconv.amp clk_div xdiv.mod3
-  tran $&t_step $&t_stop 0 $&t_step
+  let stop_value = stop$&index
+  tran $&t_step $&stop_value 0 $&t_step
   wrdata point{$&index}.txt v(tank_p) v(tank_n) v(xdiv.out1_p) v(xdiv.out1_n) v(xdiv.xconv.amp) v(clk_div) v(xdiv.mod3)
   destroy all
   let index = index + 1

@@ -42,6 +42,25 @@ def test_frequency_waits_for_the_swing():
     assert bench.oscillator_frequency(t, pulled, 0.0) < 3.45e9
 
 
+def test_fitted_frequency_of_a_known_sine_in_a_short_run():
+    t = np.arange(0, 3.5e-9, 5e-12)
+    for frequency in (3.42e9, 3.57e9):
+        v = np.sin(2 * np.pi * frequency * t + 0.3) + 0.02 * np.sin(2 * np.pi * 3 * frequency * t)
+        assert bench.fitted_frequency(t, v, 1.5e-9) == pytest.approx(frequency, rel=2e-5)
+    with pytest.raises(ValueError):
+        bench.fitted_frequency(t, np.full(t.size, 0.6), 1e-9)
+
+
+def test_fitted_frequency_weighs_every_crossing():
+    # the last crossing 2.3 ps late moves the first-to-last figure about four times as far
+    t = np.arange(0, 4e-9, 1e-12)
+    v = np.sin(2 * np.pi * 3.5e9 * t - np.where(t > 3.8e-9, 0.05, 0.0))
+    first_last = bench.oscillator_frequency(t, v, 1e-9) / 3.5e9 - 1
+    fitted = bench.fitted_frequency(t, v, 1e-9) / 3.5e9 - 1
+    assert first_last < -4e-4
+    assert -first_last / 6 < -fitted < -first_last / 2
+
+
 def test_frequency_of_a_dead_tank_raises():
     t = np.arange(0, 3e-9, 5e-12)
     with pytest.raises(ValueError):
