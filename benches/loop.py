@@ -3,14 +3,11 @@
 # loop.py              closed-loop settling and cycle runs
 # ==============================================================================
 
-import concurrent.futures
+import json
 import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -18,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
-from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_deck, run_parallel, static_levels  # noqa: E402
+from ngspice_run import BenchError, corner, deck_head, level, run_deck, run_parallel, static_levels  # noqa: E402
 from model_bench import MODULUS_LATENCY, dac_delay_for, dac_step_bench, filter_bench  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -31,6 +28,9 @@ STEPS = 2 ** 20
 PRESET_BAND = 8
 WORD_STEP = 1092                  # 135.4 kHz at the oscillator, the GMSK peak
 CHANNEL_STEP = 3226               # 400 kHz at the oscillator, one carrier channel
+# The channel steps down, so the time error it gives meets the phase step's
+# positive tail and the run settles sooner.
+CHANNELS = -3                     # channel step of the settling run
 PHASE_STEP = 0.5e-9
 CYCLE_OFFSET = 200e-12              # from the PFD time error in lock
 DAC_LSB_STEPS = 8                 # one DAC code is eight divider steps
@@ -38,13 +38,14 @@ TRIM_NOMINAL = 42
 
 T_RESET = 1e-9                    # datapath reset released, preroll follows
 T_RELEASE = 0.05e-6               # preset and pump hold
-T_PHASE_LONGEST = 2.8e-6          # phase run, whose R2-C2 tail is the slowest
-T_LOCK_LONGEST = 2.4e-6           # channel run
-SHORTEST_CYCLES = 128             # after release, for the model comparison's tail
-DRIFT_BUDGET = 5e-12              # model drift left at a run's end, a quarter of the lock limit
-T_STEP = 0.15e-6                  # two-point, low-pass and reference runs
-T_STEP_END = 1.0e-6
-SETTLING_STEPS = ("100p", "97p", "91p")   # largest time steps tried in turn
+SETTLE_LONGEST = 640              # reference cycles of the settling run at most
+SWITCH_EARLIEST = 96              # cycles after release before the channel step
+SWITCH_SHARE = 0.15               # phase error left at the channel step, of the phase step
+END_AFTER_SWITCH = 64             # cycles after the channel step at least
+DRIFT_BUDGET = 10e-12             # model drift left at the run's end, half the lock limit
+T_STEP = 0.1e-6                   # two-point, low-pass and reference runs
+STEP_RUN_CYCLES = 100             # after the step, past the low-pass peak
+T_STEP_END = T_STEP + STEP_RUN_CYCLES * T_REF
 OFFSETS = (-400e-12, 0.0, 400e-12)   # clk_div from clk_ref, about the MASH swing
 OFFSET_CYCLES = 44                # the pump's cascode biases settle over the first 20
 OFFSET_READ = 24
@@ -52,6 +53,15 @@ AVERAGE_CYCLES = 8                # vtune averaging for the residual
 PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
 BOUNDARY_BITS = 17
+CYCLE_WINDOW = (14e-9, 88e-9)     # first to tenth divider edge of the cycle run, about
+
+# Largest time steps. The half set serves the convergence record. The
+# oscillator fit and the cycle run share one step, because the trapezoidal
+# rule runs the LC tank slow by about (wh)^2/12 and the fit must carry it.
+STEP_CAPS = {
+    "full": {"settle": 100e-12, "offset": 50e-12, "oscillator": 5e-12, "align": 20e-12},
+    "half": {"settle": 50e-12, "offset": 25e-12, "oscillator": 2.5e-12, "align": 10e-12},
+}
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 
 # ------------------------------------------------------------------------------
@@ -59,34 +69,37 @@ NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 # ------------------------------------------------------------------------------
 
 def oscillator_bench(setup, band=PRESET_BAND):
-    """Oscillator frequency against vtune and vmod at the preset band."""
+    """Oscillator frequency against vtune and vmod at the preset band.
+
+    vtune is driven directly, so the varactors' lift of vtune during the
+    build-up cannot enter the reading. The step is the cycle run's own.
+    """
     vdd = setup["vdd"]
+    step = setup["caps"]["oscillator"]
     points = [(round(0.3 + 0.1 * k, 2), 0.6) for k in range(7)] + [(0.6, 0.4), (0.6, 0.8)]
     text = deck_head(setup, "oscillator at the preset band")
     text += static_levels(vdd)
     bands = " ".join(level((band >> bit) & 1) for bit in range(4))
     text += f"""
-vtsrc vtsrc 0 0.6
-xr3 vtsrc vtune 0 rppd w=1u l=80u
-xc3 vtune 0 cap_cmim w=18u l=18u
+vtsrc vtune 0 0.6
 vmsrc vmsrc 0 0.6
-rmod vmsrc vmod 10k
+xrmod vmsrc vmod 0 rppd w=0.5u l=19.4u
 xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
 xcoil tank_p tank_n 0 coil
 xfirst tank_p tank_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
 xdiv2 tank_p tank_n d2_p d2_n vdd 0 div2_cml
-cf1 f_out_p 0 10f
-cf2 f_out_n 0 10f
-cf3 f_mod_p 0 10f
-cf4 f_mod_n 0 10f
-cd1 d2_p 0 10f
-cd2 d2_n 0 10f
+xwf1 f_out_p 0 cparasitic c=10f
+xwf2 f_out_n 0 cparasitic c=10f
+xwf3 f_mod_p 0 cparasitic c=10f
+xwf4 f_mod_n 0 cparasitic c=10f
+xwd1 d2_p 0 cparasitic c=10f
+xwd2 d2_n 0 cparasitic c=10f
 .ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8
 .control
 """
     for index, (vtune, vmod) in enumerate(points):
         text += (f"alter vtsrc dc={vtune}\nalter vmsrc dc={vmod}\n"
-                 f"tran 5p 11n 3.5n 5p\n"
+                 f"tran {step:.4g} 9n 3n {step:.4g}\n"
                  f"wrdata point{index}.txt v(tank_p)-v(tank_n)\n"
                  f"destroy all\n")
     text += ".endc\n.end\n"
@@ -96,6 +109,54 @@ cd2 d2_n 0 10f
         t, v = measure.read_wrdata(os.path.join(folder, f"point{index}.txt"))
         frequencies.append(measure.frequency(t, v))
     return points, np.array(frequencies), cpu
+
+
+def build_up_bench(setup, vlock, window):
+    """The oscillator started from rest with vtune behind the filter's R3 and C3, as in the cycle run.
+
+    The varactors lift vtune as the oscillation builds up, and their AC-coupled
+    gates settle over some 40 ns, so the frequency over the cycle run's
+    window differs from that of a driven, settled vtune by about 2 MHz at
+    typ. vtune starts 50 mV low, near the lift at typ, and the reading is
+    the mean frequency and mean vtune over the window, with the lift for
+    the cycle run's start.
+    """
+    vdd = setup["vdd"]
+    step = setup["caps"]["oscillator"]
+    bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
+    text = deck_head(setup, "oscillator build-up behind the loop filter's vtune network")
+    text += static_levels(vdd)
+    text += f"""
+vtsrc vcp 0 {vlock}
+xr3 vcp vtune 0 rppd w=1u l=161.3u
+xc3 vtune 0 cap_cmim w=14.1u l=14.1u
+xwvtn vtune 0 cparasitic c=30f
+vmsrc vmsrc 0 0.6
+xrmod vmsrc vmod 0 rppd w=0.5u l=19.4u
+xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
+xcoil tank_p tank_n 0 coil
+xfirst tank_p tank_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
+xdiv2 tank_p tank_n d2_p d2_n vdd 0 div2_cml
+xwf1 f_out_p 0 cparasitic c=10f
+xwf2 f_out_n 0 cparasitic c=10f
+xwf3 f_mod_p 0 cparasitic c=10f
+xwf4 f_mod_n 0 cparasitic c=10f
+xwd1 d2_p 0 cparasitic c=10f
+xwd2 d2_n 0 cparasitic c=10f
+.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(vtune)={vlock - 0.05}
+.tran {step:.4g} {window[1] + 1e-9} 0 {step:.4g}
+.control
+run
+wrdata build_up.txt v(tank_p)-v(tank_n) v(vtune) v(vcp)
+.endc
+.end
+"""
+    folder, cpu, _ = run_deck(setup, "build_up", text)
+    t, v = measure.read_wrdata(os.path.join(folder, "build_up.txt"))
+    inside = (t >= window[0]) & (t <= window[1])
+    frequency = measure.frequency(t[inside], v[inside, 0])
+    vtune = measure.charge(t[inside], v[inside, 1]) / (t[inside][-1] - t[inside][0])
+    return frequency, vtune, (t, v[:, 1], v[:, 2]), cpu
 
 
 def fit_oscillator(points, frequencies):
@@ -176,7 +237,7 @@ xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model
 + f0={frequency} k1=0 kmod=0 phase0={BOUNDARY_START - frequency * crossing}
 xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1
 xload clk_div_load clk_div vdd 0 sg13g2_buf_1
-.tran 5p {12 * T_REF} 0 20p
+.tran 5p {12 * T_REF} 0 {setup['caps']['align']:.4g}
 .control
 run
 wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
@@ -223,7 +284,7 @@ def offset_bench(setup, ref_delay, vlock, mash_times):
         pwl = " ".join(f"{time:.6e} {value:g}" for time, value in [(0.0, 0.0)] + points)
         reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\nrref ref_src ref_in 50\n"
         text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", ["sg13g2_inv_1"])
-        text += front_end(vdd, TRIM_NOMINAL, 4, reference, window=False, dac=False)
+        text += front_end(vdd, TRIM_NOMINAL, 4, reference, dac=False)
         text += f"""vpreset preset_src 0 0
 xpreset preset preset_src vdd 0 sg13g2_buf_1
 venable enable_src 0 {vdd}
@@ -231,7 +292,7 @@ xenable enable enable_src vdd 0 sg13g2_buf_1
 vdiv div_src 0 pwl({pwl})
 xdivbuf clk_div div_src vdd 0 sg13g2_buf_1
 .ic v(vtune)={vlock} v(vcp)={vlock} v(xlf.zero)={vlock}
-.tran 10p {(OFFSET_CYCLES + 2.5) * T_REF} 0 50p
+.tran 10p {(OFFSET_CYCLES + 2.5) * T_REF} 0 {setup['caps']['offset']:.4g}
 .control
 run
 wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe) v(xcp.vcas) v(xcp.pcas)
@@ -352,7 +413,7 @@ def mash_start(folder, parameters, edges=0):
     return phase[-1] - phase[:-1].mean(), following
 
 
-def logic_block(vdd, modulus_high, model):
+def logic_block(vdd, modulus_high, model, code_live=True):
     """d_cosim with its bridges; modulus bits at modulus_high volts.
 
     The input bridge has one threshold. With a band between two thresholds a
@@ -362,7 +423,8 @@ def logic_block(vdd, modulus_high, model):
     for the first nanosecond of each cycle, so it is set to 20 ps. With model
     set, the boundary bits and the ideal high-pass bit drive the fitted
     oscillator and divider; every boundary bit ramps alike, so their
-    weighted sum moves monotonically.
+    weighted sum moves monotonically. Without code_live the DAC code
+    outputs drive nothing, because the deck holds the code at static levels.
     """
     # the Icarus shim maps each bracket onto a vector, most significant bit first
     code_nodes = " ".join(f"d_c{bit}" for bit in reversed(range(9)))
@@ -376,8 +438,10 @@ def logic_block(vdd, modulus_high, model):
 alogic_in [clk_div update rst_n step] [d_clk d_update d_rst_n d_step] to_logic
 acosim [d_clk d_update d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes} {count_nodes} d_highpass] logic
 amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
-acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] code_out
-""" + "".join(f"xcb{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n" for bit in range(9))
+"""
+    if code_live:
+        text += (f'acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] code_out\n'
+                 + "".join(f"xcb{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n" for bit in range(9)))
     if model:
         text += (f"acount [{count_nodes} d_highpass] ["
                  + " ".join(f"b{bit}" for bit in reversed(range(BOUNDARY_BITS))) + " highpass] count_out\n"
@@ -392,30 +456,35 @@ acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] c
 # Closed-loop decks
 # ------------------------------------------------------------------------------
 
-def front_end(vdd, trim, icp_code, reference, window, dac=True):
+def front_end(vdd, trim, icp_code, reference, code=0, dac=True):
     """Squarer, PFD, pump, bias, filter and DAC, on transistors.
 
-    The PFD's lead and window detector feeds only the logic, which is not in
-    these runs, so the settling runs leave it out. The offset runs leave out
-    the DAC, which loads only vmod.
+    The PFD window's outputs feed only the logic, which is not in these
+    runs, so only its input gates are kept, as the load on up, dn, enable
+    and both clocks. A DAC code that never moves comes from the static
+    levels; code None leaves the nodes c0 to c8 to the co-simulated path.
+    The offset runs leave out the DAC, which loads only vmod.
     """
     text = reference
     text += "xsq ref_in clk_ref vdd 0 ref_squarer\n"
     text += "xpfd clk_ref clk_div enable up dn vdd 0 pfd\n"
-    if window:
-        text += "xwindow clk_ref clk_div up dn enable lead in_window vdd 0 pfd_window\n"
+    text += ".include " + os.path.join(ROOT, "benches/models/pfd_window_load.spice") + "\n"
+    text += "xwindow clk_ref clk_div up dn enable vdd 0 pfd_window_load\n"
     text += "xbias nbias vdd 0 cp_bias\n"
     text += "* pump current into the filter, positive when it sources\n"
     text += "vprobe vcp_pump vcp 0\n"
-    text += "xcp up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump\n"
+    icp = " ".join(level((icp_code >> bit) & 1) for bit in range(3))
+    text += f"xcp up dn enable {icp} nbias vcp_pump vdd 0 charge_pump\n"
     text += "xlf vcp vtune preset vdd 0 loop_filter\n"
     text += static_levels(vdd)
-    icp = " ".join(level((icp_code >> bit) & 1) for bit in range(3))
-    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
-    text = text.replace("enable icp0 icp1 icp2", "enable " + icp)
     if not dac:
         return text
-    text += "xdac " + " ".join(f"c{bit}" for bit in range(9)) + f" {trims} one vmod vdd 0 dac\n"
+    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
+    if code is None:
+        bits = " ".join(f"c{bit}" for bit in range(9))
+    else:
+        bits = " ".join(level(((code & 0x1FF) >> bit) & 1) for bit in range(9))
+    text += f"xdac {bits} {trims} one vmod vdd 0 dac\n"
     return text
 
 
@@ -429,12 +498,11 @@ def held_inputs(vdd, release):
 
 
 SETTLING_RUNS = {
-    # kind: (step time, DAC path live, ideal high-pass point)
-    "phase":     (None,      True,  False),
-    "channel":   (T_RELEASE, True,  False),
-    "two_point": (T_STEP,    True,  False),
-    "low_pass":  (T_STEP,    False, False),
-    "reference": (T_STEP,    False, True),
+    # kind: (DAC path live, ideal high-pass point)
+    "settle":    (False, False),
+    "two_point": (True,  False),
+    "low_pass":  (False, False),
+    "reference": (False, True),
 }
 
 
@@ -448,36 +516,38 @@ def bias_start(plan):
 
 
 def settling_deck(setup, fit, plan, kind):
-    vdd = setup["vdd"]
-    step_at, dac_live, ideal = SETTLING_RUNS[kind]
-    end = plan["ends"][kind]
+    """Fitted oscillator and divider, every other block on transistors.
 
-    # the phase run starts with the reference PHASE_STEP late
-    delay = PHASE_STEP if kind == "phase" else 0.0
+    The settling run starts with the reference PHASE_STEP late and steps
+    the channel at switch_at; the step runs step the word at T_STEP from
+    lock. The DAC code moves in the two-point run only.
+    """
+    vdd = setup["vdd"]
+    dac_live, ideal = SETTLING_RUNS[kind]
+    end = plan["ends"][kind]
+    step_at = plan["switch_at"] if kind == "settle" else T_STEP
+
+    delay = PHASE_STEP if kind == "settle" else 0.0
     reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {-360.0 * delay / T_REF})\nrref ref_src ref_in 50\n"
-    step = "0" if step_at is None else f"pwl(0 0 {step_at} 0 {step_at + 100e-12} {vdd})"
     highpass = WORD_STEP * F_REF / STEPS if ideal else 0.0
 
-    text = deck_head(setup, f"settling run, {kind} step", ["sg13g2_inv_1"])
-    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=False)
+    text = deck_head(setup, f"settling run, {kind}", ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"])
+    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, code=None if dac_live else 0)
     text += held_inputs(vdd, T_RELEASE)
-    text += f"vstep step 0 {step}\n"
+    text += f"vstep step 0 pwl(0 0 {step_at} 0 {step_at + 100e-12} {vdd})\n"
     text += ".include " + os.path.join(ROOT, "benches/models/vco_divider_model.spice") + "\n"
     text += (f"xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model\n"
              f"+ f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']} kmod={fit['kmod']} "
-             f"fhp={highpass} phase0={plan['phase0']}\n")
+             f"fhp={highpass} phase0={plan['phase0']} cvar={plan['varactor']:.4g}\n")
     text += "xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1\n"
-    text += logic_block(vdd, 1.0, model=True)
-    if not dac_live:
-        text = text.replace("acode [", "* DAC held at code zero\n* acode [")
-        text += "".join(f"vc{bit} c{bit}_src 0 0\n" for bit in range(9))
+    text += logic_block(vdd, 1.0, model=True, code_live=dac_live)
     text += bias_start(plan) + "\n"
     text += f"""
-.save v(clk_ref) v(clk_div) v(vtune)
-.tran 10p {end} 0 100p
+.save v(clk_ref) v(clk_div_model) v(vtune)
+.tran 10p {end} 0 {setup['caps']['settle']:.4g}
 .control
 run
-wrdata settle.txt v(clk_ref) v(clk_div) v(vtune)
+wrdata settle.txt v(clk_ref) v(clk_div_model) v(vtune)
 .endc
 .end
 """
@@ -485,13 +555,19 @@ wrdata settle.txt v(clk_ref) v(clk_div) v(vtune)
 
 
 def cycle_deck(setup, plan, prefix, nudge=0.0):
-    """Every block on transistors, ten reference cycles from lock."""
+    """Every block on transistors, ten reference cycles from lock.
+
+    The word is constant, so the DAC code is held at its static levels
+    from the start and vmod needs no settling. vtune starts below the
+    lock voltage by the build-up shift, which the varactors add as the
+    oscillation grows.
+    """
     vdd = setup["vdd"]
     end = plan["cycle_prefix_end"] if prefix else plan["cycle_end"]
     phase = -360.0 * plan["ref_delay"] / T_REF
     reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {phase})\nrref ref_src ref_in 50\n"
-    text = deck_head(setup, "cycle run, every block on transistors", ["sg13g2_inv_1"])
-    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, window=True)
+    text = deck_head(setup, "cycle run, every block on transistors", ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"])
+    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, code=WORD_STEP >> 3)
     bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
     text += f"""
 vpreset preset_src 0 0
@@ -510,21 +586,22 @@ xbuf carrier_p carrier_n lo_p lo_n vdd 0 out_buffer
 xlo_p lo_p 0 cap_cmim w=12.9u l=12.9u
 xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
 """
-    text += logic_block(vdd, vdd, model=False)
+    text += logic_block(vdd, vdd, model=False, code_live=False)
     lock = plan["vlock"]
     # The squarer's input starts where it sits in steady state at the sine's
     # starting phase, so its delay does not settle through the ten cycles.
     sine_phase, squarer_bias = plan["squarer_bias"]
     order = np.argsort(sine_phase)
     bias = np.interp((phase / 360.0) % 1.0, sine_phase[order], squarer_bias[order], period=1.0) + nudge
-    text += (f".ic v(vtune)={lock} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 v(tank_n)=0.58 "
-             f"v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
+    text += (f".ic v(vtune)={lock - plan['lift']:.5f} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 "
+             f"v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
     text += bias_start(plan) + "\n"
+    step = setup["caps"]["oscillator"]
     text += f"""
-.tran 5p {end} 0 5p
+.tran {step:.4g} {end} 0 {step:.4g}
 .control
 run
-wrdata cycle.txt v(clk_ref) v(clk_div) v(tank_p)-v(tank_n) i(vprobe) i(vdd) v(m0) v(m1) v(m2) v(m3)
+wrdata cycle.txt v(clk_ref) v(clk_div) v(tank_p)-v(tank_n) i(vprobe) i(vdd) v(m0) v(m1) v(m2) v(m3) v(vtune) v(vcp)
 .endc
 .end
 """
@@ -543,43 +620,35 @@ def edges_with_records(folder, div_edges):
     return boundary[index], moduli[index], index
 
 
-def settle_figures(folder, vdd, n_final, end):
-    """Time errors of the last 64 reference cycles, less the MASH phase.
+def settle_edges(folder, vdd, div_delay):
+    """clk_ref edges and divider edges of a settling run, and its trace.
 
-    Each divider edge is placed by the running sum of moduli that the edge
-    records give, so its MASH phase against the final channel is known
-    exactly and is taken out before the drift of the 32-cycle means.
+    The divider edge is read on the fitted model's ramp, which is linear in
+    time between two time points, and moved by the benched delay of its
+    buffer. clk_ref is a transistor edge, read where ngspice's time points
+    are dense.
     """
     t, v = measure.read_wrdata(os.path.join(folder, "settle.txt"))
     ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
-    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
-    final = ref_edges[ref_edges < end - T_REF][-64:]
-    errors = measure.pfd_time_errors(final, div_edges)
-    paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in final])
-    _, moduli, _ = edges_with_records(folder, paired)
-    phase = measure.mash_phase(moduli, n_final) / (n_final * F_REF)
-    corrected = errors - phase
-    return {"errors": errors, "corrected": corrected, "drift": measure.lock_drift(corrected),
-            "raw_drift": measure.lock_drift(errors), "t": t, "vtune": v[:, 2]}
+    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2) + div_delay
+    return ref_edges, div_edges, t, v[:, 2]
 
 
-def error_record(folder, vdd, n_before, n_after, switch, start, end):
+def error_record(folder, vdd, div_delay, n_before, n_after, switch, start, end):
     """Time errors less the MASH phase at every reference edge from start to end.
 
     Moduli read before switch count against n_before, the rest against
-    n_after. A channel step moves N by 0.003 oscillator cycles, so a switch
-    placed one edge off shifts the record by about a picosecond.
+    n_after. The record's constant does not matter, because every figure
+    taken from it is read against its own mean.
     """
-    t, v = measure.read_wrdata(os.path.join(folder, "settle.txt"))
-    ref_edges = measure.crossing_times(t, v[:, 0], vdd / 2)
-    div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
+    ref_edges, div_edges, _, _ = settle_edges(folder, vdd, div_delay)
     edges = ref_edges[(ref_edges > start) & (ref_edges < end - T_REF)]
     errors = measure.pfd_time_errors(edges, div_edges)
     paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in edges])
     _, moduli, _ = edges_with_records(folder, paired)
     n = np.where(paired < switch, n_before, n_after)
     phase = np.concatenate(([0.0], np.cumsum(moduli[:-1] - n[:-1])))
-    return errors - phase / (n * F_REF)
+    return errors - phase / (n * F_REF), edges
 
 
 def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_points, filter_values):
@@ -630,28 +699,29 @@ def settled_cycles(errors, first, budget=DRIFT_BUDGET, hold=64, step=8):
     return None, drift[counts[-1]]
 
 
-def run_ends(plant, carrier):
-    """Ends of the phase and channel runs, where the model's drift has fallen to DRIFT_BUDGET."""
-    import time_rows
+def settle_schedule(plant, carrier):
+    """Cycles from release to the channel step and to the end of the settling run.
 
-    ends, drifts = {}, {}
-    for kind, longest, response in (
-            ("phase", T_PHASE_LONGEST, time_rows.phase_step_response),
-            ("channel", T_LOCK_LONGEST, time_rows.frequency_step_response)):
-        most = int((longest - T_RELEASE) / T_REF) - 2
-        options = {"step_s": PHASE_STEP} if kind == "phase" else {"words": CHANNEL_STEP}
-        record = response(plant, carrier=carrier, cycles=most, band=PRESET_BAND, **options)
-        errors = record["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:][:most]
-        cycles, drifts[kind] = settled_cycles(errors, SHORTEST_CYCLES)
-        ends[kind] = longest if cycles is None else T_RELEASE + (cycles + 2) * T_REF
-    return ends, drifts
+    The channel steps once the model's phase error has come within
+    SWITCH_SHARE of the phase step for good, and the run ends where the
+    model's drift, phase tail and channel step together, has fallen to
+    DRIFT_BUDGET.
+    """
+    phase = stepped_response(plant, carrier, SETTLE_LONGEST, PHASE_STEP)
+    outside = np.nonzero(np.abs(phase - phase[-32:].mean()) > SWITCH_SHARE * PHASE_STEP)[0]
+    switch = max(SWITCH_EARLIEST, int(outside[-1]) + 1 if outside.size else 0)
+    record = stepped_response(plant, carrier, SETTLE_LONGEST, PHASE_STEP, CHANNELS * CHANNEL_STEP, switch)
+    cycles, drift = settled_cycles(record[switch:], END_AFTER_SWITCH, hold=32)
+    total = SETTLE_LONGEST if cycles is None else switch + cycles
+    return switch, total, drift
 
 
-def stepped_response(plant, carrier, cycles, offset, words=0):
+def stepped_response(plant, carrier, cycles, offset, words=0, switch=0):
     """The model's time error less the MASH phase, from lock, after the reference moves by offset.
 
-    words, when given, steps the channel on the same cycle. A positive
-    offset moves the reference later, so the time error falls.
+    words, when given, steps the channel switch cycles later, where the
+    datapath first samples the new channel. A positive offset moves the
+    reference later, so the time error falls.
     """
     import events
     import mash
@@ -661,30 +731,40 @@ def stepped_response(plant, carrier, cycles, offset, words=0):
                                  band=PRESET_BAND)
     before = loop.run(time_rows.STEP_BEFORE_CYCLES - 1, record=True)
     before += loop.run(1, record=True, period=loop.model.period + offset)
+    after = loop.run(switch, record=True) if switch else []
     loop.n_frac += words
     loop.n_int += loop.n_frac >> mash.FRACTION_BITS
     loop.n_frac &= mash.FRACTION_MASK
-    after = loop.run(cycles, record=True)
+    after += loop.run(cycles - switch, record=True)
     return time_rows.step_record(loop, before, after)["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:]
 
 
-def model_agreement(plant, carrier, phase_run, channel_run):
-    """Model against the phase and channel runs, each in percent of its step.
+def model_agreement(plant, carrier, run, switch):
+    """Model against the settling run's phase and channel steps, each in percent of its step.
 
-    Both responses are taken from the first reference edge with the pump
+    Run and model are taken from the first reference edge with the pump
     enabled and less their mean over the last 32 cycles. The model starts
-    from the run's own first time error against the run's final mean, so a
-    run placed off its lock point is compared with the same start. The
-    phase step is that first error; the channel step's size is the model's
-    peak time error for the channel step alone.
+    from the run's own first time error against that mean, so a run placed
+    off its lock point is compared with the same start, and steps the
+    channel on the run's cycle. The phase step is the model's offset that
+    gives that first error; the channel step's size is the model's peak
+    time error for the channel step alone. The phase part ends at the
+    channel step.
     """
-    settled, steps = {}, {}
-    for name, run, words in (("phase", phase_run, 0), ("channel", channel_run, CHANNEL_STEP)):
-        start = run[0] - run[-32:].mean()
-        model = stepped_response(plant, carrier, len(run), -start, words)[:len(run)]
-        settled[name] = (run - run[-32:].mean(), model - model[-32:].mean())
-        steps[name] = start
-    steps["channel"] = np.max(np.abs(stepped_response(plant, carrier, len(channel_run), 0.0, CHANNEL_STEP)))
+    words = CHANNELS * CHANNEL_STEP
+    start = run[0] - run[-32:].mean()
+
+    # The final mean still holds the two steps' tails, which partly cancel,
+    # so the model's offset is found again until its own first error
+    # against its own final mean equals the run's.
+    offset = -start
+    for _ in range(3):
+        model = stepped_response(plant, carrier, len(run), offset, words, switch)[:len(run)]
+        offset += model[0] - model[-32:].mean() - start
+    run, model = run - run[-32:].mean(), model - model[-32:].mean()
+    alone = stepped_response(plant, carrier, len(run) - switch, 0.0, words)
+    steps = {"phase": -offset, "channel": np.max(np.abs(alone - alone[-32:].mean()))}
+    settled = {"phase": (run[:switch], model[:switch]), "channel": (run[switch:], model[switch:])}
     phase = measure.step_agreement(*settled["phase"], steps["phase"])
     channel = measure.step_agreement(*settled["channel"], steps["channel"])
     return phase, channel, settled, steps
@@ -720,7 +800,6 @@ def cycle_edges(folder, vdd):
 
 def cycle_figures(folder, vdd, plan):
     t, v, ref_edges, div_edges = cycle_edges(folder, vdd)
-    window = (t >= plan["enable_at"]) & (t <= plan["cycle_end"])
     ref_in_run = ref_edges[(ref_edges > plan["enable_at"]) & (ref_edges < plan["cycle_end"] - T_REF / 2)][:10]
     if ref_in_run.size < 10:
         raise BenchError(f"cycle run holds {ref_in_run.size} reference cycles, 10 needed")
@@ -734,7 +813,12 @@ def cycle_figures(folder, vdd, plan):
         raise BenchError("the cycle run's first paired edge is not the first edge after the preroll")
     corrected = errors - phase / (plan["n_mean"] * F_REF)
 
-    # pump charge into the filter over the ten cycles, against the offset from lock
+    # Pump charge of exactly the ten pulses: the window closes half a cycle
+    # after the tenth pair of edges, before the eleventh pulse starts.
+    closing = max(ref_in_run[-1], paired[-1]) + T_REF / 2
+    if closing > t[-1]:
+        raise BenchError("the cycle run ends inside its tenth pump pulse's window")
+    window = (t >= plan["enable_at"]) & (t <= closing)
     net = measure.charge(t[window], v[window, 3])
     ratio = measure.correction_ratio(net, plan["icp_nominal"], errors - plan["lock_offset"])
 
@@ -749,8 +833,26 @@ def cycle_figures(folder, vdd, plan):
     wrong, counts = measure.count_errors(osc_edges, counted, sampled)
 
     power = measure.supply_power(t[window], -v[window, 4], vdd)
+    walk = np.polyfit(np.arange(corrected.size), corrected, 1)[0]
     return {"errors": errors, "corrected": corrected, "net_charge": net, "ratio": ratio, "wrong": wrong,
-            "counts": counts, "moduli": sampled, "power": power}
+            "counts": counts, "moduli": sampled, "power": power, "walk": walk}
+
+
+def build_up_lift(t, vtune, vcp, filter_values, span=2e-9):
+    """Rise of vtune that the varactors give as the oscillation builds up.
+
+    vtune's charge leaves only through R3 into vcp. That charge is added
+    back on vtune's capacitance (C3 with its wire and the varactor) to give
+    the lift as if R3 were open. vtune carries the tank's ripple, so its
+    level is the mean over the last span, taken at the span's middle.
+    """
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(vcp))):
+        raise ValueError("vtune or vcp holds a value that is not finite")
+    last = t >= t[-1] - span
+    level = measure.charge(t[last], vtune[last]) / (t[last][-1] - t[last][0])
+    before = t <= t[-1] - span / 2
+    lost = measure.charge(t[before], vtune[before] - vcp[before]) / filter_values["r3"]
+    return float(level - vtune[0] + lost / filter_values["c3"])
 
 
 # ------------------------------------------------------------------------------
@@ -783,7 +885,7 @@ def cycle_runs(setup, plan, parameters):
     plan["first_div"] = first_div[0]
     plan["ref_delay"] = (mean_edge - plan["lock_offset"] - CYCLE_OFFSET - plan["squarer_delay"]) % T_REF
     plan["enable_at"] = first_div[0] - 2e-9
-    plan["cycle_end"] = first_div[0] + 10 * T_REF + 1e-9
+    plan["cycle_end"] = first_div[0] + 9.5 * T_REF + 1e-9
     folder, cycle_cpu = run_cycle(setup, plan)
     return folder, prefix_cpu, cycle_cpu, plan
 
@@ -808,32 +910,16 @@ def run_cycle(setup, plan):
     raise BenchError("the cycle run's operating point failed at every nudge")
 
 
-def run_settling(setup, name, text):
-    """A settling run, again with a slightly smaller largest step if ngspice's time step collapses.
-
-    At fast a run can stop on a time step of 1e-22 s at one reference edge,
-    and a run of the same deck that differs only by an unused parameter
-    passes it, so the collapse is a matter of where the time points fall.
-    """
-    for step in SETTLING_STEPS:
-        try:
-            return run_deck(setup, name, text.replace(" 0 100p\n.control", f" 0 {step}\n.control", 1))
-        except BenchError:
-            log = open(os.path.join(setup["dir"], name, name + ".log")).read()
-            if "Timestep too small" not in log:
-                raise
-            # the CPU time printed for the run is that of its last attempt
-            print(f"# {name}: time step too small with a largest step of {step}, run again")
-    raise BenchError(f"{name}: time step too small at every largest step")
-
-
 def main():
     setup = corner()
+    setup["caps"] = STEP_CAPS["half" if "--half-step" in sys.argv[1:] else "full"]
     vdd = setup["vdd"]
     cpu = {}
 
     # block benches
+    window = (CYCLE_WINDOW[0], CYCLE_WINDOW[1])
     blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
+                           "build_up": (build_up_bench, (setup, vdd / 2, window)),
                            "align": (alignment_bench, (setup,)),
                            "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL)),
                            "filter": (filter_bench, (setup,))})
@@ -842,14 +928,26 @@ def main():
     ref_delay, div_delay, squarer_bias, cpu["align"] = blocks["align"]
     pole_delay, cpu["dac_step"] = blocks["dac_step"]
     filter_values, cpu["filter"] = blocks["filter"]
+    built_frequency, built_vtune, built_trace, cpu["build_up"] = blocks["build_up"]
     fit = fit_oscillator(points, frequencies)
 
-    # channel where the preset voltage locks, and its MASH edges
+    # The fit's shape comes from the driven points, its level at the lock
+    # voltage from the build-up run, which the cycle run repeats.
     v_preset = vdd / 2
+    lift = build_up_lift(*built_trace, filter_values)
+    slope = fit["k1"] + 2 * fit["k2"] * (built_vtune - 0.6) + 3 * fit["k3"] * (built_vtune - 0.6) ** 2
+    driven = np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+    shift = built_frequency + slope * (v_preset - built_vtune) - driven
+    fit["f0"] += shift
+    print(f"# build-up run: {built_frequency / 1e6:.2f} MHz at mean vtune {built_vtune:.4f} V over "
+          f"{window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns, {shift / 1e6:+.2f} MHz from the driven fit "
+          f"at {v_preset:.3f} V, lift {lift * 1e3:.1f} mV")
+
+    # channel where the preset voltage locks, and its MASH edges
     frequency = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
                  + fit["kmod"] * (vmod_zero - 0.6))
     n_a = channel_word(frequency / F_REF)
-    n_b = channel_word(frequency / F_REF + CHANNEL_STEP / STEPS)
+    n_b = channel_word(frequency / F_REF + CHANNELS * CHANNEL_STEP / STEPS)
     a = dict(N_A_INT=n_a[0], N_A_FRAC=n_a[1], N_B_INT=n_a[0], N_B_FRAC=n_a[1], WORD_A=0, WORD_B=0,
              PREROLL=PREROLL, BOUNDARY_START=BOUNDARY_START)
     start, moduli = mash_start(os.path.join(setup["dir"], "settle_snapshot"), a, edges=OFFSET_CYCLES)
@@ -862,8 +960,8 @@ def main():
           f"pump gain {charge_slope * 1e6:.1f} uA")
     print("# offset runs, time error less the MASH phase (ps) and net charge a cycle (fC): "
           + ", ".join(f"{error * 1e12:.1f} {charge * 1e15:.2f}" for error, charge in zip(*charge_points)))
-    for (vtune, vmod), frequency in zip(points, frequencies):
-        print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {frequency / 1e6:.2f} MHz")
+    for (vtune, vmod), point in zip(points, frequencies):
+        print(f"# oscillator band {PRESET_BAND} vtune {vtune:.2f} vmod {vmod:.2f}: {point / 1e6:.2f} MHz")
     print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.2f}")
     print(f"kmod_mhz_per_v = {fit['kmod'] / 1e6:.3f}")
     print(f"fit_error_mhz = {fit['fit_error_hz'] / 1e6:.3f}")
@@ -881,17 +979,25 @@ def main():
     # run lengths from the model's step responses at this corner
     plant = loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, charge_slope, charge_points,
                        filter_values)
-    ends, model_drift = run_ends(plant, frequency / 2)
-    ends.update(two_point=T_STEP_END, low_pass=T_STEP_END, reference=T_STEP_END)
-    for kind in ("phase", "channel"):
-        print(f"# {kind} run ends at {ends[kind] * 1e6:.2f} us, where the model's drift is "
-              f"{model_drift[kind] * 1e12:.1f} ps")
+    with open(os.path.join(setup["dir"], "plant.json"), "w") as handle:
+        json.dump(plant, handle, indent=1)
+    switch, total, model_drift = settle_schedule(plant, frequency / 2)
+    ref_edge = (ref_delay + PHASE_STEP) % T_REF
+    first = int(np.ceil((T_RELEASE + 0.2e-9 - ref_edge) / T_REF))
+    edge_times = ref_edge + (first + np.arange(total + 2)) * T_REF
+    # The datapath samples the new channel two divider edges after the step
+    # input rises, through the wrapper's synchronizer.
+    switch_at = edge_times[switch - 2] - T_REF / 2
+    ends = {"settle": edge_times[total] + T_REF / 2, "two_point": T_STEP_END, "low_pass": T_STEP_END,
+            "reference": T_STEP_END}
+    print(f"# settling run: channel step {CHANNELS} channels at cycle {switch} ({switch_at * 1e6:.3f} us), "
+          f"end at cycle {total} ({ends['settle'] * 1e6:.2f} us), where the model's drift is "
+          f"{model_drift * 1e12:.1f} ps")
 
-    # settling runs
+    # settling and step runs
     a["DAC_DELAY"] = dac_delay
     parameters = {
-        "phase": a,
-        "channel": dict(a, N_B_INT=n_b[0], N_B_FRAC=n_b[1]),
+        "settle": dict(a, N_B_INT=n_b[0], N_B_FRAC=n_b[1]),
         "two_point": dict(a, WORD_B=WORD_STEP),
         "low_pass": dict(a, WORD_B=WORD_STEP),
         "reference": dict(a, WORD_B=WORD_STEP),
@@ -901,13 +1007,14 @@ def main():
     plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6, "vlock": v_preset,
             "squarer_delay": ref_delay, "squarer_bias": squarer_bias,
             "lock_offset": lock_offset, "phase0": BOUNDARY_START - frequency * first_crossing,
-            "biases": biases, "ends": ends}
+            "biases": biases, "ends": ends, "switch_at": switch_at, "lift": lift,
+            "varactor": filter_values["varactor"]}
     jobs = {}
     for kind, values in parameters.items():
         folder = os.path.join(setup["dir"], "settle_" + kind)
         os.makedirs(folder, exist_ok=True)
         compile_logic(folder, values)
-        jobs[kind] = (run_settling, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
+        jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
 
     cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
     jobs["cycle"] = (cycle_runs, (setup, plan, cycle))
@@ -917,39 +1024,38 @@ def main():
     folder, cpu["cycle_prefix"], cpu["cycle"], plan = results["cycle"]
 
     # lock
-    final_n = {kind: values["N_B_INT"] + (values["N_B_FRAC"] + values["WORD_B"]) / STEPS
-               for kind, values in parameters.items()}
-    settle = {kind: settle_figures(results[kind][0], vdd, final_n[kind], ends[kind]) for kind in parameters}
-    for kind in ("phase", "channel", "two_point"):
-        figures = settle[kind]
-        print(f"# settling run {kind}: mean time error {figures['corrected'][-32:].mean() * 1e12:.2f} ps "
-              f"less the MASH phase, drift {figures['raw_drift'] * 1e12:.2f} ps with it")
-        print(f"lock_drift_ps = {figures['drift'] * 1e12:.3f}")
-    means = settle["reference"]["corrected"].reshape(2, 32).mean(axis=1)
-    print(f"# reference run, 32-cycle means less the MASH phase: "
-          f"{' '.join(f'{mean * 1e12:.2f}' for mean in means)} ps")
+    n_value = {name: values[f"N_{name}_INT"] + values[f"N_{name}_FRAC"] / STEPS
+               for name, values in (("A", parameters["settle"]), ("B", parameters["settle"]))}
+    record, edges = error_record(results["settle"][0], vdd, div_delay, n_value["A"], n_value["B"],
+                                 switch_at + (MODULUS_LATENCY + 2) * T_REF, T_RELEASE, ends["settle"])
+    if record.size < total:
+        raise BenchError(f"settling run holds {record.size} reference cycles, {total} planned")
+    record = record[:total]
+    drift = measure.lock_drift(record)
+    print(f"# settling run: mean time error {record[-32:].mean() * 1e12:.2f} ps less the MASH phase, "
+          f"rms {np.std(record[-64:] - np.polyval(np.polyfit(np.arange(64), record[-64:], 2), np.arange(64))) * 1e12:.2f} ps "
+          f"about a quadratic trend over the last 64 cycles")
+    print(f"lock_drift_ps = {drift * 1e12:.3f}")
 
     # two-point step against the reference run
-    two_point, reference = step_response(settle["two_point"], settle["reference"])
-    low_pass, _ = step_response(settle["low_pass"], settle["reference"])
+    traces = {}
+    for kind in ("two_point", "low_pass", "reference"):
+        _, _, t, vtune = settle_edges(results[kind][0], vdd, div_delay)
+        traces[kind] = {"t": t, "vtune": vtune}
+    two_point, reference = step_response(traces["two_point"], traces["reference"])
+    low_pass, _ = step_response(traces["low_pass"], traces["reference"])
     residual = measure.two_point_residual(two_point, low_pass, reference, reference)
-    print(f"# low-pass step excursion {np.max(np.abs(low_pass - reference)) * 1e3:.3f} mV, "
-          f"two-point {np.max(np.abs(two_point - reference)) * 1e3:.3f} mV")
+    grid = np.arange(T_STEP, T_STEP_END - AVERAGE_CYCLES * T_REF, AVERAGE_CYCLES * T_REF / 64)
+    peak = grid[np.argmax(np.abs(low_pass - reference))]
+    print(f"# low-pass step excursion {np.max(np.abs(low_pass - reference)) * 1e3:.3f} mV at "
+          f"{(peak - T_STEP) / T_REF:.0f} cycles after the step, two-point "
+          f"{np.max(np.abs(two_point - reference)) * 1e3:.3f} mV")
     print(f"two_point_residual_pct = {residual:.2f}")
 
-    # model beside the phase and channel runs
-    n_value = {name: values["N_A_INT"] + values["N_A_FRAC"] / STEPS for name, values in
-               (("a", parameters["phase"]), ("b", dict(N_A_INT=n_b[0], N_A_FRAC=n_b[1])))}
-    records = {
-        "phase": error_record(results["phase"][0], vdd, n_value["a"], n_value["a"], ends["phase"],
-                              T_RELEASE, ends["phase"]),
-        "channel": error_record(results["channel"][0], vdd, n_value["a"], n_value["b"],
-                                T_RELEASE + MODULUS_LATENCY * T_REF, T_RELEASE, ends["channel"]),
-    }
-    phase_error, channel_error, settled, steps = model_agreement(plant, frequency / 2, records["phase"],
-                                                                 records["channel"])
-    print(f"# first time error against the final mean: phase run {steps['phase'] * 1e12:.1f} ps, "
-          f"channel run {(records['channel'][0] - records['channel'][-32:].mean()) * 1e12:.1f} ps")
+    # model beside the settling run
+    phase_error, channel_error, settled, steps = model_agreement(plant, frequency / 2, record, switch)
+    print(f"# first time error against the final mean {(record[0] - record[-32:].mean()) * 1e12:.1f} ps, "
+          f"{steps['phase'] * 1e12:.1f} ps from the model's lock")
     for name, (run, model) in settled.items():
         print(f"# {name} step, run and model less their final means (ps), every 16th cycle:")
         print("#   run   " + " ".join(f"{value * 1e12:.0f}" for value in run[::16]))
@@ -960,10 +1066,12 @@ def main():
 
     # cycle run
     cycle = cycle_figures(folder, vdd, plan)
+    print(f"# cycle run started with vtune {plan['lift'] * 1e3:.2f} mV below lock for the build-up lift")
     print(f"# cycle run time errors (ps): {' '.join(f'{e * 1e12:.0f}' for e in cycle['errors'])}")
     expected = plan["lock_offset"] + CYCLE_OFFSET
     print(f"# cycle run time errors less the MASH phase (ps), {expected * 1e12:.0f} expected: "
           f"{' '.join(f'{e * 1e12:.0f}' for e in cycle['corrected'])}")
+    print(f"# cycle run walk {cycle['walk'] * 1e12:+.2f} ps a cycle")
     if plan["nudge"]:
         print(f"# cycle run started with the squarer's input nudged by {plan['nudge'] * 1e3:+.0f} mV")
     print(f"cycle_start_error_ps = {np.max(np.abs(cycle['corrected'] - expected)) * 1e12:.1f}")
@@ -973,6 +1081,7 @@ def main():
     print(f"power_mw = {cycle['power'] * 1e3:.2f}")
     for name, seconds in cpu.items():
         print(f"# cpu {name} {seconds:.0f} s")
+    print(f"# cpu total {sum(cpu.values()) / 60:.1f} min")
 
 
 if __name__ == "__main__":

@@ -86,15 +86,15 @@ def test_settled_cycles_of_an_exponential_tail():
     # 100 ps decaying with 50 cycles: two 32-cycle means drift by 100 ps * a * exp(-(c - 64) / 50),
     # with a = (1 - e^(-32/50))^2 / (32 (1 - e^(-1/50))), so within 5 ps from c = 161.7 on, and the grid of eight from 128 gives 168
     errors = 100e-12 * np.exp(-np.arange(400) / 50.0)
-    cycles, drift = loop.settled_cycles(errors, first=128)
+    cycles, drift = loop.settled_cycles(errors, first=128, budget=5e-12)
     assert cycles == 168
-    assert 4.3e-12 < drift <= loop.DRIFT_BUDGET
+    assert 4.3e-12 < drift <= 5e-12
 
 
 def test_settled_cycles_skips_a_passing_dip():
     # flat, then a 40 ps step at cycle 160: flat records ahead of it do not count as settled
     errors = np.where(np.arange(420) < 160, 0.0, 40e-12)
-    cycles, drift = loop.settled_cycles(errors, first=128)
+    cycles, drift = loop.settled_cycles(errors, first=128, budget=5e-12)
     assert cycles == 224
     assert drift == 0.0
 
@@ -138,3 +138,33 @@ def test_charge_zero_refuses_bad_points():
         loop.charge_zero(errors, np.array([-5e-15, 10e-15, 8e-15]))       # falls
     with pytest.raises(loop.BenchError):
         loop.charge_zero(errors[::-1], np.array([-5e-15, 1e-15, 8e-15]))  # errors out of order
+
+
+# ------------------------------------------------------------------------------
+# Build-up lift of vtune
+# ------------------------------------------------------------------------------
+
+def lifted_trace(lift, r3, c3, end=14e-9, ripple=0.03):
+    """vtune lifted at t = 0 and leaking through R3 into a vcp held at 0.6 V, with tank ripple."""
+    t = np.arange(0.0, end, 1e-12)
+    vtune = 0.6 + lift * np.exp(-t / (r3 * c3)) + ripple * np.sin(2 * np.pi * 3.5e9 * t)
+    vtune[0] = 0.6
+    return t, vtune, np.full(t.size, 0.6)
+
+
+@pytest.mark.parametrize("lift", [0.054, 0.02, -0.03])
+def test_build_up_lift_adds_back_the_leak(lift):
+    filter_values = {"r3": 42e3, "c3": 0.8e-12}
+    t, vtune, vcp = lifted_trace(lift, **filter_values)
+    assert loop.build_up_lift(t, vtune, vcp, filter_values) == pytest.approx(lift, abs=0.5e-3)
+
+    # the same trace read with half the capacitance overstates the leak
+    halved = loop.build_up_lift(t, vtune, vcp, {"r3": 42e3, "c3": 0.4e-12})
+    assert abs(halved - lift) > 0.2 * abs(lift)
+
+
+def test_build_up_lift_garbled_trace():
+    t, vtune, vcp = lifted_trace(0.05, 42e3, 0.8e-12)
+    vtune[5000] = np.nan
+    with pytest.raises(ValueError):
+        loop.build_up_lift(t, vtune, vcp, {"r3": 42e3, "c3": 0.8e-12})

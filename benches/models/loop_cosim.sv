@@ -167,6 +167,9 @@ module loop_cosim #(
     $fstrobe(edges_file, "%.4f %0d %0d %0d", edge_time, boundary, divide_by, preroll_done);
   end
 
-  assign out_bits = {modulus, dac_code, boundary, step_line[MODULUS_LATENCY-1]};
+  // The outputs hold through the preroll. Each change of an output is a
+  // time point of the analog run, and the preroll's would be some 2,700.
+  assign out_bits = preroll_done ? {modulus, dac_code, boundary, step_line[MODULUS_LATENCY-1]}
+                                 : {4'd0, 9'd0, boundary, 1'b0};
 
 endmodule

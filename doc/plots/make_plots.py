@@ -65,10 +65,11 @@ def tuning_curves(run):
 
 def lock_transient(run):
     figure, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    for kind in ("phase", "channel", "two_point", "low_pass", "reference"):
+    for kind in ("settle", "two_point", "low_pass", "reference"):
         path = find(run, "loop", "typ", os.path.join(f"settle_{kind}", "settle.txt"))
         t, v = measure.read_wrdata(path)
         ref = measure.crossing_times(t, v[:, 0], 0.6)
+        # the fitted divider's ramp; its buffer's delay is left out here
         div = measure.crossing_times(t, v[:, 1], 0.6)
         ref = ref[(ref > div[0]) & (ref < div[-1])]
         errors = measure.pfd_time_errors(ref, div)

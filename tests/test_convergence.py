@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_convergence.py  loop figures at two time steps, against their limits
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import convergence  # noqa: E402
+
+TOLERANCES = {"lock_drift_ps": ("lock_every_corner", 2.0), "count_errors": ("cycle_count", 0.0)}
+
+
+def write_log(folder, name, lines):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def test_tenth_of_each_loop_limit():
+    tolerances = convergence.row_tolerances()
+    assert tolerances["lock_drift_ps"][1] == pytest.approx(2.0)
+    assert tolerances["cycle_start_error_ps"][1] == pytest.approx(5.0)
+    assert tolerances["correction_ratio"][1] == pytest.approx(0.05)
+    assert tolerances["count_errors"][1] == 0.0
+    assert "kvco_mhz_per_v" not in tolerances
+
+
+def test_move_within_and_beyond_a_tenth(tmp_path):
+    chosen = write_log(tmp_path, "chosen.log", ["# comment = 3", "lock_drift_ps = 4.0", "count_errors = 0"])
+    near = write_log(tmp_path, "near.log", ["lock_drift_ps = 5.5", "count_errors = 0"])
+    far = write_log(tmp_path, "far.log", ["lock_drift_ps = 6.5", "count_errors = 1"])
+    first, second = convergence.read_figures(chosen), convergence.read_figures(near)
+    results = {row[0]: row for row in convergence.compare(first, second, TOLERANCES)}
+    assert results["lock_drift_ps"][4] == pytest.approx(1.5)
+    assert results["lock_drift_ps"][-1] and results["count_errors"][-1]
+    results = {row[0]: row for row in convergence.compare(first, convergence.read_figures(far), TOLERANCES)}
+    assert not results["lock_drift_ps"][-1]
+    assert not results["count_errors"][-1]
+
+    # either order gives the same move
+    backwards = {row[0]: row for row in convergence.compare(convergence.read_figures(far), first, TOLERANCES)}
+    assert backwards["lock_drift_ps"][4] == pytest.approx(2.5)
+    assert not backwards["lock_drift_ps"][-1]
+
+
+def test_missing_garbled_or_failed_runs_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        convergence.read_figures(os.path.join(tmp_path, "none.log"))
+    with pytest.raises(ValueError):
+        convergence.read_figures(write_log(tmp_path, "garbled.log", ["lock_drift_ps = 4.0ps"]))
+    with pytest.raises(ValueError):
+        convergence.read_figures(write_log(tmp_path, "empty.log", ["# nothing"]))
+    with pytest.raises(ValueError):
+        convergence.read_figures(write_log(tmp_path, "failed.log",
+                                           ["lock_drift_ps = 4.0", "loop bench failed: ngspice"]))
+    chosen = convergence.read_figures(write_log(tmp_path, "a.log", ["lock_drift_ps = 4.0", "count_errors = 0"]))
+    short = convergence.read_figures(write_log(tmp_path, "b.log", ["lock_drift_ps = 4.0"]))
+    with pytest.raises(ValueError):
+        convergence.compare(chosen, short, TOLERANCES)
