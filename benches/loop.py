@@ -68,21 +68,10 @@ NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 # Block benches at the corner
 # ------------------------------------------------------------------------------
 
-def oscillator_bench(setup, band=PRESET_BAND):
-    """Oscillator frequency against vtune and vmod at the preset band.
-
-    vtune is driven directly, so the varactors' lift of vtune during the
-    build-up cannot enter the reading. The step is the cycle run's own.
-    """
-    vdd = setup["vdd"]
-    step = setup["caps"]["oscillator"]
-    points = [(round(0.3 + 0.1 * k, 2), 0.6) for k in range(7)] + [(0.6, 0.4), (0.6, 0.8)]
-    text = deck_head(setup, "oscillator at the preset band")
-    text += static_levels(vdd)
+def oscillator_with_loads(band):
+    """Oscillator, coil and the first divider cells as tank loads, vmod behind 10 kOhm."""
     bands = " ".join(level((band >> bit) & 1) for bit in range(4))
-    text += f"""
-vtsrc vtune 0 0.6
-vmsrc vmsrc 0 0.6
+    return f"""vmsrc vmsrc 0 0.6
 xrmod vmsrc vmod 0 rppd w=0.5u l=19.4u
 xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
 xcoil tank_p tank_n 0 coil
@@ -94,7 +83,23 @@ xwf3 f_mod_p 0 cparasitic c=10f
 xwf4 f_mod_n 0 cparasitic c=10f
 xwd1 d2_p 0 cparasitic c=10f
 xwd2 d2_n 0 cparasitic c=10f
-.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8
+"""
+
+
+def oscillator_bench(setup, band=PRESET_BAND):
+    """Oscillator frequency against vtune and vmod at the preset band.
+
+    vtune is driven directly, so the varactors' lift of vtune during the
+    build-up cannot enter the reading. The step is the cycle run's own.
+    """
+    vdd = setup["vdd"]
+    step = setup["caps"]["oscillator"]
+    points = [(round(0.3 + 0.1 * k, 2), 0.6) for k in range(7)] + [(0.6, 0.4), (0.6, 0.8)]
+    text = deck_head(setup, "oscillator at the preset band")
+    text += static_levels(vdd)
+    text += f"""
+vtsrc vtune 0 0.6
+{oscillator_with_loads(band)}.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8
 .control
 """
     for index, (vtune, vmod) in enumerate(points):
@@ -123,7 +128,6 @@ def build_up_bench(setup, vlock, window):
     """
     vdd = setup["vdd"]
     step = setup["caps"]["oscillator"]
-    bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
     text = deck_head(setup, "oscillator build-up behind the loop filter's vtune network")
     text += static_levels(vdd)
     text += f"""
@@ -131,19 +135,7 @@ vtsrc vcp 0 {vlock}
 xr3 vcp vtune 0 rppd w=1u l=161.3u
 xc3 vtune 0 cap_cmim w=14.1u l=14.1u
 xwvtn vtune 0 cparasitic c=30f
-vmsrc vmsrc 0 0.6
-xrmod vmsrc vmod 0 rppd w=0.5u l=19.4u
-xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
-xcoil tank_p tank_n 0 coil
-xfirst tank_p tank_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
-xdiv2 tank_p tank_n d2_p d2_n vdd 0 div2_cml
-xwf1 f_out_p 0 cparasitic c=10f
-xwf2 f_out_n 0 cparasitic c=10f
-xwf3 f_mod_p 0 cparasitic c=10f
-xwf4 f_mod_n 0 cparasitic c=10f
-xwd1 d2_p 0 cparasitic c=10f
-xwd2 d2_n 0 cparasitic c=10f
-.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(vtune)={vlock - 0.05}
+{oscillator_with_loads(PRESET_BAND)}.ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(vtune)={vlock - 0.05}
 .tran {step:.4g} {window[1] + 1e-9} 0 {step:.4g}
 .control
 run
