@@ -17,7 +17,6 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-import frequency  # noqa: E402
 import loop_gain  # noqa: E402
 import modulation  # noqa: E402
 import noise  # noqa: E402
@@ -27,8 +26,9 @@ CARRIER = 1747.5e6
 
 
 def channel_code(plant):
-    band, vtune = plant_model.lock_point(plant, 2 * CARRIER)
-    return frequency.run_code(frequency.icp_codes(plant), band, vtune)
+    """The icp code of the logic's register table at the carrier's band."""
+    band, _ = plant_model.lock_point(plant, 2 * CARRIER)
+    return loop_gain.ICP_TABLE[band]
 
 
 # ------------------------------------------------------------------------------
