@@ -86,7 +86,7 @@ xwd2 d2_n 0 cparasitic c=10f
 """
 
 
-def oscillator_bench(setup, band=PRESET_BAND):
+def oscillator_bench(setup, band=PRESET_BAND, name="osc_fit"):
     """Oscillator frequency against vtune and vmod at the preset band.
 
     vtune is driven directly, so the varactors' lift of vtune during the
@@ -108,7 +108,7 @@ vtsrc vtune 0 0.6
                  f"wrdata point{index}.txt v(tank_p)-v(tank_n)\n"
                  f"destroy all\n")
     text += ".endc\n.end\n"
-    folder, cpu, _ = run_deck(setup, "osc_fit", text)
+    folder, cpu, _ = run_deck(setup, name, text)
     frequencies = []
     for index in range(len(points)):
         t, v = measure.read_wrdata(os.path.join(folder, f"point{index}.txt"))
@@ -116,7 +116,7 @@ vtsrc vtune 0 0.6
     return points, np.array(frequencies), cpu
 
 
-def build_up_bench(setup, vlock, window):
+def build_up_bench(setup, vlock, window, name="build_up"):
     """The oscillator started from rest with vtune behind the filter's R3 and C3, as in the cycle run.
 
     The varactors lift vtune as the oscillation builds up, and their AC-coupled
@@ -143,7 +143,7 @@ wrdata build_up.txt v(tank_p)-v(tank_n) v(vtune) v(vcp)
 .endc
 .end
 """
-    folder, cpu, _ = run_deck(setup, "build_up", text)
+    folder, cpu, _ = run_deck(setup, name, text)
     t, v = measure.read_wrdata(os.path.join(folder, "build_up.txt"))
     inside = (t >= window[0]) & (t <= window[1])
     frequency = measure.frequency(t[inside], v[inside, 0])
@@ -902,41 +902,75 @@ def run_cycle(setup, plan):
     raise BenchError("the cycle run's operating point failed at every nudge")
 
 
+def fit_frequency(fit, vtune):
+    """The fitted oscillator's frequency at vtune, with vmod at 0.6 V."""
+    return np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], vtune - 0.6)
+
+
+def levelled_fit(points, frequencies, built, v_preset):
+    """The driven fit with its level at the lock voltage moved to the build-up run's.
+
+    Returns the fit and the shift. The fit's shape comes from the driven
+    points, its level from the build-up run, which the cycle run repeats.
+    """
+    built_frequency, built_vtune = built
+    fit = fit_oscillator(points, frequencies)
+    slope = fit["k1"] + 2 * fit["k2"] * (built_vtune - 0.6) + 3 * fit["k3"] * (built_vtune - 0.6) ** 2
+    driven = fit_frequency(fit, v_preset)
+    shift = built_frequency + slope * (v_preset - built_vtune) - driven
+    fit["f0"] += shift
+    return fit, shift
+
+
 def main():
     setup = corner()
-    setup["caps"] = STEP_CAPS["half" if "--half-step" in sys.argv[1:] else "full"]
+    half = "--half-step" in sys.argv[1:]
+    setup["caps"] = STEP_CAPS["half" if half else "full"]
     vdd = setup["vdd"]
+    v_preset = vdd / 2
     cpu = {}
 
-    # block benches
+    # Block benches. The halved run keeps the chosen steps' oscillator fit,
+    # so its settling runs see the same fitted oscillator and channel, and
+    # fits again at its own step for its cycle run only.
+    chosen = dict(setup, caps=STEP_CAPS["full"])
     window = (CYCLE_WINDOW[0], CYCLE_WINDOW[1])
-    blocks = run_parallel({"osc": (oscillator_bench, (setup,)), "dac": (dac_bench, (setup,)),
-                           "build_up": (build_up_bench, (setup, vdd / 2, window)),
-                           "align": (alignment_bench, (setup,)),
-                           "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL)),
-                           "filter": (filter_bench, (setup,))})
+    jobs = {"osc": (oscillator_bench, (chosen,)), "dac": (dac_bench, (setup,)),
+            "build_up": (build_up_bench, (chosen, v_preset, window)),
+            "align": (alignment_bench, (setup,)),
+            "dac_step": (dac_step_bench, (setup, TRIM_NOMINAL)),
+            "filter": (filter_bench, (setup,))}
+    if half:
+        jobs["osc_half"] = (oscillator_bench, (setup, PRESET_BAND, "osc_fit_half"))
+        jobs["build_up_half"] = (build_up_bench, (setup, v_preset, window, "build_up_half"))
+    blocks = run_parallel(jobs)
     points, frequencies, cpu["osc_fit"] = blocks["osc"]
     lsb, vmod_zero, cpu["dac_fit"] = blocks["dac"]
     ref_delay, div_delay, squarer_bias, cpu["align"] = blocks["align"]
     pole_delay, cpu["dac_step"] = blocks["dac_step"]
     filter_values, cpu["filter"] = blocks["filter"]
     built_frequency, built_vtune, built_trace, cpu["build_up"] = blocks["build_up"]
-    fit = fit_oscillator(points, frequencies)
-
-    # The fit's shape comes from the driven points, its level at the lock
-    # voltage from the build-up run, which the cycle run repeats.
-    v_preset = vdd / 2
+    fit, shift = levelled_fit(points, frequencies, (built_frequency, built_vtune), v_preset)
     lift = build_up_lift(*built_trace, filter_values)
-    slope = fit["k1"] + 2 * fit["k2"] * (built_vtune - 0.6) + 3 * fit["k3"] * (built_vtune - 0.6) ** 2
-    driven = np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
-    shift = built_frequency + slope * (v_preset - built_vtune) - driven
-    fit["f0"] += shift
     print(f"# build-up run: {built_frequency / 1e6:.2f} MHz at mean vtune {built_vtune:.4f} V over "
           f"{window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns, {shift / 1e6:+.2f} MHz from the driven fit "
           f"at {v_preset:.3f} V, lift {lift * 1e3:.1f} mV")
 
+    # The halved cycle run keeps the channel and locks where its own
+    # oscillator gives the chosen fit's frequency.
+    cycle_lock, cycle_lift = v_preset, lift
+    if half:
+        points_half, frequencies_half, cpu["osc_fit_half"] = blocks["osc_half"]
+        frequency_half, vtune_half, trace_half, cpu["build_up_half"] = blocks["build_up_half"]
+        fit_half, _ = levelled_fit(points_half, frequencies_half, (frequency_half, vtune_half), v_preset)
+        moved = fit_frequency(fit_half, v_preset) - fit_frequency(fit, v_preset)
+        cycle_lock = v_preset - moved / fit_half["k1"]
+        cycle_lift = build_up_lift(*trace_half, filter_values)
+        print(f"# halved cycle run: its oscillator runs {moved / 1e6:+.2f} MHz from the chosen fit, so it "
+              f"locks at {cycle_lock:.4f} V, lift {cycle_lift * 1e3:.1f} mV")
+
     # channel where the preset voltage locks, and its MASH edges
-    frequency = (np.polyval([fit["k3"], fit["k2"], fit["k1"], fit["f0"]], v_preset - 0.6)
+    frequency = (fit_frequency(fit, v_preset)
                  + fit["kmod"] * (vmod_zero - 0.6))
     n_a = channel_word(frequency / F_REF)
     n_b = channel_word(frequency / F_REF + CHANNELS * CHANNEL_STEP / STEPS)
@@ -1009,7 +1043,7 @@ def main():
         jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
 
     cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
-    jobs["cycle"] = (cycle_runs, (setup, plan, cycle))
+    jobs["cycle"] = (cycle_runs, (setup, dict(plan, vlock=cycle_lock, lift=cycle_lift), cycle))
     results = run_parallel(jobs)
     for name in parameters:
         cpu["settle_" + name] = results[name][1]

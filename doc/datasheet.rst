@@ -59,7 +59,7 @@ block's own bench.
      - 0.44 mV a code at trim 42, trim 0.60 to 1.78 times, pole 8.1 MHz (dac)
    * - div23_cml, div23_tspc, cml_to_cmos
      - clk, modin, p, restart, out, modout
-     - N = 16 to 31 at 3.5 and 4.0 GHz, no count error at any corner, 8.5 mW (divider)
+     - N = 16 to 31 at the 4.0 GHz margin clock, no count error at any corner, 8.5 mW (divider)
    * - div2_cml, out_buffer
      - clk_p/n, out_p/n, lo_p/n
      - duty 50.0%, swing 534 mV into 250 fF, 10.6 mW (div2_buffer)
@@ -73,10 +73,9 @@ figures come from the CI run of commit 61f3ea0 (``signoff run
 signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
 blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from the CI runs of commits 45c9983 and afcde5f on
-2026-12-21 (``signoff run signoff/erdm.toml`` in a clean clone, HOME
-empty), which gave the same figures; the second differs from the first
-only in the pending list. All are
+The loop figures come from ``signoff sim signoff/erdm.toml loop`` runs at
+each corner at commit 0a3f6ae, made side by side on this machine, with
+every loop transient at trtol 1 (section 3.1). All are
 schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
@@ -108,14 +107,14 @@ schematic figures. A row marked open stands in the pending list.
      -
      - 48 to 52
    * - power, two-point mode (mW)
-     - 25.7
-     - 18.6 (not judged)
-     - 34.3 (not judged)
+     - 25.6
+     - 18.5 (not judged)
+     - 34.2 (not judged)
      - at most 80
-   * - lock drift, phase / channel / two-point run (ps)
-     - 12.5 / 7.3 / 9.7
-     - 16.6 / 19.6 / 20.8 (open)
-     - 6.6 / 1.6 / 3.2
+   * - lock drift, settling run (ps)
+     - 9.3
+     - 4.5
+     - 6.1
      - at most 20
    * - cycle run count errors
      - 0
@@ -123,29 +122,29 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 1.029
-     - 0.952
-     - 1.134
+     - 0.860
+     - 0.760
+     - 1.124
      - 0.5 to 2
    * - two-point residual (%)
-     - 73.1 (open)
-     - 94.2 (open)
-     - 76.2 (open)
+     - 8.5
+     - 7.9
+     - 4.7
      - at most 20
-   * - model against the phase run (%)
-     - 7.1
-     - 10.4
-     - 7.3
+   * - model against the phase step (%)
+     - 1.9
+     - 3.5
+     - 2.5
      - at most 20
-   * - model against the channel run (%)
-     - 92.3 (open)
-     - 75.9 (open)
-     - 106.5 (open)
+   * - model against the channel step (%)
+     - 10.5
+     - 9.3
+     - 13.1
      - at most 20
    * - cycle_start, own row (ps)
-     - 37.9
-     - 63.1 (open)
-     - 9.3
+     - 12.9
+     - 9.4
+     - 35.1
      - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.2000
@@ -163,60 +162,85 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
 
-The loop bench also printed Kvco at the preset band (105.4, 102.1 and
-111.4 MHz/V at typ, slow and fast), the trim that matches the DAC to the
-varactor (52, 61 and 36), the DAC's step delay with the dac_delay chosen
-from it (2, 0 and 3), and the PFD time error less the MASH phase at which
-its offset runs put the zero of net charge (+13.6, +5.6 and -22.0 ps). The
-runs then start within 48 ps of their own settled mean (the phase run's
-first error is -547, -509 and -522 ps against its 0.5 ns step).
+The loop bench also printed Kvco at the preset band (99.98, 99.90 and
+99.18 MHz/V at typ, slow and fast), the trim that matches the DAC to the
+varactor (52, 61 and 36), the dac_delay chosen from the DAC's step delay
+(2, 0 and 3), and the PFD time error less the MASH phase at which its
+offset runs put the zero of net charge (-10.2, +2.4 and -6.3 ps). The
+build-up run put the oscillator 1.29, -0.90 and 3.55 MHz from the driven
+fit at the lock voltage, with a lift of vtune of 52, 31 and 63 mV. The
+settling run's first time error lies 524, 501 and 513 ps from the model's
+lock point. Less the MASH phase and a quadratic trend, its time error has
+1.05, 0.89 and 0.95 ps rms over its last 64 cycles. The cycle run's ten
+time errors less the MASH phase walk by -0.98, +1.41 and -3.68 ps a cycle.
 
 3.1 How the loop is run
 -----------------------
 
-The settling runs put squarer, PFD, pump, bias, filter and DAC on
-transistors around a fitted oscillator and divider. The divider counts
-oscillator cycles and places each clk_div edge where that count reaches the
-running sum of moduli, which the co-simulated wrapper keeps, so every
-divider cycle lasts exactly its modulus (``tests/test_divider_model.py``
-holds every edge within 0.5 ps of the sum). Each edge's record gives its
-MASH phase, which is taken out of the PFD time errors before the drift of
-the 32-cycle means. The datapath starts from a 300-cycle preroll of the
-channel, and the first edge is placed at the lock offset from its reference
-edge. The phase run starts 0.5 ns off lock and the channel run steps by
-3226 words (400 kHz at the oscillator) at release. Each runs until the
-model's drift of the 32-cycle means, at the corner's own plant, has stayed
-within 5 ps (a quarter of the lock limit) for 64 cycles, at most 2.8 and
-2.4 µs (2.65 and 1.36 µs at typ and slow). The two-point, low-pass and
-reference runs step the word by 1092 at 0.15 µs and run to 1.0 µs. The
-reference run holds the DAC at code zero and steps the fitted oscillator by
-the word's frequency on the edge of the first modulus that carries it, so
-the three step runs share one MASH sequence. dac_delay is chosen at each
-corner so that the DAC step, delayed by its benched pole, meets that edge.
+Every loop transient runs at trtol 1, ngspice's default once XSPICE is
+loaded, with KLU. The settling runs put squarer, PFD, pump, bias, filter
+and DAC on transistors around a fitted oscillator and divider. The divider
+counts oscillator cycles and places each clk_div edge where that count
+reaches the running sum of moduli, which the co-simulated wrapper keeps, so
+every divider cycle lasts exactly its modulus (``tests/test_divider_model.py``
+holds every edge within 0.5 ps of the sum). The divider edge is read on the
+fitted model's ramp, which is linear in time between two time points, plus
+the benched delay of its buffer. clk_ref is a transistor edge and is read
+where the time points are dense. Each edge's record gives its MASH phase,
+which is taken out of the PFD time errors. The PFD window's input gates load
+up, dn, enable and both clocks in every loop deck. The wrapper holds its
+outputs through the datapath's 300-cycle preroll, and a DAC code that never
+moves comes from the static logic levels.
+
+One settling run starts from preset with the reference 0.5 ns late. Once
+the model's time error has come within 75 ps of its final value for good,
+the channel steps down by three channels (9678 words, 1.2 MHz at the
+oscillator), so the time error of the step meets the phase step's tail. The
+run ends where the model's drift of the 32-cycle means, phase tail and
+channel step together, has fallen to 10 ps, half the lock limit. The lock
+rows read the last 64 cycles of that run. The two-point, low-pass and
+reference runs start in lock from the same initial state and preroll, step
+the word by 1092 at 0.1 µs and run 100 reference cycles beyond it, side by
+side. The reference run holds the DAC at code zero and steps the fitted
+oscillator by the word's frequency on the edge of the first modulus that
+carries it, so the three step runs share one MASH sequence. dac_delay is
+chosen at each corner so that the DAC step, delayed by its benched pole,
+meets that edge.
+
+The oscillator is fitted with vtune driven, at the cycle run's own 5 ps
+step. A build-up run starts the oscillator from rest with vtune behind the
+filter's R3 and C3, as in the cycle run, and reads the mean frequency over
+the cycle run's window. The varactors lift vtune by 30 to 60 mV as the
+oscillation grows, and their AC-coupled gates settle over some 40 ns, so
+that frequency lies about 1.4 MHz above the driven fit at typ. The fit's
+level at the lock voltage is taken from the build-up run, and the fitted
+model loads vtune with the benched varactor capacitance.
 
 The cycle run has every block on transistors for ten reference cycles. The
 reference is placed 200 ps beyond the lock offset from the mean edge that
-the preroll's MASH phase gives, and the squarer's input starts at its
-steady-state level for the sine's starting phase.
+the preroll's MASH phase gives, vtune starts below the lock voltage by the
+build-up run's lift, and the squarer's input starts at its steady-state
+level for the sine's starting phase. The pump charge is integrated over
+exactly the ten pulses of the ten time errors.
 
 The lock offset comes from three offset runs of squarer, PFD, pump, bias
 and filter, 44 reference cycles each, whose clk_div edges carry the MASH
 phase of the channel about offsets of -400, 0 and +400 ps. Each is read
 over its last 24 cycles, once the squarer's input and the pump's cascode
-biases have settled, and taken less the MASH phase; the zero is
+biases have settled, and taken less the MASH phase, and the zero is
 interpolated between the two points that bracket it. The cascode biases at
 the end of the middle run start the settling and cycle runs (failure note
 4.31).
 
-The model runs beside the settling runs with a plant from the loop bench's
+The model runs beside the settling run with a plant from the loop bench's
 own block runs (the fitted preset band, Kmod, the DAC, the offset runs'
-charge points and the filter), released at the preset band as the runs
-are. It starts from each run's own first time error against that run's
-final mean, so the phase step of the comparison is the error with which
-the run actually starts. Its time errors are compared with those of the
-phase and channel runs, each less its final mean and averaged over 8
-cycles; the channel comparison is taken in percent of the model's peak
-time error for the channel step alone.
+charge points and the filter), released at the preset band as the run is,
+and steps the channel on the run's cycle. Its starting offset is found so
+that its first time error against its final mean equals the run's, because
+the final mean still holds the two steps' partly cancelling tails. Run and
+model are compared, each less its final mean and averaged over 8 cycles,
+up to the channel step in percent of the phase step and from it in percent
+of the model's peak time error for the channel step alone.
 
 4. Phase-domain model
 =====================
@@ -244,20 +268,24 @@ doubled high-pass gain) and the MASH against the RTL for 6000 cycles.
 The ``model`` bench (``benches/model_bench.py``) measures the blocks at the
 corner on transistors and writes them to ``plant.json``: every band at
 vtune 0.3, 0.4, 0.6, 0.8 and 0.9 V with the divider, divide-by-2 and buffer
-loads, Kmod, the tank's impulse sensitivity from 12 charge kicks and its
-device noise from ``.noise`` at eight points of the cycle, the pump's net
-charge against time error at seven points over ±1.5 ns at full and
-training current and its output noise, the filter's elements and the loop varactor, the DAC's
-LSB against trim, step delay and noise, and the edge jitter of squarer,
-PFD input, CML-to-CMOS converter and divider buffer. ngspice has no
-periodic noise analysis, so the phase noise and jitter figures are
-estimates from simulated sensitivities and device noise. The table gives
-the figures of the runs ``signoff sim build/model_CORNER.toml model`` of
-commit 3cf0f01 at each corner. Those runs used the bench of that commit,
-with seven vtune points a band, 20 kicks and 13 and 9 pump points; the
-present bench's rows at typ, from the CI run of commit afcde5f, are in the
-README's table, and its block figures at every corner are not yet
-gathered here.
+loads, Kmod at the lock band and vtune of 1710, 1747.5 and 1785 MHz and
+of the middle channel of the band next to each end (one deck, read from a
+line through the zero crossings), the tank's impulse sensitivity from 12
+charge kicks and its device noise from ``.noise`` at eight points of the
+cycle, the pump's net charge against time error at seven points over
+±1.5 ns for every code of the logic's icp register table (code 4 at every
+band, code 0 in training) and its output noise, the filter's elements and
+the loop varactor, the DAC's LSB against trim, step delay and noise, and
+the edge jitter of squarer, PFD input, CML-to-CMOS converter and divider
+buffer. Every row is judged with that register table at every corner, and
+the model interpolates Kmod across the channel as a power law between the
+benched points. gain_mismatch trains the LMS from start codes 0, 42 and 127
+and keeps the worst, at each of the five Kmod channels after training at
+the ends of its own band and the (N_cal/N)³ scaling within the band that
+the logic applies today. ngspice has no periodic noise analysis, so the
+phase noise and jitter figures are estimates from simulated sensitivities
+and device noise. The tables give the figures of ``signoff sim
+signoff/erdm.toml model`` runs of commit a1f2038 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -266,57 +294,14 @@ gathered here.
      - typ
      - slow
      - fast
-   * - band span (MHz, oscillator)
-     - 3222.8 to 3781.8
-     - 3105.5 to 3668.7
-     - 3340.2 to 3889.6
-   * - Kvco at band 8, 0.6 V (MHz/V)
-     - 100.9
-     - 105.9
-     - 102.0
-   * - Kmod (MHz/V)
-     - 2.16
-     - 2.18
-     - 2.27
-   * - pump current, full / training (µA)
-     - 101.0 / 12.7
-     - 85.8 / 11.1
-     - 118.8 / 14.6
-   * - zero of net charge, full / training (ps)
-     - -9.9 / -8.9
-     - -14.3 / -2.2
-     - -17.4 / -20.3
-   * - C3 with the loop varactor (pF)
-     - 0.81
-     - 0.78
-     - 0.84
-   * - DAC pole (MHz) and dac_delay
-     - 5.44, 2
-     - 3.66, 0
-     - 6.78, 3
-   * - oscillator L at 1 MHz (dBc/Hz, estimate)
-     - -122.5
-     - -120.7
-     - -123.4
-   * - reference / divider edge jitter (fs rms, estimate)
-     - 252 / 100
-     - 281 / 197
-     - 259 / 61
+   * - Kmod over the five channels (MHz/V)
+     - 2.051 to 2.277
+     - 2.239 to 2.387
+     - 1.998 to 2.233
 
-C3 includes 476 fF of loop varactor at rest, read from an ``.ac`` run
-without oscillation, where the filter's sizing assumed 0.2 pF. The margins
-below are computed with the measured value. The DAC pole is taken from the
-area above its step (the single-pole time constant), where the dac bench's
-8.1 MHz comes from the rise time.
-
-4.2 Model rows
---------------
-
-The rows below come from the same run. Bandwidth and margin are taken at
-the lowest and highest channel of every band that the band search selects,
-with Kvco at each channel's lock voltage. Jitter, mismatch, flatness and
-the doubled-gain error are taken at 1710, 1747.5 and 1785 MHz, and the
-table gives the worst.
+Over 1710 to 1785 MHz Kmod falls short of the f³ law by 2.4, 6.3 and 1.7%
+at typ, slow and fast, which is why a trim scaled by that law is judged at
+the benched Kmod of each channel.
 
 .. list-table::
    :header-rows: 1
@@ -327,54 +312,54 @@ table gives the worst.
      - fast
      - Limit
    * - jitter, two-point and low-pass (ps rms)
-     - 0.508
-     - 0.668
-     - 0.394
+     - 0.490 to 0.493
+     - 0.642 to 0.658
+     - 0.389 to 0.406
      - at most 1.5
-   * - gain_mismatch after trim, worst of 3 seeds (%)
-     - 0.83
-     - 0.40
-     - 1.08
+   * - gain_mismatch after trim, worst of three start codes, five channels (%)
+     - 2.04
+     - 2.64
+     - 1.27
      - at most 3
    * - settling 1710 to 1785 MHz and back (µs)
-     - 12.78
-     - 15.06
-     - 9.85
+     - 12.79
+     - 15.08
+     - 9.82
      - at most 20
    * - bandwidth (MHz)
-     - 0.923 to 1.050
-     - 0.847 to 1.085
-     - 0.851 to 1.031
+     - 0.911 to 1.131
+     - 0.924 to 1.123
+     - 0.784 to 1.201
      - 0.7 to 1.3
-   * - phase_margin (°)
-     - 56.1
-     - 54.7
-     - 56.2
+   * - phase_margin, lowest (°)
+     - 55.5
+     - 54.2
+     - 55.5
      - at least 50
    * - mode_switch (kHz)
-     - 9.46
-     - 9.96
-     - 9.94
+     - 9.44
+     - 9.91
+     - 9.98
      - at most 50
    * - flat_matched (dB)
-     - 0.235
-     - 0.527 (open)
-     - 0.096
+     - 0.236
+     - 0.530 (open)
+     - 0.095
      - at most 0.25
-   * - doubled_gain_error (dB)
-     - 6.78
-     - 6.81
-     - 6.60
+   * - doubled_gain_error, lowest (dB)
+     - 6.73
+     - 6.80
+     - 6.53
      - at least 3
    * - GMSK phase error, two-point / low-pass (°, stretch)
-     - 0.30 / 1.45
-     - 0.40 / 1.80
-     - 0.24 / 1.38
+     - 0.28 / 1.46
+     - 0.35 / 1.80
+     - 0.28 / 1.39
      - at most 2
    * - fractional spur at 1755.2 MHz (dBc, stretch)
+     - -44.0 (open)
      - -44.2 (open)
-     - -45.2
-     - -43.3 (open)
+     - -45.1
      - at most -45
 
 The jitter is the same in both modes because the DAC sits at code zero in

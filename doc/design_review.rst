@@ -318,3 +318,152 @@ run. The table gives the fix and the test or run that covers it.
        by pump_enable.
      - No bleed is needed, because the offset is small at both currents
        (``charge`` bench at the three corners, RV-4).
+
+4. Findings of the review of the logic, model and corners
+=========================================================
+
+The landing of the logic, the model and the three corners was reviewed by
+reading its circuits, benches, model and logic and by rerunning parts of
+it, and the changes made after that review were read again before they
+were built. Each finding below was shown with a failing case. The table
+gives the fix and the test or run that covers it. A finding whose part is
+not built yet says so, and its part stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-11
+     - The settling decks ran at trtol 7 with a 100 ps step cap, so every
+       kit-cell edge fell inside one time point and the lock rows read
+       17 ps rms of numerical error a cycle.
+     - high
+     - trtol 1 (XSPICE's default) in every loop transient, and the divider
+       edge read on the fitted model's ramp plus its buffer's benched delay.
+     - ``make convergence`` runs the loop bench at typ at its chosen and at
+       half its step caps; ``doc/results/convergence.txt`` holds every row
+       figure of both. The ``loop`` bench prints the rms of the settling
+       run's time error about a quadratic trend over its last 64 cycles.
+   * - RV-12
+     - The jitter passes the MASH noise through the loop as if the pump
+       were linear and leaves out what the pump's kinks fold into the band.
+     - high
+     - MASH term of the jitter, GMSK burst and fractional spur from the
+       event loop's phase spectrum with the benched charge table.
+     - Not built yet; stands in the pending list (rv-12-folded-noise).
+   * - RV-13
+     - The pump's switch nodes move with vcp, so the zero of net charge
+       leaves the MASH swing at 0.8 V and at the training current.
+     - high
+     - Switch nodes held at their on-state level over vcp 0.35 to 0.85 V,
+       replicas at the selected code's density, and a sourcing bleed.
+     - Not built yet; stands in the pending list (rv-4-pump-offset).
+   * - RV-14
+     - The loop bench's oscillator fit was read during the varactors' lift
+       of vtune, and the fitted model loaded vtune with a fixed 0.2 pF.
+     - medium
+     - Fit with vtune driven; a build-up run with vtune behind R3 and C3,
+       as in the cycle run, sets the fit's level at the lock voltage and
+       gives the lift with which the cycle run starts; the fitted model
+       carries the benched varactor capacitance.
+     - The ``loop`` bench prints the build-up run's shift from the driven
+       fit, the lift, and the cycle run's walk of its ten time errors less
+       the MASH phase at each corner.
+   * - RV-15
+     - A channel change into another band sends the sequencer back to a
+       0.43 ms training.
+     - high
+     - Training at both band ends with interpolation across the band.
+     - Not built yet; stands in the pending list (rv-15-band-hop).
+   * - RV-16
+     - The logic bench holds the trim only to the whole 3% mismatch row,
+       and the model trains from code 42 alone.
+     - high
+     - Rounded mean of the last eight decisions in the logic; the model
+       trains from codes 0, 42 and 127 and reports the worst.
+     - The ``model`` bench's gain_mismatch (model part). The logic part
+       stands in the pending list (rv-16-trim-stop).
+   * - RV-17
+     - The model chose pump codes per band and vtune that the logic cannot
+       set.
+     - high
+     - Every model row judged with the logic's icp register table, one
+       table for every corner, each code it uses benched.
+     - The ``model`` bench's bandwidth and phase_margin rows at every
+       corner.
+   * - RV-18
+     - Kmod was benched once and scaled by f³, the trim's own law.
+     - medium
+     - Kmod benched at the lock band and vtune of 1710, 1747.5 and
+       1785 MHz and of the channels one band in from each end.
+     - The ``model`` bench's gain_mismatch row at every corner.
+   * - RV-19
+     - Converged loop runs at three corners would take CI to about 500
+       CPU-minutes and over 60 minutes on 8 cores.
+     - high
+     - KLU in transients, run lengths from the model, one settling run
+       from preset, three step runs from lock side by side, static DAC
+       codes where the code never moves, the divider bench at its 4.0 GHz
+       bounding clock. The model bench stays whole, because the locked
+       rows name its jitter and stretch figures under that bench.
+     - The README's table of benches gives each bench's CPU-minutes from
+       the CI run; the pending row ci-cpu-time carries the total.
+   * - RV-20
+     - Steps run in sequence share no MASH sequence and break the wall
+       time.
+     - high
+     - The settling run carries the phase error and then a three-channel
+       step; the two-point, low-pass and reference runs start in lock from
+       the same initial state and datapath preroll and run side by side.
+     - ``loop`` bench, two_point_step and agreement rows at every corner;
+       ``doc/results/convergence.txt``.
+   * - RV-21
+     - A trim kept across bands by the (N_cal/N)³ rule misses the mismatch
+       row.
+     - high
+     - Training at both band ends, log-f interpolation between them.
+     - Not built yet; stands in the pending list (rv-15-band-hop).
+   * - RV-22
+     - Nothing tells the logic that temperature or supply has moved.
+     - high
+     - Retraining on a timer between bursts and on request, the interval
+       from the benched drift of the DAC's gain times Kmod.
+     - Not built yet; stands in the pending list (rv-22-retrain).
+   * - RV-23
+     - A sinking bleed makes the hold-over after a reference loss worse.
+     - medium
+     - A sourcing bleed, so the loop locks on the DN side, with the lead
+       decision and the training window following the offset.
+     - Not built yet; stands in the pending list (rv-4-pump-offset).
+   * - RV-24
+     - The trapezoidal rule runs the LC oscillator slow by about
+       (ωh)²/12, so the cycle run's frequency followed its time step.
+     - medium
+     - The oscillator fit, the build-up run and the cycle run share one
+       step and setting, and the convergence record halves them together.
+     - ``doc/results/convergence.txt`` (cycle_start, cycle_count,
+       cycle_correction).
+
+The minor findings of the same review, and what covers each, follow.
+
+- The cycle run integrated eleven pump pulses over ten time errors. The
+  charge window now closes half a cycle after the tenth pair of edges
+  (``loop`` bench, cycle_correction).
+- The settling decks left out the PFD window's input gates. Its input gates
+  now load up, dn, enable and both clocks in every loop deck
+  (``benches/models/pfd_window_load.spice``).
+- The README lost its set-up and commands section. It is back, and the
+  main job exits 0 when every bench ran (``tests/test_summary.py`` reads a
+  real log of a run that ran and of one that failed).
+- A second channel write during the trim scaling, the pump enable on
+  reference return, a channel write during BIAS, the missing LOCK_DETECT
+  time-out, the band search judged on vtune the moment locked rises, the
+  model's settling without the logic's search timing, the GMSK burst
+  without device noise and the impulse sensitivity from 12 kicks are not
+  mended yet and stand in the pending list (rv-minor-logic,
+  rv-minor-model).

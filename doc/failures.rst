@@ -652,3 +652,54 @@ Each entry names the failure, its cause and its fix, in the order met.
    samples at slow, moved by a few picoseconds of start placement. Next
    step: find the source of that wander (the pump's zero moving with vcp,
    4.26, is the first suspect), before any longer run.
+
+4.39 Settling runs not converged in time
+   Every settling deck ran at trtol 7 with a 100 ps step cap, so each
+   kit-cell edge fell inside one time point, and the crossings and the
+   pump's pulse widths carried tens of picoseconds of error (17.1 ps rms a
+   cycle in the time error less the MASH phase at typ). The wander of 20
+   to 40 ps that notes 4.17, 4.35 and 4.38 put down to the pump was this
+   error. Fix: every loop transient runs at trtol 1 with KLU, the divider
+   edge is read on the fitted model's ramp plus its buffer's delay, and
+   ``make convergence`` records each row figure at the chosen and at half
+   the step caps. In the first converged design run at typ the settling
+   run's time error has 0.80 ps rms about a quadratic trend over its last
+   64 cycles, the two-point residual reads 6.5 % (73.1 % before), the
+   model's agreement with the channel step 2.3 % (92.3 %) and the lock
+   drift 9.0 ps, against a model drift of 8.8 ps at the run's end.
+
+4.40 Cycle run's oscillator off its driven fit
+   With vtune driven, as the oscillator bench drives it, the fit at typ
+   gives 3485.4 MHz at 0.6 V. Started from rest with vtune behind R3 and
+   C3, as in the cycle run, the same oscillator reads 3486.9 MHz over 3 to
+   8 ns at a mean vtune of 0.596 V and drifts down by about 6 kHz a
+   nanosecond while the varactors' AC-coupled gates settle through their
+   31 kOhm bias resistors (hand-run decks of the design run's netlist).
+   The tank's ripple on vtune and the gates' rectified shift move the
+   frequency, so a channel chosen from the driven fit walks the cycle run
+   by several picoseconds a cycle. Fix: a build-up run of 88 ns with the
+   loop's vtune network sets the fit's level at the lock voltage from the
+   mean frequency over the cycle run's window and gives the lift with
+   which the cycle run's vtune starts.
+
+4.41 Build-up lift read from one sample of vtune
+   The first design run took the lift as vtune's last sample of the cycle
+   prefix, 5.6 mV at typ, while vtune carries some 25 mV of tank ripple and
+   its mean over an oscillator cycle had risen by 54 mV within 1 ns of the
+   start and was falling through R3 over about 45 ns. The cycle run then
+   walked by -8.2 ps a cycle and its tenth error lay 77.8 ps from the lock
+   offset plus 200 ps. Fix: the lift is the mean of vtune over the last
+   2 ns of the build-up run, taken at that span's middle, plus the charge
+   that R3 carried off over C3 with its wire and the varactor
+   (``tests/test_loop_bench.py`` holds it within 0.5 mV of a known lift
+   under ripple).
+
+4.42 Model started off the run's lock point
+   In the same run the model's first error against its own final mean was
+   -405 ps where the run's was -458 ps. The final 32-cycle mean of the
+   settling run still holds the phase step's positive tail and the channel
+   step's negative one, which partly cancel, so it lies some 50 ps from the
+   lock point, and a model started from the run's first error against that
+   mean starts 53 ps short. The phase agreement read 12.0 %. Fix: the
+   model's starting offset is found again, three times, until its own
+   first error against its own final mean equals the run's.
