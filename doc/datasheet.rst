@@ -609,8 +609,8 @@ runs named; the loop bench's runs print their own CPU time in its log.
        divider loads
      - 2.4 to 2.9 min (design runs at typ, slow, fast)
    * - divider
-     - chain at 3.5 and 4.0 GHz, every modulus 16 to 31 once
-     - 10 to 13 min (design runs at typ, slow, fast)
+     - chain at the 4.0 GHz margin clock, every modulus 16 to 31 once
+     - 5.5 to 5.7 min (design runs at typ and slow of commit 8df7e4a)
    * - duty
      - divide-by-2 and buffer at 3.5 and 4.0 GHz, 20 mismatch samples at slow
      - 18 s a sample (design run at slow)
@@ -621,24 +621,26 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - squarer with the reference stopped and seeded noise
      - 91 to 97 s (design runs)
    * - model
-     - 16 bands at 5 vtune points, Kmod, 12 charge kicks and tank noise,
-       pump charge at 7 points at two currents and noise, filter, DAC, edge
-       jitter, then the model's rows (about 1.5 min of Python)
-     - about 9.7 min of ngspice, scaled from the design runs at typ and slow
-       by their count of time points (13.2 to 16.1 min before)
+     - 16 bands at 5 vtune points, Kmod at five channels in one deck, 12
+       charge kicks and tank noise, pump charge at 7 points for icp codes
+       4 and 0 and noise, filter, DAC, edge jitter, then the model's rows
+       (about 1.5 to 1.7 min of Python)
+     - 12.1, 12.6 and 14.5 min at typ, slow and fast (``signoff sim`` runs
+       of commit a1f2038)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
      - 5.4 to 6.2 min (run of commit 3cf0f01, CI run of commit 9f0ca5b)
    * - loop
-     - oscillator, DAC gain and step, alignment, offset and filter benches,
-       five settling runs and the cycle run side by side, then the model's
-       phase and channel steps
-     - block benches 3.3 to 3.5 min, offset runs 5.1 to 5.5 min, phase run
-       18.4 to 21.2 min, channel run 9.6 to 10.8 min, each step run 7.3 to
-       8.5 min, cycle run 4.6 to 5.3 min of prefix and 16.5 to 19.3 min,
-       80 to 91 min a corner (signoff sim runs at typ and slow of commit
-       37da3e1)
+     - oscillator fit and build-up run, DAC gain and step, alignment,
+       offset and filter benches, then the settling run, three step runs
+       and the cycle run side by side, then the model's phase and channel
+       steps
+     - block benches 4.3 to 4.7 min, offset runs 5.7 to 6.4 min, settling
+       run 21.3 to 23.8 min, each step run 8.8 to 10.9 min, cycle run 2.1
+       to 4.4 min of prefix and 12.0 to 23.6 min, 73 to 94 min a corner
+       (``signoff sim`` runs at typ, slow and fast of commit 0a3f6ae, side
+       by side)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
@@ -653,6 +655,6 @@ in the pending list.
 The rows and parts that are not met or not built are listed in
 ``signoff/pending``, which CI prints after the sign-off run, each with its
 figure or the reason it is not built. They include flat_matched at slow,
-the loop rows that the offset runs' misplaced zero bears on (failure note
-4.31), the two-point residual, the spur bench, the OpenROAD flow, the drawn
-CML 2/3 cell and its planted fault.
+the spur bench, the OpenROAD flow, the drawn CML 2/3 cell and its planted
+fault, the pump's balance over vcp and the folded MASH noise, the logic's
+repairs of the third review, and CI's CPU time.

@@ -225,7 +225,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    run places the reference 200 ps beyond it, and the called-for charge is
    counted from it. The probe's sign was also read the wrong way round.
 
-4.7 Two-point residual buried in the settling of vtune (open)
+4.7 Two-point residual buried in the settling of vtune (closed by 4.39)
    The low-pass step of 1092 words moves vtune by about 1.3 mV, less than
    the drift of vtune that the settling from the preset leaves, and the
    first residual read 162%. A fifth settling run without a step is now the
@@ -248,7 +248,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    coupling capacitor, which carries no capacitance of its own. ref_in now
    carries its pad and wire load (see 4.15 for the rest of the fix).
 
-4.10 Two-point residual, second attempt (open)
+4.10 Two-point residual, second attempt (closed by 4.39)
    Against a run without a step, the residual read 109% at typ and 136% at
    slow. Both step runs share the MASH sequence, so their difference should
    be the low-pass step alone (about 1.3 mV), yet it wanders by about
@@ -311,7 +311,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    they start at the lock offset and the three share every transient
    before the step.
 
-4.17 Two-point residual, third attempt (open)
+4.17 Two-point residual, third attempt (closed by 4.39)
    Against the reference run, which shares the MASH sequence and steps the
    fitted oscillator ideally, the residual reads 58.2% at typ, 31.9% at slow
    and 45.8% at fast (loop bench, signoff sim at each corner). The
@@ -324,7 +324,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    the swing or make the characteristic linear across it, as the charge
    bench of the PFD and pump shows it.
 
-4.18 Cycle run walking at slow (open)
+4.18 Cycle run walking at slow (closed by 4.39)
    At slow the cycle run's time errors less the MASH phase start 5 ps from
    the lock offset plus 200 ps and rise by 7.6 ps a cycle, so the tenth is
    63 ps away against the project's 50 ps. The transistor oscillator in the
@@ -341,7 +341,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    condition and the varactors' lift of vtune decays over some 40 ns,
    which spans the whole cycle run.
 
-4.19 Cycle run at fast without net charge (open)
+4.19 Cycle run at fast without net charge (closed by 4.31)
    At fast the cycle run counts right and starts 24 ps from the lock offset
    plus 200 ps, but the pump delivers 0.055 of the charge that its time
    errors call for, against at least 0.5 (CI run; a run by hand with the
@@ -579,7 +579,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    step: the detector's cut at the first clk_div edge after a missing
    reference edge, which halves the DN time.
 
-4.35 Channel step too small for the model comparison (open)
+4.35 Channel step too small for the model comparison (closed by 4.39)
    The channel run's step (3226 words, 400 kHz at the oscillator) gives a
    peak time error of 27 to 31 ps in the model, while the run's time
    error less the MASH phase wanders by 20 to 40 ps between 16-cycle
@@ -627,6 +627,16 @@ Each entry names the failure, its cause and its fix, in the order met.
    stand, or a cheaper transistor count in the runs' bench parts. The CI
    run of commit afcde5f took 76 minutes on 8 cores and 433 CPU-minutes.
 
+   Fourth attempt, converged runs in fewer microseconds. One settling run
+   of about 2 µs carries the phase error and the channel step, the three
+   step runs last 0.87 µs from lock, the divider bench runs its 4.0 GHz
+   clock alone, KLU runs in every loop transient and static DAC codes
+   replace the code bridges where the code never moves. At trtol 1 the
+   loop bench took 84, 73 and 94 CPU-minutes at typ, slow and fast in
+   design runs side by side (commit 0a3f6ae), about what it took at trtol
+   7, because the runs are some 60 % shorter and cost 1.6 times as much a
+   microsecond.
+
 4.37 Settling runs at fast stopping on a collapsed time step
    With the cascode biases of 4.31 as initial conditions, three of the five
    settling runs at fast (design run of commit 9dceec7) stopped with
@@ -640,7 +650,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    run that stops this way runs again with a largest step of 97 ps, then
    91 ps, and the bench prints each repeat.
 
-4.38 Lock drift at slow on the limit (open)
+4.38 Lock drift at slow on the limit (closed by 4.39)
    In the CI run of commit 45c9983 the slow two-point run's drift of its
    last two 32-cycle means is 20.8 ps against 20 (16.6 and 19.6 ps in the
    phase and channel runs), while the design run of commit 37da3e1, whose
@@ -667,6 +677,17 @@ Each entry names the failure, its cause and its fix, in the order met.
    64 cycles, the two-point residual reads 6.5 % (73.1 % before), the
    model's agreement with the channel step 2.3 % (92.3 %) and the lock
    drift 9.0 ps, against a model drift of 8.8 ps at the run's end.
+
+   With converged runs and the mends of 4.40 to 4.42 (design runs of
+   commit 0a3f6ae at typ, slow and fast) the four rows that read the wander are met at every
+   corner: lock drift 9.3, 4.5 and 6.1 ps (20.8 ps at slow before, note
+   4.38), two-point residual 8.5, 7.9 and 4.7 % (73 to 94 %, notes 4.7,
+   4.10 and 4.17), agreement with the channel step 10.5, 9.3 and 13.1 %
+   (76 to 107 %, note 4.35), and cycle_start 12.9, 9.4 and 35.1 ps (62.9 ps
+   at slow, note 4.18). The pump's zero still moves with vcp (note 4.26),
+   but at these runs' single lock voltage that move does not show. The
+   repeat of 4.37 at a slightly smaller largest step is dropped, because no
+   run at trtol 1 has stopped on a collapsed time step.
 
 4.40 Cycle run's oscillator off its driven fit
    With vtune driven, as the oscillator bench drives it, the fit at typ

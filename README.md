@@ -59,11 +59,24 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 <!-- end of results table -->
 
-The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs. Lock drift, cycle count and correction and the model's agreement with the phase run are met at every corner except lock drift at slow (20.8 ps in the two-point run, on its 20 ps limit); the two-point residual, the model's agreement with the channel run and the slow cycle run's start stay open. The datasheet gives every corner and `doc/failures.rst` the attempts.
+The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt`. Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
-CPU time, measured on this machine with other runs beside: the osc bench 2.4 to 2.9 min a corner, divider 10 to 13 min, duty 18 s a sample, pump about 10 s, ref_loss about 95 s, model about 10 min, logic 5.4 min (once), and the loop bench 80 to 91 min a corner (about 3.5 min of block benches and 5 min of offset runs, then five settling runs of 7 to 21 min and the cycle run of about 22 min side by side). With the three planted faults, which run the osc, model and logic benches again, the CI run of commit afcde5f took 433 CPU-minutes, over twice the 200 CPU-minute aim, and 76 minutes on 8 cores; the pending list records it and failure note 4.36 the attempts.
+The benches and their CPU time at one corner are listed in the following table. The figures come from `signoff sim` design runs on this machine with other runs beside them, each named in the last column.
+
+| Bench | Rows | CPU-minutes a corner | Run |
+|---|---|---|---|
+| osc | carrier_low, carrier_high, band_overlap | 2.4 to 2.9 | as recorded at commit 5254ac6 |
+| divider | divider_count | 5.5 to 5.7 | commit 8df7e4a, typ and slow |
+| duty | duty_cycle (20 samples at slow) | 0.3 a sample | as recorded at commit 5254ac6 |
+| pump | icp_r2_tracking | 0.2 | commit 6bb332a, typ |
+| ref_loss | ref_loss_quiet, ref_loss_running | 1.6 | as recorded at commit 5254ac6 |
+| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 12.1 to 14.5 | commit a1f2038 |
+| logic | logic_bench, logic_scenarios, reset_unknowns | 5.4 (once) | as recorded at commit 5254ac6 |
+| loop | lock, cycle, two-point, agreement, cycle_start, power | 73 to 94 | commit 0a3f6ae, three corners side by side |
+
+The loop bench spends about 4.5 minutes on block runs and 6 on its offset runs, then runs its settling run (21 to 24 minutes), its three step runs (9 to 11 minutes each) and its cycle run with its prefix (14 to 28 minutes) side by side. The planted faults run the osc, model and logic benches again at their corners. The pending row ci-cpu-time holds the CI run's total against the 200 CPU-minute aim.
 
 ## 3. Set-up and commands
 
