@@ -1097,7 +1097,10 @@ def main():
     expected = plan["lock_offset"] + CYCLE_OFFSET
     print(f"# cycle run time errors less the MASH phase (ps), {expected * 1e12:.0f} expected: "
           f"{' '.join(f'{e * 1e12:.0f}' for e in cycle['corrected'])}")
-    print(f"# cycle run walk {cycle['walk'] * 1e12:+.2f} ps a cycle")
+    # the model's own correction from the same offset, for the walk that the pump does not explain
+    model = stepped_response(plant, frequency / 2, 12, -CYCLE_OFFSET)[:10]
+    model_walk = np.polyfit(np.arange(model.size), model, 1)[0]
+    print(f"# cycle run walk {cycle['walk'] * 1e12:+.2f} ps a cycle, the model's {model_walk * 1e12:+.2f} ps")
     if plan["nudge"]:
         print(f"# cycle run started with the squarer's input nudged by {plan['nudge'] * 1e3:+.0f} mV")
     print(f"cycle_start_error_ps = {np.max(np.abs(cycle['corrected'] - expected)) * 1e12:.1f}")
