@@ -373,10 +373,11 @@ not built yet says so, and its part stands in the pending list.
        carries the benched varactor capacitance.
      - The ``loop`` bench prints the build-up run's shift from the driven
        fit, the lift, and the cycle run's walk of its ten time errors less
-       the MASH phase at each corner: -0.98, +1.41 and -3.68 ps a cycle at
-       typ, slow and fast (design runs of commit 0a3f6ae) against the 1 ps
-       of the review's test, so the walk stands in the pending list
-       (rv-14-cycle-walk).
+       the MASH phase at each corner, beside the model's own correction
+       from the same offset: -0.98, +1.41 and -3.68 ps a cycle at typ, slow
+       and fast (design runs of commit 0a3f6ae), about 0.2, 2.3 and 2.1 ps
+       a cycle from the model's, against the 1 ps of the review's test, so
+       the walk stands in the pending list (rv-14-cycle-walk).
    * - RV-15
      - A channel change into another band sends the sequencer back to a
        0.43 ms training.
