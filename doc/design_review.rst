@@ -347,8 +347,12 @@ not built yet says so, and its part stands in the pending list.
        edge read on the fitted model's ramp plus its buffer's benched delay.
      - ``make convergence`` runs the loop bench at typ at its chosen and at
        half its step caps; ``doc/results/convergence.txt`` holds every row
-       figure of both. The ``loop`` bench prints the rms of the settling
-       run's time error about a quadratic trend over its last 64 cycles.
+       figure of both. Lock drift, phase agreement, cycle_start, cycle
+       count and power move by less than a tenth of their limits; the
+       correction ratio, the channel agreement and the two-point residual
+       do not yet and stand in the pending list (loop-convergence). The
+       ``loop`` bench prints the rms of the settling run's time error about
+       a quadratic trend over its last 64 cycles (0.83 to 1.05 ps).
    * - RV-12
      - The jitter passes the MASH noise through the loop as if the pump
        were linear and leaves out what the pump's kinks fold into the band.

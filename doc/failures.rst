@@ -724,3 +724,21 @@ Each entry names the failure, its cause and its fix, in the order met.
    mean starts 53 ps short. The phase agreement read 12.0 %. Fix: the
    model's starting offset is found again, three times, until its own
    first error against its own final mean equals the run's.
+
+4.43 Loop figures that move at half the time step (open)
+   ``make convergence`` at typ (doc/results/convergence.txt) halves every
+   loop deck's step cap, keeping the chosen run's fitted oscillator and
+   channel. Lock drift, phase agreement, cycle_start, cycle count and power
+   move by less than a tenth of their limits, but three figures do not.
+   The offset runs at a 50 ps cap put the zero of net charge at -10.2 ps,
+   at 25 ps at +6.6 ps, and their middle point's charge moves from 9.02 to
+   7.16 fC a cycle. That zero places the cycle run and its expected charge,
+   so the correction ratio moves from 0.860 to 0.993, and the charge points
+   feed the model's plant, so the model's channel step moves by some 2 ps
+   while the run's moves by under 1 ps and the frequency agreement reads
+   10.52 against 7.67 %. The two-point residual reads 8.52 against 3.57 %:
+   the two-point excursion is 0.135 against 0.056 mV on a low-pass
+   excursion of 1.58 mV, so its tenth of the limit asks for about 30 µV of
+   vtune. Next step: offset runs at a finer cap with a third, quartered
+   run to show where they settle, and step runs at a 50 ps cap, paid for
+   by shorter offset runs.
