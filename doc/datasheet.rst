@@ -75,7 +75,9 @@ blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
 The loop figures come from ``signoff sim signoff/erdm.toml loop`` runs at
 each corner at commit 0a3f6ae, made side by side on this machine, with
-every loop transient at trtol 1 (section 3.1). All are
+every loop transient at trtol 1 (section 3.1), and the CI run of commit
+001da11 (``bash .ci/run`` in a clean clone, HOME empty) gave the same
+figures. All are
 schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
@@ -644,10 +646,10 @@ runs named; the loop bench's runs print their own CPU time in its log.
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
-of commit 9f0ca5b took 79 minutes on 8 cores and 469 CPU-minutes, of which
-the three planted faults took 19 minutes of wall time. That is over the
-30-minute aim, the 60-minute bound and the 200 CPU-minute aim, and stands
-in the pending list.
+of commit 001da11 took 74.7 minutes on 8 cores and 397 CPU-minutes, of
+which the three planted faults took 19.0 minutes of wall time and the unit
+tests 4. That is over the 30-minute aim, the 60-minute bound and the
+200 CPU-minute aim, and stands in the pending list.
 
 7. Open items
 =============

@@ -635,7 +635,14 @@ Each entry names the failure, its cause and its fix, in the order met.
    loop bench took 84, 73 and 94 CPU-minutes at typ, slow and fast in
    design runs side by side (commit 0a3f6ae), about what it took at trtol
    7, because the runs are some 60 % shorter and cost 1.6 times as much a
-   microsecond.
+   microsecond. The CI run of commit 001da11 took 74.7 minutes on 8 cores
+   and 397 CPU-minutes, with the same loop figures as the design runs: 4
+   minutes of unit tests, 51.7 of the rows and 19.0 of the planted faults,
+   which signoff runs after the rows. In the rows' last 17 minutes only the
+   loop bench's three settling runs and the fast cycle run were left, on 3
+   to 6 of the 8 cores. Next step: shorten that serial path (offset runs
+   side by side with the block benches, a settling run that ends nearer
+   the model's drift budget) and the model bench, which runs six times.
 
 4.37 Settling runs at fast stopping on a collapsed time step
    With the cascode biases of 4.31 as initial conditions, three of the five

@@ -24,38 +24,38 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 | Row | Figure | Unit | Where | Source | Run |
 |---|---|---|---|---|---|
-| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| jitter_two_point | 0.4953, 0.4987, 0.4966 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| jitter_low_pass | 0.4953, 0.4987, 0.4966 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| gain_mismatch | 0.83, 0.48, 0.68 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| bandwidth | 1.023, 0.95, 0.9111, 0.9595, 0.9397, 0.9623, 0.9734, 0.9693, 1.001, 1.035 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| phase_margin | 56.28, 56.73, 56.94, 56.68, 56.79, 56.66, 56.6, 56.62, 56.42, 56.2 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| mode_switch | 9.46 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| flat_matched (pending) | 0.2339, 0.2345, 0.2343 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| doubled_gain_error | 6.789, 6.782, 6.785 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| gmsk_phase_error | 0.28 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| power | 25.65 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| lock_typical | 12.54, 7.289, 9.668 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| lock_every_corner (pending) | 12.54, 7.289, 9.668 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| cycle_correction | 1.029 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| two_point_step (pending) | 73.08 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| agree_phase_step | 7.09 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| agree_frequency_step (pending) | 92.3 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
-| cycle_start (pending) | 37.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit afcde5f, 2026-12-21) |
+| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| jitter_two_point | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| jitter_low_pass | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| gain_mismatch | 1, 2.04, 0.72, 1.61, 1.44 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| bandwidth | 1.118, 1.039, 0.9111, 1.05, 0.9397, 1.053, 0.9734, 1.06, 1.001, 1.131 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| phase_margin | 55.56, 56.16, 56.94, 56.09, 56.79, 56.07, 56.6, 56.01, 56.42, 55.46 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| mode_switch | 9.44, 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| flat_matched (pending) | 0.2359, 0.236, 0.236 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| doubled_gain_error | 6.741, 6.726, 6.732 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| gmsk_phase_error | 0.279 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| power | 25.6 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| lock_typical | 9.258 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| lock_every_corner | 9.258 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| cycle_correction | 0.86 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| two_point_step | 8.52 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| agree_phase_step | 1.88 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| agree_frequency_step | 10.52 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
+| cycle_start | 12.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 001da11, 2026-12-21) |
 
 <!-- end of results table -->
 
@@ -63,7 +63,7 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run), and the design review findings are in `doc/design_review.rst`.
 
-The benches and their CPU time at one corner are listed in the following table. The figures come from `signoff sim` design runs on this machine with other runs beside them, each named in the last column.
+The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit 001da11 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
 
 | Bench | Rows | CPU-minutes a corner | Run |
 |---|---|---|---|
@@ -72,11 +72,11 @@ The benches and their CPU time at one corner are listed in the following table. 
 | duty | duty_cycle (20 samples at slow) | 0.3 a sample | as recorded at commit 5254ac6 |
 | pump | icp_r2_tracking | 0.2 | commit 6bb332a, typ |
 | ref_loss | ref_loss_quiet, ref_loss_running | 1.6 | as recorded at commit 5254ac6 |
-| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 12.1 to 14.5 | commit a1f2038 |
+| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 12.6 to 13.9 of ngspice and about 1.5 of Python | CI run of commit 001da11 |
 | logic | logic_bench, logic_scenarios, reset_unknowns | 5.4 (once) | as recorded at commit 5254ac6 |
-| loop | lock, cycle, two-point, agreement, cycle_start, power | 73 to 94 | commit 0a3f6ae, three corners side by side |
+| loop | lock, cycle, two-point, agreement, cycle_start, power | 74 to 93 | CI run of commit 001da11 |
 
-The loop bench spends about 4.5 minutes on block runs and 6 on its offset runs, then runs its settling run (21 to 24 minutes), its three step runs (9 to 11 minutes each) and its cycle run with its prefix (14 to 28 minutes) side by side. The planted faults run the osc, model and logic benches again at their corners. The pending row ci-cpu-time holds the CI run's total against the 200 CPU-minute aim.
+The loop bench spends about 4.5 minutes on block runs and 6 on its offset runs, then runs its settling run (21 to 24 minutes), its three step runs (9 to 11 minutes each) and its cycle run with its prefix (14 to 28 minutes) side by side. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit 001da11 (`bash .ci/run` in a clean clone, HOME empty) took 74.7 minutes on 8 cores and 397 CPU-minutes: 4 minutes of unit tests, 51.7 minutes of the sign-off's rows and 19.0 minutes of its planted faults. That is over the 60-minute bound and the 200 CPU-minute aim, and the pending row ci-cpu-time holds it.
 
 ## 3. Set-up and commands
 
