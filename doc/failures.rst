@@ -746,6 +746,9 @@ Each entry names the failure, its cause and its fix, in the order met.
    10.52 against 7.67 %. The two-point residual reads 8.52 against 3.57 %:
    the two-point excursion is 0.135 against 0.056 mV on a low-pass
    excursion of 1.58 mV, so its tenth of the limit asks for about 30 µV of
-   vtune. Next step: offset runs at a finer cap with a third, quartered
-   run to show where they settle, and step runs at a 50 ps cap, paid for
-   by shorter offset runs.
+   vtune. The three offset runs of typ, run again by hand at a 12.5 ps cap
+   from the halved run's decks and read as the loop bench reads them, put
+   the zero at +4.3 ps (+6.6 ps at 25 ps, -10.2 ps at 50 ps), so the offset
+   runs settle at a 25 ps cap, for about 140 against 100 CPU-seconds a run.
+   Next step: offset runs at a 25 ps cap and step runs at a 50 ps cap, each
+   with its halved run in the record.
