@@ -212,9 +212,9 @@ meets that edge.
 The oscillator is fitted with vtune driven, at the cycle run's own 5 ps
 step. A build-up run starts the oscillator from rest with vtune behind the
 filter's R3 and C3, as in the cycle run, and reads the mean frequency over
-the cycle run's window. The varactors lift vtune by 30 to 60 mV as the
+the cycle run's window. The varactors lift vtune by 30 to 65 mV as the
 oscillation grows, and their AC-coupled gates settle over some 40 ns, so
-that frequency lies about 1.4 MHz above the driven fit at typ. The fit's
+that frequency lies 1.3 MHz above the driven fit at typ (section 3). The fit's
 level at the lock voltage is taken from the build-up run, and the fitted
 model loads vtune with the benched varactor capacitance.
 
