@@ -145,6 +145,8 @@ wrdata build_up.txt v(tank_p)-v(tank_n) v(vtune) v(vcp)
 """
     folder, cpu, _ = run_deck(setup, name, text)
     t, v = measure.read_wrdata(os.path.join(folder, "build_up.txt"))
+    if t[-1] < window[1]:
+        raise BenchError(f"{name} ends at {t[-1] * 1e9:.1f} ns, before its window closes")
     inside = (t >= window[0]) & (t <= window[1])
     frequency = measure.frequency(t[inside], v[inside, 0])
     vtune = measure.charge(t[inside], v[inside, 1]) / (t[inside][-1] - t[inside][0])

@@ -365,14 +365,17 @@ the benched Kmod of each channel.
      - at most -45
 
 The jitter is the same in both modes because the DAC sits at code zero in
-low-pass mode and its noise still reaches vmod. Kvco at the lock voltage
-spans 79 to 101 MHz/V at typ, 85 to 105 at slow and 64 to 102 at fast, and
-the loop-gain factor against the design point stays within 0.87 to 1.12.
-The training correlation at a 2.5 µs half-period is 1.09 to 1.20 at the
-smallest and largest training gain at every corner, and its sign first
-turns between 4.5 and 6 µs (RV-7). The DAC step lands 1.5, 2.7 and
--0.4 ns from the modulus edge at typ, slow and fast, which biases the trim
-by at most 0.5% (RV-9). The flatness miss at slow is failure note 4.30.
+low-pass mode and its noise still reaches vmod. The model bench of the CI
+run of commit 001da11 also printed the following figures. Kvco at the lock
+voltage spans 79 to 101 MHz/V at typ, 86 to 105 at slow and 64 to 102 at
+fast. The loop-gain factor against the design point, with the register
+table's code 4 at every band, stays within 0.80 to 1.22. The training
+correlation at a 2.5 µs half-period is 1.08 to 1.20 at the smallest and
+largest training gain at every corner, and its sign first turns between
+4.0 and 4.5 µs at fast and later at typ and slow (RV-7). The DAC step lands
+1.5, 2.7 and -0.4 ns from the modulus edge at typ, slow and fast (loop
+bench of the same run, RV-9). The
+flatness miss at slow is failure note 4.30.
 
 .. image:: plots/model_phase_noise.png
 

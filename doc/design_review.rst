@@ -352,7 +352,8 @@ not built yet says so, and its part stands in the pending list.
        correction ratio, the channel agreement and the two-point residual
        do not yet and stand in the pending list (loop-convergence). The
        ``loop`` bench prints the rms of the settling run's time error about
-       a quadratic trend over its last 64 cycles (0.83 to 1.05 ps).
+       a quadratic trend over its last 64 cycles (0.89 to 1.05 ps at the
+       three corners in the CI run of commit 001da11).
    * - RV-12
      - The jitter passes the MASH noise through the loop as if the pump
        were linear and leaves out what the pump's kinks fold into the band.

@@ -168,3 +168,41 @@ def test_build_up_lift_garbled_trace():
     vtune[5000] = np.nan
     with pytest.raises(ValueError):
         loop.build_up_lift(t, vtune, vcp, {"r3": 42e3, "c3": 0.8e-12})
+
+
+# ------------------------------------------------------------------------------
+# Build-up run reading
+# ------------------------------------------------------------------------------
+
+def fake_build_up(end, frequency=3.5e9, vtune=0.6):
+    """A run_deck stand-in that writes a tank sine and a flat vtune up to end."""
+    def run(setup, name, text):
+        folder = os.path.join(setup["dir"], name)
+        os.makedirs(folder, exist_ok=True)
+        t = np.arange(0.0, end, 2e-12)
+        columns = np.zeros((t.size, 6))
+        columns[:, 0::2] = t[:, None]
+        columns[:, 1] = np.sin(2 * np.pi * frequency * t)
+        columns[:, 3], columns[:, 5] = vtune, vtune
+        np.savetxt(os.path.join(folder, "build_up.txt"), columns)
+        return folder, 1.0, 1.0
+    return run
+
+
+def build_up_setup(tmp_path):
+    return {"dir": str(tmp_path), "vdd": 1.2, "caps": loop.STEP_CAPS["full"], "header": "h", "netlist": "n"}
+
+
+def test_build_up_reads_its_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "deck_head", lambda *arguments, **options: "")
+    monkeypatch.setattr(loop, "run_deck", fake_build_up(30e-9, 3.48e9, 0.61))
+    frequency, vtune, _, _ = loop.build_up_bench(build_up_setup(tmp_path), 0.6, (10e-9, 28e-9))
+    assert frequency == pytest.approx(3.48e9, rel=1e-4)
+    assert vtune == pytest.approx(0.61, abs=1e-6)
+
+
+def test_build_up_cut_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "deck_head", lambda *arguments, **options: "")
+    monkeypatch.setattr(loop, "run_deck", fake_build_up(20e-9))
+    with pytest.raises(loop.BenchError):
+        loop.build_up_bench(build_up_setup(tmp_path), 0.6, (10e-9, 28e-9))
