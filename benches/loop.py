@@ -58,9 +58,13 @@ CYCLE_WINDOW = (14e-9, 88e-9)     # first to tenth divider edge of the cycle run
 # Largest time steps. The half set serves the convergence record. The
 # oscillator fit and the cycle run share one step, because the trapezoidal
 # rule runs the LC tank slow by about (wh)^2/12 and the fit must carry it.
+# The offset runs' zero of net charge moves by 17 ps from a 50 to a 25 ps
+# cap and by 2 ps from 25 to 12.5 ps (failure note 4.43), and the step
+# runs must resolve some 30 uV of vtune between two runs, so both run
+# finer than the settling run.
 STEP_CAPS = {
-    "full": {"settle": 100e-12, "offset": 50e-12, "oscillator": 5e-12, "align": 20e-12},
-    "half": {"settle": 50e-12, "offset": 25e-12, "oscillator": 2.5e-12, "align": 10e-12},
+    "full": {"settle": 100e-12, "step": 50e-12, "offset": 25e-12, "oscillator": 5e-12, "align": 20e-12},
+    "half": {"settle": 50e-12, "step": 25e-12, "offset": 12.5e-12, "oscillator": 2.5e-12, "align": 10e-12},
 }
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 
@@ -538,7 +542,7 @@ def settling_deck(setup, fit, plan, kind):
     text += bias_start(plan) + "\n"
     text += f"""
 .save v(clk_ref) v(clk_div_model) v(vtune)
-.tran 10p {end} 0 {setup['caps']['settle']:.4g}
+.tran 10p {end} 0 {setup['caps']['settle' if kind == 'settle' else 'step']:.4g}
 .control
 run
 wrdata settle.txt v(clk_ref) v(clk_div_model) v(vtune)

@@ -347,10 +347,9 @@ not built yet says so, and its part stands in the pending list.
        edge read on the fitted model's ramp plus its buffer's benched delay.
      - ``make convergence`` runs the loop bench at typ at its chosen and at
        half its step caps; ``doc/results/convergence.txt`` holds every row
-       figure of both. Lock drift, phase agreement, cycle_start, cycle
-       count and power move by less than a tenth of their limits; the
-       correction ratio, the channel agreement and the two-point residual
-       do not yet and stand in the pending list (loop-convergence). The
+       figure of both. With the offset runs at a 25 ps cap and the step
+       runs at 50 ps (failure note 4.43) all eight figures move by less
+       than a tenth of their limits at half the caps. The
        ``loop`` bench prints the rms of the settling run's time error about
        a quadratic trend over its last 64 cycles (0.89 to 1.05 ps at the
        three corners in the CI run of commit 001da11).

@@ -732,7 +732,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    model's starting offset is found again, three times, until its own
    first error against its own final mean equals the run's.
 
-4.43 Loop figures that move at half the time step (open)
+4.43 Loop figures that move at half the time step (closed)
    ``make convergence`` at typ (doc/results/convergence.txt) halves every
    loop deck's step cap, keeping the chosen run's fitted oscillator and
    channel. Lock drift, phase agreement, cycle_start, cycle count and power
@@ -750,5 +750,12 @@ Each entry names the failure, its cause and its fix, in the order met.
    from the halved run's decks and read as the loop bench reads them, put
    the zero at +4.3 ps (+6.6 ps at 25 ps, -10.2 ps at 50 ps), so the offset
    runs settle at a 25 ps cap, for about 140 against 100 CPU-seconds a run.
-   Next step: offset runs at a 25 ps cap and step runs at a 50 ps cap, each
-   with its halved run in the record.
+   Fix: the offset runs at a 25 ps cap and the step runs at a cap of their
+   own of 50 ps, each halved in the record. In the next ``make
+   convergence`` at typ (doc/results/convergence.txt, schematic) all eight
+   figures move by less than a tenth of their limits: the correction ratio
+   reads 0.942 against 0.982, the channel agreement 7.96 against 9.62 %,
+   the two-point residual 2.56 against 2.40 % (two-point excursion 0.041
+   mV on 1.604 mV), the lock drift 9.41 against 8.82 ps. The lock offset
+   reads 6.6 ps less the MASH phase. The chosen run took 80.5 CPU-minutes
+   (offset runs 440 s for three, step runs 577 to 634 s each).
