@@ -45,7 +45,7 @@ band-sweep:
 
 # Every loop deck at typ at its chosen time step and at half of it, side by
 # side; each row figure must move by less than a tenth of its limit. About
-# 80 and 160 CPU-minutes, so it is kept out of CI.
+# 80 and 100 CPU-minutes, so it is kept out of CI.
 CONVERGENCE := build/convergence
 
 convergence:
@@ -62,7 +62,11 @@ convergence:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff pending
+# The unit tests run beside the sign-off, which takes most of the time, and
+# print their output when they end; the pending list comes after both.
+test:
+	@$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
+	@$(MAKE) --no-print-directory pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

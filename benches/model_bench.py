@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import time
 
@@ -29,7 +30,7 @@ from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_dec
 F_REF            = 130e6
 T_REF            = 1 / F_REF
 BOLTZMANN        = 1.380649e-23
-WORKERS          = 2
+WORKERS          = 4              # ngspice runs side by side; the kmod and band decks are short
 BANDS            = 16
 PRESET_BAND      = 8
 PRESET_VTUNE     = 0.6
@@ -230,21 +231,30 @@ def kmod_points(plant, vmod_mid, vdd):
     return channels, "\n".join(lines)
 
 
-def kmod_bench(setup, bands, vmod_mid):
-    """Kmod at the lock point of each Kmod channel, with the loop's divider and carrier loads."""
+def kmod_deck(setup, lines, channel):
+    """The two points of one Kmod channel, in a deck of its own so the channels run side by side."""
     vdd = setup["vdd"]
     modulus = MODULUS - 16
-    channels, lines = kmod_points({"bands": bands, "f_ref": F_REF}, vmod_mid, vdd)
-    parameters = dict(points=2 * len(channels), t_step=KMOD_STEP, t_restart=T_RESTART,
+    parameters = dict(first=2 * channel, points=2, t_step=KMOD_STEP, t_restart=T_RESTART,
                       **{f"modulus{bit}": vdd * ((modulus >> bit) & 1) for bit in range(4)})
-    text = wrapped(setup, "modulation gain at the Kmod channels", "model_kmod.sp", parameters,
+    text = wrapped(setup, f"modulation gain at Kmod channel {channel}", "model_kmod.sp", parameters,
                    lines + f"\n.include {os.path.join(ROOT, 'circuits/divider.spice')}")
-    folder, cpu, _ = run_deck(setup, "kmod", text)
+    folder, cpu, _ = run_deck(setup, f"kmod{channel}", text)
+    return folder, cpu
+
+
+def kmod_figures(folders, channels, vmod_mid, vdd):
+    """Kmod at the lock point of each Kmod channel, and the divider's stage slews.
+
+    folders holds each channel's run folder, in the order of channels.
+    """
+    if len(folders) != len(channels):
+        raise BenchError(f"{len(folders)} Kmod runs for {len(channels)} channels")
     table = {"carrier": [], "f_osc": [], "kmod": [], "band": [], "vtune": [], "f_measured": []}
     for index, (carrier, band, vtune) in enumerate(channels):
         frequencies = []
         for side in range(2):
-            t, v = measure.read_wrdata(os.path.join(folder, f"point{2 * index + side}.txt"))
+            t, v = measure.read_wrdata(os.path.join(folders[index], f"point{2 * index + side}.txt"))
             read = t <= KMOD_STOP
             frequencies.append(fitted_frequency(t[read], v[read, 0] - v[read, 1], KMOD_SETTLE))
         kmod = gain([vmod_mid - KMOD_SPAN, vmod_mid + KMOD_SPAN], frequencies)
@@ -256,7 +266,7 @@ def kmod_bench(setup, bands, vmod_mid):
             table[name].append(value)
 
     # divider stage slews for the edge jitter, input then output of each stage
-    t, v = measure.read_wrdata(os.path.join(folder, "point0.txt"))
+    t, v = measure.read_wrdata(os.path.join(folders[0], "point0.txt"))
     after = t >= T_RESTART + 1e-9
     t, v = t[after], v[after]
     difference = v[:, 2] - v[:, 3]
@@ -264,7 +274,7 @@ def kmod_bench(setup, bands, vmod_mid):
                            edge_slew(t, v[:, 4], difference, 0.0, "both")),
              "buffer": (edge_slew(t, v[:, 6], v[:, 6], vdd / 2, "rise"),
                         edge_slew(t, v[:, 5], v[:, 5], vdd / 2, "rise"))}
-    return table, slews, cpu
+    return table, slews
 
 
 # ------------------------------------------------------------------------------
@@ -832,7 +842,8 @@ def run_all(setup):
             band, seconds = job.result()
             bands.append(band)
             cpu["bands"] += seconds
-        kmod_job = pool.submit(kmod_bench, setup, bands, dac["zero"])
+        channels, kmod_lines = kmod_points({"bands": bands, "f_ref": F_REF}, dac["zero"], setup["vdd"])
+        kmod_jobs = [pool.submit(kmod_deck, setup, kmod_lines, index) for index in range(len(channels))]
         isf, cpu["isf"] = isf_job.result()
         tank_jobs = [pool.submit(tank_noise_bench, setup, isf["bias"], index) for index in range(BIAS_POINTS)]
 
@@ -846,7 +857,10 @@ def run_all(setup):
         jitter, cpu["jitter"] = jitter_job.result()
         (f, idle, idle_cpu), (_, on, on_cpu) = (job.result() for job in noise_jobs)
         cpu["pump_noise"] = idle_cpu + on_cpu
-        kmod, divider_slews, cpu["kmod"] = kmod_job.result()
+        kmod_runs = [job.result() for job in kmod_jobs]
+        cpu["kmod"] = sum(seconds for _, seconds in kmod_runs)
+        kmod, divider_slews = kmod_figures([folder for folder, _ in kmod_runs], channels, dac["zero"],
+                                           setup["vdd"])
         spectra = [job.result() for job in tank_jobs]
         cpu["tank_noise"] = sum(seconds for _, _, seconds in spectra)
     except BaseException:
@@ -964,7 +978,8 @@ def main():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
 
-    started = time.process_time()
+    # the rows' CPU time, with that of the processes in which the trainings run
+    started = time.process_time() + children_cpu()
     rows, missing = model_rows(plant)
     if rows is None:
         print("model bench: model/" + " and model/".join(missing) + " not found, so the model rows "
@@ -973,7 +988,13 @@ def main():
     for name, values in rows.items():
         for label, value in values:
             print_row(name, label, value)
-    print(f"cpu_model_rows_s = {time.process_time() - started:.1f}")
+    print(f"cpu_model_rows_s = {time.process_time() + children_cpu() - started:.1f}")
+
+
+def children_cpu():
+    """CPU seconds of the finished child processes, ngspice runs and model processes alike."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def print_row(name, label, value):

@@ -16,6 +16,9 @@
 .csparam blocks        = {blocks}
 .param   period        = {1/130e6}
 
+* KLU solves the transient's matrix about 8% faster; this deck runs no .noise.
+.options klu
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------

@@ -60,7 +60,7 @@ itest  0 rtest 10u
 * Analysis
 * ------------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 .tran 0.2n 2600n 0 2n
 
 .control

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import collections
+import concurrent.futures
 import math
 import sys
 import time
@@ -128,6 +129,12 @@ def train(plant, seed, start=42, carrier=CALIBRATION, jitter_s=DEVICE_JITTER_S, 
     return loop, cycles
 
 
+def trained(plant, start):
+    """What one training from a start code leaves: out of range, its code, its cycles and period."""
+    loop, cycles = train(plant, TRIM_SEED, start=start)
+    return loop.trim_out_of_range, loop.calibration_trim, cycles, loop.model.period
+
+
 def scaled_code(code, trained_at, carrier):
     """Trim code carried from one carrier to another by the (N_cal/N)^3 rule, halves up."""
     gain = (code + events.TRIM_MIDPOINT) * (trained_at / carrier) ** 3
@@ -178,22 +185,25 @@ def trim_rows(plant):
     sources = {carrier: training_channels(plant, carrier) for carrier in judged}
     worst = {carrier: 0.0 for carrier in judged}
     notes = []
-    for start in TRIM_STARTS:
-        loop, cycles = train(plant, TRIM_SEED, start=start)
-        if loop.trim_out_of_range:
+    # The trainings from the three start codes share nothing, so they run
+    # side by side, each in a process of its own.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(TRIM_STARTS)) as pool:
+        results = list(pool.map(trained, [plant] * len(TRIM_STARTS), TRIM_STARTS))
+    for start, (out_of_range, code, cycles, period) in zip(TRIM_STARTS, results):
+        if out_of_range:
             notes.append((f"start {start}", "trim_out_of_range"))
             worst = {carrier: math.nan for carrier in worst}
             continue
-        offset = loop.calibration_trim - matched
+        offset = code - matched
         figures = []
         for carrier, channels in sources.items():
             found = [carried_mismatch(model, offset, trained_at, carrier) for trained_at in channels]
             code, mismatch = max(found, key=lambda item: math.inf if math.isnan(item[1]) else abs(item[1]))
             figures.append(f"{carrier / 1e6:g} MHz code {code} {100 * mismatch:+.2f} %")
             worst[carrier] = worse(worst[carrier], abs(100 * mismatch))
-        duration = cycles * loop.model.period * 1e6
-        notes.append((f"start {start}", f"trim {loop.calibration_trim} in {duration:.0f} us, "
-                                        f"{100 * model.mismatch(loop.calibration_trim, 2 * CALIBRATION):+.2f} % "
+        duration = cycles * period * 1e6
+        notes.append((f"start {start}", f"trim {code} in {duration:.0f} us, "
+                                        f"{100 * model.mismatch(code, 2 * CALIBRATION):+.2f} % "
                                         f"at {CALIBRATION / 1e6:g} MHz; worst " + ", ".join(figures)))
     notes.append(("matched trim at 1747.5 MHz", f"{matched:.2f}"))
     notes.append(("scheme", "trim scaled by (N_cal/N)^3 within its band and trained again in another band, "

@@ -148,6 +148,47 @@ def test_kmod_deck_points_at_each_lock_point():
             assert float(values[f"vmod{point}"]) == pytest.approx(vmod, abs=1e-9)
 
 
+def write_point(path, frequency, vdd=1.2):
+    """A point file as model_kmod.sp writes it: tank, divider stages and clk_div."""
+    t = np.arange(0.0, bench.KMOD_SLEW_STOP, 2e-12)
+    tank = 0.4 * np.sin(2 * np.pi * frequency * t)
+    stage = 0.2 * np.sin(2 * np.pi * frequency / 4 * t)
+    clock = vdd / 2 * (1 + np.sin(2 * np.pi * 0.5e9 * t))
+    columns = [tank, -tank, stage, -stage, 4 * stage, clock, clock]
+    with open(path, "w") as handle:
+        for row in zip(t, *columns):
+            handle.write(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) + "\n")
+
+
+def test_kmod_figures_read_each_channel_from_its_own_run(tmp_path):
+    channels = [(1710e6, 3, 0.5), (1785e6, 12, 0.7)]
+    frequencies = [(3.40e9, 3.41e9), (3.56e9, 3.58e9)]
+    folders = []
+    for index, pair in enumerate(frequencies):
+        folder = tmp_path / f"kmod{index}"
+        folder.mkdir()
+        for side, frequency in enumerate(pair):
+            write_point(folder / f"point{2 * index + side}.txt", frequency)
+        folders.append(str(folder))
+    table, slews = bench.kmod_figures(folders, channels, 0.55, 1.2)
+    span = 2 * bench.KMOD_SPAN
+    assert table["kmod"] == pytest.approx([10e6 / span, 20e6 / span], rel=0.02)
+    assert table["band"] == [3, 12] and table["vtune"] == [0.5, 0.7]
+    assert set(slews) == {"converter", "buffer"}
+    # the folders must match the channels, in their order
+    with pytest.raises(OSError):
+        bench.kmod_figures(folders[::-1], channels, 0.55, 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.kmod_figures(folders[:1], channels, 0.55, 1.2)
+    # a falling gain is no modulation varactor
+    write_point(os.path.join(folders[1], "point3.txt"), 3.55e9)
+    with pytest.raises(bench.BenchError):
+        bench.kmod_figures(folders, channels, 0.55, 1.2)
+    os.remove(os.path.join(folders[1], "point3.txt"))
+    with pytest.raises(OSError):
+        bench.kmod_figures(folders, channels, 0.55, 1.2)
+
+
 # ------------------------------------------------------------------------------
 # Trim across the band
 # ------------------------------------------------------------------------------

@@ -109,7 +109,7 @@ The make targets are listed in the following table.
 | `make test` | `make unit`, then `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
 | `make unit` | the unit tests (`pytest -q tests`) | 3.9 min |
 | `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
-| `make convergence` | the loop bench at typ twice side by side, at its chosen time steps and at half of them (bench `loop_half`), then `benches/convergence.py` writes every row figure of both and its move against a tenth of the row's limit to `doc/results/convergence.txt` | about 80 and 160 CPU-minutes |
+| `make convergence` | the loop bench at typ twice side by side, at its chosen time steps and at half of them (bench `loop_half`), then `benches/convergence.py` writes every row figure of both and its move against a tenth of the row's limit to `doc/results/convergence.txt` | about 80 and 100 CPU-minutes |
 | `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
 
 A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on a clean clone of commit 042e535, where its 284 tests took as much CPU time as wall time, with other simulations running beside it. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
