@@ -67,6 +67,9 @@ STEP_CAPS = {
     "half": {"settle": 50e-12, "step": 25e-12, "offset": 12.5e-12, "oscillator": 2.5e-12, "align": 10e-12},
 }
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
+# The settling run and the cycle run are the bench's serial paths; each step
+# run takes about half their CPU time, so on a busy machine the step runs yield.
+SIDE_NICE = 5
 
 # ------------------------------------------------------------------------------
 # Block benches at the corner
@@ -593,7 +596,9 @@ xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
     bias = np.interp((phase / 360.0) % 1.0, sine_phase[order], squarer_bias[order], period=1.0) + nudge
     text += (f".ic v(vtune)={lock - plan['lift']:.5f} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 "
              f"v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
-    text += bias_start(plan) + "\n"
+    if not prefix:
+        # the prefix holds the pump and runs before the offset runs give its biases
+        text += bias_start(plan) + "\n"
     step = setup["caps"]["oscillator"]
     text += f"""
 .tran {step:.4g} {end} 0 {step:.4g}
@@ -857,13 +862,13 @@ def build_up_lift(t, vtune, vcp, filter_values, span=2e-9):
 # Main
 # ------------------------------------------------------------------------------
 
-def cycle_runs(setup, plan, parameters):
-    """A short prefix finds the first divider edge after restart, then the run.
+def cycle_prefix(setup, plan, parameters):
+    """A short prefix finds the first divider edge after restart.
 
-    The pump is held in the prefix, and the datapath starts from the same
-    preroll in both, so the divider edges of the run repeat it. The
-    reference is placed CYCLE_OFFSET beyond the lock offset from the mean
-    edge that the first edge's MASH phase gives.
+    The pump is held in the prefix, so it needs neither the lock offset nor
+    the pump's biases, and it runs beside the offset runs. The datapath
+    starts from the same preroll in the prefix and the run, so the divider
+    edges of the run repeat it.
     """
     vdd = setup["vdd"]
     plan = dict(plan, restart_at=6e-9, ref_delay=0.0, enable_at=1.0,
@@ -879,13 +884,22 @@ def cycle_runs(setup, plan, parameters):
     first_div = div_edges[div_edges > plan["restart_at"]]
     if first_div.size == 0:
         raise BenchError("no divider edge after restart in the cycle prefix")
-    mean_edge = first_div[0] - plan["mash_start"] / (plan["n_mean"] * F_REF)
     plan["first_div"] = first_div[0]
-    plan["ref_delay"] = (mean_edge - plan["lock_offset"] - CYCLE_OFFSET - plan["squarer_delay"]) % T_REF
     plan["enable_at"] = first_div[0] - 2e-9
     plan["cycle_end"] = first_div[0] + 9.5 * T_REF + 1e-9
+    return plan, prefix_cpu
+
+
+def cycle_after_prefix(setup, plan):
+    """The cycle run, with the reference placed CYCLE_OFFSET beyond the lock offset.
+
+    The offset is counted from the mean edge that the prefix's first
+    divider edge and its MASH phase give.
+    """
+    mean_edge = plan["first_div"] - plan["mash_start"] / (plan["n_mean"] * F_REF)
+    plan = dict(plan, ref_delay=(mean_edge - plan["lock_offset"] - CYCLE_OFFSET - plan["squarer_delay"]) % T_REF)
     folder, cycle_cpu = run_cycle(setup, plan)
-    return folder, prefix_cpu, cycle_cpu, plan
+    return folder, cycle_cpu, plan
 
 
 def run_cycle(setup, plan):
@@ -986,8 +1000,19 @@ def main():
     n_mean = n_a[0] + n_a[1] / STEPS
     mash_times = (start + np.concatenate(([0.0], np.cumsum(moduli[:-1] - n_mean)))) / frequency
 
-    lock_offset, charge_slope, charge_points, biases, cpu["offset"] = offset_bench(setup, ref_delay, v_preset,
-                                                                                   mash_times)
+    # matched trim and DAC delay
+    trim, target = matched_trim(lsb, fit["kmod"])
+    dac_delay = dac_delay_for(pole_delay)
+
+    # The offset runs and the cycle run's prefix, side by side. The prefix
+    # holds the pump, so it needs nothing that the offset runs give.
+    cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
+    prefix_plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6, "vlock": cycle_lock, "lift": cycle_lift,
+                   "squarer_bias": squarer_bias}
+    early = run_parallel({"offset": (offset_bench, (setup, ref_delay, v_preset, mash_times)),
+                          "prefix": (cycle_prefix, (setup, prefix_plan, cycle))})
+    lock_offset, charge_slope, charge_points, biases, cpu["offset"] = early["offset"]
+    cycle_plan, cpu["cycle_prefix"] = early["prefix"]
     print(f"# PFD time error in lock {lock_offset * 1e12:.1f} ps less the MASH phase, "
           f"pump gain {charge_slope * 1e6:.1f} uA")
     print("# offset runs, time error less the MASH phase (ps) and net charge a cycle (fC): "
@@ -998,9 +1023,6 @@ def main():
     print(f"kmod_mhz_per_v = {fit['kmod'] / 1e6:.3f}")
     print(f"fit_error_mhz = {fit['fit_error_hz'] / 1e6:.3f}")
 
-    # matched trim and DAC delay
-    trim, target = matched_trim(lsb, fit["kmod"])
-    dac_delay = dac_delay_for(pole_delay)
     print(f"# channel N = {n_a[0]} + {n_a[1]}/2^20, vmod at code zero {vmod_zero:.4f} V")
     print(f"# matched trim {trim} for {target * 1e3:.4f} mV a code (stands in for the LMS)")
     print(f"# DAC pole delay {pole_delay * 1e9:.2f} ns, dac_delay {dac_delay}: the varactor step lies "
@@ -1046,14 +1068,15 @@ def main():
         folder = os.path.join(setup["dir"], "settle_" + kind)
         os.makedirs(folder, exist_ok=True)
         compile_logic(folder, values)
-        jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind)))
+        jobs[kind] = (run_deck, (setup, "settle_" + kind, settling_deck(setup, fit, plan, kind),
+                                 0 if kind == "settle" else SIDE_NICE))
 
-    cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
-    jobs["cycle"] = (cycle_runs, (setup, dict(plan, vlock=cycle_lock, lift=cycle_lift), cycle))
+    jobs["cycle"] = (cycle_after_prefix, (setup, dict(cycle_plan, lock_offset=lock_offset, biases=biases,
+                                                      squarer_delay=ref_delay)))
     results = run_parallel(jobs)
     for name in parameters:
         cpu["settle_" + name] = results[name][1]
-    folder, cpu["cycle_prefix"], cpu["cycle"], plan = results["cycle"]
+    folder, cpu["cycle"], plan = results["cycle"]
 
     # lock
     n_value = {name: values[f"N_{name}_INT"] + values[f"N_{name}_FRAC"] / STEPS

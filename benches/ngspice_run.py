@@ -55,8 +55,12 @@ def kit_cells(netlist, names):
     return "\n".join(picked)
 
 
-def run_deck(setup, name, text):
-    """One ngspice run in its own folder; the folder, CPU seconds and wall seconds."""
+def run_deck(setup, name, text, nice=0):
+    """One ngspice run in its own folder; the folder, CPU seconds and wall seconds.
+
+    A run off a bench's serial path may take a nice value, so that on a
+    busy machine the runs that the bench waits for keep their cores.
+    """
     folder = os.path.join(setup["dir"], name)
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
@@ -65,8 +69,8 @@ def run_deck(setup, name, text):
         handle.write(text)
     start = time.time()
     with open(os.path.join(folder, name + ".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=(lambda: os.nice(nice)) if nice else None)
         _, status, usage = os.wait4(process.pid, 0)
     log_text = open(os.path.join(folder, name + ".log")).read()
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", log_text, re.M | re.I):

@@ -418,7 +418,13 @@ not built yet says so, and its part stands in the pending list.
        from preset, three step runs from lock side by side, static DAC
        codes where the code never moves, the divider bench at its 4.0 GHz
        bounding clock. The model bench stays whole, because the locked
-       rows name its jitter and stretch figures under that bench.
+       rows name its jitter and stretch figures under that bench; it runs
+       four decks side by side, one Kmod deck a channel, and its three
+       trainings in processes of their own, so the halved-mirror fault's
+       reruns take less wall time. The cycle run's prefix runs beside the
+       offset runs, the step runs yield their cores to the settling and
+       cycle runs on a busy machine, and the unit tests run beside the
+       sign-off.
      - The README's table of benches gives each bench's CPU-minutes from
        the CI run; the pending row ci-cpu-time carries the total.
    * - RV-20
