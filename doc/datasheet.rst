@@ -73,11 +73,10 @@ figures come from the CI run of commit 61f3ea0 (``signoff run
 signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
 blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from ``signoff sim signoff/erdm.toml loop`` runs at
-each corner at commit 0a3f6ae, made side by side on this machine, with
-every loop transient at trtol 1 (section 3.1), and the CI run of commit
-001da11 (``bash .ci/run`` in a clean clone, HOME empty) gave the same
-figures. All are
+The loop figures come from the CI run of commit 9c55af5 (``bash .ci/run``
+in a clean clone, HOME empty), with every loop transient at trtol 1, the
+offset runs at a 25 ps step cap and the step runs at 50 ps (section 3.1),
+and ``make convergence`` shows each of them converged at typ. All are
 schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
@@ -114,9 +113,9 @@ schematic figures. A row marked open stands in the pending list.
      - 34.2 (not judged)
      - at most 80
    * - lock drift, settling run (ps)
-     - 9.3
-     - 4.5
-     - 6.1
+     - 9.4
+     - 3.9
+     - 5.9
      - at most 20
    * - cycle run count errors
      - 0
@@ -124,29 +123,29 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 0.860
-     - 0.760
-     - 1.124
+     - 0.942
+     - 0.772
+     - 1.224
      - 0.5 to 2
    * - two-point residual (%)
-     - 8.5
-     - 7.9
-     - 4.7
+     - 2.6
+     - 5.3
+     - 1.5
      - at most 20
    * - model against the phase step (%)
-     - 1.9
-     - 3.5
-     - 2.5
+     - 1.6
+     - 3.2
+     - 2.7
      - at most 20
    * - model against the channel step (%)
-     - 10.5
-     - 9.3
-     - 13.1
+     - 8.0
+     - 8.9
+     - 13.4
      - at most 20
    * - cycle_start, own row (ps)
-     - 12.9
-     - 9.4
-     - 35.1
+     - 13.9
+     - 9.3
+     - 36.3
      - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.2000
@@ -164,23 +163,29 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
 
-The loop bench also printed Kvco at the preset band (99.98, 99.90 and
-99.18 MHz/V at typ, slow and fast), the trim that matches the DAC to the
-varactor (52, 61 and 36), the dac_delay chosen from the DAC's step delay
-(2, 0 and 3), and the PFD time error less the MASH phase at which its
-offset runs put the zero of net charge (-10.2, +2.4 and -6.3 ps). The
-build-up run put the oscillator 1.29, -0.90 and 3.55 MHz from the driven
-fit at the lock voltage, with a lift of vtune of 52, 31 and 63 mV. The
-settling run's first time error lies 524, 501 and 513 ps from the model's
-lock point. Less the MASH phase and a quadratic trend, its time error has
-1.05, 0.89 and 0.95 ps rms over its last 64 cycles. The cycle run's ten
-time errors less the MASH phase walk by -0.98, +1.41 and -3.68 ps a cycle.
+The loop bench of the same CI run also printed Kvco at the preset band
+(99.98, 99.90 and 99.18 MHz/V at typ, slow and fast), the trim that
+matches the DAC to the varactor (52, 61 and 36), the dac_delay chosen from
+the DAC's step delay (2, 0 and 3), and the PFD time error less the MASH
+phase at which its offset runs put the zero of net charge (+6.6, +5.4 and
++9.1 ps). The build-up run put the oscillator 1.29, -0.90 and 3.55 MHz from
+the driven fit at the lock voltage, with a lift of vtune of 52, 31 and 63
+mV. The settling run's first time error lies 508, 499 and 497 ps from the
+model's lock point. Less the MASH phase and a quadratic trend, its time
+error has 0.89, 0.99 and 0.86 ps rms over its last 64 cycles. The cycle
+run's ten time errors less the MASH phase walk by -1.08, +1.39 and -3.81 ps
+a cycle, where the model's own correction walks by -1.22, -0.91 and -1.54
+ps (pending, rv-14-cycle-walk).
 
 3.1 How the loop is run
 -----------------------
 
 Every loop transient runs at trtol 1, ngspice's default once XSPICE is
-loaded, with KLU. The settling runs put squarer, PFD, pump, bias, filter
+loaded, with KLU. The largest time step is 100 ps in the settling run,
+50 ps in the step runs, 25 ps in the offset runs and 5 ps in the
+oscillator fit, build-up and cycle runs; ``make convergence`` halves every
+one of them at typ (``doc/results/convergence.txt``, failure note 4.43).
+The settling runs put squarer, PFD, pump, bias, filter
 and DAC on transistors around a fitted oscillator and divider. The divider
 counts oscillator cycles and places each clk_div edge where that count
 reaches the running sum of moduli, which the co-simulated wrapper keeps, so
@@ -218,7 +223,9 @@ that frequency lies 1.3 MHz above the driven fit at typ (section 3). The fit's
 level at the lock voltage is taken from the build-up run, and the fitted
 model loads vtune with the benched varactor capacitance.
 
-The cycle run has every block on transistors for ten reference cycles. The
+The cycle run has every block on transistors for ten reference cycles. A
+prefix with the pump held, run beside the offset runs, finds the first
+divider edge after restart, and the run repeats it. The
 reference is placed 200 ps beyond the lock offset from the mean edge that
 the preroll's MASH phase gives, vtune starts below the lock voltage by the
 build-up run's lift, and the squarer's input starts at its steady-state
@@ -271,8 +278,8 @@ The ``model`` bench (``benches/model_bench.py``) measures the blocks at the
 corner on transistors and writes them to ``plant.json``: every band at
 vtune 0.3, 0.4, 0.6, 0.8 and 0.9 V with the divider, divide-by-2 and buffer
 loads, Kmod at the lock band and vtune of 1710, 1747.5 and 1785 MHz and
-of the middle channel of the band next to each end (one deck, read from a
-line through the zero crossings), the tank's impulse sensitivity from 12
+of the middle channel of the band next to each end (one deck a channel,
+read from a line through the zero crossings), the tank's impulse sensitivity from 12
 charge kicks and its device noise from ``.noise`` at eight points of the
 cycle, the pump's net charge against time error at seven points over
 ±1.5 ns for every code of the logic's icp register table (code 4 at every
@@ -626,33 +633,34 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - squarer with the reference stopped and seeded noise
      - 91 to 97 s (design runs)
    * - model
-     - 16 bands at 5 vtune points, Kmod at five channels in one deck, 12
-       charge kicks and tank noise, pump charge at 7 points for icp codes
-       4 and 0 and noise, filter, DAC, edge jitter, then the model's rows
-       (about 1.5 to 1.7 min of Python)
-     - 12.1, 12.6 and 14.5 min at typ, slow and fast (``signoff sim`` runs
-       of commit a1f2038)
+     - 16 bands at 5 vtune points, Kmod at five channels in one deck a
+       channel, 12 charge kicks and tank noise, pump charge at 7 points for
+       icp codes 4 and 0 and noise, filter, DAC, edge jitter, four decks
+       side by side, then the model's rows with the three trainings in
+       processes of their own (about 1.5 min of CPU)
+     - 11.3, 11.1 and 11.9 min at typ, slow and fast, rows included (CI
+       run of commit 9c55af5)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
      - 5.4 to 6.2 min (run of commit 3cf0f01, CI run of commit 9f0ca5b)
    * - loop
-     - oscillator fit and build-up run, DAC gain and step, alignment,
-       offset and filter benches, then the settling run, three step runs
-       and the cycle run side by side, then the model's phase and channel
-       steps
-     - block benches 4.3 to 4.7 min, offset runs 5.7 to 6.4 min, settling
-       run 21.3 to 23.8 min, each step run 8.8 to 10.9 min, cycle run 2.1
-       to 4.4 min of prefix and 12.0 to 23.6 min, 73 to 94 min a corner
-       (``signoff sim`` runs at typ, slow and fast of commit 0a3f6ae, side
-       by side)
+     - oscillator fit and build-up run, DAC gain and step, alignment and
+       filter benches, then the offset runs beside the cycle run's prefix,
+       then the settling run, three step runs and the cycle run side by
+       side, then the model's phase and channel steps
+     - block benches 3.5 to 3.8 min, offset runs 7.6 to 7.8 min for the
+       three, prefix 1.9 to 3.9 min, settling run 18.3 to 19.7 min, each
+       step run 8.6 to 10.5 min, cycle run 11.3 to 20.2 min, 69 to 85 min a
+       corner (CI run of commit 9c55af5)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
-of commit 001da11 took 74.7 minutes on 8 cores and 397 CPU-minutes, of
-which the three planted faults took 19.0 minutes of wall time and the unit
-tests 4. That is over the 30-minute aim, the 60-minute bound and the
-200 CPU-minute aim, and stands in the pending list.
+of commit 9c55af5 took 48.1 minutes on 8 cores and 352 CPU-minutes: 39.7
+minutes of the sign-off's rows, 8.4 minutes of its three planted faults,
+and the unit tests (8.8 minutes) beside the rows. That is within the
+60-minute bound but over the 30-minute aim and the 200 CPU-minute aim,
+which stand in the pending list.
 
 7. Open items
 =============
