@@ -67,6 +67,7 @@ STEP_CAPS = {
     "half": {"settle": 50e-12, "step": 25e-12, "offset": 12.5e-12, "oscillator": 2.5e-12, "align": 10e-12},
 }
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
+LOOP_CELLS = ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"]   # kit cells of the loop decks, beside sg13g2_buf_1
 # The settling run and the cycle run are the bench's serial paths; each step
 # run takes about half their CPU time, so on a busy machine the step runs yield.
 SIDE_NICE = 5
@@ -283,10 +284,10 @@ def offset_bench(setup, ref_delay, vlock, mash_times):
         for edge in delay + np.arange(OFFSET_CYCLES) * T_REF + mash_times:
             points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 50e-12, 0.0)]
         pwl = " ".join(f"{time:.6e} {value:g}" for time, value in [(0.0, 0.0)] + points)
-        reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF})\nrref ref_src ref_in 50\n"
-        text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", ["sg13g2_inv_1"])
-        text += front_end(vdd, TRIM_NOMINAL, 4, reference, dac=False)
-        text += f"""vpreset preset_src 0 0
+        text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", LOOP_CELLS)
+        text += parameter_lines(front_parameters(TRIM_NOMINAL, 4, 0.0, with_dac=0))
+        text += f""".include {os.path.join(ROOT, 'benches', 'loop_front.sp')}
+vpreset preset_src 0 0
 xpreset preset preset_src vdd 0 sg13g2_buf_1
 venable enable_src 0 {vdd}
 xenable enable enable_src vdd 0 sg13g2_buf_1
@@ -414,88 +415,36 @@ def mash_start(folder, parameters, edges=0):
     return phase[-1] - phase[:-1].mean(), following
 
 
-def logic_block(vdd, modulus_high, model, code_live=True):
-    """d_cosim with its bridges; modulus bits at modulus_high volts.
-
-    The input bridge has one threshold. With a band between two thresholds a
-    rising clock passes through the unknown state, and Icarus sees two
-    rising edges, 0 to x and x to 1, so the MASH would step twice a cycle.
-    d_cosim's output delay defaults to 1 ns, which would hold the old modulus
-    for the first nanosecond of each cycle, so it is set to 20 ps. With model
-    set, the boundary bits and the ideal high-pass bit drive the fitted
-    oscillator and divider; every boundary bit ramps alike, so their
-    weighted sum moves monotonically. Without code_live the DAC code
-    outputs drive nothing, because the deck holds the code at static levels.
-    """
-    # the Icarus shim maps each bracket onto a vector, most significant bit first
-    code_nodes = " ".join(f"d_c{bit}" for bit in reversed(range(9)))
-    count_nodes = " ".join(f"d_b{bit}" for bit in reversed(range(BOUNDARY_BITS)))
-    text = f"""
-.model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
-.model modulus_out dac_bridge(out_low=0 out_high={modulus_high} out_undef={modulus_high / 2} t_rise=50p t_fall=50p)
-.model code_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
-.model count_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)
-.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=20p
-alogic_in [clk_div update rst_n step] [d_clk d_update d_rst_n d_step] to_logic
-acosim [d_clk d_update d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 {code_nodes} {count_nodes} d_highpass] logic
-amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
-"""
-    if code_live:
-        text += (f'acode [{code_nodes}] [{" ".join(f"c{bit}_src" for bit in reversed(range(9)))}] code_out\n'
-                 + "".join(f"xcb{bit} c{bit} c{bit}_src vdd 0 sg13g2_buf_1\n" for bit in range(9)))
-    if model:
-        text += (f"acount [{count_nodes} d_highpass] ["
-                 + " ".join(f"b{bit}" for bit in reversed(range(BOUNDARY_BITS))) + " highpass] count_out\n"
-                 "bboundary boundary 0 v = " + " + ".join(f"{2 ** bit}*v(b{bit})" for bit in range(BOUNDARY_BITS))
-                 + "\n")
-    else:
-        text += "vupdate update 0 0\n"
-    return text
+def bits(name, value, count):
+    """The .param values name_b0 to name_b(count-1) of an integer setting."""
+    if not 0 <= value < 1 << count:
+        raise BenchError(f"{name} {value} does not fit in {count} bits")
+    return {f"{name}_b{bit}": (value >> bit) & 1 for bit in range(count)}
 
 
-# ------------------------------------------------------------------------------
-# Closed-loop decks
-# ------------------------------------------------------------------------------
-
-def front_end(vdd, trim, icp_code, reference, code=0, dac=True):
-    """Squarer, PFD, pump, bias, filter and DAC, on transistors.
-
-    The PFD window's outputs feed only the logic, which is not in these
-    runs, so only its input gates are kept, as the load on up, dn, enable
-    and both clocks. A DAC code that never moves comes from the static
-    levels; code None leaves the nodes c0 to c8 to the co-simulated path.
-    The offset runs leave out the DAC, which loads only vmod.
-    """
-    text = reference
-    text += "xsq ref_in clk_ref vdd 0 ref_squarer\n"
-    text += "xpfd clk_ref clk_div enable up dn vdd 0 pfd\n"
-    text += ".include " + os.path.join(ROOT, "benches/models/pfd_window_load.spice") + "\n"
-    text += "xwindow clk_ref clk_div up dn enable vdd 0 pfd_window_load\n"
-    text += "xbias nbias vdd 0 cp_bias\n"
-    text += "* pump current into the filter, positive when it sources\n"
-    text += "vprobe vcp_pump vcp 0\n"
-    icp = " ".join(level((icp_code >> bit) & 1) for bit in range(3))
-    text += f"xcp up dn enable {icp} nbias vcp_pump vdd 0 charge_pump\n"
-    text += "xlf vcp vtune preset vdd 0 loop_filter\n"
-    text += static_levels(vdd)
-    if not dac:
-        return text
-    trims = " ".join(level((trim >> bit) & 1) for bit in range(7))
-    if code is None:
-        bits = " ".join(f"c{bit}" for bit in range(9))
-    else:
-        bits = " ".join(level(((code & 0x1FF) >> bit) & 1) for bit in range(9))
-    text += f"xdac {bits} {trims} one vmod vdd 0 dac\n"
-    return text
+def front_parameters(trim, icp_code, ref_phase, with_dac=1):
+    """The .param values of loop_front.sp."""
+    return dict(f_ref=F_REF, ref_phase=ref_phase, **bits("icp", icp_code, 3), with_dac=with_dac,
+                **bits("trim", trim, 7))
 
 
-def held_inputs(vdd, release):
-    """Preset and pump hold from the bench, released together."""
-    return (f"vpreset preset_src 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)\n"
-            "xpreset preset preset_src vdd 0 sg13g2_buf_1\n"
-            f"venable enable_src 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})\n"
-            "xenable enable enable_src vdd 0 sg13g2_buf_1\n"
-            f"vrst rst_n 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})\n")
+def parameter_lines(parameters):
+    """One .param line a value: integers as they are, every other number in full."""
+    lines = []
+    for name, value in parameters.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise BenchError(f".param {name} is not a number: {value!r}")
+        text = str(int(value)) if isinstance(value, (int, np.integer)) else repr(float(value))
+        if not np.isfinite(float(value)):
+            raise BenchError(f".param {name} is {text}")
+        lines.append(f".param {name}={text}\n")
+    return "".join(lines)
+
+
+def filled(setup, title, deck, parameters):
+    """A plain deck of benches/ filled through .param lines."""
+    return (deck_head(setup, title, LOOP_CELLS) + parameter_lines(parameters)
+            + f".include {os.path.join(ROOT, 'benches', deck)}\n.end\n")
 
 
 SETTLING_RUNS = {
@@ -507,108 +456,53 @@ SETTLING_RUNS = {
 }
 
 
-def bias_start(plan):
-    """The pump's cascode biases at their level under switching, from the offset runs.
-
-    They sit on large capacitors and otherwise take a few hundred
-    nanoseconds of switching to settle, which moves the lock point.
-    """
-    return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in plan["biases"].items())
-
-
 def settling_deck(setup, fit, plan, kind):
-    """Fitted oscillator and divider, every other block on transistors.
+    """Fitted oscillator and divider, every other block on transistors (loop_settle.sp).
 
     The settling run starts with the reference PHASE_STEP late and steps
     the channel at switch_at; the step runs step the word at T_STEP from
-    lock. The DAC code moves in the two-point run only.
+    lock. The DAC code moves in the two-point run only. The pump's cascode
+    biases start at their level under switching, from the offset runs.
     """
-    vdd = setup["vdd"]
     dac_live, ideal = SETTLING_RUNS[kind]
-    end = plan["ends"][kind]
-    step_at = plan["switch_at"] if kind == "settle" else T_STEP
-
     delay = PHASE_STEP if kind == "settle" else 0.0
-    reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {-360.0 * delay / T_REF})\nrref ref_src ref_in 50\n"
-    highpass = WORD_STEP * F_REF / STEPS if ideal else 0.0
-
-    text = deck_head(setup, f"settling run, {kind}", ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"])
-    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, code=None if dac_live else 0)
-    text += held_inputs(vdd, T_RELEASE)
-    text += f"vstep step 0 pwl(0 0 {step_at} 0 {step_at + 100e-12} {vdd})\n"
-    text += ".include " + os.path.join(ROOT, "benches/models/vco_divider_model.spice") + "\n"
-    text += (f"xosc vtune vmod boundary highpass clk_div_model update vdd 0 vco_divider_model\n"
-             f"+ f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']} kmod={fit['kmod']} "
-             f"fhp={highpass} phase0={plan['phase0']} cvar={plan['varactor']:.4g}\n")
-    text += "xdivbuf clk_div clk_div_model vdd 0 sg13g2_buf_1\n"
-    text += logic_block(vdd, 1.0, model=True, code_live=dac_live)
-    text += bias_start(plan) + "\n"
-    text += f"""
-.save v(clk_ref) v(clk_div_model) v(vtune)
-.tran 10p {end} 0 {setup['caps']['settle' if kind == 'settle' else 'step']:.4g}
-.control
-run
-wrdata settle.txt v(clk_ref) v(clk_div_model) v(vtune)
-.endc
-.end
-"""
-    return text
+    parameters = front_parameters(plan["trim"], plan["icp_code"], -360.0 * delay / T_REF)
+    parameters.update(modulus_high=1.0, divider_model=1, code_live=int(dac_live), **bits("code", 0, 9),
+                      t_release=T_RELEASE, t_reset=T_RESET,
+                      step_at=plan["switch_at"] if kind == "settle" else T_STEP,
+                      f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], k3=fit["k3"], kmod=fit["kmod"],
+                      fhp=WORD_STEP * F_REF / STEPS if ideal else 0.0, phase0=plan["phase0"],
+                      cvar=plan["varactor"], vcas=plan["biases"]["xcp.vcas"], pcas=plan["biases"]["xcp.pcas"],
+                      t_end=plan["ends"][kind],
+                      t_cap=setup["caps"]["settle" if kind == "settle" else "step"])
+    return filled(setup, f"settling run, {kind}", "loop_settle.sp", parameters)
 
 
 def cycle_deck(setup, plan, prefix, nudge=0.0):
-    """Every block on transistors, ten reference cycles from lock.
+    """Every block on transistors, ten reference cycles from lock (loop_cycle.sp).
 
-    The word is constant, so the DAC code is held at its static levels
-    from the start and vmod needs no settling. vtune starts below the
-    lock voltage by the build-up shift, which the varactors add as the
-    oscillation grows.
+    The word is constant, so the DAC code is held at its static levels from
+    the start. vtune starts below the lock voltage by the build-up shift,
+    which the varactors add as the oscillation grows. The prefix holds the
+    pump and runs before the offset runs give its biases, so it skips their
+    .ic, though ngspice still reads the values given.
     """
-    vdd = setup["vdd"]
-    end = plan["cycle_prefix_end"] if prefix else plan["cycle_end"]
     phase = -360.0 * plan["ref_delay"] / T_REF
-    reference = f"vref ref_src 0 sin(0.6 0.3 {F_REF} 0 0 {phase})\nrref ref_src ref_in 50\n"
-    text = deck_head(setup, "cycle run, every block on transistors", ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"])
-    text += front_end(vdd, plan["trim"], plan["icp_code"], reference, code=WORD_STEP >> 3)
-    bands = " ".join(level((PRESET_BAND >> bit) & 1) for bit in range(4))
-    text += f"""
-vpreset preset_src 0 0
-xpreset preset preset_src vdd 0 sg13g2_buf_1
-venable enable_src 0 pwl(0 0 {plan['enable_at']} 0 {plan['enable_at'] + 100e-12} {vdd})
-xenable enable enable_src vdd 0 sg13g2_buf_1
-vrestart restart 0 pwl(0 {vdd} {plan['restart_at']} {vdd} {plan['restart_at'] + 50e-12} 0)
-vrst rst_n 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
-vstep step 0 0
-.include {os.path.join(ROOT, 'circuits/divider.spice')}
-xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
-xcoil tank_p tank_n 0 coil
-xdiv tank_p tank_n m0 m1 m2 m3 restart clk_div vdd 0 divider
-xdiv2 tank_p tank_n carrier_p carrier_n vdd 0 div2_cml
-xbuf carrier_p carrier_n lo_p lo_n vdd 0 out_buffer
-xlo_p lo_p 0 cap_cmim w=12.9u l=12.9u
-xlo_n lo_n 0 cap_cmim w=12.9u l=12.9u
-"""
-    text += logic_block(vdd, vdd, model=False, code_live=False)
-    lock = plan["vlock"]
     # The squarer's input starts where it sits in steady state at the sine's
     # starting phase, so its delay does not settle through the ten cycles.
     sine_phase, squarer_bias = plan["squarer_bias"]
     order = np.argsort(sine_phase)
     bias = np.interp((phase / 360.0) % 1.0, sine_phase[order], squarer_bias[order], period=1.0) + nudge
-    text += (f".ic v(vtune)={lock - plan['lift']:.5f} v(vcp)={lock} v(xlf.zero)={lock} v(tank_p)=0.62 "
-             f"v(tank_n)=0.58 v(xdiv2.master_p)=1.2 v(xdiv2.master_n)=0.8 v(xsq.bias_in)={bias}\n")
-    if not prefix:
-        # the prefix holds the pump and runs before the offset runs give its biases
-        text += bias_start(plan) + "\n"
-    step = setup["caps"]["oscillator"]
-    text += f"""
-.tran {step:.4g} {end} 0 {step:.4g}
-.control
-run
-wrdata cycle.txt v(clk_ref) v(clk_div) v(tank_p)-v(tank_n) i(vprobe) i(vdd) v(m0) v(m1) v(m2) v(m3) v(vtune) v(vcp)
-.endc
-.end
-"""
-    return text
+    biases = {"xcp.vcas": 0.0, "xcp.pcas": 0.0} if prefix else plan["biases"]
+    parameters = front_parameters(plan["trim"], plan["icp_code"], phase)
+    parameters.update(modulus_high=setup["vdd"], divider_model=0, code_live=0, **bits("code", WORD_STEP >> 3, 9),
+                      **bits("band", PRESET_BAND, 4), enable_at=plan["enable_at"], restart_at=plan["restart_at"],
+                      t_reset=T_RESET, vtune0=plan["vlock"] - plan["lift"], vlock=plan["vlock"],
+                      squarer_bias=float(bias), prefix=int(prefix),
+                      vcas=biases["xcp.vcas"], pcas=biases["xcp.pcas"],
+                      t_end=plan["cycle_prefix_end"] if prefix else plan["cycle_end"],
+                      t_step=setup["caps"]["oscillator"])
+    return filled(setup, "cycle run, every block on transistors", "loop_cycle.sp", parameters)
 
 
 # ------------------------------------------------------------------------------

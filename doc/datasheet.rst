@@ -185,7 +185,11 @@ loaded, with KLU. The largest time step is 100 ps in the settling run,
 50 ps in the step runs, 25 ps in the offset runs and 5 ps in the
 oscillator fit, build-up and cycle runs; ``make convergence`` halves every
 one of them at typ (``doc/results/convergence.txt``, failure note 4.43).
-The settling runs put squarer, PFD, pump, bias, filter
+The settling, step and cycle runs are the plain decks
+``benches/loop_settle.sp`` and ``benches/loop_cycle.sp``, which share the
+front end ``benches/loop_front.sp`` (with the offset runs) and the
+co-simulated datapath ``benches/loop_logic.sp``; ``benches/loop.py`` fills
+them through ``.param`` lines. The settling runs put squarer, PFD, pump, bias, filter
 and DAC on transistors around a fitted oscillator and divider. The divider
 counts oscillator cycles and places each clk_div edge where that count
 reaches the running sum of moduli, which the co-simulated wrapper keeps, so
@@ -197,7 +201,7 @@ where the time points are dense. Each edge's record gives its MASH phase,
 which is taken out of the PFD time errors. The PFD window's input gates load
 up, dn, enable and both clocks in every loop deck. The wrapper holds its
 outputs through the datapath's 300-cycle preroll, and a DAC code that never
-moves comes from the static logic levels.
+moves is held at static levels through the code's kit buffers.
 
 One settling run starts from preset with the reference 0.5 ns late. Once
 the model's time error has come within 75 ps of its final value for good,

@@ -759,3 +759,26 @@ Each entry names the failure, its cause and its fix, in the order met.
    mV on 1.604 mV), the lock drift 9.41 against 8.82 ps. The lock offset
    reads 6.6 ps less the MASH phase. The chosen run took 80.5 CPU-minutes
    (offset runs 440 s for three, step runs 577 to 634 s each).
+
+4.44 Plain loop decks that ngspice would not read (closed)
+   The settling, cycle and offset decks became plain decks under
+   ``benches/`` filled through ``.param`` lines. Three first tries failed
+   in ngspice 45. A parameter named ``dac`` was reported undefined inside
+   ``.if (dac == 1)``, because the name is also a subcircuit's; it is now
+   ``with_dac``. ngspice expands a subcircuit in either branch of an
+   ``.if`` before it evaluates the condition, and substitutes every
+   ``{...}`` in both branches, so every value is given in every deck and
+   the code's kit buffers stand outside the ``.if`` (the divider model's
+   unit test, which has no kit models, gives them an ideal buffer).
+   NumPy numbers were written as ``np.float64(...)``; the ``.param`` lines
+   now write plain numbers and refuse any other value
+   (``tests/test_loop_bench.py``). The pump code, trim and band bits now
+   come from one ideal source a bit, and a held DAC code from sources
+   through the code's own kit buffers, where all of them came from two
+   shared kit buffers.
+   A ``signoff sim`` run of the loop bench at typ with the plain decks
+   (schematic) gave a lock drift of 9.66 ps, a two-point residual of
+   2.54 % and a channel agreement of 7.83 %, against 9.41 ps, 2.56 % and
+   7.96 % in the CI run of commit 9c55af5, and the same cycle_start, cycle
+   count, correction ratio, phase agreement and power: each moves by far
+   less than a tenth of its limit.

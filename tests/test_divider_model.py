@@ -34,8 +34,12 @@ xosc vtune vmod boundary highpass clk_div update vdd 0 vco_divider_model
 vrst rst_n 0 pwl(0 0 {loop.T_RESET} 0 {loop.T_RESET + 100e-12} {vdd})
 vstep step 0 0
 """
-    text += loop.logic_block(vdd, 1.0, model=True)
-    text = text.replace("xcb", "* xcb").replace("acode [", "* acode [")
+    # the datapath as the settling decks have it, with the DAC code held; the
+    # code's kit buffers drive no DAC here, so an ideal buffer stands in
+    text += ".subckt sg13g2_buf_1 x a vdd vss\nebuf x vss a vss 1\n.ends\n"
+    text += loop.parameter_lines(dict(vddv=vdd, modulus_high=1.0, divider_model=1, code_live=0,
+                                      **loop.bits("code", 0, 9)))
+    text += f".include {os.path.join(ROOT, 'benches/loop_logic.sp')}\n"
     text += f"""
 .options method=trap xtrtol=7
 .tran 10p {END} 0 100p

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -206,3 +207,52 @@ def test_build_up_cut_short_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_deck", fake_build_up(20e-9))
     with pytest.raises(loop.BenchError):
         loop.build_up_bench(build_up_setup(tmp_path), 0.6, (10e-9, 28e-9))
+
+
+# ------------------------------------------------------------------------------
+# Plain decks filled through .param lines
+# ------------------------------------------------------------------------------
+
+def test_bits_of_a_setting_least_significant_first():
+    assert loop.bits("trim", 52, 7) == {"trim_b0": 0, "trim_b1": 0, "trim_b2": 1, "trim_b3": 0,
+                                        "trim_b4": 1, "trim_b5": 1, "trim_b6": 0}
+    assert loop.bits("band", 8, 4) == {"band_b0": 0, "band_b1": 0, "band_b2": 0, "band_b3": 1}
+    with pytest.raises(loop.BenchError):
+        loop.bits("icp", 8, 3)
+    with pytest.raises(loop.BenchError):
+        loop.bits("icp", -1, 3)
+
+
+def test_parameter_lines_write_numbers_that_ngspice_reads_back():
+    text = loop.parameter_lines({"n": np.int64(3), "f0": np.float64(3486599784.706173), "t": 1.2e-9})
+    assert text.splitlines() == [".param n=3", ".param f0=3486599784.706173", ".param t=1.2e-09"]
+    for bad in ("1.2", True, float("nan"), None):
+        with pytest.raises(loop.BenchError):
+            loop.parameter_lines({"x": bad})
+
+
+def test_plain_decks_hold_every_parameter_that_loop_fills():
+    # every .param that the settling and cycle decks read is filled, and no other
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    read = set()
+    for name in ("loop_front.sp", "loop_logic.sp", "loop_settle.sp", "loop_cycle.sp"):
+        text = open(os.path.join(root, "benches", name)).read()
+        body = "\n".join(line.split(";")[0] for line in text.splitlines() if not line.startswith("*"))
+        for expression in re.findall(r"\{([^}]*)\}", body) + re.findall(r"^\.if \((.*)\)", body, re.M):
+            # names, not the unit suffixes of numbers such as 100p
+            read |= set(re.findall(r"(?<![0-9.a-z_])[a-z_][a-z_0-9]*", expression))
+    read -= {"vddv"}
+    plan = {"trim": 52, "icp_code": 4, "switch_at": 1e-6, "phase0": 36.8, "varactor": 4.7e-13,
+            "biases": {"xcp.vcas": 0.83, "xcp.pcas": 0.26}, "ends": {"settle": 2e-6, "cycle": 1e-6},
+            "ref_delay": 1e-9, "squarer_bias": (np.array([0.0, 0.5]), np.array([0.6, 0.62])),
+            "enable_at": 1e-8, "restart_at": 6e-9, "vlock": 0.6, "lift": 0.05, "cycle_end": 8e-8,
+            "cycle_prefix_end": 1.5e-8}
+    fit = {"f0": 3.49e9, "k1": 1e8, "k2": 1.6e7, "k3": -1.4e8, "kmod": 2.1e6}
+    setup = {"dir": "/tmp", "vdd": 1.2, "caps": loop.STEP_CAPS["full"], "header": "h", "netlist": os.devnull}
+    for deck in (loop.settling_deck(setup, fit, dict(plan, ends={"settle": 2e-6}), "settle"),
+                 loop.cycle_deck(setup, plan, True), loop.cycle_deck(setup, plan, False)):
+        filled = set(re.findall(r"^\.param (\w+)=", deck, re.M)) - {"vddv"}
+        assert filled == read - ({"t_cap", "step_at", "t_release", "f0", "k1", "k2", "k3", "kmod", "fhp",
+                                  "phase0", "cvar"} if "cycle run" in deck else
+                                 {"band_b0", "band_b1", "band_b2", "band_b3", "enable_at", "restart_at",
+                                  "vtune0", "vlock", "squarer_bias", "prefix", "t_step"})

@@ -119,7 +119,7 @@ The project's folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `divider.spice`, the level that holds the 2/3 chain |
-| `benches/` | ngspice decks and their post scripts, the command benches `loop.py` (closed loop) and `model_bench.py` (block figures, then the model's rows), the shared ngspice runner `ngspice_run.py` of those two, the waveform readers `measure.py` and the main job's `summary.py` |
+| `benches/` | ngspice decks and their post scripts, the command benches `loop.py` (closed loop, filling the plain decks `loop_settle.sp`, `loop_cycle.sp`, `loop_front.sp` and `loop_logic.sp` through `.param` lines) and `model_bench.py` (block figures, then the model's rows, filling the `model_*.sp` decks), the shared ngspice runner `ngspice_run.py` of those two, the waveform readers `measure.py` and the main job's `summary.py` |
 | `benches/models/` | fitted oscillator and divider of the settling runs, and the datapath wrapper that the loop decks co-simulate |
 | `rtl/` | logic top `erdm_logic.sv` and its modules |
 | `verif/` | testbenches, the cocotb logic bench `logic_bench.py` and its command `run_logic.py`, which also runs the Icarus reset test |
