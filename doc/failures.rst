@@ -782,3 +782,9 @@ Each entry names the failure, its cause and its fix, in the order met.
    7.96 % in the CI run of commit 9c55af5, and the same cycle_start, cycle
    count, correction ratio, phase agreement and power: each moves by far
    less than a tenth of its limit.
+   The CI run of commit 43798b5 with the plain decks met every loop row at
+   every corner. Against the CI run of commit 9c55af5 the two-point
+   residual moved from 5.33 to 3.04 % at slow and from 1.52 to 3.18 % at
+   fast, more than a tenth of its limit, though the circuit changed only in
+   how its static bits are driven; the convergence record is made at typ
+   alone, so this stands in the pending list (loop-convergence-corners).
