@@ -28,10 +28,15 @@ vstep          step         0    0
 * ------------------------------------------------------------------------------
 * Oscillator, divider, divide-by-2 and output buffer with its pad load
 * ------------------------------------------------------------------------------
-vband0         band0        0    {vddv * band_b0}
-vband1         band1        0    {vddv * band_b1}
-vband2         band2        0    {vddv * band_b2}
-vband3         band3        0    {vddv * band_b3}
+* the preset band, each bit through a kit buffer as the logic's register drives it
+vband0         band0_src    0    {vddv * band_b0}
+vband1         band1_src    0    {vddv * band_b1}
+vband2         band2_src    0    {vddv * band_b2}
+vband3         band3_src    0    {vddv * band_b3}
+xband0         band0 band0_src vdd 0 sg13g2_buf_1
+xband1         band1 band1_src vdd 0 sg13g2_buf_1
+xband2         band2 band2_src vdd 0 sg13g2_buf_1
+xband3         band3 band3_src vdd 0 sg13g2_buf_1
 .include ../circuits/divider.spice
 xvco           tank_p tank_n vtune vmod band0 band1 band2 band3 vdd 0 vco
 xcoil          tank_p tank_n 0 coil

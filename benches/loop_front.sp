@@ -28,10 +28,13 @@ xwindow        clk_ref clk_div up dn enable vdd 0 pfd_window_load
 * ------------------------------------------------------------------------------
 xbias          nbias vdd 0 cp_bias
 vprobe         vcp_pump     vcp          0
-* static settings as ideal levels: a gate input that never moves draws no current
-vicp0          icp0         0    {vddv * icp_b0}
-vicp1          icp1         0    {vddv * icp_b1}
-vicp2          icp2         0    {vddv * icp_b2}
+* static settings, each through a kit buffer as the logic's register drives it
+vicp0          icp0_src     0    {vddv * icp_b0}
+vicp1          icp1_src     0    {vddv * icp_b1}
+vicp2          icp2_src     0    {vddv * icp_b2}
+xicp0          icp0 icp0_src vdd 0 sg13g2_buf_1
+xicp1          icp1 icp1_src vdd 0 sg13g2_buf_1
+xicp2          icp2 icp2_src vdd 0 sg13g2_buf_1
 xcp            up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump
 xlf            vcp vtune preset vdd 0 loop_filter
 
@@ -42,15 +45,22 @@ vzero_src      zero_src     0    0
 xzero          zero zero_src vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
-* DAC
+* DAC, with its trim through kit buffers
 * ------------------------------------------------------------------------------
 .if (with_dac == 1)
-vtrim0         t0           0    {vddv * trim_b0}
-vtrim1         t1           0    {vddv * trim_b1}
-vtrim2         t2           0    {vddv * trim_b2}
-vtrim3         t3           0    {vddv * trim_b3}
-vtrim4         t4           0    {vddv * trim_b4}
-vtrim5         t5           0    {vddv * trim_b5}
-vtrim6         t6           0    {vddv * trim_b6}
+vtrim0         t0_src       0    {vddv * trim_b0}
+vtrim1         t1_src       0    {vddv * trim_b1}
+vtrim2         t2_src       0    {vddv * trim_b2}
+vtrim3         t3_src       0    {vddv * trim_b3}
+vtrim4         t4_src       0    {vddv * trim_b4}
+vtrim5         t5_src       0    {vddv * trim_b5}
+vtrim6         t6_src       0    {vddv * trim_b6}
+xtrim0         t0 t0_src vdd 0 sg13g2_buf_1
+xtrim1         t1 t1_src vdd 0 sg13g2_buf_1
+xtrim2         t2 t2_src vdd 0 sg13g2_buf_1
+xtrim3         t3 t3_src vdd 0 sg13g2_buf_1
+xtrim4         t4 t4_src vdd 0 sg13g2_buf_1
+xtrim5         t5 t5_src vdd 0 sg13g2_buf_1
+xtrim6         t6 t6_src vdd 0 sg13g2_buf_1
 xdac           c0 c1 c2 c3 c4 c5 c6 c7 c8 t0 t1 t2 t3 t4 t5 t6 one vmod vdd 0 dac
 .endif

@@ -772,10 +772,11 @@ Each entry names the failure, its cause and its fix, in the order met.
    unit test, which has no kit models, gives them an ideal buffer).
    NumPy numbers were written as ``np.float64(...)``; the ``.param`` lines
    now write plain numbers and refuse any other value
-   (``tests/test_loop_bench.py``). The pump code, trim and band bits now
-   come from one ideal source a bit, and a held DAC code from sources
-   through the code's own kit buffers, where all of them came from two
-   shared kit buffers.
+   (``tests/test_loop_bench.py``). The pump code, trim and band bits and
+   a held DAC code now come through a kit buffer a bit, where they came
+   from two shared kit buffers; in the CI run of commit 43798b5 the pump
+   code, trim and band bits came from ideal sources, and they were put
+   behind kit buffers after it, as the logic's registers drive them.
    A ``signoff sim`` run of the loop bench at typ with the plain decks
    (schematic) gave a lock drift of 9.66 ps, a two-point residual of
    2.54 % and a channel agreement of 7.83 %, against 9.41 ps, 2.56 % and
