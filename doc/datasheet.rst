@@ -73,7 +73,7 @@ figures come from the CI run of commit 61f3ea0 (``signoff run
 signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
 blocks still are. The pump figures
 come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from the CI run of commit 43798b5 (``bash .ci/run``
+The loop figures come from the CI run of commit 687162d (``bash .ci/run``
 in a clean clone, HOME empty), with every loop transient at trtol 1, the
 offset runs at a 25 ps step cap and the step runs at 50 ps (section 3.1),
 and ``make convergence`` shows each of them converged at typ; the record
@@ -114,9 +114,9 @@ schematic figures. A row marked open stands in the pending list.
      - 34.2 (not judged)
      - at most 80
    * - lock drift, settling run (ps)
-     - 9.7
-     - 4.4
-     - 5.8
+     - 9.4
+     - 4.3
+     - 5.5
      - at most 20
    * - cycle run count errors
      - 0
@@ -126,27 +126,27 @@ schematic figures. A row marked open stands in the pending list.
    * - cycle run correction ratio
      - 0.942
      - 0.772
-     - 1.223
+     - 1.224
      - 0.5 to 2
    * - two-point residual (%)
-     - 2.5
-     - 3.0
-     - 3.2
+     - 3.3
+     - 6.0
+     - 2.9
      - at most 20
    * - model against the phase step (%)
-     - 1.6
-     - 3.3
-     - 2.6
+     - 1.7
+     - 3.4
+     - 2.7
      - at most 20
    * - model against the channel step (%)
-     - 7.8
-     - 8.4
-     - 12.8
+     - 8.1
+     - 8.8
+     - 14.2
      - at most 20
    * - cycle_start, own row (ps)
      - 13.9
-     - 9.1
-     - 36.2
+     - 9.3
+     - 36.3
      - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.2000
@@ -173,8 +173,8 @@ phase at which its offset runs put the zero of net charge (+6.6, +5.4 and
 the driven fit at the lock voltage, with a lift of vtune of 52, 31 and 63
 mV. The settling run's first time error lies 508, 498 and 497 ps from the
 model's lock point. Less the MASH phase and a quadratic trend, its time
-error has 0.88, 0.86 and 0.88 ps rms over its last 64 cycles. The cycle
-run's ten time errors less the MASH phase walk by -1.07, +1.38 and -3.79 ps
+error has 0.87, 1.01 and 0.87 ps rms over its last 64 cycles. The cycle
+run's ten time errors less the MASH phase walk by -1.08, +1.39 and -3.81 ps
 a cycle, where the model's own correction walks by -1.22, -0.91 and -1.54
 ps (pending, rv-14-cycle-walk).
 
@@ -643,8 +643,8 @@ runs named; the loop bench's runs print their own CPU time in its log.
        icp codes 4 and 0 and noise, filter, DAC, edge jitter, four decks
        side by side, then the model's rows with the three trainings in
        processes of their own (about 1.5 min of CPU)
-     - 8.7, 8.6 and 9.3 min at typ, slow and fast, rows included (CI run
-       of commit 43798b5; 11.1 to 11.9 min in that of commit 9c55af5)
+     - 9.8, 9.7 and 10.5 min at typ, slow and fast, rows included (CI
+       run of commit 687162d; 8.6 to 9.3 min in that of commit 43798b5)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
@@ -654,21 +654,22 @@ runs named; the loop bench's runs print their own CPU time in its log.
        filter benches, then the offset runs beside the cycle run's prefix,
        then the settling run, three step runs and the cycle run side by
        side, then the model's phase and channel steps
-     - block benches 3.0 to 3.1 min, offset runs 5.7 to 5.9 min for the
-       three, prefix 1.6 to 3.1 min, settling run 14.7 to 16.1 min, each
-       step run 7.3 to 8.3 min, cycle run 8.8 to 16.8 min, 56 to 70 min a
-       corner (CI run of commit 43798b5; 69 to 85 min in that of commit
-       9c55af5, where every run took some 20 % more CPU time)
+     - block benches 3.6 to 4.0 min, offset runs 7.8 to 8.0 min for the
+       three, prefix 2.2 to 4.3 min, settling run 19.6 to 20.9 min, each
+       step run 9.1 to 10.5 min, cycle run 11.2 to 20.9 min, 72 to 89 min a
+       corner (CI run of commit 687162d; 56 to 70 min in that of commit
+       43798b5, where every run took some 20 % less CPU time)
 
 The charge design bench takes about 32 CPU-minutes a corner with the pump
 of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
-of commit 43798b5 took 37.4 minutes on 8 cores and 276 CPU-minutes: 31.3
-minutes of the sign-off's rows, 6.1 minutes of its three planted faults,
-and the unit tests (6.5 minutes) beside the rows. The CI run of commit
-9c55af5, with the same benches but for the plain loop decks, took 48.1
-minutes and 352 CPU-minutes, so the CPU time of a run moves by some 20 %
-with the machine's load. Both are within the 60-minute bound but over the
-30-minute aim and the 200 CPU-minute aim, which stand in the pending list.
+of commit 687162d took 48.8 minutes on 8 cores and 355 CPU-minutes: 39.7
+minutes of the sign-off's rows, 9.1 minutes of its three planted faults,
+and the unit tests (7.9 minutes) beside the rows. The CI run of commit
+43798b5, with the static bits of the loop decks from ideal sources, took
+37.4 minutes and 276 CPU-minutes; the CPU time of the same runs moves by
+some 20 % with the machine's load. Both are within the 60-minute bound but
+over the 30-minute aim and the 200 CPU-minute aim, which stand in the
+pending list.
 
 7. Open items
 =============

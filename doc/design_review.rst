@@ -351,8 +351,8 @@ not built yet says so, and its part stands in the pending list.
        runs at 50 ps (failure note 4.43) all eight figures move by less
        than a tenth of their limits at half the caps. The
        ``loop`` bench prints the rms of the settling run's time error about
-       a quadratic trend over its last 64 cycles (0.86 to 0.88 ps at the
-       three corners in the CI run of commit 43798b5). The record covers
+       a quadratic trend over its last 64 cycles (0.87 to 1.01 ps at the
+       three corners in the CI run of commit 687162d). The record covers
        typ only (pending, loop-convergence-corners).
    * - RV-12
      - The jitter passes the MASH noise through the loop as if the pump
@@ -379,8 +379,8 @@ not built yet says so, and its part stands in the pending list.
      - The ``loop`` bench prints the build-up run's shift from the driven
        fit, the lift, and the cycle run's walk of its ten time errors less
        the MASH phase at each corner, beside the model's own correction
-       from the same offset: -1.07, +1.38 and -3.79 ps a cycle at typ, slow
-       and fast (CI run of commit 43798b5), about 0.2, 2.3 and 2.3 ps a
+       from the same offset: -1.08, +1.39 and -3.81 ps a cycle at typ, slow
+       and fast (CI run of commit 687162d), about 0.1, 2.3 and 2.3 ps a
        cycle from the model's, against the 1 ps of the review's test, so
        the walk stands in the pending list (rv-14-cycle-walk).
    * - RV-15
@@ -427,9 +427,9 @@ not built yet says so, and its part stands in the pending list.
        cycle runs on a busy machine, and the unit tests run beside the
        sign-off.
      - The README's table of benches gives each bench's CPU-minutes from
-       the CI run; the CI run of commit 43798b5 took 37.4 minutes on 8
-       cores and 276 CPU-minutes (that of commit 9c55af5 48.1 minutes and
-       352), and the pending row ci-cpu-time carries the total against the
+       the CI run; the CI run of commit 687162d took 48.8 minutes on 8
+       cores and 355 CPU-minutes (that of commit 43798b5 37.4 minutes and
+       276), and the pending row ci-cpu-time carries the total against the
        200 CPU-minute aim.
    * - RV-20
      - Steps run in sequence share no MASH sequence and break the wall

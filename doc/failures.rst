@@ -789,3 +789,6 @@ Each entry names the failure, its cause and its fix, in the order met.
    fast, more than a tenth of its limit, though the circuit changed only in
    how its static bits are driven; the convergence record is made at typ
    alone, so this stands in the pending list (loop-convergence-corners).
+   With the static bits behind kit buffers, the CI run of commit 687162d
+   met every loop row at every corner again; its two-point residual read
+   3.29, 6.03 and 2.88 % at typ, slow and fast.

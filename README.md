@@ -24,46 +24,46 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 | Row | Figure | Unit | Where | Source | Run |
 |---|---|---|---|---|---|
-| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| jitter_two_point | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| jitter_low_pass | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| gain_mismatch | 1, 2.04, 0.72, 1.61, 1.44 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| bandwidth | 1.118, 1.039, 0.9111, 1.05, 0.9397, 1.053, 0.9734, 1.06, 1.001, 1.131 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| phase_margin | 55.56, 56.16, 56.94, 56.09, 56.79, 56.07, 56.6, 56.01, 56.42, 55.46 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| mode_switch | 9.44, 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| flat_matched (pending) | 0.2359, 0.236, 0.236 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| doubled_gain_error | 6.741, 6.726, 6.732 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| gmsk_phase_error | 0.279 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| power | 25.6 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| lock_typical | 9.662 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| lock_every_corner | 9.662 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| cycle_correction | 0.942 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| two_point_step | 2.54 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| agree_phase_step | 1.64 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| agree_frequency_step | 7.83 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
-| cycle_start | 13.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 43798b5, 2026-12-21) |
+| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| jitter_two_point | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| jitter_low_pass | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| gain_mismatch | 1, 2.04, 0.72, 1.61, 1.44 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| bandwidth | 1.118, 1.039, 0.9111, 1.05, 0.9397, 1.053, 0.9734, 1.06, 1.001, 1.131 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| phase_margin | 55.56, 56.16, 56.94, 56.09, 56.79, 56.07, 56.6, 56.01, 56.42, 55.46 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| mode_switch | 9.44, 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| flat_matched (pending) | 0.2359, 0.236, 0.236 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| doubled_gain_error | 6.741, 6.726, 6.732 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| gmsk_phase_error | 0.279 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| power | 25.6 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| lock_typical | 9.355 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| lock_every_corner | 9.355 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| cycle_correction | 0.942 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| two_point_step | 3.29 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| agree_phase_step | 1.69 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| agree_frequency_step | 8.1 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| cycle_start | 13.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
 
 <!-- end of results table -->
 
 The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt`, where all eight move by less than a tenth of their limits at typ. Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 43798b5), and the design review findings are in `doc/design_review.rst`.
+Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d), and the design review findings are in `doc/design_review.rst`.
 
-The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit 43798b5 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
+The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit 687162d where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
 
 | Bench | Rows | CPU-minutes a corner | Run |
 |---|---|---|---|
@@ -72,11 +72,11 @@ The benches and their CPU time at one corner are listed in the following table. 
 | duty | duty_cycle (20 samples at slow) | 0.3 a sample | as recorded at commit 5254ac6 |
 | pump | icp_r2_tracking | 0.2 | commit 6bb332a, typ |
 | ref_loss | ref_loss_quiet, ref_loss_running | 1.6 | as recorded at commit 5254ac6 |
-| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 8.6 to 9.3, of which about 1.3 are the model's rows | CI run of commit 43798b5 |
+| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 9.7 to 10.5, of which about 1.7 are the model's rows | CI run of commit 687162d |
 | logic | logic_bench, logic_scenarios, reset_unknowns | 5.4 (once) | as recorded at commit 5254ac6 |
-| loop | lock, cycle, two-point, agreement, cycle_start, power | 56 to 70 | CI run of commit 43798b5 |
+| loop | lock, cycle, two-point, agreement, cycle_start, power | 72 to 89 | CI run of commit 687162d |
 
-The loop bench spends about 3 CPU-minutes on block runs, then runs its three offset runs (5.7 to 5.9 minutes for the three) beside its cycle run's prefix (1.6 to 3.1 minutes), then its settling run (14.7 to 16.1 minutes), its three step runs (7.3 to 8.3 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (8.8 to 16.8 minutes) side by side. The model bench runs four decks side by side and its three trainings in processes of their own. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit 43798b5 (`bash .ci/run` in a clean clone, HOME empty) took 37.4 minutes on 8 cores and 276 CPU-minutes: 31.3 minutes of the sign-off's rows and 6.1 minutes of its planted faults, with the unit tests (6.5 minutes) beside the rows. The CI run of commit 9c55af5, whose benches differ only in the plain loop decks, took 48.1 minutes and 352 CPU-minutes, so a run's CPU time moves by some 20 % with the machine's load. Both are within the 60-minute bound, but over the specification's 30-minute aim and the 200 CPU-minute aim, and on a machine with 2 cores 276 CPU-minutes would pass CI's two-hour stop; the pending row ci-cpu-time holds it.
+The loop bench spends about 4 CPU-minutes on block runs, then runs its three offset runs (7.8 to 8.0 minutes for the three) beside its cycle run's prefix (2.2 to 4.3 minutes), then its settling run (19.6 to 20.9 minutes), its three step runs (9.1 to 10.5 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (11.2 to 20.9 minutes) side by side. The model bench runs four decks side by side and its three trainings in processes of their own. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit 687162d (`bash .ci/run` in a clean clone, HOME empty) took 48.8 minutes on 8 cores and 355 CPU-minutes: 39.7 minutes of the sign-off's rows and 9.1 minutes of its planted faults, with the unit tests (7.9 minutes) beside the rows. The CI run of commit 43798b5, whose loop decks drove the static bits from ideal sources, took 37.4 minutes and 276 CPU-minutes, so a run's CPU time moves by some 20 % with the machine's load. Both are within the 60-minute bound, but over the specification's 30-minute aim and the 200 CPU-minute aim, and on a machine with 2 cores 355 CPU-minutes would pass CI's two-hour stop; the pending row ci-cpu-time holds it.
 
 ## 3. Set-up and commands
 
@@ -107,12 +107,12 @@ The make targets are listed in the following table.
 |---|---|---|
 | `make bench` | runs the osc, pump, divider, duty, ref_loss, model, logic and loop benches with `signoff sim signoff/erdm.toml BENCH --corner typ`, keeps their logs in `build/bench/` and prints one table of the rows met, missed and not measured | 49 min and 114 CPU-minutes |
 | `make test` | `make unit` beside `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
-| `make unit` | the unit tests (`pytest -q tests`) | 3.1 min alone, 6.5 min beside the sign-off |
+| `make unit` | the unit tests (`pytest -q tests`) | 3.1 min alone, 7.9 min beside the sign-off |
 | `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
-| `make convergence` | the loop bench at typ twice side by side, at its chosen time steps and at half of them (bench `loop_half`), then `benches/convergence.py` writes every row figure of both and its move against a tenth of the row's limit to `doc/results/convergence.txt` | about 80 and 100 CPU-minutes |
+| `make convergence` | the loop bench at typ twice side by side, at its chosen time steps and at half of them (bench `loop_half`), then `benches/convergence.py` writes every row figure of both and its move against a tenth of the row's limit to `doc/results/convergence.txt` | about 80 and 100 CPU-minutes (the runs of the committed record) |
 | `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
 
-A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on its own in the working tree of commit 43798b5 (335 tests) and beside the sign-off in the CI run of that commit. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
+A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on its own in the working tree of commit 43798b5 (335 tests) and beside the sign-off in the CI run of commit 687162d. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
 
 The project's folders are listed in the following table.
 
