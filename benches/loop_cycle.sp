@@ -21,7 +21,8 @@ vpreset        preset_src   0    0
 xpreset        preset preset_src vdd 0 sg13g2_buf_1
 venable        enable_src   0    pwl(0 0 {enable_at} 0 {enable_at + 100p} {vddv})
 xenable        enable enable_src vdd 0 sg13g2_buf_1
-vrestart       restart      0    pwl(0 {vddv} {restart_at} {vddv} {restart_at + 50p} 0)
+vrestart       restart_src  0    pwl(0 {vddv} {restart_at} {vddv} {restart_at + 50p} 0)
+xrestart       restart restart_src vdd 0 sg13g2_buf_1
 vrst           rst_n        0    pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddv})
 vstep          step         0    0
 
