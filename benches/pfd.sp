@@ -72,7 +72,7 @@ let buffer_delay = t_pin - t_src
 * compare on the second edge after enable
 let t_stop = t_cmp + per - 0.3e-9
 let td_lo = t_cmp - 1.5e-9
-let td_far = t_cmp - 3e-9
+let td_edge = t_cmp - 3.6e-9
 let t_end = td_lo + per
 let t_read = t_stop - 0.1e-9
 let td_base = t_cmp - buffer_delay - tedge/2 - per
@@ -85,12 +85,16 @@ set tedge = "$&tedge"
 set width = "$&width"
 set t_stop = "$&t_stop"
 set td_lo = "$&td_lo"
-set td_far = "$&td_far"
+set td_edge = "$&td_edge"
 set t_end = "$&t_end"
 set t_read = "$&t_read"
 set td_base = "$&td_base"
 
-foreach error -1e-9 -200e-12 -20e-12 0 20e-12 200e-12 1e-9
+* ------------------------------------------------------------------------------
+* Pulse widths at zero error
+* ------------------------------------------------------------------------------
+
+foreach error 0
   let td = $td_base + $error
   alter @vdiv[pulse] = [ 0 $vh $&td $tedge $tedge $width $per ]
   tran 5p $t_stop 0 10p
@@ -130,23 +134,148 @@ foreach error -1e-9 -200e-12 -20e-12 0 20e-12 200e-12 1e-9
   end
 end
 
-* errors well outside the lock window
-foreach error -2.5e-9 2.5e-9
-  let td = $td_base + $error
+set found_points = 0
+
+* ------------------------------------------------------------------------------
+* Lead decision point
+* ------------------------------------------------------------------------------
+
+* The bracket is halved down to 20 ps about the lock point and to 60 ps
+* (late) or 120 ps (early) at the window edges, which move by a quarter of
+* their distance from zero over the corners. Each side keeps the offset
+* measured at its last error, and a side that never moved means the edge is
+* outside the bracket, so no figure is printed.
+set lo = -1.089e-9
+set hi = -0.449e-9
+set lo_moved = 0
+set hi_moved = 0
+repeat 5
+  let mid = ( $lo + $hi )/2
+  let td = $td_base + mid
+  set mid = "$&mid"
   alter @vdiv[pulse] = [ 0 $vh $&td $tedge $tedge $width $per ]
   tran 5p $t_stop 0 10p
 
   meas tran ref_at when v(clk_ref)=$half rise=1 td=$td_lo
-  meas tran div_at when v(clk_div)=$half rise=1 td=$td_far
-  meas tran lead_v find v(lead) at=$t_read
-  meas tran window_v find v(in_window) at=$t_read
+  meas tran div_at when v(clk_div)=$half rise=1 td=$td_edge
+  meas tran bit_v find v(lead) at=$t_read
+  let offset = (div_at - ref_at)*1e12
+  let above = bit_v gt $half
+  if above
+    set hi = $mid
+    set hi_offset = "$&offset"
+    set hi_moved = 1
+  else
+    set lo = $mid
+    set lo_offset = "$&offset"
+    set lo_moved = 1
+  end
+end
 
-  let far_offset_ps = (div_at - ref_at)*1e12
-  let far_lead = lead_v gt $half
-  let far_in_window = window_v gt $half
-  echo "far_offset_ps = $&far_offset_ps"
-  echo "far_lead = $&far_lead"
-  echo "far_in_window = $&far_in_window"
+let found = $lo_moved * $hi_moved
+if found
+  let lead_decision_ps = ( $lo_offset + $hi_offset )/2
+  echo "lead_decision_ps = $&lead_decision_ps"
+  set lead_decision_ps = "$&lead_decision_ps"
+  let found_points = $found_points + 1
+  set found_points = "$&found_points"
+else
+  echo "error: lead_decision_ps lies outside the bracket -1.089e-9 to -0.449e-9"
+end
+
+* ------------------------------------------------------------------------------
+* Early window edge
+* ------------------------------------------------------------------------------
+
+set lo = -3.3e-9
+set hi = -1.38e-9
+set lo_moved = 0
+set hi_moved = 0
+repeat 4
+  let mid = ( $lo + $hi )/2
+  let td = $td_base + mid
+  set mid = "$&mid"
+  alter @vdiv[pulse] = [ 0 $vh $&td $tedge $tedge $width $per ]
+  tran 5p $t_stop 0 10p
+
+  meas tran ref_at when v(clk_ref)=$half rise=1 td=$td_lo
+  meas tran div_at when v(clk_div)=$half rise=1 td=$td_edge
+  meas tran bit_v find v(in_window) at=$t_read
+  let offset = (div_at - ref_at)*1e12
+  let above = bit_v gt $half
+  if above
+    set hi = $mid
+    set hi_offset = "$&offset"
+    set hi_moved = 1
+  else
+    set lo = $mid
+    set lo_offset = "$&offset"
+    set lo_moved = 1
+  end
+end
+
+let found = $lo_moved * $hi_moved
+if found
+  let window_early_ps = ( $lo_offset + $hi_offset )/2
+  echo "window_early_ps = $&window_early_ps"
+  set window_early_ps = "$&window_early_ps"
+  let found_points = $found_points + 1
+  set found_points = "$&found_points"
+else
+  echo "error: window_early_ps lies outside the bracket -3.3e-9 to -1.38e-9"
+end
+
+* ------------------------------------------------------------------------------
+* Late window edge
+* ------------------------------------------------------------------------------
+
+set lo = 0.25e-9
+set hi = 1.21e-9
+set lo_moved = 0
+set hi_moved = 0
+repeat 4
+  let mid = ( $lo + $hi )/2
+  let td = $td_base + mid
+  set mid = "$&mid"
+  alter @vdiv[pulse] = [ 0 $vh $&td $tedge $tedge $width $per ]
+  tran 5p $t_stop 0 10p
+
+  meas tran ref_at when v(clk_ref)=$half rise=1 td=$td_lo
+  meas tran div_at when v(clk_div)=$half rise=1 td=$td_edge
+  meas tran bit_v find v(in_window) at=$t_read
+  let offset = (div_at - ref_at)*1e12
+  let above = bit_v lt $half
+  if above
+    set hi = $mid
+    set hi_offset = "$&offset"
+    set hi_moved = 1
+  else
+    set lo = $mid
+    set lo_offset = "$&offset"
+    set lo_moved = 1
+  end
+end
+
+let found = $lo_moved * $hi_moved
+if found
+  let window_late_ps = ( $lo_offset + $hi_offset )/2
+  echo "window_late_ps = $&window_late_ps"
+  set window_late_ps = "$&window_late_ps"
+  let found_points = $found_points + 1
+  set found_points = "$&found_points"
+else
+  echo "error: window_late_ps lies outside the bracket 0.25e-9 to 1.21e-9"
+end
+
+* ------------------------------------------------------------------------------
+* Window about the decision point
+* ------------------------------------------------------------------------------
+
+if $found_points eq 3
+  let half_early_ps = $lead_decision_ps - $window_early_ps
+  let half_late_ps = $window_late_ps - $lead_decision_ps
+  echo "window_half_early_ps = $&half_early_ps"
+  echo "window_half_late_ps = $&half_late_ps"
 end
 .endc
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# pump_charge_post.py  offset, gain and charge of the pump characteristic
+# pump_charge_post.py  zero, kink and slopes of the pump characteristic
 # ==============================================================================
 
 import math
@@ -10,11 +10,13 @@ import sys
 import numpy as np
 
 CURRENTS = {4: "full", 0: "training"}
-FIELDS = ("error_ps", "charge_fc", "up_ps", "dn_ps", "vcp_mv", "steer_mv", "drift_fc")
-GAIN_SPAN = 600e-12
-READ_AT = {"m1500": -1.5e-9, "m600": -0.6e-9, "p600": 0.6e-9, "p1500": 1.5e-9}
+LEVELS_MV = (350, 600, 850)
+FIELDS = ("error_ps", "charge_fc", "up_ps", "dn_ps", "steer_mv", "drift_fc")
+SLOPE_SPAN = 150e-12
+SWING = 565e-12
 END_TOLERANCE = 20e-12
 MIN_POINTS = 7
+TABLE = "charge_table.txt"
 
 
 # ------------------------------------------------------------------------------
@@ -22,27 +24,28 @@ MIN_POINTS = 7
 # ------------------------------------------------------------------------------
 
 def parse(lines, kind="point"):
-    """Rows of one kind from the deck's log, by icp code, in time order."""
+    """Rows of one kind from the deck's log, by (icp code, vcp in mV), in time order."""
     rows = {}
     for line in lines:
         words = line.split()
         if not words or words[0] != kind:
             continue
-        if len(words) != 2 + len(FIELDS):
+        if len(words) != 3 + len(FIELDS):
             raise ValueError(f"garbled {kind} line: {line.strip()!r}")
         try:
             code = int(words[1])
-            values = [float(word) for word in words[2:]]
+            level = int(round(float(words[2])))
+            values = [float(word) for word in words[3:]]
         except ValueError:
             raise ValueError(f"garbled {kind} line: {line.strip()!r}")
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"{kind} line holds a value that is not finite: {line.strip()!r}")
-        rows.setdefault(code, []).append(dict(zip(FIELDS, values)))
+        rows.setdefault((code, level), []).append(dict(zip(FIELDS, values)))
     return rows
 
 
 def characteristic(rows):
-    """Time errors (s), charges (C) and net up-less-dn widths (s), sorted by error."""
+    """Time errors (s), charges (C) and up-less-dn widths (s), sorted by error."""
     if len(rows) < MIN_POINTS:
         raise ValueError(f"{len(rows)} points, {MIN_POINTS} needed")
     rows = sorted(rows, key=lambda row: row["error_ps"])
@@ -58,75 +61,109 @@ def characteristic(rows):
 # Figures
 # ------------------------------------------------------------------------------
 
-def zero_crossing(errors, charges):
-    """Time error of zero net charge, interpolated between the points around it."""
-    signs = np.sign(charges)
+def crossing(errors, values, what):
+    """Time error where values cross zero, interpolated between the points around it."""
+    signs = np.sign(values)
     changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
     exact = np.nonzero(signs == 0)[0]
     if changes.size + exact.size == 0:
-        raise ValueError("the net charge has one sign over the whole sweep")
+        raise ValueError(f"the {what} has one sign over the whole sweep")
     if changes.size + exact.size > 1:
-        raise ValueError(f"the net charge changes sign {changes.size + exact.size} times")
+        raise ValueError(f"the {what} changes sign {changes.size + exact.size} times")
     if exact.size:
         return float(errors[exact[0]])
     k = changes[0]
-    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
-
-
-def side_gain(errors, charges, zero, side, span=GAIN_SPAN):
-    """Charge per cycle per second of time error (A) on one side of the zero.
-
-    A line through the zero, fitted to the points that lie within span of it.
-    """
-    offset = (errors - zero) * side
-    inside = (offset > 0) & (offset <= span * (1 + 1e-6))
-    if np.count_nonzero(inside) < 2:
-        where = "above" if side > 0 else "below"
-        raise ValueError(f"fewer than two points within {span * 1e12:.0f} ps {where} the zero")
-    x = errors[inside] - zero
-    return float(np.sum(x * charges[inside]) / np.sum(x * x))
+    return float(errors[k] - values[k] * (errors[k + 1] - errors[k]) / (values[k + 1] - values[k]))
 
 
 def value_at(errors, values, at):
     """Linear reading at one time error; the ends may be extended by END_TOLERANCE."""
     if at < errors[0] - END_TOLERANCE or at > errors[-1] + END_TOLERANCE:
         raise ValueError(f"{at * 1e12:.0f} ps lies outside the sweep")
-    if at < errors[0]:
-        k = 0
-    elif at > errors[-1]:
-        k = errors.size - 2
-    else:
+    if errors[0] <= at <= errors[-1]:
         return float(np.interp(at, errors, values))
+    k = 0 if at < errors[0] else errors.size - 2
     slope = (values[k + 1] - values[k]) / (errors[k + 1] - errors[k])
     return float(values[k] + slope * (at - errors[k]))
 
 
+def side_slope(errors, charges, at, side, span=SLOPE_SPAN):
+    """Charge per cycle per second of time error (A) on one side of a point.
+
+    A straight line fitted to the points within span of the point on that
+    side, or to the nearest two where the sweep is coarser there; the point
+    itself is left out, because a kink may sit on it.
+    """
+    offset = (errors - at) * side
+    beside = np.nonzero(offset > 1e-15)[0]
+    if beside.size < 2:
+        where = "above" if side > 0 else "below"
+        raise ValueError(f"fewer than two points {where} {at * 1e12:.0f} ps")
+    beside = beside[np.argsort(offset[beside])]
+    inside = beside[offset[beside] <= span * (1 + 1e-6)]
+    if inside.size < 2:
+        inside = beside[:2]
+    slope, _ = np.polyfit(errors[inside] - at, charges[inside], 1)
+    return float(slope)
+
+
+def widest_step(errors, at, span=SLOPE_SPAN):
+    """Longest stretch without a point within span of a point (s)."""
+    if at - span < errors[0] - END_TOLERANCE or at + span > errors[-1] + END_TOLERANCE:
+        raise ValueError(f"the sweep does not reach {span * 1e12:.0f} ps around {at * 1e12:.0f} ps")
+    inside = errors[(errors > at - span) & (errors < at + span)]
+    marks = np.concatenate(([at - span], inside, [at + span]))
+    return float(np.max(np.diff(marks)))
+
+
 def figures(rows):
-    """Figures of one current, named with {current} in place of its name."""
+    """Figures of one current and vcp level."""
     errors, charges, widths = characteristic(rows)
-    zero = zero_crossing(errors, charges)
-    result = {
-        "offset_ps_{current}":      zero * 1e12,
-        "gain_ua_{current}_below":  side_gain(errors, charges, zero, -1) * 1e6,
-        "gain_ua_{current}_above":  side_gain(errors, charges, zero, +1) * 1e6,
-        "pfd_skew_ps_{current}":    value_at(errors, widths, 0.0) * 1e12,
-        "pump_offset_ps_{current}": value_at(errors, widths, zero) * 1e12,
-        "drift_fc_{current}":       max(abs(row["drift_fc"]) for row in rows),
+    zero = crossing(errors, charges, "net charge")
+    kink = crossing(errors, widths, "up-less-dn width")
+    return {
+        "zero_ps":          zero * 1e12,
+        "zero_below_ua":    side_slope(errors, charges, zero, -1) * 1e6,
+        "zero_above_ua":    side_slope(errors, charges, zero, +1) * 1e6,
+        "kink_ps":          kink * 1e12,
+        "kink_below_ua":    side_slope(errors, charges, kink, -1) * 1e6,
+        "kink_above_ua":    side_slope(errors, charges, kink, +1) * 1e6,
+        "kink_margin_ps":   (abs(kink - zero) - SWING) * 1e12,
+        "zero_step_ps":     widest_step(errors, zero) * 1e12,
+        "kink_step_ps":     widest_step(errors, kink) * 1e12,
+        "sweep_step_ps":    float(np.max(np.diff(errors))) * 1e12,
+        "drift_fc":         max(abs(row["drift_fc"]) for row in rows),
     }
-    for name, at in READ_AT.items():
-        result[f"charge_fc_{{current}}_{name}"] = value_at(errors, charges, at) * 1e15
-    return result
 
 
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
-def table(rows):
+COLUMNS = ("zero_ps", "zero_below_ua", "zero_above_ua", "kink_ps", "kink_below_ua", "kink_above_ua",
+           "kink_margin_ps")
+
+
+def points_table(rows):
     lines = ["# " + "".join(f"{field:>10}" for field in FIELDS)]
     for row in sorted(rows, key=lambda row: row["error_ps"]):
         lines.append("# " + "".join(f"{row[field]:10.2f}" for field in FIELDS))
     return lines
+
+
+def summary_table(results):
+    """Plain-text table of every current and level, one row each."""
+    head = f"{'vcp_v':>6} {'current':>9}" + "".join(f"{column:>15}" for column in COLUMNS)
+    lines = [head]
+    for (code, level), result in results:
+        lines.append(f"{level / 1000:6.2f} {CURRENTS[code]:>9}"
+                     + "".join(f"{result[column]:15.1f}" for column in COLUMNS))
+    return lines
+
+
+def datasheet_row(code, level, result):
+    cells = [f"{level / 1000:.2f}", CURRENTS[code]] + [f"{result[column]:.1f}" for column in COLUMNS]
+    return "datasheet | " + " | ".join(cells) + " |"
 
 
 def main():
@@ -135,19 +172,32 @@ def main():
         lines = handle.readlines()
     points = parse(lines)
     settles = parse(lines, "settle")
-    for code, current in CURRENTS.items():
-        if code not in points:
-            raise ValueError(f"no points at icp code {code}")
-        print(f"# {current} current, icp code {code}")
-        print("\n".join(table(points[code])))
-        result = figures(points[code])
 
-        # the first point repeats the error of the warm-up blocks
-        if settles.get(code):
-            change = points[code][0]["charge_fc"] - settles[code][-1]["charge_fc"]
-            result["warm_change_fc_{current}"] = change
-        for name, value in result.items():
-            print(f"{name.format(current=current)} = {value:.3f}")
+    results = []
+    for code, current in CURRENTS.items():
+        for level in LEVELS_MV:
+            if (code, level) not in points:
+                raise ValueError(f"no points at icp code {code} and vcp {level} mV")
+            rows = points[(code, level)]
+            print(f"# {current} current, icp code {code}, vcp {level} mV")
+            print("\n".join(points_table(rows)))
+            result = figures(rows)
+
+            # the first point repeats the error of the warm-up blocks
+            if settles.get((code, level)):
+                result["warm_change_fc"] = rows[0]["charge_fc"] - settles[(code, level)][-1]["charge_fc"]
+            for name, value in result.items():
+                print(f"{name}_{current}_{level} = {value:.3f}")
+            results.append(((code, level), result))
+
+    table = summary_table(results)
+    with open(os.path.join(folder, TABLE), "w") as handle:
+        handle.write("\n".join(table) + "\n")
+    print("# " + "\n# ".join(table))
+    print("datasheet | vcp (V) | current | zero (ps) | below zero (uA) | above zero (uA) | kink (ps) "
+          "| below kink (uA) | above kink (uA) | kink beyond swing (ps) |")
+    for (code, level), result in results:
+        print(datasheet_row(code, level, result))
 
 
 if __name__ == "__main__":
