@@ -16,7 +16,7 @@ all: bench
 
 # Every bench at typ; a missed or unmeasured row is reported, not an error.
 # The job fails only when a bench cannot run.
-BENCHES := osc pump divider duty ref_loss model logic loop
+BENCHES := osc pump divider duty ref_loss model logic loop spur
 
 bench:
 	@mkdir -p build/bench

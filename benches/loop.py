@@ -46,9 +46,10 @@ DRIFT_BUDGET = 10e-12             # model drift left at the run's end, half the 
 T_STEP = 0.1e-6                   # two-point, low-pass and reference runs
 STEP_RUN_CYCLES = 100             # after the step, past the low-pass peak
 T_STEP_END = T_STEP + STEP_RUN_CYCLES * T_REF
-OFFSETS = (-400e-12, 0.0, 400e-12)   # clk_div from clk_ref, about the MASH swing
+OFFSETS = (-1150e-12, -750e-12, -350e-12)   # clk_div from clk_ref, about the bleed's lock point
 OFFSET_CYCLES = 44                # the pump's cascode biases settle over the first 20
 OFFSET_READ = 24
+TREND_CYCLES = 64                 # settled cycles read for the time error's rms
 AVERAGE_CYCLES = 8                # vtune averaging for the residual
 PREROLL = 300                     # datapath cycles before clk_div takes over
 BOUNDARY_START = 64               # first divider edge, in oscillator cycles
@@ -325,6 +326,17 @@ wrdata offset.txt v(clk_ref) v(clk_div) i(vprobe) v(xcp.vcas) v(xcp.pcas)
     order = np.argsort(errors)
     points = (np.array(errors)[order], np.array(charges)[order])
     return charge_zero(*points), np.polyfit(*points, 1)[0], points, biases, cpu
+
+
+def trend_rms(values, cycles=None):
+    """rms of the last cycles values about their own quadratic trend."""
+    cycles = TREND_CYCLES if cycles is None else cycles
+    values = np.asarray(values, dtype=float)
+    if values.size < cycles or not np.all(np.isfinite(values[-cycles:])):
+        raise BenchError(f"{values.size} values, {cycles} finite ones needed for the trend")
+    index = np.arange(cycles)
+    tail = values[-cycles:]
+    return float(np.std(tail - np.polyval(np.polyfit(index, tail, 2), index)))
 
 
 def charge_zero(errors, charges):
@@ -982,8 +994,7 @@ def main():
     record = record[:total]
     drift = measure.lock_drift(record)
     print(f"# settling run: mean time error {record[-32:].mean() * 1e12:.2f} ps less the MASH phase, "
-          f"rms {np.std(record[-64:] - np.polyval(np.polyfit(np.arange(64), record[-64:], 2), np.arange(64))) * 1e12:.2f} ps "
-          f"about a quadratic trend over the last 64 cycles")
+          f"rms {trend_rms(record) * 1e12:.2f} ps about a quadratic trend over the last {TREND_CYCLES} cycles")
     print(f"lock_drift_ps = {drift * 1e12:.3f}")
 
     # two-point step against the reference run
@@ -1010,6 +1021,11 @@ def main():
         print("#   run   " + " ".join(f"{value * 1e12:.0f}" for value in run[::16]))
         print("#   model " + " ".join(f"{value * 1e12:.0f}" for value in model[::16]))
     print(f"# channel step's peak time error in the model {steps['channel'] * 1e12:.1f} ps")
+    run_tail, model_tail = settled["channel"]
+    count = min(TREND_CYCLES, run_tail.size)
+    print(f"# settled time error less the MASH phase, rms about a quadratic trend over the last "
+          f"{count} cycles: run {trend_rms(run_tail, count) * 1e12:.2f} ps, "
+          f"model {trend_rms(model_tail, count) * 1e12:.2f} ps")
     print(f"phase_step_error_pct = {phase_error:.2f}")
     print(f"frequency_step_error_pct = {channel_error:.2f}")
 

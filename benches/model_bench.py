@@ -20,7 +20,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import plant as plant_model  # noqa: E402
-import pump_charge_post  # noqa: E402
 from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_deck, static_levels  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -30,7 +29,7 @@ from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_dec
 F_REF            = 130e6
 T_REF            = 1 / F_REF
 BOLTZMANN        = 1.380649e-23
-WORKERS          = 4              # ngspice runs side by side; the kmod and band decks are short
+WORKERS          = int(os.environ.get("MODEL_BENCH_WORKERS", 4))   # ngspice runs side by side
 BANDS            = 16
 PRESET_BAND      = 8
 PRESET_VTUNE     = 0.6
@@ -53,7 +52,7 @@ T_RESTART        = 0.8e-9
 
 # charge kicks
 ISF_STEP         = 2e-12
-ISF_KICKS        = 12
+ISF_KICKS        = 24
 ISF_START        = 2.5e-9
 ISF_SPACING      = 5.382          # cycles, so the kick walks round the cycle
 ISF_AMPLITUDE    = 1.5e-3
@@ -62,15 +61,19 @@ ISF_SETTLE       = 2.0            # cycles after a kick before the phase is read
 BIAS_POINTS      = 8
 WHITE_REFERENCE  = 100e6          # tank noise is white above this
 
-# Seven time errors at each current, five within the 0.6 ns span of the gain
-# fit and one at 1.5 ns either side, where the charge is linear in the error.
-# The far point below zero is -0.55 ns, not -0.6 ns, so it stays inside the
-# span for a pump zero up to 40 ps late. The filter is not preset between
-# them, so the largest errors run last: their charge holds vcp off on C1 for
-# several cycles while it spreads into C2.
-PUMP_ERRORS      = [0.0, -0.2e-9, 0.2e-9, 0.4e-9, -0.55e-9, -1.5e-9, 1.5e-9]
+# Eleven time errors at each current and held vcp. The kink of the
+# characteristic lies where up and dn trade places near zero error, and a
+# bleed puts the zero near -0.77 ns, so the points are dense within 0.6 ns of
+# zero error and cover -1.5 to -0.2 ns. Two points must lie within 0.6 ns
+# below a zero as late as -0.8 ns for the gain fit. The table ends at 0.5 ns,
+# beyond which the model runs on at the pump current. Each vcp starts with one
+# cycle that is not read, as the step of vcp charges the pump's output node.
+PUMP_ERRORS      = [-1.5e-9, -1.3e-9, -1.1e-9, -0.8e-9, -0.5e-9, -0.3e-9, -0.15e-9,
+                    -0.05e-9, 0.05e-9, 0.2e-9, 0.5e-9]
+PUMP_VCP         = [0.6, 0.35, 0.85]   # the preset first, its table also the plant's single one
 PUMP_WARM        = 2              # reference edges before the schedule is timed
-PUMP_BLOCK       = 2              # cycles at each time error, the first not read
+PUMP_BLOCK       = 1              # cycles at each time error, all read
+PUMP_GAIN_SPAN   = 0.6e-9         # gain fit either side of the zero
 
 # The squarer's coupling node starts at 0.52 of the supply, about 40 mV above
 # its settled self-bias, because the first reference cycle pulls it down by
@@ -516,15 +519,40 @@ def edge_slew(t, node, trigger, level, edge):
     return float(slew)
 
 
+def zero_crossing(errors, charges):
+    """Time error of zero net charge, interpolated between the points around it."""
+    signs = np.sign(charges)
+    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    exact = np.nonzero(signs == 0)[0]
+    if changes.size + exact.size == 0:
+        raise ValueError("the net charge has one sign over the whole sweep")
+    if changes.size + exact.size > 1:
+        raise ValueError(f"the net charge changes sign {changes.size + exact.size} times")
+    if exact.size:
+        return float(errors[exact[0]])
+    k = changes[0]
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+
+
+def side_gain(errors, charges, zero, side, span=PUMP_GAIN_SPAN):
+    """Charge per second of time error (A) on one side of the zero, a line through it."""
+    offset = (errors - zero) * side
+    inside = (offset > 0) & (offset <= span * (1 + 1e-6))
+    if np.count_nonzero(inside) < 2:
+        where = "above" if side > 0 else "below"
+        raise ValueError(f"fewer than two points within {span * 1e12:.0f} ps {where} the zero")
+    x = errors[inside] - zero
+    return float(np.sum(x * charges[inside]) / np.sum(x * x))
+
+
 def pump_characteristic(errors, charges, name):
     """Zero and mean gain either side of it, with the blocks sorted by time error."""
     order = np.argsort(errors)
     errors, charges = errors[order], charges[order]
     if np.any(np.diff(errors) <= 0):
         raise BenchError(f"{name}: two blocks gave the same time error")
-    zero = pump_charge_post.zero_crossing(errors, charges)
-    icp = 0.5 * (pump_charge_post.side_gain(errors, charges, zero, -1)
-                 + pump_charge_post.side_gain(errors, charges, zero, +1))
+    zero = zero_crossing(errors, charges)
+    icp = 0.5 * (side_gain(errors, charges, zero, -1) + side_gain(errors, charges, zero, +1))
     return errors, charges, zero, icp
 
 
@@ -541,14 +569,25 @@ def pump_codes(table=None):
     return codes
 
 
+def pump_schedule(errors=PUMP_ERRORS, levels=PUMP_VCP):
+    """(time error, vcp, read) of every block in run order, one unread block at each vcp step."""
+    blocks = []
+    for vcp in levels:
+        blocks.append((errors[0], vcp, False))
+        blocks += [(error, vcp, True) for error in errors]
+    return blocks
+
+
 def pump_bench(setup, code):
     vdd = setup["vdd"]
     name = f"pump_code{code}"
+    schedule = pump_schedule()
     parameters = {f"icp{bit}": vdd * ((code >> bit) & 1) for bit in range(3)}
-    parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(PUMP_ERRORS),
-                      squarer_bias=round(SQUARER_BIAS * vdd, 6))
-    lines = "\n".join(f".csparam error{index} = {error}\n.csparam code{index} = {code}"
-                       for index, error in enumerate(PUMP_ERRORS))
+    parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(schedule),
+                      squarer_bias=round(SQUARER_BIAS * vdd, 6), vcp_start=schedule[0][1])
+    lines = "\n".join(f".csparam error{index} = {error}\n.csparam code{index} = {code}\n"
+                       f".csparam vcp{index} = {vcp}"
+                       for index, (error, vcp, _) in enumerate(schedule))
     text = wrapped(setup, f"pump charge at icp code {code}", "model_pump.sp", parameters, lines)
     folder, cpu, _ = run_deck(setup, name, text)
     rows = log_lines(folder, name, "schedule")
@@ -556,14 +595,24 @@ def pump_bench(setup, code):
         raise BenchError(f"{name}: the schedule line is missing")
     t_zero = rows[0][0]
     t, v = measure.read_wrdata(os.path.join(folder, "pump.txt"))
-    starts = t_zero + PUMP_BLOCK * T_REF * np.arange(len(PUMP_ERRORS))
-    block_errors, block_charges = cycle_charges(t, v[:, 0], v[:, 1], v[:, 2], vdd / 2, starts, PUMP_BLOCK)
-    errors, charges, zero, icp = pump_characteristic(block_errors, block_charges, name)
+    starts = t_zero + PUMP_BLOCK * T_REF * np.arange(len(schedule))
+    block_errors, block_charges = cycle_charges(t, v[:, 0], v[:, 1], v[:, 2], vdd / 2, starts, PUMP_BLOCK,
+                                                skip=0)
 
-    # share of the cycle with a switch on, at the block nearest the zero
-    near = int(np.argmin(np.abs(block_errors - zero)))
-    fraction = switch_fraction(t, v[:, 3], v[:, 4], vdd / 2, starts[near] + T_REF / 2,
-                               starts[near] + (PUMP_BLOCK - 0.5) * T_REF)
+    # one table a vcp, the preset's giving the zero and the gain
+    tables = []
+    for vcp in PUMP_VCP:
+        chosen = [index for index, (_, level, read) in enumerate(schedule) if read and level == vcp]
+        errors, charges = sort_blocks(block_errors[chosen], block_charges[chosen], f"{name} at {vcp} V")
+        tables.append({"vcp": vcp, "t_err": errors.tolist(), "q": charges.tolist()})
+    preset = tables[PUMP_VCP.index(PRESET_VTUNE)]
+    errors, charges, zero, icp = pump_characteristic(np.array(preset["t_err"]), np.array(preset["q"]), name)
+
+    # share of the cycle with a switch on, at the preset block nearest the zero
+    chosen = [index for index, (_, level, read) in enumerate(schedule) if read and level == PRESET_VTUNE]
+    near = chosen[int(np.argmin(np.abs(block_errors[chosen] - zero)))]
+    fraction = switch_fraction(t, v[:, 3], v[:, 4], vdd / 2, starts[near] - T_REF / 2,
+                               starts[near] + T_REF / 2)
 
     # squarer and PFD input stage slews for the edge jitter, input then output of each
     t, v = t[t > t_zero], v[t > t_zero]
@@ -572,7 +621,23 @@ def pump_bench(setup, code):
              "pfd": (edge_slew(t, v[:, 0], v[:, 0], vdd / 2, "rise"),
                      edge_slew(t, v[:, 7], v[:, 7], vdd / 2, "rise"))}
     return {"t_err": errors.tolist(), "q": charges.tolist(), "icp": icp, "zero": zero,
-            "fraction": fraction, "slews": slews}, cpu
+            "tables": tables, "fraction": fraction, "slews": slews}, cpu
+
+
+def sort_blocks(errors, charges, name):
+    order = np.argsort(errors)
+    errors, charges = np.asarray(errors)[order], np.asarray(charges)[order]
+    if np.any(np.diff(errors) <= 0):
+        raise BenchError(f"{name}: two blocks gave the same time error")
+    return errors, charges
+
+
+def table_zero(table):
+    """Zero of a vcp table (s), or None where the charge keeps one sign over the sweep."""
+    try:
+        return zero_crossing(np.array(table["t_err"]), np.array(table["q"]))
+    except ValueError:
+        return None
 
 
 def pump_noise_bench(setup, on):
@@ -894,6 +959,10 @@ def run_all(setup):
         "pump": {"icp_full": full["icp"], "icp_training": training["icp"],
                  "charge_full": {"t_err": full["t_err"], "q": full["q"]},
                  "charge_training": {"t_err": training["t_err"], "q": training["q"]},
+                 "charge_vcp": {"vcp": sorted(PUMP_VCP),
+                                **{current: [{"t_err": table["t_err"], "q": table["q"]}
+                                             for table in sorted(pumps_of["tables"], key=lambda item: item["vcp"])]
+                                   for current, pumps_of in (("full", full), ("training", training))}},
                  "noise_a2_hz": {"f": f.tolist(), "s": pump_noise.tolist()}},
         "filter": {name: filter_values[name] for name in plant_model.FILTER_KEYS},
         "osc_noise": osc_noise,
@@ -961,9 +1030,14 @@ def main():
         print(f"# band {band['band']:2d}: " + " ".join(f"{f / 1e6:8.2f}" for f in band["f_osc"]) + " MHz")
     print(f"# pump charge, t_err (ps) and q (fC), full (code {loop_gain.FULL_CODE}) then training "
           f"(code {loop_gain.TRAINING_CODE}) current; every code of the icp register table is benched")
-    for key in ("charge_full", "charge_training"):
-        table = plant["pump"][key]
-        print("# " + " ".join(f"{t * 1e12:.0f}:{q * 1e15:.2f}" for t, q in zip(table["t_err"], table["q"])))
+    section = plant["pump"]["charge_vcp"]
+    for current in ("full", "training"):
+        for vcp, table in zip(section["vcp"], section[current]):
+            zero = table_zero(table)
+            where = "none in the sweep" if zero is None else f"{zero * 1e12:.0f} ps"
+            print(f"# {current} at vcp {vcp:.2f} V, zero {where}: "
+                  + " ".join(f"{t * 1e12:.0f}:{q * 1e15:.2f}" for t, q in zip(table["t_err"], table["q"])))
+    print("# MASH swing of the time error about the lock point: +-565 ps")
     kmod = plant["kmod"]
     print("# Kmod at the lock point of each channel, in the order of the kmod_mhz_per_v figures")
     for carrier, band, vtune, f_osc, value in zip(kmod["carrier"], kmod["band"], kmod["vtune"],

@@ -4,11 +4,12 @@
 * model_pump.sp        net pump charge against PFD time error
 * ==============================================================================
 
-* The including deck sets the icp levels at the start, the warm-up and block
-* lengths, the squarer's starting bias, and each block's time error and icp
-* code (error0, code0, error1, code1, ...) as .csparam values in run order. A
-* code change moves the bias of the pump's cascode, which then settles over
-* many cycles.
+* The including deck sets the icp levels and vcp at the start, the warm-up and
+* block lengths, the squarer's starting bias, and each block's time error, icp
+* code and vcp (error0, code0, vcp0, error1, ...) as .csparam values in run
+* order. A code change moves the bias of the pump's cascode, which then settles
+* over many cycles. vcp is held by the probe, so no filter charge carries from
+* one block to the next, and a vcp step is followed by a block that is not read.
 
 .csparam vh            = {vdd}
 .csparam warm_edges    = {warm_edges}
@@ -51,10 +52,6 @@ ven   en_src    0       pulse(0 {vdd} 1 100p 100p 1 2)
 ren   en_src    en_in   50
 xeb   enable    en_in   vdd_aux 0 sg13g2_buf_1
 
-vpre  pre_src   0       0
-rpre  pre_src   pre_in  50
-xpb   preset    pre_in  vdd_aux 0 sg13g2_buf_1
-
 vc0   c0_src    0       {icp0}
 vc1   c1_src    0       {icp1}
 vc2   c2_src    0       {icp2}
@@ -70,10 +67,9 @@ xbc2  icp2      c2_in   vdd_aux 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 xpfd  clk_ref clk_div enable up dn vdd 0 pfd
 xbias nbias vdd 0 cp_bias
-vprobe vcp_pump vcp 0
+* The probe holds vcp where a locked loop would leave it.
+vprobe vcp_pump 0 {vcp_start}
 xcp   up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump
-xlf   vcp vtune preset vdd 0 loop_filter
-.ic v(vtune)={vdd/2} v(vcp)={vdd/2} v(xlf.zero)={vdd/2}
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -88,7 +84,6 @@ xwn1  win_dn    dn      vdd 0 sg13g2_buf_1
 xwn2  win_dnd   dn      vdd 0 sg13g2_dlygate4sd3_1
 xw3   up        0       cparasitic c=10f
 xw4   dn        0       cparasitic c=10f
-xvar  vtune     0       cap_cmim w=11.5u l=11.5u     ; varactor, 0.2 pF
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -132,6 +127,8 @@ let block = 0
 while block < blocks
   let td = $td_base + error$&block
   let code = code$&block
+  let vcp = vcp$&block
+  alter vprobe dc = $&vcp
   let bit = 0
   while bit < 3
     let level = vh * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))

@@ -316,8 +316,9 @@ run. The table gives the fix and the test or run that covers it.
      - medium
      - A bleed, if chosen, follows the selected segments and is switched
        by pump_enable.
-     - No bleed is needed, because the offset is small at both currents
-       (``charge`` bench at the three corners, RV-4).
+     - The bleed is a tenth-width copy of the selected source segments,
+       switched into steer when pump_enable is low, so it follows icp and
+       the training code (RV-13 and RV-23).
 
 4. Findings of the review of the logic, model and corners
 =========================================================
@@ -360,7 +361,15 @@ not built yet says so, and its part stands in the pending list.
      - high
      - MASH term of the jitter, GMSK burst and fractional spur from the
        event loop's phase spectrum with the benched charge table.
-     - Not built yet; stands in the pending list (rv-12-folded-noise).
+     - The ``model`` bench takes the MASH term of the jitter from the
+       event loop with the charge tables at the channel's vcp (2^17
+       cycles) and prints jitter by source at 1710, 1747.5, 1754.8, 1755.2
+       and 1785 MHz at every corner. The GMSK bursts and the fractional
+       spur run in the same event loop with device noise synthesised from
+       the plant's densities. ``tests/test_model_fold.py`` holds the event
+       loop with a linear table to the analytic term within 10 %. The
+       one-cycle reads of the table stand in the pending list
+       (model-charge-table).
    * - RV-13
      - The pump's switch nodes move with vcp, so the zero of net charge
        leaves the MASH swing at 0.8 V and at the training current.
@@ -451,13 +460,21 @@ not built yet says so, and its part stands in the pending list.
      - high
      - Retraining on a timer between bursts and on request, the interval
        from the benched drift of the DAC's gain times Kmod.
-     - Not built yet; stands in the pending list (rv-22-retrain).
+     - Not built yet; stands in the pending list (rv-22-retrain). The
+       filter preset of the model now follows vdd/2 at each corner.
    * - RV-23
      - A sinking bleed makes the hold-over after a reference loss worse.
      - medium
      - A sourcing bleed, so the loop locks on the DN side, with the lead
        decision and the training window following the offset.
-     - Not built yet; stands in the pending list (rv-4-pump-offset).
+     - The bleed sources a tenth of the selected current into vcp. The
+       ``ref_stop`` design bench holds the oscillator within 0.287, 0.175
+       and 0.322 MHz over 10 µs at typ, slow and fast with it. The ``pfd``
+       design bench puts the lead decision at -719, -939 and -539 ps, and
+       the model's trim reaches the match with its decision 250 ps either
+       side of the zero (``tests/test_model_fold.py``). The fast decision
+       and the slow training zero at vcp 0.85 V stand in the pending list
+       (pfd-window-corners, rv-4-pump-offset).
    * - RV-24
      - The trapezoidal rule runs the LC oscillator slow by about
        (ωh)²/12, so the cycle run's frequency followed its time step.

@@ -428,7 +428,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    and xmub is 4 µm long, which leaves the segments 0.33 V. With xmub at
    2 µm the pump bench's compliance at slow was 5.8%, against 3.6% now.
 
-4.26 Pump offset still moving with vcp (open)
+4.26 Pump offset still moving with vcp (closed at full current by 4.45)
    The charge bench presets vcp to vdd/2. Run alone at typ with vcp held,
    the pump gives zero net charge at -66, +17 and +145 ps at full current
    with vcp at 0.4, 0.6 and 0.8 V, and at -315 and +28 ps at training
@@ -792,3 +792,97 @@ Each entry names the failure, its cause and its fix, in the order met.
    With the static bits behind kit buffers, the CI run of commit 687162d
    met every loop row at every corner again; its two-point residual read
    3.29, 6.03 and 2.88 % at typ, slow and fast.
+
+4.45 Pump balance held only near vcp 0.6 V
+   The idle switches ended at a resistor-held steer node, so the switch
+   nodes moved between idle and on states with vcp (4.26). The steer node
+   is now driven to vcp by two five-transistor OTAs sharing its output
+   (NMOS and PMOS input pairs, 16.7 µA tails, the 1.94 pF steer capacitor
+   as compensation), and a bleed of a tenth of the selected source segments
+   sources into vcp, so the loop locks on the dn side near -Tref/10. The
+   old clamps, left at 0.35 and 0.9 V, loaded steer by up to 35 µA at the
+   ends of the vcp range and were moved to about 0.1 and 1.1 V. The NMOS
+   pair first ran in triode at vcp 0.85 V (88 mV below vcp at slow); weak-
+   inversion mirror devices brought that to -32 mV. With enable low the
+   bleed goes into steer and a tenth-width copy of the sink segments draws
+   it out again, so the buffer carries no load at lock. The charge bench
+   (vcp held) puts the full-current zero at -737, -718 and -686 ps at typ
+   for vcp 0.35, 0.6 and 0.85 V.
+
+4.46 Code-0 replica segments starved the switches
+   Replica segments seven times wider were switched in at code 0 so that
+   the cascode replicas followed the code's density. They set each switch
+   gate where the switch just carries an eighth of the current, so the
+   switch conducted late in its gate edge (as in 4.25) and the training
+   zero sat 150 to 460 ps short of the full-current zero (-588/-560/-453
+   ps at typ). A replica current that followed the code was not usable
+   either, because the switch drivers draw about 3 µA from each replica
+   rail. The code-0 segments were removed, and the replicas stay at the
+   full-code density. Short runs with vcp held then gave training zeros of
+   -830/-789/-652 ps at typ, -805/-738/-268 ps at slow and -830/-809/-757
+   ps at fast (vcp 0.35/0.6/0.85 V).
+
+4.47 Training zero at slow and vcp 0.85 V (open)
+   At slow and vcp 0.85 V the training zero is -268 ps against -610 ps at
+   full current, a fixed charge of about -4.9 fC a cycle. There both source
+   switches run in triode, so the source node follows steer while idle, and
+   the steer buffer sits 20 mV below vcp (8 mV at typ). About 190 fF times
+   that offset matches the charge. The offset is the NMOS pair's own: its
+   PMOS load takes 0.46 V at slow and leaves the vcp-side input device
+   92 mV of drain voltage. Longer devices, a wider load, a narrower pair
+   and twice the tail current gave -28, -69, -18 and -94 mV. A folded
+   cascode or level-shifting followers ahead of the pair are the next step.
+   The buffer also needs 18 to 49 ns to settle after a 1 ns full-current
+   pulse, where a few nanoseconds are wanted.
+
+4.48 Lead not decidable on the pump pulses at the bleed's offset
+   The lead flop sampled up on a delayed copy of dn. With the loop locked
+   769 ps from zero error, up is already reset whenever clk_ref is the
+   earlier edge, because up ends one reset delay after the later edge. The
+   lead and window flops now compare the buffered clocks against a copy of
+   clk_div delayed to the lock point. A kit delay gate moved by +44/-27 %
+   over the corners and an RC of rppd and cap_cmim by +29/-23 %, so the
+   delays are RCs. The pfd bench puts the decision at -719, -939 and
+   -539 ps at typ, slow and fast (-729 ps at typ with half the step cap).
+   The fast decision lies 291 and 270 ps from the training zeros at vcp
+   0.35 and 0.6 V, beyond the 250 ps allowed (open). A decision that
+   follows the reference period, not an RC, would remove the spread.
+
+4.49 Jitter short by the folded MASH noise
+   The jitter row took the MASH's quantisation noise through the loop as if
+   the pump were linear, 88.9 fs at typ and 1747.5 MHz. The event loop with
+   the benched charge tables (2^17 cycles, no device noise) gave 465 fs
+   there and 934 fs at 1755.2 MHz with the pump before the bleed, and a line
+   in place of each table gave 88.4 fs. The MASH term of the jitter now
+   comes from that run at five channels, and the GMSK bursts and the
+   fractional spur carry per-cycle device noise synthesised from the
+   plant's densities (493 fs against 499 fs from the noise transfers with a
+   linear table at typ).
+
+4.50 Charge table at one pump voltage, decision at zero
+   The model's table was read with vcp free near 0.6 V, and its lead
+   decision sat at zero time error. The probe now holds vcp at 0.35, 0.6 and
+   0.85 V, and the model takes the table at each channel's lock voltage.
+   The decision was first placed at the full-current zero of each channel's
+   vcp, which moved it with the channel where the window detector decides at
+   a fixed time error; it is now fixed at the full-current zero at 0.6 V.
+
+4.51 Table read in one cycle a point (open)
+   Halving the held-vcp deck's step cap moved the full-current zeros by 1.1
+   to 1.4 ps. A second read cycle at 0.6 V sits 0.2 to 0.5 fC above the
+   first, and inserting one point moved the 0.85 V zeros at typ by 33 ps
+   (full) and 104 ps (training), because the output node carries part of a
+   cycle's charge into the next. The folded MASH term at 1747.5 MHz read
+   215 fs with the bench's table and 118 fs with a second read, so about
+   half of that term is reading error. Two cycles a point would add about
+   300 CPU-seconds a code to every model bench run.
+
+4.52 Spur bench thrown out of lock at its start
+   With the pump enabled from time zero the PFD paired the first reference
+   edge with no divider edge and gave an up pulse of nearly a whole cycle,
+   which lifted vtune by about 80 mV, and the read window drifted by 150 to
+   225 ps. The pump is now enabled half a reference cycle before the first
+   divider edge. Splitting the pump current by the PFD's outputs also put
+   -18 fC a cycle into the reset overlap, because the switches follow up
+   and dn by some 200 ps. The mismatch share is now the difference of the
+   DC up and dn currents over the overlap time.

@@ -102,13 +102,14 @@ def interpolate(xs, ys, x):
 class Model:
     """Constants of the plant at one corner, in the form the loop uses."""
 
-    def __init__(self, plant, jitter_s=0.0, seed=1):
+    def __init__(self, plant, jitter_s=0.0, seed=1, lead_shift=0.0):
         plant_module.check_plant(plant, noise=False)
         self.plant = plant
         self.f_ref = float(plant["f_ref"])
         self.period = 1 / self.f_ref
         self.vdd = float(plant["vdd"])
         self.preset = plant_module.PRESET_VTUNE
+        self.filter_preset = self.vdd / 2
 
         # tuning curves as cubics in vtune, clamped to the benched span
         self.band_coefficients = []
@@ -142,14 +143,17 @@ class Model:
         self.phi = [list(row) for row in phi]
         self.psi_vtune = list(psi[2])
 
-        # pump
+        # pump, its tables taken at the preset until a channel sets vcp
         pump = plant["pump"]
         self.icp_full = float(pump["icp_full"])
         self.icp_training = float(pump["icp_training"])
-        self.charge_full = ([float(t) for t in pump["charge_full"]["t_err"]],
-                            [float(q) for q in pump["charge_full"]["q"]])
-        self.charge_training = ([float(t) for t in pump["charge_training"]["t_err"]],
-                                [float(q) for q in pump["charge_training"]["q"]])
+        self.set_vcp(self.preset)
+
+        # The window detector decides lead against a delayed copy of clk_div,
+        # a fixed time error that does not follow vcp or the pump code. It is
+        # placed at the full-current zero at the preset vcp, where the
+        # detector was designed to sit.
+        self.lead_point = loop_gain.lock_offset(*self.charge_full) + float(lead_shift)
 
         # DAC
         dac = plant["dac"]
@@ -160,9 +164,11 @@ class Model:
         self.dac_decay = math.exp(-self.period / self.dac_tau)
         self.lsb_cache = {}
 
-        # noise
+        # noise, white edge jitter or per-cycle sequences
         self.jitter_s = float(jitter_s)
         self.random = np.random.default_rng(seed)
+        self.edge_noise = None
+        self.phase_noise = None
 
     # tuning
     def band_frequency(self, band, vtune):
@@ -204,6 +210,19 @@ class Model:
         return self.kmod_at(f_osc) * self.lsb(trim) / (8 * self.step_hz) - 1
 
     # pump
+    def set_vcp(self, vcp):
+        """Take the charge tables at a pump voltage; the lead decision stays where it is."""
+        self.vcp = float(vcp)
+        self.charge_full = plant_module.charge_at(self.plant, "full", self.vcp)
+        self.charge_training = plant_module.charge_at(self.plant, "training", self.vcp)
+
+    def set_device_noise(self, edge_noise, phase_noise):
+        """Per-cycle edge jitter (s) and free-running oscillator phase steps (cycles)."""
+        if len(edge_noise) != len(phase_noise) or len(edge_noise) == 0:
+            raise ValueError("the noise sequences must be of one nonzero length")
+        self.edge_noise = np.asarray(edge_noise, dtype=float)
+        self.phase_noise = np.asarray(phase_noise, dtype=float)
+
     def charge(self, t_err, icp_code):
         """Net charge into the filter for a time error, from the benched table.
 
@@ -305,7 +324,7 @@ def plant_cycle(model, state, controls, divider, period=None):
     start = state.time
     v = state.v
     if controls.preset:
-        v[0] = v[1] = v[2] = model.preset
+        v[0] = v[1] = v[2] = model.filter_preset
 
     band = controls.band
     vtune = v[2]
@@ -360,10 +379,12 @@ def plant_cycle(model, state, controls, divider, period=None):
     if t_err is not None:
         if model.jitter_s > 0:
             t_err += model.jitter_s * model.random.standard_normal()
+        if model.edge_noise is not None:
+            t_err += model.edge_noise[state.cycle % len(model.edge_noise)]
         if controls.pump_enable:
             charge = model.compliance(model.charge(t_err, controls.icp), v[0])
-        state.lead = t_err > 0
-        state.in_window = abs(t_err) < PFD_WINDOW_S
+        state.lead = t_err > model.lead_point
+        state.in_window = abs(t_err - model.lead_point) < PFD_WINDOW_S
     else:
         state.lead = False
         state.in_window = False
@@ -407,6 +428,8 @@ def plant_cycle(model, state, controls, divider, period=None):
     if not state.held:
         state.phase += (f_band * period + slope * (vtune_integral - vtune * period)
                         + kmod * vmod_integral)
+        if model.phase_noise is not None:
+            state.phase += model.phase_noise[state.cycle % len(model.phase_noise)]
 
     state.time = start + period
     state.cycle += 1
@@ -434,13 +457,13 @@ class Loop:
 
     def __init__(self, plant, carrier, seed=1, jitter_s=0.0, divider="mash", trim=None,
                  dac_delay=None, window=TRIM_WINDOW, decision_used=TRIM_DECISION_USED,
-                 trim_sign=1, icp_table=None, calibration=None, band=None):
-        self.model = Model(plant, jitter_s=jitter_s, seed=seed)
+                 trim_sign=1, icp_table=None, calibration=None, band=None, lead_shift=0.0):
+        self.model = Model(plant, jitter_s=jitter_s, seed=seed, lead_shift=lead_shift)
         self.forced_band = band
         self.exact = divider == "exact"
         self.datapath = mash.Datapath()
         self.controls = Controls(preset=True, pump_enable=False)
-        self.state = PlantState(self.model.preset)
+        self.state = PlantState(self.model.filter_preset)
         self.dac_delay = self.model.dac_delay if dac_delay is None else dac_delay
         self.icp_table = list(loop_gain.ICP_TABLE if icp_table is None else icp_table)
         unbenched = sorted(set(self.icp_table) - set(loop_gain.BENCHED_CODES))
@@ -507,6 +530,14 @@ class Loop:
         self.n = 2 * carrier / self.model.f_ref
         self.n_int, self.n_frac = mash.channel_word(self.n)
         self.n_word = (self.n_int << mash.FRACTION_BITS) + self.n_frac
+
+        # In lock vcp equals vtune, so the tables are taken at the channel's
+        # lock voltage. A channel that no band reaches keeps the preset's.
+        try:
+            vcp = plant_module.lock_point(self.model.plant, 2 * carrier)[1]
+        except ValueError:
+            vcp = self.model.preset
+        self.model.set_vcp(vcp)
 
     def write_channel(self, carrier):
         """A register write of the channel: band search again, trim rescaled."""
@@ -820,3 +851,37 @@ def lock(plant, carrier, seed=1, cycles=4000, **options):
     if not loop.locked:
         raise RuntimeError(f"no lock at {carrier / 1e6:.1f} MHz")
     return loop
+
+
+# ------------------------------------------------------------------------------
+# Locked phase record
+# ------------------------------------------------------------------------------
+
+def linear_table(times, charges, span=1.5e-9, points=7):
+    """A line through a table's zero with the table's own slope there."""
+    zero = loop_gain.lock_offset(times, charges)
+    current = loop_gain.pump_current(times, charges)
+    grid = zero + np.linspace(-span, span, points)
+    return grid.tolist(), (current * (grid - zero)).tolist()
+
+
+def locked_phase(plant, carrier, cycles, settle=4096, linear=False, noise=None, seed=1):
+    """Carrier phase (rad) at each reference edge of a locked run, with no modulation.
+
+    The loop locks with the matched trim, settles, and then records cycles
+    reference edges. linear=True puts a line in place of each charge table
+    once the loop has locked, and noise is a pair of per-cycle sequences
+    (edge jitter, oscillator phase steps) taken in from lock on.
+    """
+    model = Model(plant)
+    trim = int(round(model.matched_trim(2 * carrier)))
+    loop = lock(plant, carrier, seed=seed, trim=trim)
+    if linear:
+        loop.model.charge_full = linear_table(*loop.model.charge_full)
+        loop.model.charge_training = linear_table(*loop.model.charge_training)
+    if noise is not None:
+        loop.model.set_device_noise(*noise)
+    loop.run(settle)
+    data = records(loop.run(cycles, record=True))
+    excess = (data["phase"] - data["phase"][0]) - (loop.n_word / mash.ONE) * np.arange(cycles)
+    return math.pi * excess, loop

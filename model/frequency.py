@@ -9,6 +9,9 @@ import modulation
 import noise
 import plant as plant_model
 
+JITTER_CHANNELS = (1710e6, 1747.5e6, 1754.8e6, 1755.2e6, 1785e6)
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -54,13 +57,23 @@ def frequency_rows(plant):
             kvco.append((label, point["loop"]["kvco"] / 1e6))
             factor.append((label, point["factor"]))
 
-    # jitter and modulation at the three channels
-    jitter, jitter_low_pass, flatness, doubled = [], [], [], []
+    # jitter at the named channels and next to an integer N, the MASH term
+    # from the event loop, which the two modes share with no modulation
+    jitter, jitter_low_pass, by_source = [], [], []
+    for carrier in JITTER_CHANNELS:
+        code = table[plant_model.search_band(plant, 2 * carrier)]
+        label = _megahertz(carrier)
+        folded = noise.folded_mash_jitter(plant, carrier)
+        for mode, rows in (("two_point", jitter), ("low_pass", jitter_low_pass)):
+            figures = noise.jitter_by_source(plant, carrier, mode, code, folded)
+            rows.append((label, figures["total"] * 1e12))
+        by_source += [(f"{label} {name}", value * 1e15) for name, value in figures.items()]
+
+    # modulation at the three channels
+    flatness, doubled = [], []
     for carrier in plant_model.channels():
         code = table[plant_model.search_band(plant, 2 * carrier)]
         label = _megahertz(carrier)
-        jitter.append((label, noise.jitter_by_source(plant, carrier, "two_point", code)["total"] * 1e12))
-        jitter_low_pass.append((label, noise.jitter_by_source(plant, carrier, "low_pass", code)["total"] * 1e12))
         loop = loop_gain.channel_loop(plant, carrier, code)["loop"]
         flatness.append((label, modulation.flatness_db(plant, loop)))
         doubled.append((label, modulation.doubled_gain_error_db(plant, loop)))
@@ -86,6 +99,7 @@ def frequency_rows(plant):
         "phase_margin_deg": margin,
         "jitter_ps": jitter,
         "jitter_low_pass_ps": jitter_low_pass,
+        "jitter_by_source_fs": by_source,
         "flatness_db": flatness,
         "doubled_gain_error_db": doubled,
         "kvco_mhz_per_v": kvco,

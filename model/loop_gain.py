@@ -172,12 +172,11 @@ def table_codes(table=ICP_TABLE):
     return sorted(set(table) | {TRAINING_CODE})
 
 
-def charge_table(plant, code):
-    """(t_err, q) of the benched charge characteristic of an icp code."""
+def charge_table(plant, code, vcp=plant_model.PRESET_VTUNE):
+    """(t_err, q) of the benched charge characteristic of an icp code at a vcp."""
     if code not in BENCHED_CODES:
         raise ValueError(f"icp code {code!r} has no benched charge table")
-    table = plant["pump"][BENCHED_CODES[code]]
-    return table["t_err"], table["q"]
+    return plant_model.charge_at(plant, BENCHED_CODES[code].split("_")[1], vcp)
 
 
 # Hand-worked design point of the filter
@@ -187,9 +186,9 @@ DESIGN_N    = 26.9
 DESIGN_R2   = 11.9e3
 
 
-def code_current(plant, code):
+def code_current(plant, code, vcp=plant_model.PRESET_VTUNE):
     """Effective pump current (A) of a benched icp code at the lock offset."""
-    return pump_current(*charge_table(plant, code))
+    return pump_current(*charge_table(plant, code, vcp))
 
 
 def gain_factor(icp, kvco, n, r2):
@@ -208,7 +207,7 @@ def channel_loop(plant, f_carrier, code=None, table=ICP_TABLE):
     code = table[band] if code is None else code
     values = plant["filter"]
     loop = {
-        "icp": code_current(plant, code),
+        "icp": code_current(plant, code, lock),
         "kvco": float(plant_model.kvco_at(plant, band, lock)),
         "n": f_osc / plant["f_ref"],
         **{name: values[name] for name in plant_model.FILTER_KEYS},

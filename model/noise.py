@@ -4,6 +4,7 @@
 
 import numpy as np
 
+import events
 import loop_gain
 import plant as plant_model
 
@@ -12,6 +13,9 @@ JITTER_LOW    = 10e3
 JITTER_HIGH   = 40e6
 GRID_POINTS   = 2001
 MASH_ORDER    = 3
+FOLD_CYCLES   = 1 << 17
+FOLD_SEGMENT  = 1 << 15           # 3.97 kHz bins, seven overlapping segments
+NOISE_SEED    = 5
 
 
 # ------------------------------------------------------------------------------
@@ -138,9 +142,127 @@ def carrier_phase_noise(plant, f_carrier, mode="two_point", code=None, f=None):
     return f, {name: density / 4 for name, density in sources.items()}
 
 
-def jitter_by_source(plant, f_carrier, mode="two_point", code=None):
-    """rms jitter (s) at the carrier of every source and their total."""
+def jitter_by_source(plant, f_carrier, mode="two_point", code=None, folded=None):
+    """rms jitter (s) at the carrier of every source and their total.
+
+    A folded MASH jitter from the event loop, if given, takes the place of
+    the linear MASH term in the total, and both are returned.
+    """
     f, sources = carrier_phase_noise(plant, f_carrier, mode, code)
     figures = {name: integrated_jitter(f, density, f_carrier) for name, density in sources.items()}
     figures["total"] = integrated_jitter(f, sum(sources.values()), f_carrier)
+    if folded is not None:
+        if not np.isfinite(folded) or folded < 0:
+            raise ValueError(f"folded MASH jitter {folded!r} is not a jitter")
+        figures["mash_linear"] = figures.pop("mash")
+        figures["mash_folded"] = folded
+        others = integrated_jitter(f, sum(density for name, density in sources.items() if name != "mash"),
+                                   f_carrier)
+        figures["total"] = float(np.hypot(others, folded))
     return figures
+
+
+# ------------------------------------------------------------------------------
+# MASH noise folded by the charge characteristic
+# ------------------------------------------------------------------------------
+
+def phase_density(phase, f_ref, segment=FOLD_SEGMENT):
+    """Single-sided density (rad^2/Hz) of a phase record sampled at f_ref.
+
+    Hann-windowed segments overlapping by half, each less its own line, are
+    averaged, so a tone's power spreads over a few bins and still sums to it.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < segment or not np.all(np.isfinite(phase)):
+        raise ValueError(f"a phase record of at least {segment} finite samples is needed")
+    window = np.hanning(segment)
+    cycles = np.arange(segment)
+    starts = range(0, phase.size - segment + 1, segment // 2)
+    total = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = phase[start:start + segment]
+        piece = piece - np.polyval(np.polyfit(cycles, piece, 1), cycles)
+        total += np.abs(np.fft.rfft(piece * window)) ** 2
+    density = 2 * total / len(starts) / (f_ref * np.sum(window ** 2))
+    density[0] /= 2
+    return np.fft.rfftfreq(segment, 1 / f_ref), density
+
+
+def band_jitter(f, density, f_carrier, low=JITTER_LOW, high=JITTER_HIGH):
+    """rms jitter (s) at the carrier of a binned carrier phase density, low to high."""
+    f = np.asarray(f, dtype=float)
+    inside = (f >= low) & (f <= high)
+    if np.count_nonzero(inside) < 2 or f[-1] < high:
+        raise ValueError(f"the spectrum does not span {low:g} to {high:g} Hz")
+    power = np.sum(density[inside]) * (f[1] - f[0])
+    return np.sqrt(power) / (2 * np.pi * f_carrier)
+
+
+def folded_mash_jitter(plant, f_carrier, cycles=FOLD_CYCLES, linear=False, seed=1):
+    """MASH jitter (s) at the carrier from the event loop with the charge tables.
+
+    No device noise enters, so the figure holds the MASH's quantisation
+    noise as the pump's characteristic passes and folds it.
+    """
+    phase, _ = events.locked_phase(plant, f_carrier, cycles, linear=linear, seed=seed)
+    f, density = phase_density(phase, plant["f_ref"])
+    return band_jitter(f, density, f_carrier)
+
+
+# ------------------------------------------------------------------------------
+# Device noise as per-cycle sequences
+# ------------------------------------------------------------------------------
+
+def shaped_sequence(density, f, f_ref, random):
+    """A periodic sequence sampled at f_ref whose single-sided density is density(f).
+
+    f are the rfft frequencies of the sequence's length, and the DC bin is
+    left empty.
+    """
+    count = 2 * (len(f) - 1)
+    amplitude = np.sqrt(density * f_ref * count / 2)
+    spectrum = amplitude * (random.standard_normal(len(f)) + 1j * random.standard_normal(len(f))) / np.sqrt(2)
+    spectrum[0] = 0.0
+    spectrum[-1] = spectrum[-1].real * np.sqrt(2)
+    return np.fft.irfft(spectrum, count)
+
+
+def device_sequences(plant, f_carrier, cycles=FOLD_CYCLES, seed=NOISE_SEED):
+    """(edge jitter in s, free-running oscillator phase steps in cycles), one a reference cycle.
+
+    The reference and divider edges give white jitter on the time error.
+    The oscillator, the pump current through the filter, the filter's
+    resistors and the DAC give the open-loop oscillator phase, whose
+    differences step the model's phase, so the event loop closes around
+    them as the loop does. Densities are held at the ends of their tables.
+    """
+    plant_model.check_plant(plant)
+    random = np.random.default_rng(seed)
+    f_ref = plant["f_ref"]
+    f = np.fft.rfftfreq(cycles, 1 / f_ref)
+    f_safe = np.maximum(f, f[1])
+    edge_density = np.full(f.shape, plant["ref_jitter_s2_hz"] + plant["div_jitter_s2_hz"])
+    edge = shaped_sequence(edge_density, f, f_ref, random)
+
+    channel = loop_gain.channel_loop(plant, f_carrier)
+    kvco = channel["loop"]["kvco"]
+    kmod = plant_model.kmod_at(plant, 2 * f_carrier)
+    values = plant["filter"]
+    s = 2j * np.pi * f_safe
+    impedance, through_r2, through_r3 = loop_gain.filter_transfers(
+        s, *(values[name] for name in ("c1", "r2", "c2", "r3", "c3")))
+    kelvin = plant["temp"] + 273.15
+
+    def held(table, x_name, y_name, decibel=False):
+        x = np.log10(np.asarray(table[x_name], dtype=float))
+        y = np.asarray(table[y_name], dtype=float)
+        y = y / 10 if decibel else np.log10(y)
+        return 10 ** np.interp(np.log10(f_safe), x, y)
+
+    vtune = (held(plant["pump"]["noise_a2_hz"], "f", "s") * np.abs(impedance) ** 2
+             + 4 * BOLTZMANN * kelvin * (values["r2"] * np.abs(through_r2) ** 2
+                                         + values["r3"] * np.abs(through_r3) ** 2))
+    open_loop = (2 * held(plant["osc_noise"], "f", "l_dbc_hz", decibel=True)
+                 + (kvco ** 2 * vtune + kmod ** 2 * plant["dac"]["noise_v2_hz"]) / f_safe ** 2)
+    phase = shaped_sequence(open_loop, f, f_ref, random) / (2 * np.pi)
+    return edge, np.diff(phase, prepend=phase[-1])

@@ -26,6 +26,7 @@ DAC_KEYS    = ("trim", "lsb_v", "pole_hz", "noise_v2_hz", "delay_cycles")
 NOISE_KEYS  = ("osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 PUMP_KEYS   = ("icp_full", "icp_training", "charge_full", "charge_training", "noise_a2_hz")
 KMOD_KEYS   = ("carrier", "f_osc", "kmod", "band", "vtune")
+CHARGE_CURRENTS = ("full", "training")
 FILTER_KEYS = ("c1", "r2", "c2", "r3", "c3")
 
 
@@ -90,6 +91,22 @@ def _kmod(kmod):
     if not isinstance(bands, list) or len(bands) != len(f_osc) or not all(
             isinstance(code, int) and not isinstance(code, bool) and 0 <= code < BANDS for code in bands):
         raise ValueError(f"kmod.band must hold one band code 0 to {BANDS - 1} a point")
+
+
+def _charge_vcp(section):
+    """Charge tables at held pump voltages, one for each current and vcp."""
+    if not isinstance(section, dict):
+        raise ValueError("pump.charge_vcp is not a table")
+    for name in ("vcp",) + CHARGE_CURRENTS:
+        if name not in section:
+            raise KeyError(f"pump.charge_vcp has no {name}")
+    vcp = _vector(section["vcp"], "pump.charge_vcp.vcp", minimum=1, positive=True, rising=True)
+    for current in CHARGE_CURRENTS:
+        tables = section[current]
+        if not isinstance(tables, list) or len(tables) != len(vcp):
+            raise ValueError(f"pump.charge_vcp.{current} must hold one table a vcp")
+        for index, table in enumerate(tables):
+            _table({"table": table}, "table", "t_err", "q", f"pump.charge_vcp.{current}[{index}]")
 
 
 def check_plant(plant, noise=True):
@@ -157,6 +174,8 @@ def check_plant(plant, noise=True):
     _number(pump["icp_training"], "pump.icp_training")
     _table(pump, "charge_full", "t_err", "q", "pump")
     _table(pump, "charge_training", "t_err", "q", "pump")
+    if "charge_vcp" in pump:
+        _charge_vcp(pump["charge_vcp"])
     if noise:
         _table(pump, "noise_a2_hz", "f", "s", "pump", y_positive=True)
 
@@ -183,6 +202,41 @@ def load_plant(path):
 
 
 # ------------------------------------------------------------------------------
+# Pump charge at a vcp
+# ------------------------------------------------------------------------------
+
+def charge_at(plant, current, vcp):
+    """(t_err, q) lists of the charge characteristic at a pump voltage.
+
+    Tables benched at held vcp are blended linearly in vcp on the union of
+    their time errors, and held at the end tables outside their span. A
+    plant with no such tables gives its single table, which was benched
+    with vcp free near the preset.
+    """
+    if current not in CHARGE_CURRENTS:
+        raise ValueError(f"no charge table for the {current!r} current")
+    pump = plant["pump"]
+    if "charge_vcp" not in pump:
+        table = pump["charge_" + current]
+        return [float(t) for t in table["t_err"]], [float(q) for q in table["q"]]
+
+    section = pump["charge_vcp"]
+    levels = [float(value) for value in section["vcp"]]
+    tables = section[current]
+    index = min(max(bisect.bisect_right(levels, vcp), 1), len(levels) - 1) if len(levels) > 1 else 0
+    if len(levels) == 1 or vcp <= levels[0]:
+        chosen = [(tables[0], 1.0)]
+    elif vcp >= levels[-1]:
+        chosen = [(tables[-1], 1.0)]
+    else:
+        share = (vcp - levels[index - 1]) / (levels[index] - levels[index - 1])
+        chosen = [(tables[index - 1], 1 - share), (tables[index], share)]
+    grid = np.unique(np.concatenate([np.asarray(table["t_err"], dtype=float) for table, _ in chosen]))
+    q = sum(weight * np.interp(grid, table["t_err"], table["q"]) for table, weight in chosen)
+    return grid.tolist(), np.asarray(q, dtype=float).tolist()
+
+
+# ------------------------------------------------------------------------------
 # Typical corner
 # ------------------------------------------------------------------------------
 
@@ -200,7 +254,8 @@ def typical_plant():
 
     Gains, currents, filter values, DAC figures and the bank's span are those
     runs' values. The tuning curves are a parabolic Kvco shape through their
-    Kvco figures, and the charge tables are shaped around their zero. The
+    Kvco figures, and the charge tables are shaped around the zeros that
+    the bleed pump gave at 0.6 V (-725 ps full, -653 ps training). The
     noise densities were never benched. They are estimates sized to the
     jitter budget and serve tests and plots only.
     """
@@ -242,8 +297,8 @@ def typical_plant():
         "dac": {"trim": trim, "lsb_v": lsb, "pole_hz": 8.1e6, "noise_v2_hz": 9e-16,
                 "delay_cycles": 3},
         "pump": {"icp_full": 101.7e-6, "icp_training": 12.5e-6,
-                 "charge_full": _charge_table(101.7e-6, 160e-12),
-                 "charge_training": _charge_table(12.5e-6, 160e-12),
+                 "charge_full": _charge_table(101.7e-6, -725e-12),
+                 "charge_training": _charge_table(12.5e-6, -653e-12),
                  "noise_a2_hz": {"f": noise_f.tolist(),
                                  "s": (4e-24 * (1 + 1e5 / noise_f)).tolist()}},
         "filter": {"c1": 5.2e-12, "r2": 11.9e3, "c2": 101e-12, "r3": 42e3, "c3": 0.52e-12},

@@ -5,6 +5,7 @@
 import collections
 import concurrent.futures
 import math
+import os
 import sys
 import time
 
@@ -13,6 +14,7 @@ import numpy as np
 import events
 import gmsk
 import mash
+import noise
 import plant as plant_module
 
 
@@ -32,7 +34,8 @@ BURST_SEED          = 7
 MEASURED_BITS       = (3, 147)
 DELAY_SEARCH_CYCLES = 24
 SWITCH_BIT          = 74
-SPUR_CARRIER        = 1755.2e6
+SPUR_CARRIERS       = (1754.8e6, 1755.2e6)
+NOISE_SETTLE_CYCLES = 2000
 SPUR_CYCLES         = 1 << 17
 SPUR_BAND_HZ        = (10e3, 1.0e6)
 STEP_CYCLES         = 390
@@ -130,9 +133,17 @@ def train(plant, seed, start=42, carrier=CALIBRATION, jitter_s=DEVICE_JITTER_S, 
 
 
 def trained(plant, start):
-    """What one training from a start code leaves: out of range, its code, its cycles and period."""
-    loop, cycles = train(plant, TRIM_SEED, start=start)
-    return loop.trim_out_of_range, loop.calibration_trim, cycles, loop.model.period
+    """What one training from a start code leaves: a failure or None, its code, its cycles and period.
+
+    A training that never ends (no lead decision inside the MASH swing) or
+    loses lock is a failure of the row, not of the bench.
+    """
+    try:
+        loop, cycles = train(plant, TRIM_SEED, start=start)
+    except RuntimeError as error:
+        return str(error), None, 0, 1 / float(plant["f_ref"])
+    failure = "trim_out_of_range" if loop.trim_out_of_range else None
+    return failure, loop.calibration_trim, cycles, loop.model.period
 
 
 def scaled_code(code, trained_at, carrier):
@@ -187,14 +198,15 @@ def trim_rows(plant):
     notes = []
     # The trainings from the three start codes share nothing, so they run
     # side by side, each in a process of its own.
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(TRIM_STARTS)) as pool:
+    workers = min(len(TRIM_STARTS), int(os.environ.get("MODEL_BENCH_WORKERS", len(TRIM_STARTS))))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(trained, [plant] * len(TRIM_STARTS), TRIM_STARTS))
-    for start, (out_of_range, code, cycles, period) in zip(TRIM_STARTS, results):
-        if out_of_range:
-            notes.append((f"start {start}", "trim_out_of_range"))
+    for start, (failure, trained_code, cycles, period) in zip(TRIM_STARTS, results):
+        if failure:
+            notes.append((f"start {start}", failure))
             worst = {carrier: math.nan for carrier in worst}
             continue
-        offset = code - matched
+        offset = trained_code - matched
         figures = []
         for carrier, channels in sources.items():
             found = [carried_mismatch(model, offset, trained_at, carrier) for trained_at in channels]
@@ -202,8 +214,8 @@ def trim_rows(plant):
             figures.append(f"{carrier / 1e6:g} MHz code {code} {100 * mismatch:+.2f} %")
             worst[carrier] = worse(worst[carrier], abs(100 * mismatch))
         duration = cycles * period * 1e6
-        notes.append((f"start {start}", f"trim {code} in {duration:.0f} us, "
-                                        f"{100 * model.mismatch(code, 2 * CALIBRATION):+.2f} % "
+        notes.append((f"start {start}", f"trim {trained_code} in {duration:.0f} us, "
+                                        f"{100 * model.mismatch(trained_code, 2 * CALIBRATION):+.2f} % "
                                         f"at {CALIBRATION / 1e6:g} MHz; worst " + ", ".join(figures)))
     notes.append(("matched trim at 1747.5 MHz", f"{matched:.2f}"))
     notes.append(("scheme", "trim scaled by (N_cal/N)^3 within its band and trained again in another band, "
@@ -217,10 +229,19 @@ def trim_rows(plant):
 # GMSK
 # ------------------------------------------------------------------------------
 
-def burst_run(plant, bits, two_point=True, switch_bit=None, jitter_s=0.0, seed=1,
+def noisy_loop(plant, carrier, seed=1, **options):
+    """A locked loop carrying the plant's device noise as per-cycle sequences."""
+    loop = locked_loop(plant, carrier, seed=seed, **options)
+    loop.model.set_device_noise(*noise.device_sequences(plant, carrier))
+    loop.run(NOISE_SETTLE_CYCLES)
+    return loop
+
+
+def burst_run(plant, bits, two_point=True, switch_bit=None, device_noise=False, seed=1,
               carrier=CALIBRATION):
     model = events.Model(plant)
-    loop = locked_loop(plant, carrier, seed=seed, jitter_s=jitter_s, trim=matched_code(model))
+    locking = noisy_loop if device_noise else locked_loop
+    loop = locking(plant, carrier, seed=seed, trim=matched_code(model))
     loop.highpass = two_point
     loop.start_burst(bits)
     total = (len(bits) + gmsk.SPAN_BITS) * gmsk.CYCLES_PER_BIT
@@ -233,9 +254,13 @@ def burst_run(plant, bits, two_point=True, switch_bit=None, jitter_s=0.0, seed=1
     return loop, rows
 
 
-def phase_error(plant, bits, two_point=True, jitter_s=DEVICE_JITTER_S, seed=1):
-    """rms phase error (deg) over the measured bits, delay found by search."""
-    loop, rows = burst_run(plant, bits, two_point=two_point, jitter_s=jitter_s, seed=seed)
+def phase_error(plant, bits, two_point=True, device_noise=True, seed=1):
+    """rms phase error (deg) over the measured bits, delay found by search.
+
+    The MASH, folded by the charge tables, and the plant's device noise run
+    in the same burst.
+    """
+    loop, rows = burst_run(plant, bits, two_point=two_point, device_noise=device_noise, seed=seed)
     times, phase = carrier_phase(rows, loop.n_word / mash.ONE)
     times = times - times[0]
     bit_time = gmsk.CYCLES_PER_BIT / loop.model.f_ref
@@ -319,18 +344,22 @@ def largest_spur(frequency, level, band=SPUR_BAND_HZ):
     return frequency[index], level[index]
 
 
-def spur_rows(plant, seed=1):
-    loop = locked_loop(plant, SPUR_CARRIER, seed=seed, trim=matched_code(events.Model(plant)))
-    rows = loop.run(SPUR_CYCLES, record=True)
-    _, phase = carrier_phase(rows, loop.n_word / mash.ONE)
-    frequency, level = phase_spectrum(phase, loop.model.f_ref)
-    offset, worst = largest_spur(frequency, level)
-    inside = (frequency >= SPUR_BAND_HZ[0]) & (frequency <= SPUR_BAND_HZ[1])
-    resolution = loop.model.f_ref / SPUR_CYCLES
-    return [(f"{SPUR_CARRIER / 1e6:g} MHz", round(worst, 1)),
-            ("offset (kHz)", f"{offset / 1e3:.1f}"),
-            ("median bin (dBc)", f"{float(np.median(level[inside])):.1f}"),
-            ("resolution (kHz)", f"{resolution / 1e3:.3f}")]
+def spur_rows(plant, seed=1, carriers=SPUR_CARRIERS):
+    rows = []
+    for carrier in carriers:
+        loop = noisy_loop(plant, carrier, seed=seed, trim=matched_code(events.Model(plant)))
+        record = loop.run(SPUR_CYCLES, record=True)
+        _, phase = carrier_phase(record, loop.n_word / mash.ONE)
+        frequency, level = phase_spectrum(phase, loop.model.f_ref)
+        offset, worst = largest_spur(frequency, level)
+        inside = (frequency >= SPUR_BAND_HZ[0]) & (frequency <= SPUR_BAND_HZ[1])
+        label = f"{carrier / 1e6:g} MHz"
+        rows += [(label, round(worst, 1)),
+                 (f"{label} offset (kHz)", f"{offset / 1e3:.1f}"),
+                 (f"{label} median bin (dBc)", f"{float(np.median(level[inside])):.1f}")]
+    rows.append(("resolution (kHz)", f"{plant['f_ref'] / SPUR_CYCLES / 1e3:.3f}"))
+    rows.append(("noise", "MASH through the charge tables with the plant's device noise, fixed seed"))
+    return rows
 
 
 # ------------------------------------------------------------------------------

@@ -256,3 +256,21 @@ def test_plain_decks_hold_every_parameter_that_loop_fills():
                                   "phase0", "cvar"} if "cycle run" in deck else
                                  {"band_b0", "band_b1", "band_b2", "band_b3", "enable_at", "restart_at",
                                   "vtune0", "vlock", "squarer_bias", "prefix", "t_step"})
+
+
+def test_trend_rms_removes_a_quadratic_and_keeps_the_rest():
+    index = np.arange(64)
+    ripple = 2e-12 * np.where(index % 2, 1.0, -1.0)
+    values = np.concatenate([np.full(10, 1.0), 5e-12 + 3e-13 * index - 2e-15 * index ** 2 + ripple])
+    assert loop.trend_rms(values) == pytest.approx(2e-12, rel=0.01)
+    assert loop.trend_rms(2 * values) == pytest.approx(4e-12, rel=0.01)
+    assert loop.trend_rms(values[-40:], 40) == pytest.approx(2e-12, rel=0.02)
+
+
+def test_trend_rms_refuses_short_or_garbled_records():
+    with pytest.raises(loop.BenchError):
+        loop.trend_rms(np.zeros(63))
+    values = np.zeros(64)
+    values[-1] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.trend_rms(values)

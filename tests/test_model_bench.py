@@ -219,14 +219,15 @@ def test_pump_characteristic_in_any_order():
         bench.pump_characteristic(np.array([0.0, 0.0, 1e-10]), np.array([-1e-15, -1e-15, 1e-15]), "full")
 
 
-@pytest.mark.parametrize("zero", [-20e-12, 0.0, 40e-12])
+@pytest.mark.parametrize("zero", [-1000e-12, -805e-12, -725e-12, -560e-12, -320e-12, 0.0])
 def test_pump_schedule_fits_the_gain_on_both_sides(zero):
+    # the gain leans either way of zero time error, where up and dn trade places
     errors = np.array(bench.PUMP_ERRORS)
-    lean = np.where(errors < zero, 0.9, 1.1)
+    lean = np.where(errors < 0, 0.9, 1.1)
     charges = 100e-6 * (errors - zero) * lean
     _, _, found, icp = bench.pump_characteristic(errors, charges, "full")
     assert found == pytest.approx(zero, abs=10e-12)
-    assert icp == pytest.approx(100e-6, rel=0.01)
+    assert 89e-6 <= icp <= 111e-6
     halved = bench.pump_characteristic(errors, charges / 2, "full")[3]
     assert halved == pytest.approx(icp / 2, rel=1e-6)
 

@@ -331,9 +331,13 @@ def test_extreme_in_both_orders():
 
 def test_rows_of_typical_plant():
     rows = frequency.frequency_rows(plant.typical_plant())
-    assert list(rows)[:6] == ["bandwidth_mhz", "phase_margin_deg", "jitter_ps", "jitter_low_pass_ps",
-                              "flatness_db", "doubled_gain_error_db"]
-    assert len(rows["jitter_ps"]) == 3
+    assert list(rows)[:7] == ["bandwidth_mhz", "phase_margin_deg", "jitter_ps", "jitter_low_pass_ps",
+                              "jitter_by_source_fs", "flatness_db", "doubled_gain_error_db"]
+    assert [label for label, _ in rows["jitter_ps"]] == ["1710.0 MHz", "1747.5 MHz", "1754.8 MHz",
+                                                         "1755.2 MHz", "1785.0 MHz"]
+    by_source = dict(rows["jitter_by_source_fs"])
+    assert by_source["1747.5 MHz mash_folded"] > by_source["1747.5 MHz mash_linear"]
+    assert by_source["1747.5 MHz total"] == pytest.approx(1e3 * dict(rows["jitter_ps"])["1747.5 MHz"])
     assert len(rows["bandwidth_mhz"]) == 2 * len(plant.band_channels(plant.typical_plant()))
     note = rows.pop("icp_code")
     assert note == [("register reset", "ICP_LOW and ICP_HIGH 0x924924, 0x924924, codes by band "

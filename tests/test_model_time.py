@@ -143,10 +143,12 @@ def test_pump_compliance_and_table():
     assert model.compliance(-charge, 0.0) == 0.0
     assert 0 < model.compliance(charge, 1.05) < charge
 
-    # zero of net charge at the table's offset, and an eighth in training
-    assert model.charge(150e-12, events.ICP_NOMINAL_CODE) < 0 < model.charge(170e-12, events.ICP_NOMINAL_CODE)
-    ratio = model.charge(1e-9, events.ICP_TRAINING_CODE) / charge
-    assert ratio == pytest.approx(12.5 / 101.7, rel=1e-6)
+    # zeros of net charge at the tables' offsets, and an eighth of the gain in training
+    assert model.charge(-735e-12, events.ICP_NOMINAL_CODE) < 0 < model.charge(-715e-12, events.ICP_NOMINAL_CODE)
+    assert model.charge(-663e-12, events.ICP_TRAINING_CODE) < 0 < model.charge(-643e-12, events.ICP_TRAINING_CODE)
+    ratio = (events.loop_gain.pump_current(*model.charge_training)
+             / events.loop_gain.pump_current(*model.charge_full))
+    assert ratio == pytest.approx(12.5 / 101.7, rel=1e-3)
 
     # a divider late by more than a period gives one full period of current
     assert model.charge(30e-9, events.ICP_NOMINAL_CODE) == pytest.approx(101.7e-6 / 130e6)
@@ -258,6 +260,40 @@ def test_trim_outside_the_mash_swing_raises():
                                          "q": (12.5e-6 * (t_err - 1.2e-9)).tolist()}
     with pytest.raises(RuntimeError):
         time_rows.train(corner, 1, window=TEST_WINDOW)
+
+
+def test_trim_notes_carry_the_trained_code(monkeypatch):
+    # each start code leaves another offset, so a note that printed a carried
+    # channel's code or the wrong start's code would show
+    corner = plant.typical_plant()
+    model = events.Model(corner)
+    matched = model.matched_trim(2 * CARRIER)
+    codes = {start: int(round(matched)) + offset for start, offset in zip(time_rows.TRIM_STARTS, (-2, 1, 0))}
+
+    def fake_trained(_plant, start):
+        return None, codes[start], 1000, 1 / 130e6
+
+    monkeypatch.setattr(time_rows, "trained", fake_trained)
+    monkeypatch.setattr(time_rows.concurrent.futures, "ProcessPoolExecutor",
+                        time_rows.concurrent.futures.ThreadPoolExecutor)
+    notes = dict(time_rows.trim_rows(corner))
+    for start, code in codes.items():
+        note = notes[f"start {start}"]
+        assert note.startswith(f"trim {code} in ")
+        assert f"{100 * model.mismatch(code, 2 * CARRIER):+.2f} % at 1747.5 MHz" in note
+
+
+def test_unfinished_training_fails_the_row(monkeypatch):
+    def endless(*_args, **_options):
+        raise RuntimeError("trim still running after 1200000 cycles")
+
+    monkeypatch.setattr(time_rows, "train", endless)
+    monkeypatch.setattr(time_rows.concurrent.futures, "ProcessPoolExecutor",
+                        time_rows.concurrent.futures.ThreadPoolExecutor)
+    rows = time_rows.trim_rows(plant.typical_plant())
+    worst = [value for label, value in rows if label.endswith("worst of start codes")]
+    assert worst and all(math.isnan(value) for value in worst)
+    assert dict(rows)["start 0"] == "trim still running after 1200000 cycles"
 
 
 def test_channel_trim_follows_the_cube():

@@ -202,7 +202,7 @@ class Bench:
         self.driven = {}
         self.get_sim_time = get_sim_time
         self.model = events.Model(plant, jitter_s=jitter_s, seed=seed)
-        self.state = events.PlantState(self.model.preset)
+        self.state = events.PlantState(self.model.filter_preset)
         self.controls = events.Controls(preset=True, pump_enable=False)
         self.base = (int(get_sim_time("ps")) // 1000 + 10) * 1000
 
@@ -367,7 +367,7 @@ class Bench:
         if state.held or state.phase < state.division:
             return
         band = self.read("band")
-        vtune = model.preset if self.read("vtune_preset") else state.v[2]
+        vtune = model.filter_preset if self.read("vtune_preset") else state.v[2]
         f_band = model.band_frequency(band, vtune)
         frequency = f_band + model.kmod_at(f_band) * state.vmod
         phase = state.phase
@@ -1038,7 +1038,7 @@ SCENARIOS = {
 for index, (kmod, code, gain) in enumerate(TRIM_CASES):
     SCENARIOS[trim_name(kmod, code, gain)] = (
         f"Kmod {'+' if kmod > 1 else '-'}10%, start code {code}, pump x{gain:g}, "
-        "MASH, 1 ps jitter, 160 ps offset, bench window",
+        "MASH, 1 ps jitter, -725/-653 ps pump offset, bench window",
         lambda dut, r, case=(kmod, code, gain, 100 + index): scenario_trim(dut, r, *case))
 
 # Too long for CI, so run by name with a plant file and a channel list in

@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import events  # noqa: E402
 import loop_gain  # noqa: E402
 import modulation  # noqa: E402
 import noise  # noqa: E402
@@ -37,11 +38,22 @@ def channel_code(plant):
 
 def phase_noise(plant, code, folder):
     f, sources = noise.carrier_phase_noise(plant, CARRIER, code=code)
-    jitter = noise.jitter_by_source(plant, CARRIER, code=code)
+    linear = sources.pop("mash")
+
+    # MASH noise as the event loop passes it through the charge tables
+    phase, _ = events.locked_phase(plant, CARRIER, noise.FOLD_CYCLES)
+    f_fold, folded = noise.phase_density(phase, plant["f_ref"])
+    jitter = noise.jitter_by_source(plant, CARRIER, code=code,
+                                    folded=noise.band_jitter(f_fold, folded, CARRIER))
+    sources["mash folded"] = np.interp(f, f_fold, folded)
+
     figure, axes = plt.subplots(figsize=(7, 4.2))
     for name, density in sources.items():
+        figure_name = "mash_folded" if name == "mash folded" else name
         axes.semilogx(f, 10 * np.log10(density / 2),
-                      label=f"{name} {jitter[name] * 1e12:.2f} ps")
+                      label=f"{name} {jitter[figure_name] * 1e12:.2f} ps")
+    axes.semilogx(f, 10 * np.log10(linear / 2), ":", color="grey",
+                  label=f"mash linear {jitter['mash_linear'] * 1e12:.2f} ps")
     total = sum(sources.values())
     axes.semilogx(f, 10 * np.log10(total / 2), "k", linewidth=2,
                   label=f"total {jitter['total'] * 1e12:.2f} ps")
