@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import plant as plant_model  # noqa: E402
+import pump_charge_post  # noqa: E402
 from ngspice_run import BenchError, corner, deck_head, kit_cells, level, run_deck, static_levels  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -521,17 +522,7 @@ def edge_slew(t, node, trigger, level, edge):
 
 def zero_crossing(errors, charges):
     """Time error of zero net charge, interpolated between the points around it."""
-    signs = np.sign(charges)
-    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
-    exact = np.nonzero(signs == 0)[0]
-    if changes.size + exact.size == 0:
-        raise ValueError("the net charge has one sign over the whole sweep")
-    if changes.size + exact.size > 1:
-        raise ValueError(f"the net charge changes sign {changes.size + exact.size} times")
-    if exact.size:
-        return float(errors[exact[0]])
-    k = changes[0]
-    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+    return pump_charge_post.crossing(np.asarray(errors, dtype=float), np.asarray(charges, dtype=float), "net charge")
 
 
 def side_gain(errors, charges, zero, side, span=PUMP_GAIN_SPAN):
