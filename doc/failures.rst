@@ -886,3 +886,25 @@ Each entry names the failure, its cause and its fix, in the order met.
    -18 fC a cycle into the reset overlap, because the switches follow up
    and dn by some 200 ps. The mismatch share is now the difference of the
    DC up and dn currents over the overlap time.
+
+4.53 Held gain trim drifting with supply and temperature (open)
+   The drift design bench moves vdd by ±5 % and the temperature by ±10 K
+   about each corner at trim 42 and band search's band for 1747.5 MHz. The
+   DAC's LSB rises 0.105 to 0.113 % a millivolt and 0.04 to 0.13 % a kelvin
+   (operating points), because its reference current follows vdd less a
+   PMOS diode's Vsg. Kmod falls with vdd because vmod's code-zero level and
+   the lock vtune move with it, so the supply parts partly cancel. At slow
+   Kmod rises 13.3 % for a 5 % supply drop and falls 7.3 % for a 5 % rise,
+   and the 1.5 % left of the mismatch row after the LMS and half a code
+   lasts about 14 mV of falling supply or 12 K. Retraining on a timer and
+   on request is not built.
+
+4.54 Kmod part of the drift not converged in time (open)
+   Halving the oscillator and Kmod step cap from 5 to 2.5 ps at typ moved
+   the gain drift from 0.0198 to 0.0145 % a millivolt and from 0.097 to
+   0.069 % a kelvin, while the LSB part did not move. Kmod is a 0.4 MHz
+   difference of two transient frequencies near 3.5 GHz read over 2 ns,
+   and it scatters by 0.5 to 1 % between settings. A longer read window, a
+   wider vmod span or Kmod from the varactor's small-signal capacitance is
+   the next step.
+
