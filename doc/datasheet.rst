@@ -42,11 +42,12 @@ block's own bench.
      - two kit flip-flops, reset pulse 503 ps, no dead zone at ±20 ps (pfd)
    * - pfd_window
      - clk_ref, clk_div, up, dn, enable, lead, in_window
-     - lead decides between -20 and +20 ps, window ±1.5 ns (pfd)
+     - lead decided at -719 ps (clk_div first), window -2.20 to +0.82 ns
+       about it (pfd)
    * - charge_pump, cp_bias
      - up, dn, enable, icp[2:0], nbias, vcp
-     - 101.4 µA, Icp·R2 1.2000 V, mismatch 0.44% at 0.6 V, zero of net
-       charge -4.4 ps (full) and -4.3 ps (training) (pump, charge)
+     - 100.7 µA, Icp·R2 1.1917 V, bleed 9.7 µA into vcp, zero of net
+       charge -718 ps (full) and -794 ps (training) at 0.6 V (pump, charge)
    * - loop_filter
      - vcp, vtune, preset
      - C1 5.2 pF, R2 11.8 kΩ, C2 101 pF, R3 41.5 kΩ, C3 0.81 pF with the
@@ -71,14 +72,15 @@ The oscillator figures come from the CI run of commit afcde5f, with vtune
 driven directly (failure note 4.33). The duty, divider and reference-loss
 figures come from the CI run of commit 61f3ea0 (``signoff run
 signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
-blocks still are. The pump figures
-come from ``signoff sim`` runs of the pump bench with the pump of section 2.
-The loop figures come from the CI run of commit 687162d (``bash .ci/run``
-in a clean clone, HOME empty), with every loop transient at trtol 1, the
-offset runs at a 25 ps step cap and the step runs at 50 ps (section 3.1),
-and ``make convergence`` shows each of them converged at typ; the record
-does not yet cover slow and fast (pending, loop-convergence-corners). All are
-schematic figures. A row marked open stands in the pending list.
+blocks still are. The pump and loop figures come from the CI run of
+commit f42b0d3 (``bash .ci/run`` in a clean clone, HOME empty), with the
+bleed pump and the window detector of section 2, every loop transient at
+trtol 1, the offset runs at a 25 ps step cap and the step runs at 50 ps
+(section 3.1). ``make convergence`` showed each loop figure converged at
+typ on the pump before the bleed (commit 03bf418); the record has not been
+made again for this pump, nor at slow and fast (pending,
+loop-convergence-corners). All are schematic figures. A row marked open
+stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +112,13 @@ schematic figures. A row marked open stands in the pending list.
      - 48 to 52
    * - power, two-point mode (mW)
      - 25.6
-     - 18.5 (not judged)
+     - 18.6 (not judged)
      - 34.2 (not judged)
      - at most 80
    * - lock drift, settling run (ps)
-     - 9.4
      - 4.3
-     - 5.5
+     - 3.9
+     - 2.8
      - at most 20
    * - cycle run count errors
      - 0
@@ -124,34 +126,34 @@ schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 0.942
-     - 0.772
-     - 1.224
+     - 0.840
+     - 0.693
+     - 1.033
      - 0.5 to 2
    * - two-point residual (%)
-     - 3.3
-     - 6.0
-     - 2.9
+     - 7.5
+     - 15.0
+     - 4.4
      - at most 20
    * - model against the phase step (%)
-     - 1.7
-     - 3.4
-     - 2.7
+     - 3.1
+     - 3.6
+     - 1.4
      - at most 20
    * - model against the channel step (%)
-     - 8.1
-     - 8.8
-     - 14.2
+     - 2.6
+     - 10.3
+     - 11.4
      - at most 20
    * - cycle_start, own row (ps)
-     - 13.9
-     - 9.3
-     - 36.3
+     - 11.5
+     - 10.9
+     - 32.5
      - at most 50
    * - icp_r2_tracking, own row (V)
-     - 1.2000
-     - 1.1530
-     - 1.2571
+     - 1.1917
+     - 1.1666
+     - 1.2393
      - 1.1426 to 1.2628
    * - ref_loss_quiet, own row (edges)
      - 0
@@ -168,15 +170,16 @@ The loop bench of the same CI run also printed Kvco at the preset band
 (99.98, 99.90 and 99.18 MHz/V at typ, slow and fast), the trim that
 matches the DAC to the varactor (52, 61 and 36), the dac_delay chosen from
 the DAC's step delay (2, 0 and 3), and the PFD time error less the MASH
-phase at which its offset runs put the zero of net charge (+6.6, +5.4 and
-+9.1 ps). The build-up run put the oscillator 1.29, -0.90 and 3.55 MHz from
-the driven fit at the lock voltage, with a lift of vtune of 52, 31 and 63
-mV. The settling run's first time error lies 508, 498 and 497 ps from the
-model's lock point. Less the MASH phase and a quadratic trend, its time
-error has 0.87, 1.01 and 0.87 ps rms over its last 64 cycles. The cycle
-run's ten time errors less the MASH phase walk by -1.08, +1.39 and -3.81 ps
-a cycle, where the model's own correction walks by -1.22, -0.91 and -1.54
-ps (pending, rv-14-cycle-walk).
+phase at which its offset runs put the zero of net charge (-726, -723 and
+-734 ps, the bleed's offset). The settling run's mean time error less the
+MASH phase over its last 32 cycles is -802, -356 and -780 ps. At slow the
+channel locks high in vtune, where the pump's zero moves toward zero error
+(section 3.2), so there the MASH swing reaches the kink. Less the MASH
+phase and a quadratic trend, the settling run's time error has 0.97, 1.20
+and 1.02 ps rms over its last 64 cycles, where the model gives 0.94, 1.01
+and 0.81 ps for the same cycles. The cycle run's ten time errors less the
+MASH phase walk by -1.41, +0.95 and -3.69 ps a cycle, where the model's own
+correction walks by -1.29, -0.99 and -1.61 ps (pending, rv-14-cycle-walk).
 
 3.1 How the loop is run
 -----------------------
@@ -256,6 +259,203 @@ model are compared, each less its final mean and averaged over 8 cycles,
 up to the channel step in percent of the phase step and from it in percent
 of the model's peak time error for the channel step alone.
 
+3.2 Pump charge characteristic
+------------------------------
+
+The pump holds its idle switches at vcp through a steer buffer, and a bleed
+of a tenth of the selected source segments sources into vcp, so the loop
+locks with clk_div about a tenth of the reference period (769 ps) ahead of
+clk_ref, on the dn side, at every pump code. The MASH swing of ±565 ps then
+lies on one side of the kink at zero time error, where the up and dn
+currents trade places, and the pump does not fold the MASH noise. The
+``charge`` design bench holds vcp with a bench source and reads the net
+charge a reference cycle over -1.5 to +1 ns, in 25 ps steps over -925 to
+-525 ps and -150 to +150 ps and 100 ps steps elsewhere. The table gives
+the zero of net charge, the slope within 150 ps either side of it and how
+far the kink lies beyond the swing about the zero (negative where it lies
+inside). The figures are schematic figures from ``signoff sim
+signoff/erdm.toml charge`` at each corner on the pump of commit dfa2f3b
+(about 31 CPU-minutes of analysis a corner). Halving the step cap at typ
+moved the zeros by 0.7 ps (full) and 9.0 ps (training) at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcp (V)
+     - Current
+     - Zero (ps)
+     - Slope below / above (µA)
+     - Kink beyond the swing (ps)
+   * - typ
+     - 0.35
+     - full
+     - -737
+     - 97.9 / 99.0
+     - 172
+   * - typ
+     - 0.60
+     - full
+     - -718
+     - 98.6 / 96.9
+     - 152
+   * - typ
+     - 0.85
+     - full
+     - -686
+     - 94.0 / 93.7
+     - 121
+   * - typ
+     - 0.35
+     - training
+     - -833
+     - 13.2 / 12.3
+     - 267
+   * - typ
+     - 0.60
+     - training
+     - -794
+     - 13.2 / 12.7
+     - 228
+   * - typ
+     - 0.85
+     - training
+     - -655
+     - 11.9 / 12.7
+     - 90
+   * - slow
+     - 0.35
+     - full
+     - -745
+     - 80.8 / 81.1
+     - 180
+   * - slow
+     - 0.60
+     - full
+     - -709
+     - 87.7 / 84.4
+     - 143
+   * - slow
+     - 0.85
+     - full
+     - -616
+     - 76.0 / 73.4
+     - 50
+   * - slow
+     - 0.35
+     - training
+     - -804
+     - 10.2 / 10.3
+     - 240
+   * - slow
+     - 0.60
+     - training
+     - -734
+     - 11.5 / 11.6
+     - 168
+   * - slow
+     - 0.85
+     - training
+     - -275
+     - 10.0 / 9.7
+     - -291
+   * - fast
+     - 0.35
+     - full
+     - -755
+     - 117.6 / 118.1
+     - 190
+   * - fast
+     - 0.60
+     - full
+     - -733
+     - 116.3 / 117.5
+     - 167
+   * - fast
+     - 0.85
+     - full
+     - -714
+     - 116.1 / 114.4
+     - 149
+   * - fast
+     - 0.35
+     - training
+     - -831
+     - 15.9 / 15.6
+     - 265
+   * - fast
+     - 0.60
+     - training
+     - -809
+     - 15.5 / 15.6
+     - 243
+   * - fast
+     - 0.85
+     - training
+     - -754
+     - 15.6 / 15.2
+     - 189
+
+The full-current zeros lie within -770 ±100 ps but at slow and 0.85 V
+(-616 ps), and the training zeros but at slow and 0.85 V (-275 ps), where
+the steer buffer's NMOS pair leaves saturation and the kink falls inside the
+swing (failure note 4.47, pending rv-4-pump-offset). The window detector's
+lead decision sits at -719, -939 and -539 ps at typ, slow and fast.
+
+.. image:: plots/charge_characteristic.png
+
+3.3 Reference spur
+------------------
+
+The ``spur`` bench puts the squarer, PFD, pump, bias and filter on
+transistors with their wire loads at the slow corner, and the oscillator as
+the gain and tank it benches at that corner (a fitted oscillator and
+behavioural divider, as in the settling runs). The loop starts in lock at a
+fractional channel (1747.5 MHz, band 11, vtune 0.736 V, Kvco 94.3 MHz/V) and
+at an integer one (1755.0 MHz, N = 27, band 12, 0.518 V, 107.0 MHz/V) and
+runs 16 cycles, then 64 settled reference cycles are read. The spur at
+130 MHz from the oscillator is 20 log10(Kvco V / 2 f_ref), with V the
+component of vtune at f_ref over those cycles. The figures are schematic
+figures of the CI run of commit f42b0d3, 17.4 CPU-minutes. Halving the
+step caps moved them by 0.06 dB (fractional) and 0 dB (integer) in a run
+by hand on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1747.5 MHz
+     - 1755.0 MHz
+   * - vtune at f_ref (µV)
+     - 106.6
+     - 104.7
+   * - pulses, up / dn (ps)
+     - 700 / 1392
+     - 699 / 1411
+   * - net pulse charge a cycle (fC)
+     - -59.0
+     - -58.0
+   * - bleed a cycle (fC, alone as a spur in dBc)
+     - 63.6 (-87.4)
+     - 64.0 (-86.4)
+   * - up/dn mismatch (fC, dBc)
+     - -0.30 (-133.9)
+     - +0.18 (-137.6)
+   * - switch injection and edges (fC, dBc)
+     - +1.34 (-121.0)
+     - +3.37 (-111.9)
+   * - leakage with the pump disabled (fC, dBc)
+     - 0.003 (-174.6)
+     - 0.004 (-169.8)
+   * - reference spur (dBc)
+     - -88.3
+     - -87.3
+
+The bleed sets the spur. Each cycle the dn pulse takes back the charge that
+the bleed gave over the whole period, and the ripple on vtune is that
+exchange. Mismatch, injection and leakage lie 25 dB or more below it. The
+row reference_spur takes the larger of the two, -87.3 dBc against -45 dBc.
+
 4. Phase-domain model
 =====================
 
@@ -284,10 +484,11 @@ corner on transistors and writes them to ``plant.json``: every band at
 vtune 0.3, 0.4, 0.6, 0.8 and 0.9 V with the divider, divide-by-2 and buffer
 loads, Kmod at the lock band and vtune of 1710, 1747.5 and 1785 MHz and
 of the middle channel of the band next to each end (one deck a channel,
-read from a line through the zero crossings), the tank's impulse sensitivity from 12
+read from a line through the zero crossings), the tank's impulse sensitivity from 24
 charge kicks and its device noise from ``.noise`` at eight points of the
-cycle, the pump's net charge against time error at seven points over
-±1.5 ns for every code of the logic's icp register table (code 4 at every
+cycle, the pump's net charge against time error at eleven points from
+-1.5 to +0.5 ns with vcp held at 0.35, 0.6 and 0.85 V, one read cycle a
+point, for every code of the logic's icp register table (code 4 at every
 band, code 0 in training) and its output noise, the filter's elements and
 the loop varactor, the DAC's LSB against trim, step delay and noise, and
 the edge jitter of squarer, PFD input, CML-to-CMOS converter and divider
@@ -298,8 +499,13 @@ and keeps the worst, at each of the five Kmod channels after training at
 the ends of its own band and the (N_cal/N)³ scaling within the band that
 the logic applies today. ngspice has no periodic noise analysis, so the
 phase noise and jitter figures are estimates from simulated sensitivities
-and device noise. The tables give the figures of ``signoff sim
-signoff/erdm.toml model`` runs of commit a1f2038 at each corner.
+and device noise. The MASH term of the jitter comes from the model's event
+loop with the charge tables at the channel's vcp (2^17 reference cycles, no
+device noise), in place of the linear transfer of the MASH's noise, and the
+GMSK bursts and the fractional spur run in the same event loop with device
+noise synthesised from the plant's densities. The tables give the model
+bench's figures in the CI run of commit f42b0d3 (``bash .ci/run`` in a
+clean clone) at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -310,12 +516,11 @@ signoff/erdm.toml model`` runs of commit a1f2038 at each corner.
      - fast
    * - Kmod over the five channels (MHz/V)
      - 2.051 to 2.277
-     - 2.239 to 2.387
+     - 2.238 to 2.387
      - 1.998 to 2.233
 
-Over 1710 to 1785 MHz Kmod falls short of the f³ law by 2.4, 6.3 and 1.7%
-at typ, slow and fast, which is why a trim scaled by that law is judged at
-the benched Kmod of each channel.
+Over 1710 to 1785 MHz Kmod falls short of the f³ law, which is why a trim
+scaled by that law is judged at the benched Kmod of each channel.
 
 .. list-table::
    :header-rows: 1
@@ -325,56 +530,263 @@ the benched Kmod of each channel.
      - slow
      - fast
      - Limit
-   * - jitter, two-point and low-pass (ps rms)
-     - 0.490 to 0.493
-     - 0.642 to 0.658
-     - 0.389 to 0.406
+   * - jitter, two-point and low-pass, five channels (ps rms)
+     - 0.797 to 0.821
+     - 0.910 to 1.032
+     - 0.644 to 0.710
      - at most 1.5
    * - gain_mismatch after trim, worst of three start codes, five channels (%)
      - 2.04
-     - 2.64
-     - 1.27
+     - none, training does not end (open)
+     - 1.85
      - at most 3
    * - settling 1710 to 1785 MHz and back (µs)
-     - 12.79
-     - 15.08
-     - 9.82
+     - 12.6
+     - 15.17
+     - 10.02
      - at most 20
    * - bandwidth (MHz)
-     - 0.911 to 1.131
-     - 0.924 to 1.123
-     - 0.784 to 1.201
+     - 0.872 to 1.145
+     - 0.957 to 1.148
+     - 0.750 to 1.169
      - 0.7 to 1.3
    * - phase_margin, lowest (°)
-     - 55.5
-     - 54.2
-     - 55.5
+     - 55.3
+     - 53.9
+     - 55.6
      - at least 50
    * - mode_switch (kHz)
-     - 9.44
-     - 9.91
-     - 9.98
+     - 9.43
+     - 10.14
+     - 10.11
      - at most 50
    * - flat_matched (dB)
      - 0.236
-     - 0.530 (open)
-     - 0.095
+     - 0.531 (open)
+     - 0.097
      - at most 0.25
    * - doubled_gain_error, lowest (dB)
-     - 6.73
-     - 6.80
-     - 6.53
+     - 6.72
+     - 6.79
+     - 6.57
      - at least 3
    * - GMSK phase error, two-point / low-pass (°, stretch)
-     - 0.28 / 1.46
-     - 0.35 / 1.80
-     - 0.28 / 1.39
+     - 0.50 / 1.53
+     - 0.60 / 1.97
+     - 0.41 / 1.48
      - at most 2
-   * - fractional spur at 1755.2 MHz (dBc, stretch)
-     - -44.0 (open)
-     - -44.2 (open)
-     - -45.1
+   * - fractional spur at 1754.8 and 1755.2 MHz (dBc, stretch)
+     - -59.1
+     - -58.2
+     - -56.8
      - at most -45
+
+At slow the calibration channel locks at vcp 0.753 V, where the pump's
+training zero lies some 500 ps after the window's lead decision, so every
+edge of the training leads and no decision is made (failure note 4.47).
+The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz).
+The pump's term dominates, because the bleed keeps the dn switch on for
+about a tenth of each cycle more and adds its own current noise. The
+folded MASH term is below 220 fs at every channel and corner, and near an
+integer N (1754.8 and 1755.2 MHz) it is the fractional spur at 400 kHz.
+About half of it is reading error of the one-cycle charge table (failure
+note 4.51).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Carrier (MHz)
+     - Oscillator
+     - Pump
+     - R2
+     - R3
+     - Reference
+     - Divider
+     - DAC
+     - MASH, linear
+     - MASH, folded
+     - Total
+   * - typ
+     - 1710.0
+     - 119
+     - 752
+     - 100
+     - 211
+     - 37
+     - 15
+     - 6
+     - 85
+     - 194
+     - 821
+   * - typ
+     - 1747.5
+     - 114
+     - 746
+     - 100
+     - 211
+     - 38
+     - 15
+     - 6
+     - 87
+     - 98
+     - 797
+   * - typ
+     - 1754.8
+     - 118
+     - 747
+     - 99
+     - 208
+     - 37
+     - 15
+     - 6
+     - 80
+     - 139
+     - 803
+   * - typ
+     - 1755.2
+     - 117
+     - 749
+     - 100
+     - 209
+     - 37
+     - 15
+     - 6
+     - 81
+     - 148
+     - 808
+   * - typ
+     - 1785.0
+     - 111
+     - 738
+     - 99
+     - 209
+     - 38
+     - 15
+     - 6
+     - 86
+     - 167
+     - 800
+   * - slow
+     - 1710.0
+     - 109
+     - 862
+     - 123
+     - 263
+     - 42
+     - 29
+     - 7
+     - 71
+     - 81
+     - 921
+   * - slow
+     - 1747.5
+     - 107
+     - 853
+     - 121
+     - 260
+     - 42
+     - 29
+     - 7
+     - 69
+     - 71
+     - 910
+   * - slow
+     - 1754.8
+     - 105
+     - 947
+     - 135
+     - 290
+     - 43
+     - 30
+     - 7
+     - 71
+     - 217
+     - 1029
+   * - slow
+     - 1755.2
+     - 105
+     - 948
+     - 135
+     - 291
+     - 43
+     - 30
+     - 7
+     - 72
+     - 225
+     - 1032
+   * - slow
+     - 1785.0
+     - 103
+     - 881
+     - 126
+     - 271
+     - 43
+     - 30
+     - 7
+     - 71
+     - 83
+     - 942
+   * - fast
+     - 1710.0
+     - 101
+     - 601
+     - 79
+     - 163
+     - 39
+     - 9
+     - 5
+     - 104
+     - 250
+     - 684
+   * - fast
+     - 1747.5
+     - 102
+     - 589
+     - 76
+     - 158
+     - 38
+     - 9
+     - 6
+     - 93
+     - 157
+     - 644
+   * - fast
+     - 1754.8
+     - 97
+     - 611
+     - 81
+     - 167
+     - 40
+     - 9
+     - 5
+     - 107
+     - 292
+     - 710
+   * - fast
+     - 1755.2
+     - 97
+     - 610
+     - 81
+     - 167
+     - 40
+     - 9
+     - 5
+     - 107
+     - 282
+     - 705
+   * - fast
+     - 1785.0
+     - 94
+     - 619
+     - 82
+     - 171
+     - 40
+     - 9
+     - 5
+     - 108
+     - 229
+     - 694
 
 The jitter is the same in both modes because the DAC sits at code zero in
 low-pass mode and its noise still reaches vmod. The model bench of the CI
@@ -392,10 +804,11 @@ flatness miss at slow is failure note 4.30.
 .. image:: plots/model_phase_noise.png
 
 The plot above gives the carrier's phase noise by source at 1747.5 MHz,
-drawn by ``doc/plots/model_plots.py`` from the ``plant.json`` of the model
-bench's run at typ of commit 3cf0f01 (``signoff sim``, before the pump's
-drive-net wire loads), and the one below the modulation step of both modes
-and of a doubled high-pass gain from the same plant. Both are model figures.
+with the MASH's noise as the event loop passes it through the charge tables
+beside its linear transfer, drawn by ``doc/plots/model_plots.py`` from the
+``plant.json`` of the model bench at typ in the CI run of commit f42b0d3,
+and the one below the modulation step of both modes and of a doubled
+high-pass gain from the same plant. Both are model figures.
 
 .. image:: plots/model_modulation_step.png
 

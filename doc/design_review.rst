@@ -265,10 +265,13 @@ run. The table gives the fix and the test or run that covers it.
      - Characterise net charge against time error at both currents, find
        the source, then size the PFD and pump or add a switched bleed.
      - ``charge`` design bench (``benches/pump_charge.sp``) at the three
-       corners. Complementary, delay-matched drive of each switch pair and
-       cascoded up switches put the zero of net charge within 23 ps at
-       both currents (failure notes 4.21 to 4.25). Its move with vcp (note
-       4.26) stands in the pending list.
+       corners with vcp held at 0.35, 0.6 and 0.85 V. The offset is now a
+       deliberate bleed of a tenth of the selected current, which puts the
+       zero of net charge at -616 to -755 ps at full current and -655 to
+       -833 ps at training current, except -275 ps at slow, training
+       current and 0.85 V (failure notes 4.45 to 4.47, pending
+       rv-4-pump-offset). The ``loop`` bench's offset runs read the lock
+       point about the bleed's offset.
    * - RV-5
      - The loop was sized for 87 MHz/V and the oscillator has 104.7 MHz/V
        at the preset band.
@@ -376,7 +379,14 @@ not built yet says so, and its part stands in the pending list.
      - high
      - Switch nodes held at their on-state level over vcp 0.35 to 0.85 V,
        replicas at the selected code's density, and a sourcing bleed.
-     - Not built yet; stands in the pending list (rv-4-pump-offset).
+     - A steer buffer holds the idle switches at vcp, and the bleed sets
+       the offset. Replicas that followed the code starved the switches at
+       code 0 and were taken out (failure note 4.46). The ``charge`` design
+       bench prints the zero, the kink and the slopes on each side at three
+       vcp levels, both currents and three corners
+       (``doc/plots/charge_characteristic.png``). The training zero at slow
+       and 0.85 V and the buffer's offset and settling stand in the
+       pending list (rv-4-pump-offset, steer-buffer).
    * - RV-14
      - The loop bench's oscillator fit was read during the varactors' lift
        of vtune, and the fitted model loaded vtune with a fixed 0.2 pF.
@@ -460,8 +470,7 @@ not built yet says so, and its part stands in the pending list.
      - high
      - Retraining on a timer between bursts and on request, the interval
        from the benched drift of the DAC's gain times Kmod.
-     - Not built yet; stands in the pending list (rv-22-retrain). The
-       filter preset of the model now follows vdd/2 at each corner.
+     - Not built yet; stands in the pending list (rv-22-retrain).
    * - RV-23
      - A sinking bleed makes the hold-over after a reference loss worse.
      - medium
@@ -490,15 +499,19 @@ The minor findings of the same review, and what covers each, follow.
   charge window now closes half a cycle after the tenth pair of edges
   (``loop`` bench, cycle_correction).
 - The settling decks left out the PFD window's input gates. Its input gates
-  now load up, dn, enable and both clocks in every loop deck
-  (``benches/models/pfd_window_load.spice``).
+  now load enable and both clocks in every loop deck
+  (``benches/models/pfd_window_load.spice``); the window no longer reads up
+  and dn.
+- The GMSK bursts now carry device noise synthesised from the plant's
+  densities, the model's filter presets to vdd/2 at each corner, and the
+  impulse sensitivity comes from 24 kicks (``model`` bench).
 - The README lost its set-up and commands section. It is back, and the
   main job exits 0 when every bench ran (``tests/test_summary.py`` reads a
   real log of a run that ran and of one that failed).
 - A second channel write during the trim scaling, the pump enable on
   reference return, a channel write during BIAS, the missing LOCK_DETECT
   time-out, the band search judged on vtune the moment locked rises, the
-  model's settling without the logic's search timing, the GMSK burst
-  without device noise and the impulse sensitivity from 12 kicks are not
+  model's settling without the logic's search timing and the squarer's
+  noise not yet taken as its output noise over its output slew are not
   mended yet and stand in the pending list (rv-minor-logic,
   rv-minor-model).

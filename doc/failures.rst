@@ -908,3 +908,13 @@ Each entry names the failure, its cause and its fix, in the order met.
    wider vmod span or Kmod from the varactor's small-signal capacitance is
    the next step.
 
+4.55 Halved-mirror fault left the bleed whole
+   The planted fault halves every current segment of the pump's output
+   mirrors. It was written before the bleed, so in the CI run of commit
+   f42b0d3 the bleed kept its full current against half the pump current,
+   the zero of net charge moved past -1.5 ns, beyond the model bench's
+   sweep, and the bench stopped with "the net charge has one sign over the
+   whole sweep" instead of failing the bandwidth row. The patch now halves
+   the bleed and its copy at the steer node as well, as they are segments
+   of the same mirrors.
+

@@ -59,7 +59,7 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 <!-- end of results table -->
 
-The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt`, where all eight move by less than a tenth of their limits at typ. Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
+The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB) and gain_mismatch at slow, where the gain training does not end because the pump's training-current zero at the calibration channel's vtune lies some 500 ps from the window detector's lead decision (failure note 4.47). The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel. The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt` (at typ). Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d), and the design review findings are in `doc/design_review.rst`.
 
