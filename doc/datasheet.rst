@@ -73,7 +73,8 @@ driven directly (failure note 4.33). The duty, divider and reference-loss
 figures come from the CI run of commit 61f3ea0 (``signoff run
 signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
 blocks still are. The pump and loop figures come from the CI run of
-commit f42b0d3 (``bash .ci/run`` in a clean clone, HOME empty), with the
+commit d72daf6 (``bash .ci/run`` in a clean clone, HOME empty; the CI run
+of commit f42b0d3 gave the same figures), with the
 bleed pump and the window detector of section 2, every loop transient at
 trtol 1, the offset runs at a 25 ps step cap and the step runs at 50 ps
 (section 3.1). ``make convergence`` showed each loop figure converged at
@@ -410,13 +411,16 @@ lead decision sits at -719, -939 and -539 ps at typ, slow and fast.
 The ``spur`` bench puts the squarer, PFD, pump, bias and filter on
 transistors with their wire loads at the slow corner, and the oscillator as
 the gain and tank it benches at that corner (a fitted oscillator and
-behavioural divider, as in the settling runs). The loop starts in lock at a
+behavioural divider, as in the settling runs). The DAC is left out and vmod
+is held at 0.6 V through 10 kΩ of rppd.
+The loop starts in lock at a
 fractional channel (1747.5 MHz, band 11, vtune 0.736 V, Kvco 94.3 MHz/V) and
 at an integer one (1755.0 MHz, N = 27, band 12, 0.518 V, 107.0 MHz/V) and
 runs 16 cycles, then 64 settled reference cycles are read. The spur at
 130 MHz from the oscillator is 20 log10(Kvco V / 2 f_ref), with V the
 component of vtune at f_ref over those cycles. The figures are schematic
-figures of the CI run of commit f42b0d3, 17.4 CPU-minutes. Halving the
+figures of the CI run of commit d72daf6, 20.4 CPU-minutes (17.4 in that of
+commit f42b0d3, with the same figures). Halving the
 step caps moved them by 0.06 dB (fractional) and 0 dB (integer) in a run
 by hand on the same netlist.
 
@@ -504,7 +508,7 @@ loop with the charge tables at the channel's vcp (2^17 reference cycles, no
 device noise), in place of the linear transfer of the MASH's noise, and the
 GMSK bursts and the fractional spur run in the same event loop with device
 noise synthesised from the plant's densities. The tables give the model
-bench's figures in the CI run of commit f42b0d3 (``bash .ci/run`` in a
+bench's figures in the CI run of commit d72daf6 (``bash .ci/run`` in a
 clean clone) at each corner.
 
 .. list-table::
@@ -587,8 +591,9 @@ edge of the training leads and no decision is made (failure note 4.47).
 The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz).
 The pump's term dominates, because the bleed keeps the dn switch on for
 about a tenth of each cycle more and adds its own current noise. The
-folded MASH term is below 220 fs at every channel and corner, and near an
-integer N (1754.8 and 1755.2 MHz) it is the fractional spur at 400 kHz.
+folded MASH term lies between 71 and 292 fs over the channels and corners,
+and near an integer N (1754.8 and 1755.2 MHz) most of it is the fractional
+spur at 400 kHz.
 About half of it is reading error of the one-cycle charge table (failure
 note 4.51).
 
@@ -806,7 +811,8 @@ flatness miss at slow is failure note 4.30.
 The plot above gives the carrier's phase noise by source at 1747.5 MHz,
 with the MASH's noise as the event loop passes it through the charge tables
 beside its linear transfer, drawn by ``doc/plots/model_plots.py`` from the
-``plant.json`` of the model bench at typ in the CI run of commit f42b0d3,
+``plant.json`` of the model bench at typ in the CI run of commit f42b0d3
+(the same figures as that of commit d72daf6),
 and the one below the modulation step of both modes and of a doubled
 high-pass gain from the same plant. Both are model figures.
 
@@ -1052,12 +1058,13 @@ runs named; the loop bench's runs print their own CPU time in its log.
      - 91 to 97 s (design runs)
    * - model
      - 16 bands at 5 vtune points, Kmod at five channels in one deck a
-       channel, 12 charge kicks and tank noise, pump charge at 7 points for
-       icp codes 4 and 0 and noise, filter, DAC, edge jitter, four decks
-       side by side, then the model's rows with the three trainings in
-       processes of their own (about 1.5 min of CPU)
-     - 9.8, 9.7 and 10.5 min at typ, slow and fast, rows included (CI
-       run of commit 687162d; 8.6 to 9.3 min in that of commit 43798b5)
+       channel, 24 charge kicks and tank noise, pump charge at 11 points
+       and three vcp levels for icp codes 4 and 0 and noise, filter, DAC,
+       edge jitter, four decks side by side, then the model's rows with the
+       three trainings in processes of their own and the event loop's
+       folded MASH term at five channels (2.4 to 3.5 min of CPU)
+     - 13.1, 13.0 and 13.6 min at typ, slow and fast, rows included (CI
+       run of commit d72daf6)
    * - logic
      - 17 cocotb scenarios around the model and the Icarus reset test, no
        corners
@@ -1067,29 +1074,35 @@ runs named; the loop bench's runs print their own CPU time in its log.
        filter benches, then the offset runs beside the cycle run's prefix,
        then the settling run, three step runs and the cycle run side by
        side, then the model's phase and channel steps
-     - block benches 3.6 to 4.0 min, offset runs 7.8 to 8.0 min for the
-       three, prefix 2.2 to 4.3 min, settling run 19.6 to 20.9 min, each
-       step run 9.1 to 10.5 min, cycle run 11.2 to 20.9 min, 72 to 89 min a
-       corner (CI run of commit 687162d; 56 to 70 min in that of commit
-       43798b5, where every run took some 20 % less CPU time)
+     - block benches 3.2 to 3.4 min, offset runs 9.3 to 9.5 min for the
+       three, prefix 2.5 to 4.9 min, settling run 21.1 to 25.7 min, each
+       step run 11.1 to 13.3 min, cycle run 12.9 to 24.0 min, 82.5 to 106.8
+       min a corner (CI run of commit d72daf6)
+   * - spur
+     - oscillator scan and fit, alignment, pump operating points, two
+       prefixes and two runs in lock side by side, at slow only
+     - 20.4 min (CI run of commit d72daf6)
 
-The charge design bench takes about 32 CPU-minutes a corner with the pump
-of section 2 (runs at typ, slow and fast) and is not part of CI. The CI run
-of commit 687162d took 48.8 minutes on 8 cores and 355 CPU-minutes: 39.7
-minutes of the sign-off's rows, 9.1 minutes of its three planted faults,
-and the unit tests (7.9 minutes) beside the rows. The CI run of commit
-43798b5, with the static bits of the loop decks from ideal sources, took
-37.4 minutes and 276 CPU-minutes; the CPU time of the same runs moves by
-some 20 % with the machine's load. Both are within the 60-minute bound but
-over the 30-minute aim and the 200 CPU-minute aim, which stand in the
-pending list.
+The design benches run by hand and kept out of CI take about 31 minutes of
+analysis a corner (``charge``, three vcp levels and both currents), 7 to 10.5
+minutes (``pfd``, with the bisection of the lead decision and the window
+edges) and 3.3 to 5.0 minutes (``drift``, five supply and temperature
+conditions) on this machine. The CI run of commit d72daf6 took 59.8
+minutes on 8 cores and 446 CPU-minutes, with the unit tests beside the
+sign-off's rows and the planted faults (8.9 minutes) after them, and ended
+with SIGNOFF FAIL on the halved-mirror fault at slow (failure note 4.56).
+The CI run of commit f42b0d3, whose rows gave the same figures, took 48.7
+minutes and 366 CPU-minutes. Both are over the 30-minute aim and the 200
+CPU-minute aim, which stand in the pending list.
 
 7. Open items
 =============
 
 The rows and parts that are not met or not built are listed in
 ``signoff/pending``, which CI prints after the sign-off run, each with its
-figure or the reason it is not built. They include flat_matched at slow,
-the spur bench, the OpenROAD flow, the drawn CML 2/3 cell and its planted
-fault, the pump's balance over vcp and the folded MASH noise, the logic's
-repairs of the third review, and CI's CPU time.
+figure or the reason it is not built. They include gain_mismatch and
+flat_matched at slow, the pump's training-current zero at slow and vcp
+0.85 V and its steer buffer, the window detector's lead decision at fast,
+the one-cycle reads of the model's charge table, the retrain timer and the
+drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell and its planted
+fault, the logic's repairs of the third review, and CI's CPU time.

@@ -918,3 +918,14 @@ Each entry names the failure, its cause and its fix, in the order met.
    the bleed and its copy at the steer node as well, as they are segments
    of the same mirrors.
 
+4.56 Halved-mirror fault stopping the model bench at slow (open)
+   With the bleed halved as well, the faulted pump at typ gives a bandwidth
+   of 0.416 MHz, below the row's 0.7 MHz. At slow in the CI run of commit
+   d72daf6 the model bench stopped with "net charge must cross zero exactly
+   once", because the faulted pump's table at vcp 0.35 V and training
+   current has no single zero: its first point after the step of vcp reads
+   +8.2 fC at -1.5 ns, as the output node still carries the step's charge
+   (4.51). With no bandwidth at slow the fault was not judged caught. Two
+   read cycles for the first point after each step of vcp, or a sweep that
+   starts each level next to its zero, is the next step.
+

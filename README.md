@@ -24,46 +24,46 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 | Row | Figure | Unit | Where | Source | Run |
 |---|---|---|---|---|---|
-| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| jitter_two_point | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| jitter_low_pass | 0.49, 0.4934, 0.4912 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| gain_mismatch | 1, 2.04, 0.72, 1.61, 1.44 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| settling | 12.79, 10.79 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| bandwidth | 1.118, 1.039, 0.9111, 1.05, 0.9397, 1.053, 0.9734, 1.06, 1.001, 1.131 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| phase_margin | 55.56, 56.16, 56.94, 56.09, 56.79, 56.07, 56.6, 56.01, 56.42, 55.46 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| mode_switch | 9.44, 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| flat_matched (pending) | 0.2359, 0.236, 0.236 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| doubled_gain_error | 6.741, 6.726, 6.732 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| gmsk_phase_error | 0.279 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| gmsk_phase_error_low_pass | 1.458 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| fractional_spur | -44 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| power | 25.6 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| lock_typical | 9.355 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| lock_every_corner | 9.355 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| cycle_correction | 0.942 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| two_point_step | 3.29 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| agree_phase_step | 1.69 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| agree_frequency_step | 8.1 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| icp_r2_tracking | 1.2 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
-| cycle_start | 13.9 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 687162d, 2026-12-21) |
+| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| jitter_two_point | 0.8211, 0.7971, 0.8033, 0.8077, 0.7999 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| jitter_low_pass | 0.8211, 0.7971, 0.8033, 0.8077, 0.7999 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| settling | 12.6, 11.7 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| bandwidth | 1.086, 1.059, 0.8717, 1.071, 0.8994, 1.077, 0.9321, 1.086, 0.9588, 1.145 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| phase_margin | 55.82, 56.02, 57.12, 55.93, 57, 55.89, 56.83, 55.82, 56.68, 55.35 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| mode_switch | 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| flat_matched (pending) | 0.2354, 0.236, 0.2361 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| doubled_gain_error | 6.761, 6.728, 6.722 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| gmsk_phase_error | 0.504 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| gmsk_phase_error_low_pass | 1.529 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| fractional_spur | -59.6, -59.1 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| reference_spur | -87.32 | dBc | slow | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| power | 25.62 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| lock_typical | 4.331 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| lock_every_corner | 4.331 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| cycle_correction | 0.84 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| two_point_step | 7.52 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| agree_phase_step | 3.14 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| agree_frequency_step | 2.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| icp_r2_tracking | 1.192 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| cycle_start | 11.5 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
 
 <!-- end of results table -->
 
-The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB) and gain_mismatch at slow, where the gain training does not end because the pump's training-current zero at the calibration channel's vtune lies some 500 ps from the window detector's lead decision (failure note 4.47). The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel. The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt` (at typ). Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
+The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB) and gain_mismatch at slow, where the gain training does not end because the pump's training-current zero at the calibration channel's vtune lies some 500 ps from the window detector's lead decision (failure note 4.47). The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel. The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt` (at typ, on the pump before the bleed; pending loop-convergence-corners). Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d), and the design review findings are in `doc/design_review.rst`.
+Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d, before the pump's bleed, the charge characteristics from the charge design bench's runs named in the datasheet, and the phase noise and modulation steps from the model at typ in the CI run of commit f42b0d3), and the design review findings are in `doc/design_review.rst`.
 
-The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit 687162d where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
+The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit d72daf6 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
 
 | Bench | Rows | CPU-minutes a corner | Run |
 |---|---|---|---|
@@ -72,11 +72,12 @@ The benches and their CPU time at one corner are listed in the following table. 
 | duty | duty_cycle (20 samples at slow) | 0.3 a sample | as recorded at commit 5254ac6 |
 | pump | icp_r2_tracking | 0.2 | commit 6bb332a, typ |
 | ref_loss | ref_loss_quiet, ref_loss_running | 1.6 | as recorded at commit 5254ac6 |
-| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 9.7 to 10.5, of which about 1.7 are the model's rows | CI run of commit 687162d |
+| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 13.0 to 13.6, of which 2.4 to 3.5 are the model's rows | CI run of commit d72daf6 |
 | logic | logic_bench, logic_scenarios, reset_unknowns | 5.4 (once) | as recorded at commit 5254ac6 |
-| loop | lock, cycle, two-point, agreement, cycle_start, power | 72 to 89 | CI run of commit 687162d |
+| loop | lock, cycle, two-point, agreement, cycle_start, power | 82 to 107 | CI run of commit d72daf6 |
+| spur | reference_spur (slow only) | 20.4 | CI run of commit d72daf6 |
 
-The loop bench spends about 4 CPU-minutes on block runs, then runs its three offset runs (7.8 to 8.0 minutes for the three) beside its cycle run's prefix (2.2 to 4.3 minutes), then its settling run (19.6 to 20.9 minutes), its three step runs (9.1 to 10.5 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (11.2 to 20.9 minutes) side by side. The model bench runs four decks side by side and its three trainings in processes of their own. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit 687162d (`bash .ci/run` in a clean clone, HOME empty) took 48.8 minutes on 8 cores and 355 CPU-minutes: 39.7 minutes of the sign-off's rows and 9.1 minutes of its planted faults, with the unit tests (7.9 minutes) beside the rows. The CI run of commit 43798b5, whose loop decks drove the static bits from ideal sources, took 37.4 minutes and 276 CPU-minutes, so a run's CPU time moves by some 20 % with the machine's load. Both are within the 60-minute bound, but over the specification's 30-minute aim and the 200 CPU-minute aim, and on a machine with 2 cores 355 CPU-minutes would pass CI's two-hour stop; the pending row ci-cpu-time holds it.
+The loop bench spends about 3.3 CPU-minutes on block runs, then runs its three offset runs (9.3 to 9.5 minutes for the three) beside its cycle run's prefix (2.5 to 4.9 minutes), then its settling run (21.1 to 25.7 minutes), its three step runs (11.1 to 13.3 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (12.9 to 24.0 minutes) side by side. The model bench runs four decks side by side and its three trainings in processes of their own. The spur bench runs at slow only. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit d72daf6 (`bash .ci/run` in a clean clone, HOME empty) took 59.8 minutes on 8 cores and 446 CPU-minutes, with the unit tests (15.7 minutes) beside the sign-off's rows and its planted faults (8.9 minutes) after them. It ended with SIGNOFF FAIL, because the halved-mirror fault stopped the model bench at slow instead of failing its bandwidth row there (failure note 4.56); that item now stands in the pending list, which was not run again through CI. The CI run of commit f42b0d3, whose rows gave the same figures, took 48.7 minutes and 366 CPU-minutes, so a run's CPU time moves by some 20 % with the machine's load. Both are over the specification's 30-minute aim and the 200 CPU-minute aim, the later one is at the 60-minute bound, and on a machine with 2 cores CI would pass its two-hour stop; the pending row ci-cpu-time holds it.
 
 ## 3. Set-up and commands
 
