@@ -326,7 +326,7 @@ def spur_deck(setup, channel, plan, prefix):
                       t_reset=loop.T_RESET, f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], k3=fit["k3"],
                       kmod=fit["kmod"], phase0=loop.BOUNDARY_START - frequency * first_crossing,
                       cvar=plan["varactor"], vlock=channel["vlock"], t_enable=t_enable, prefix=int(prefix),
-                      vcas=channel.get("vcas", 0.0), pcas=channel.get("pcas", 0.0),
+                      vcas=0.0 if prefix else channel["vcas"], pcas=0.0 if prefix else channel["pcas"],
                       t_end=first_crossing + (cycles + 1.5) * T_REF, t_cap=setup["caps"]["spur"])
     title = f"spur {'prefix' if prefix else 'run'}, {channel['name']} channel"
     return loop.filled(setup, title, "spur.sp", parameters)
