@@ -43,19 +43,26 @@ band-sweep:
 		--plant tests/cases/plant_fast.json \
 		--summary doc/results/band_sweep.txt
 
-# Every loop deck at typ at its chosen time step and at half of it, side by
-# side; each row figure must move by less than a tenth of its limit. About
-# 80 and 100 CPU-minutes, so it is kept out of CI.
+# The loop bench at typ and slow, each at its chosen time steps and trtol 1,
+# at half the steps and at trtol 0.5, the three of a corner side by side.
+# Each row figure must move by less than a tenth of its limit. Some 600 to
+# 700 CPU-minutes, so it is kept out of CI.
 CONVERGENCE := build/convergence
+CONVERGENCE_CORNERS := typ slow
+CONVERGENCE_BENCHES := loop loop_half loop_trtol
 
 convergence:
 	@mkdir -p $(CONVERGENCE)
-	signoff sim signoff/erdm.toml loop --corner typ --out $(CONVERGENCE)/loop > $(CONVERGENCE)/loop.log 2>&1 & \
-	signoff sim signoff/erdm.toml loop_half --corner typ --out $(CONVERGENCE)/loop_half \
-		> $(CONVERGENCE)/loop_half.log 2>&1 & \
-	wait
-	$(PYTHON) benches/convergence.py $(CONVERGENCE)/loop/spec/loop/typ/command.log \
-		$(CONVERGENCE)/loop_half/spec/loop_half/typ/command.log > doc/results/convergence.txt; \
+	for corner in $(CONVERGENCE_CORNERS); do \
+		for bench in $(CONVERGENCE_BENCHES); do \
+			signoff sim signoff/erdm.toml $$bench --corner $$corner --out $(CONVERGENCE)/$${bench}_$$corner \
+				> $(CONVERGENCE)/$${bench}_$$corner.log 2>&1 & \
+		done; \
+		wait; \
+	done
+	$(PYTHON) benches/convergence.py $(foreach corner,$(CONVERGENCE_CORNERS),$(corner) \
+		$(foreach bench,$(CONVERGENCE_BENCHES),$(CONVERGENCE)/$(bench)_$(corner)/spec/$(bench)/$(corner)/command.log)) \
+		> doc/results/convergence.txt; \
 		status=$$?; cat doc/results/convergence.txt; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@ DAC transfer, trim range and output pole
 * dac.sp               modulation DAC transfer and output pole
 * ==============================================================================
 
-.options method=trap
+.options method=trap trtol=1
 .csparam vhigh = {vdd}
 
 * ------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ xload_n        lo_n         0          cap_cmim  w=12.91u l=12.91u
 * never leaves, so the master latch starts from a set state.
 .ic v(xdiv.master_p)=1.2 v(xdiv.master_n)=0.8
 
-.options method=trap klu
+.options method=trap klu trtol=1
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ divider chain, modulus sequence from a 4.0 GHz tank
 * ==============================================================================
 
 .include circuits/divider.spice
-.options method=trap klu
+.options method=trap klu trtol=1
 
 .param ftank   = 4.0e9
 .param tper    = {1/ftank}

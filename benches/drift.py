@@ -149,7 +149,7 @@ def condition_setup(setup, name, vdd, temp):
         handle.write(f"* {name}: vdd {vdd:.6g} V, {temp:.6g} C\n"
                      f".include {setup['header']}\n"
                      f".param vdd={vdd:.6g}\n"
-                     f".options temp={temp:.6g}\n"
+                     f".options temp={temp:.6g} trtol=1\n"
                      f".temp {temp:.6g}\n")
     return dict(setup, dir=folder, header=header, vdd=vdd, temp=temp)
 

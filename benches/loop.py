@@ -15,8 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
-from ngspice_run import BenchError, corner, deck_head, level, run_deck, run_parallel, static_levels  # noqa: E402
+from ngspice_run import (BenchError, corner, deck_head, level, run_deck, run_parallel, static_levels,  # noqa: E402
+                         trtol_override)
 from model_bench import MODULUS_LATENCY, dac_delay_for, dac_step_bench, filter_bench  # noqa: E402
+import lead_trim  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop constants
@@ -44,8 +46,11 @@ SWITCH_SHARE = 0.15               # phase error left at the channel step, of the
 END_AFTER_SWITCH = 64             # cycles after the channel step at least
 DRIFT_BUDGET = 10e-12             # model drift left at the run's end, half the lock limit
 T_STEP = 0.1e-6                   # two-point, low-pass and reference runs
-STEP_RUN_CYCLES = 100             # after the step, past the low-pass peak
-T_STEP_END = T_STEP + STEP_RUN_CYCLES * T_REF
+STEP_SAMPLED = 2                  # cycles from the step input to the datapath's first sample of it
+LOCK_SPAN = (0.35, 0.90)          # vtune that band search leaves, for the lowest loop gain
+PEAK_MARGIN = 0.3e-6              # step runs end this long after the low-pass peak at the lowest gain
+TIMING_SHARE = 0.05               # timing term of the two-point difference left at the end, of its peak
+STEP_MODEL_CYCLES = 520           # model step runs, about 4 us
 OFFSETS = (-1150e-12, -750e-12, -350e-12)   # clk_div from clk_ref, about the bleed's lock point
 OFFSET_CYCLES = 44                # the pump's cascode biases settle over the first 20
 OFFSET_READ = 24
@@ -68,7 +73,8 @@ STEP_CAPS = {
     "half": {"settle": 50e-12, "step": 25e-12, "offset": 12.5e-12, "oscillator": 2.5e-12, "align": 10e-12},
 }
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
-LOOP_CELLS = ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1"]   # kit cells of the loop decks, beside sg13g2_buf_1
+# kit cells of the loop decks, beside sg13g2_buf_1
+LOOP_CELLS = ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1", "sg13g2_dfrbp_1"]
 # The settling run and the cycle run are the bench's serial paths; each step
 # run takes about half their CPU time, so on a busy machine the step runs yield.
 SIDE_NICE = 5
@@ -213,6 +219,18 @@ def dac_bench(setup):
     return lsb, found[(TRIM_NOMINAL, 0)], cpu
 
 
+def lead_code(setup):
+    """The window's trim code as the logic's calibration sets it at this corner."""
+    text = deck_head(setup, "lead delay calibration") + static_levels(setup["vdd"])
+    text += lead_trim.calibration_deck(setup["vdd"])
+    folder, cpu, _ = run_deck(setup, "lead_cal", text)
+    try:
+        code = lead_trim.check_log(os.path.join(folder, "ring_trials.txt"))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"lead delay calibration: {error}") from error
+    return code, cpu
+
+
 def alignment_bench(setup):
     """Delays of clk_ref after the reference sine and of clk_div after the model's crossing.
 
@@ -224,13 +242,15 @@ def alignment_bench(setup):
     vdd = setup["vdd"]
     model = os.path.join(ROOT, "benches/models/vco_divider_model.spice")
     frequency, crossing = 27 * F_REF, 6.5 * T_REF
+    code, cal_cpu = lead_code(setup)
+    trims = " ".join(level(bit) for bit in lead_trim.code_bits(code))
     text = deck_head(setup, "reference and divider edge alignment")
     text += f"""
 vref ref_src 0 sin(0.6 0.3 {F_REF})
 rref ref_src ref_in 50
 xsq ref_in clk_ref vdd 0 ref_squarer
 {static_levels(vdd)}xpfd clk_ref clk_div zero up dn vdd 0 pfd
-xwindow clk_ref clk_div up dn zero lead in_window vdd 0 pfd_window
+xwindow clk_ref clk_div up dn zero lead in_window {trims} zero cal_clk vdd 0 pfd_window
 .include {model}
 vtune vtune 0 0.6
 vmod vmod 0 0.6
@@ -260,7 +280,7 @@ wrdata align.txt v(clk_ref) v(clk_div) v(xsq.bias_in)
     div_edges = measure.crossing_times(t, v[:, 1], vdd / 2)
     if div_edges.size != 1:
         raise BenchError(f"alignment run gave {div_edges.size} divider edges, 1 expected")
-    return ref_delay, div_edges[0] - crossing, squarer_bias, cpu
+    return ref_delay, div_edges[0] - crossing, squarer_bias, cpu + cal_cpu
 
 
 def offset_bench(setup, ref_delay, vlock, mash_times):
@@ -288,7 +308,7 @@ def offset_bench(setup, ref_delay, vlock, mash_times):
         text = deck_head(setup, f"pump charge at a fixed offset {offset * 1e12:.0f} ps", LOOP_CELLS)
         text += parameter_lines(front_parameters(TRIM_NOMINAL, 4, 0.0, with_dac=0))
         text += f""".include {os.path.join(ROOT, 'benches', 'loop_front.sp')}
-vpreset preset_src 0 0
+{trtol_override(setup)}vpreset preset_src 0 0
 xpreset preset preset_src vdd 0 sg13g2_buf_1
 venable enable_src 0 {vdd}
 xenable enable enable_src vdd 0 sg13g2_buf_1
@@ -456,7 +476,7 @@ def parameter_lines(parameters):
 def filled(setup, title, deck, parameters):
     """A plain deck of benches/ filled through .param lines."""
     return (deck_head(setup, title, LOOP_CELLS) + parameter_lines(parameters)
-            + f".include {os.path.join(ROOT, 'benches', deck)}\n.end\n")
+            + f".include {os.path.join(ROOT, 'benches', deck)}\n" + trtol_override(setup) + ".end\n")
 
 
 SETTLING_RUNS = {
@@ -548,7 +568,8 @@ def error_record(folder, vdd, div_delay, n_before, n_after, switch, start, end):
 
     Moduli read before switch count against n_before, the rest against
     n_after. The record's constant does not matter, because every figure
-    taken from it is read against its own mean.
+    taken from it is read against its own mean. The raw time errors and the
+    MASH phase in seconds come with it, for the lock point.
     """
     ref_edges, div_edges, _, _ = settle_edges(folder, vdd, div_delay)
     edges = ref_edges[(ref_edges > start) & (ref_edges < end - T_REF)]
@@ -556,8 +577,8 @@ def error_record(folder, vdd, div_delay, n_before, n_after, switch, start, end):
     paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in edges])
     _, moduli, _ = edges_with_records(folder, paired)
     n = np.where(paired < switch, n_before, n_after)
-    phase = np.concatenate(([0.0], np.cumsum(moduli[:-1] - n[:-1])))
-    return errors - phase / (n * F_REF), edges
+    phase = np.concatenate(([0.0], np.cumsum(moduli[:-1] - n[:-1]))) / (n * F_REF)
+    return errors - phase, edges, errors, phase
 
 
 def loop_plant(setup, fit, vmod_zero, lsb, pole_delay, dac_delay, icp, charge_points, filter_values):
@@ -648,6 +669,143 @@ def stepped_response(plant, carrier, cycles, offset, words=0, switch=0):
     return time_rows.step_record(loop, before, after)["t_err_less_mash"][time_rows.STEP_BEFORE_CYCLES:]
 
 
+def lowest_gain(fit, v_lock, span=LOCK_SPAN):
+    """Lowest loop gain over the lock span against the gain at v_lock, and the vtune where it lies.
+
+    Every band runs the same pump code, so only Kvco moves the gain.
+    """
+    vtune = np.linspace(span[0], span[1], 111)
+    kvco = fit["k1"] + 2 * fit["k2"] * (vtune - 0.6) + 3 * fit["k3"] * (vtune - 0.6) ** 2
+    at_lock = fit["k1"] + 2 * fit["k2"] * (v_lock - 0.6) + 3 * fit["k3"] * (v_lock - 0.6) ** 2
+    if at_lock <= 0 or np.any(kvco <= 0):
+        raise BenchError("the fitted Kvco is not positive over the lock span")
+    lowest = int(np.argmin(kvco))
+    return float(kvco[lowest] / at_lock), float(vtune[lowest])
+
+
+def scaled_pump(plant, gain):
+    """The plant with its pump's charge tables and currents scaled by gain."""
+    pump = dict(plant["pump"], icp_full=plant["pump"]["icp_full"] * gain,
+                icp_training=plant["pump"]["icp_training"] * gain)
+    for name in ("charge_full", "charge_training"):
+        pump[name] = {"t_err": list(plant["pump"][name]["t_err"]),
+                      "q": [gain * value for value in plant["pump"][name]["q"]]}
+    return dict(plant, pump=pump)
+
+
+def ideal_dac(plant, carrier):
+    """The plant with a DAC that steps the oscillator by exactly WORD_STEP, on the modulus edge.
+
+    The DAC code carries the word less its three low bits, so the LSB is
+    raised to make up the four words they drop.
+    """
+    import events
+    import mash
+
+    model = events.Model(plant)
+    lsb = 8 * model.step_hz / model.kmod_at(2 * carrier) * WORD_STEP / (8 * (WORD_STEP >> 3))
+    dac = dict(plant["dac"], lsb_v=[lsb] * len(plant["dac"]["trim"]), pole_hz=1e15,
+               delay_cycles=mash.MODULUS_LATENCY - 1)
+    return dict(plant, dac=dac)
+
+
+def model_step_traces(plant, carrier, trim, cycles=STEP_MODEL_CYCLES):
+    """vtune of the model's two-point, low-pass and reference runs, AVERAGE_CYCLES means.
+
+    The three runs share the MASH sequence, as the bench's do. Each trace
+    starts AVERAGE_CYCLES cycles before the word reaches the datapath.
+    """
+    import events
+    import time_rows
+
+    traces = {}
+    for kind in ("two_point", "low_pass", "reference"):
+        loop = time_rows.locked_loop(ideal_dac(plant, carrier) if kind == "reference" else plant, carrier,
+                                     trim=trim, band=PRESET_BAND)
+        loop.highpass = kind != "low_pass"
+        rows = loop.run(AVERAGE_CYCLES, record=True)
+        loop.burst_words = [WORD_STEP] * (cycles // events.WORD_PERIOD + 2)
+        loop.burst_count = 0
+        rows += loop.run(cycles, record=True)
+        vtune = events.records(rows)["vtune"]
+        traces[kind] = np.convolve(vtune, np.ones(AVERAGE_CYCLES) / AVERAGE_CYCLES, mode="valid")
+    return traces
+
+
+def timing_term(traces, epsilon):
+    """Two-point less reference without the gain error's share of the low-pass step, and that step."""
+    low_pass = traces["low_pass"] - traces["reference"]
+    return traces["two_point"] - traces["reference"] + epsilon * low_pass, low_pass
+
+
+def settled_from(values, share):
+    """Index from which abs(values) stays below share of its peak."""
+    magnitude = np.abs(np.asarray(values, dtype=float))
+    if magnitude.size == 0 or not np.all(np.isfinite(magnitude)) or magnitude.max() <= 0:
+        raise BenchError("the timing term is empty, not finite or zero")
+    above = np.nonzero(magnitude >= share * magnitude.max())[0]
+    return int(above[-1]) + 1
+
+
+def step_window(plant, carrier, trim, gain):
+    """Time from the step to the end of the step runs, from the model, and the figures behind it.
+
+    The low-pass peak is taken with the pump scaled to the corner's lowest
+    loop gain, the timing term at the run's own gain. The window ends
+    PEAK_MARGIN after that peak, or later if the timing term is still above
+    TIMING_SHARE of its peak there, and on a whole reference cycle.
+    """
+    import events
+
+    # gain error of the DAC path, with the code's dropped low bits
+    epsilon = (1 + events.Model(plant).mismatch(trim, 2 * carrier)) * 8 * (WORD_STEP >> 3) / WORD_STEP - 1
+    own = model_step_traces(plant, carrier, trim)
+    low = model_step_traces(scaled_pump(plant, gain), carrier, trim)
+    offset = STEP_SAMPLED + (AVERAGE_CYCLES - 1) / 2 - AVERAGE_CYCLES
+    times = (np.arange(own["two_point"].size) + offset) * T_REF
+    after = times >= STEP_SAMPLED * T_REF
+
+    timing, low_pass = timing_term(own, epsilon)
+    _, low_pass_low = timing_term(low, epsilon)
+    peak_own = times[after][np.argmax(np.abs(low_pass[after]))]
+    peak_low = times[after][np.argmax(np.abs(low_pass_low[after]))]
+    settled = times[after][min(settled_from(timing[after], TIMING_SHARE), int(after.sum()) - 1)]
+    end = np.ceil(max(peak_low + PEAK_MARGIN, settled) / T_REF - 1e-9) * T_REF
+    if end >= times[-1] - PEAK_MARGIN:
+        raise BenchError(f"the model's step runs do not settle within {times[-1] * 1e6:.1f} us")
+    tail = np.abs(timing[after & (times >= end)]).max() / np.abs(timing[after]).max()
+    return {"end": float(end), "peak_low": float(peak_low), "peak_own": float(peak_own),
+            "settled": float(settled), "fraction": float(tail), "epsilon": float(epsilon)}
+
+
+def window_peak(grid, trace, name):
+    """Time and value of the largest excursion of a trace, which must lie before the window's last point."""
+    trace = np.asarray(trace, dtype=float)
+    if trace.size < 2 or trace.size != len(grid) or not np.all(np.isfinite(trace)):
+        raise BenchError(f"the {name} trace is short, garbled or off its grid")
+    index = int(np.argmax(np.abs(trace)))
+    if index == trace.size - 1:
+        raise BenchError(f"the {name} peaks at the window's last point ({grid[index] * 1e6:.3f} us), "
+                         "so its peak lies beyond the run")
+    return float(grid[index]), float(trace[index])
+
+
+def lock_point(errors, phase, cycles=32):
+    """Mean time error less the MASH phase over the last cycles, the phase centred on its mean there.
+
+    The phase is counted from an arbitrary edge, so its level is taken out
+    and only its swing within the window is removed.
+    """
+    errors, phase = np.asarray(errors, dtype=float), np.asarray(phase, dtype=float)
+    if errors.size != phase.size or errors.size < cycles:
+        raise BenchError(f"{errors.size} time errors and {phase.size} phases, {cycles} of each needed")
+    tail = phase[-cycles:]
+    level = np.mean(errors[-cycles:] - (tail - tail.mean()))
+    if not np.isfinite(level):
+        raise BenchError("the lock point is not finite")
+    return float(level)
+
+
 def model_agreement(plant, carrier, run, switch):
     """Model against the settling run's phase and channel steps, each in percent of its step.
 
@@ -687,8 +845,8 @@ def averaged(t, v, span):
     return grid, np.convolve(samples, kernel, mode="same")
 
 
-def step_response(run, reference, start=T_STEP, end=T_STEP_END):
-    """vtune of a step run and of the reference run, both averaged, from the step on.
+def step_response(run, reference, end, start=T_STEP):
+    """vtune of a step run and of the reference run, both averaged, from the step to end, and their grid.
 
     The two runs share the circuit, the stimulus and the MASH sequence, so
     their difference holds only what the high-pass point leaves unmatched.
@@ -699,7 +857,7 @@ def step_response(run, reference, start=T_STEP, end=T_STEP_END):
     for source in (run, reference):
         fine, vtune = averaged(source["t"], source["vtune"], span)
         traces.append(np.interp(grid, fine, vtune))
-    return traces[0], traces[1]
+    return traces[0], traces[1], grid
 
 
 def cycle_edges(folder, vdd):
@@ -850,7 +1008,10 @@ def levelled_fit(points, frequencies, built, v_preset):
 
 def main():
     setup = corner()
-    half = "--half-step" in sys.argv[1:]
+    options = sys.argv[1:]
+    half = "--half-step" in options
+    if "--trtol" in options:
+        setup["trtol"] = float(options[options.index("--trtol") + 1])
     setup["caps"] = STEP_CAPS["half" if half else "full"]
     vdd = setup["vdd"]
     v_preset = vdd / 2
@@ -912,7 +1073,7 @@ def main():
 
     # The offset runs and the cycle run's prefix, side by side. The prefix
     # holds the pump, so it needs nothing that the offset runs give.
-    cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay)
+    cycle = dict(a, WORD_A=WORD_STEP, WORD_B=WORD_STEP, DAC_DELAY=dac_delay, MODULUS_AHEAD=1)
     prefix_plan = {"trim": trim, "icp_code": 4, "icp_nominal": 100e-6, "vlock": cycle_lock, "lift": cycle_lift,
                    "squarer_bias": squarer_bias}
     early = run_parallel({"offset": (offset_bench, (setup, ref_delay, v_preset, mash_times)),
@@ -948,11 +1109,23 @@ def main():
     # The datapath samples the new channel two divider edges after the step
     # input rises, through the wrapper's synchronizer.
     switch_at = edge_times[switch - 2] - T_REF / 2
-    ends = {"settle": edge_times[total] + T_REF / 2, "two_point": T_STEP_END, "low_pass": T_STEP_END,
-            "reference": T_STEP_END}
     print(f"# settling run: channel step {CHANNELS} channels at cycle {switch} ({switch_at * 1e6:.3f} us), "
-          f"end at cycle {total} ({ends['settle'] * 1e6:.2f} us), where the model's drift is "
+          f"end at cycle {total} ({edge_times[total] * 1e6:.2f} us), where the model's drift is "
           f"{model_drift * 1e12:.1f} ps")
+
+    # step runs' window from the model at this corner
+    gain, gain_vtune = lowest_gain(fit, v_preset)
+    step_plan = step_window(plant, frequency / 2, trim, gain)
+    step_end = T_STEP + step_plan["end"]
+    ends = {"settle": edge_times[total] + T_REF / 2, "two_point": step_end, "low_pass": step_end,
+            "reference": step_end}
+    print(f"# model low-pass peak {step_plan['peak_own'] * 1e6:.2f} us after the step at the run's loop gain, "
+          f"{step_plan['peak_low'] * 1e6:.2f} us at the lowest, {gain:.2f} of it (Kvco at {gain_vtune:.2f} V); "
+          f"timing term below {TIMING_SHARE * 100:.0f}% of its peak from {step_plan['settled'] * 1e6:.2f} us, "
+          f"DAC path gain error {step_plan['epsilon'] * 100:+.2f}%")
+    print(f"# step runs end {step_plan['end'] * 1e6:.2f} us after the step ({step_end * 1e6:.2f} us)")
+    print(f"# model timing term of the two-point difference from the window's end on: "
+          f"{step_plan['fraction'] * 100:.1f}% of its peak at most")
 
     # settling and step runs
     a["DAC_DELAY"] = dac_delay
@@ -987,14 +1160,17 @@ def main():
     # lock
     n_value = {name: values[f"N_{name}_INT"] + values[f"N_{name}_FRAC"] / STEPS
                for name, values in (("A", parameters["settle"]), ("B", parameters["settle"]))}
-    record, edges = error_record(results["settle"][0], vdd, div_delay, n_value["A"], n_value["B"],
-                                 switch_at + (MODULUS_LATENCY + 2) * T_REF, T_RELEASE, ends["settle"])
+    record, edges, raw_errors, mash_phase = error_record(
+        results["settle"][0], vdd, div_delay, n_value["A"], n_value["B"],
+        switch_at + (MODULUS_LATENCY + 2) * T_REF, T_RELEASE, ends["settle"])
     if record.size < total:
         raise BenchError(f"settling run holds {record.size} reference cycles, {total} planned")
     record = record[:total]
     drift = measure.lock_drift(record)
-    print(f"# settling run: mean time error {record[-32:].mean() * 1e12:.2f} ps less the MASH phase, "
-          f"rms {trend_rms(record) * 1e12:.2f} ps about a quadratic trend over the last {TREND_CYCLES} cycles")
+    level = lock_point(raw_errors[:total], mash_phase[:total])
+    print(f"# settling run: mean time error over the last 32 cycles {level * 1e12:.2f} ps less the MASH phase "
+          f"centred on its mean there, rms {trend_rms(record) * 1e12:.2f} ps about a quadratic trend over the last "
+          f"{TREND_CYCLES} cycles")
     print(f"lock_drift_ps = {drift * 1e12:.3f}")
 
     # two-point step against the reference run
@@ -1002,14 +1178,14 @@ def main():
     for kind in ("two_point", "low_pass", "reference"):
         _, _, t, vtune = settle_edges(results[kind][0], vdd, div_delay)
         traces[kind] = {"t": t, "vtune": vtune}
-    two_point, reference = step_response(traces["two_point"], traces["reference"])
-    low_pass, _ = step_response(traces["low_pass"], traces["reference"])
+    two_point, reference, grid = step_response(traces["two_point"], traces["reference"], step_end)
+    low_pass, _, _ = step_response(traces["low_pass"], traces["reference"], step_end)
+    low_peak, low_value = window_peak(grid, low_pass - reference, "low-pass step")
+    two_peak, two_value = window_peak(grid, two_point - reference, "two-point difference")
     residual = measure.two_point_residual(two_point, low_pass, reference, reference)
-    grid = np.arange(T_STEP, T_STEP_END - AVERAGE_CYCLES * T_REF, AVERAGE_CYCLES * T_REF / 64)
-    peak = grid[np.argmax(np.abs(low_pass - reference))]
-    print(f"# low-pass step excursion {np.max(np.abs(low_pass - reference)) * 1e3:.3f} mV at "
-          f"{(peak - T_STEP) / T_REF:.0f} cycles after the step, two-point "
-          f"{np.max(np.abs(two_point - reference)) * 1e3:.3f} mV")
+    print(f"# low-pass step excursion {low_value * 1e3:+.3f} mV at {(low_peak - T_STEP) * 1e6:.2f} us after "
+          f"the step, two-point {two_value * 1e3:+.3f} mV at {(two_peak - T_STEP) * 1e6:.2f} us, "
+          f"read to {(grid[-1] - T_STEP) * 1e6:.2f} us")
     print(f"two_point_residual_pct = {residual:.2f}")
 
     # model beside the settling run

@@ -49,6 +49,23 @@ xlo_n          lo_n 0 cap_cmim w=12.9u l=12.9u
 
 .include loop_logic.sp
 
+* ------------------------------------------------------------------------------
+* Modulus register, kit flip-flops on clk_div
+* ------------------------------------------------------------------------------
+* The datapath gives the register's next value 20 ps after clk_div. A kit
+* delay gate holds each bit back by some 0.3 ns, past the flip-flop's hold
+* time of up to 0.21 ns.
+vmreset        mreset_src   0    pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddv})
+xmreset        mreset mreset_src vdd 0 sg13g2_buf_1
+xmd0           m0_d m0_next vdd 0 sg13g2_dlygate4sd3_1
+xmd1           m1_d m1_next vdd 0 sg13g2_dlygate4sd3_1
+xmd2           m2_d m2_next vdd 0 sg13g2_dlygate4sd3_1
+xmd3           m3_d m3_next vdd 0 sg13g2_dlygate4sd3_1
+xmff0          m0 m0_b clk_div m0_d mreset vdd 0 sg13g2_dfrbp_1
+xmff1          m1 m1_b clk_div m1_d mreset vdd 0 sg13g2_dfrbp_1
+xmff2          m2 m2_b clk_div m2_d mreset vdd 0 sg13g2_dfrbp_1
+xmff3          m3 m3_b clk_div m3_d mreset vdd 0 sg13g2_dfrbp_1
+
 * vtune starts below the lock voltage by the build-up run's lift, which the
 * varactors add as the oscillation grows; the squarer's input starts where it
 * sits in steady state at the sine's starting phase, so its delay does not
@@ -59,6 +76,7 @@ xlo_n          lo_n 0 cap_cmim w=12.9u l=12.9u
 .ic v(xcp.vcas)={vcas} v(xcp.pcas)={pcas}
 .endif
 
+.options trtol=1
 .tran {t_step} {t_end} 0 {t_step}
 .control
 run

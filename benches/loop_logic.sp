@@ -5,7 +5,8 @@
 * ==============================================================================
 
 * Included by the settling and cycle decks, after these .param values:
-* vddv; modulus_high, the level of the modulus bits; divider_model (1 where
+* vddv; modulus_high, the level of the modulus bits m0_next to m3_next, which
+* only the cycle run's flip-flops read; divider_model (1 where
 * the boundary bits and the ideal high-pass bit drive the fitted oscillator
 * and divider); code_live (1 where the DAC code comes from the datapath)
 * and code_b0 to code_b8, the code held at static levels where it does not
@@ -21,6 +22,8 @@
 * ramps alike, so their weighted sum moves monotonically. The Icarus shim
 * maps each bracket onto a vector, most significant bit first.
 
+.options trtol=1
+
 .model to_logic adc_bridge(in_low={0.5 * vddv} in_high={0.5 * vddv} rise_delay=1p fall_delay=1p)
 .model modulus_out dac_bridge(out_low=0 out_high={modulus_high} out_undef={modulus_high / 2} t_rise=50p t_fall=50p)
 .model code_out dac_bridge(out_low=0 out_high={vddv} out_undef={vddv / 2} t_rise=30p t_fall=30p)
@@ -29,7 +32,7 @@
 alogic_in [clk_div update rst_n step] [d_clk d_update d_rst_n d_step] to_logic
 acosim [d_clk d_update d_rst_n d_step] [d_m3 d_m2 d_m1 d_m0 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_highpass] logic
-amod [d_m0 d_m1 d_m2 d_m3] [m0 m1 m2 m3] modulus_out
+amod [d_m0 d_m1 d_m2 d_m3] [m0_next m1_next m2_next m3_next] modulus_out
 
 * DAC code, through kit buffers from the datapath or from static levels
 xcb0           c0 c0_src vdd 0 sg13g2_buf_1

@@ -37,6 +37,7 @@ xdivbuf        clk_div clk_div_model vdd 0 sg13g2_buf_1
 .ic v(xcp.vcas)={vcas} v(xcp.pcas)={pcas}
 
 .save v(clk_ref) v(clk_div_model) v(vtune)
+.options trtol=1
 .tran 10p {t_end} 0 {t_cap}
 .control
 run

@@ -44,7 +44,12 @@ MODULUS_LATENCY  = 7              # clk_div edges from the step synchronizer to 
 OSC_STEP         = 5e-12          # 57 points a cycle at 3.5 GHz
 OSC_STOP         = 2.2e-9
 OSC_SETTLE       = 1.0e-9         # earliest reading; later if the swing still grows
-KMOD_STEP        = 5e-12
+# At trtol 1 the Kmod runs mix 5 ps steps with 1.4 to 1.8 ps ones at the
+# divider's edges, in another share at each vmod, and the trapezoidal warp of
+# the tank frequency (some 550 ppm at 5 ps) then differs between the two
+# points by as much as Kmod's own 120 ppm. Below the shortest step every step
+# is the cap, so the warp is the same at both points and cancels.
+KMOD_STEP        = 1.25e-12
 KMOD_STOP        = 3.5e-9         # every point is read to here
 KMOD_SLEW_STOP   = 4.5e-9         # the first point runs on to the first clk_div edge after restart
 KMOD_SETTLE      = 1.5e-9
@@ -67,14 +72,30 @@ WHITE_REFERENCE  = 100e6          # tank noise is white above this
 # bleed puts the zero near -0.77 ns, so the points are dense within 0.6 ns of
 # zero error and cover -1.5 to -0.2 ns. Two points must lie within 0.6 ns
 # below a zero as late as -0.8 ns for the gain fit. The table ends at 0.5 ns,
-# beyond which the model runs on at the pump current. Each vcp starts with one
-# cycle that is not read, as the step of vcp charges the pump's output node.
+# beyond which the model runs on at the pump current.
 PUMP_ERRORS      = [-1.5e-9, -1.3e-9, -1.1e-9, -0.8e-9, -0.5e-9, -0.3e-9, -0.15e-9,
                     -0.05e-9, 0.05e-9, 0.2e-9, 0.5e-9]
-PUMP_VCP         = [0.6, 0.35, 0.85]   # the preset first, its table also the plant's single one
+PUMP_VCP         = [0.35, 0.6, 0.85]   # each level in a run of its own
 PUMP_WARM        = 2              # reference edges before the schedule is timed
-PUMP_BLOCK       = 1              # cycles at each time error, all read
+PUMP_BLOCK       = 1              # cycles a block
 PUMP_GAIN_SPAN   = 0.6e-9         # gain fit either side of the zero
+
+# The pump's output node carries part of each cycle's charge into the next.
+# Each level's run therefore opens with unread cycles at the design zero,
+# where the pulses are short, and every point that can lie within 0.6 ns of
+# a zero is read in the second of two cycles at its time error. Zeros are
+# expected within 150 ps of the design zero, with the divider edge a tenth of
+# a reference period early.
+PUMP_DESIGN_ZERO = -T_REF / 10
+PUMP_ZERO_SPREAD = 150e-12
+PUMP_SETTLE      = 2              # unread cycles at each new vcp
+PUMP_TWICE_SPAN  = 0.6e-9         # points this close to a zero are read twice
+
+# A level whose charge keeps one sign over the sweep, as with a faulted pump,
+# is read again with these points added on the side of its zero. The deck
+# retimes the divider 2 ns before a block, so no edge may come earlier.
+PUMP_EARLIER     = [-1.9e-9, -1.7e-9]
+PUMP_LATER       = [0.8e-9, 1.1e-9]
 
 # The squarer's coupling node starts at 0.52 of the supply, about 40 mV above
 # its settled self-bias, because the first reference cycle pulls it down by
@@ -560,19 +581,112 @@ def pump_codes(table=None):
     return codes
 
 
-def pump_schedule(errors=PUMP_ERRORS, levels=PUMP_VCP):
-    """(time error, vcp, read) of every block in run order, one unread block at each vcp step."""
+def twice_read(errors=PUMP_ERRORS):
+    """Time errors read in a second cycle: within the span of any zero the design allows."""
+    low = PUMP_DESIGN_ZERO - PUMP_ZERO_SPREAD - PUMP_TWICE_SPAN
+    high = PUMP_DESIGN_ZERO + PUMP_ZERO_SPREAD + PUMP_TWICE_SPAN
+    return [error for error in errors if low <= error <= high]
+
+
+def pump_schedule(errors=PUMP_ERRORS, levels=PUMP_VCP, twice=None, settle=PUMP_SETTLE):
+    """(time error, vcp, role) of every block in run order.
+
+    role is "settle" for the unread cycles that open a level, "first" for
+    the unread first cycle of a point read twice, and "read" for the cycle
+    that gives the point. twice lists the points read twice, or maps each
+    level to its own list.
+    """
+    twice = twice_read(errors) if twice is None else twice
     blocks = []
     for vcp in levels:
-        blocks.append((errors[0], vcp, False))
-        blocks += [(error, vcp, True) for error in errors]
+        chosen = twice[vcp] if isinstance(twice, dict) else twice
+        blocks += [(PUMP_DESIGN_ZERO, vcp, "settle")] * settle
+        for error in errors:
+            if error in chosen:
+                blocks.append((error, vcp, "first"))
+            blocks.append((error, vcp, "read"))
     return blocks
 
 
-def pump_bench(setup, code):
+def level_tables(schedule, block_errors, block_charges, name):
+    """One table a vcp level, in the order of PUMP_VCP, from the blocks of a run.
+
+    Each table holds the read points sorted by time error, the number of
+    cycles at each point (reads) and the first less the second cycle's
+    charge (dq), which is zero where a point had one cycle.
+    """
+    if len(schedule) != len(block_errors) or len(schedule) != len(block_charges):
+        raise BenchError(f"{name}: {len(block_charges)} blocks read against {len(schedule)} scheduled")
+    tables = {}
+    for index, (_, vcp, role) in enumerate(schedule):
+        if role not in ("settle", "first", "read"):
+            raise BenchError(f"{name}: unknown block role {role!r}")
+        if role != "read":
+            continue
+        table = tables.setdefault(vcp, {"t_err": [], "q": [], "reads": [], "dq": []})
+        earlier = schedule[index - 1] if index else None
+        twice = earlier is not None and earlier[1:] == (vcp, "first")
+        table["t_err"].append(float(block_errors[index]))
+        table["q"].append(float(block_charges[index]))
+        table["reads"].append(2 if twice else 1)
+        table["dq"].append(float(block_charges[index - 1] - block_charges[index]) if twice else 0.0)
+    result = []
+    for vcp, table in tables.items():
+        order = np.argsort(table["t_err"])
+        errors = np.asarray(table["t_err"])[order]
+        if np.any(np.diff(errors) <= 0):
+            raise BenchError(f"{name} at {vcp} V: two blocks gave the same time error")
+        result.append({"vcp": vcp, **{key: [values[k] for k in order] for key, values in table.items()}})
+    return result
+
+
+def check_table(table, name, span=PUMP_TWICE_SPAN):
+    """The zero of a level's table; a table the model cannot use stops the bench.
+
+    The net charge must cross zero once, rising, and every point within
+    span of that zero must have been read in a second cycle.
+    """
+    errors, charges = np.asarray(table["t_err"]), np.asarray(table["q"])
+    where = f"{name} at {table['vcp']} V"
+    try:
+        zero = loop_gain.lock_offset(errors, charges)
+    except ValueError as error:
+        listing = " ".join(f"{t * 1e12:.0f}:{q * 1e15:.2f}" for t, q in zip(errors, charges))
+        raise BenchError(f"{where}: {error} (ps:fC {listing})")
+    once = [t for t, reads in zip(errors, table["reads"]) if reads < 2 and abs(t - zero) <= span * (1 + 1e-6)]
+    if once:
+        raise BenchError(f"{where}: the zero at {zero * 1e12:.0f} ps has points read in one cycle within "
+                         f"{span * 1e12:.0f} ps of it (" + ", ".join(f"{t * 1e12:.0f}" for t in once) + " ps)")
+    return zero
+
+
+def reread_points(table, errors=PUMP_ERRORS, span=PUMP_TWICE_SPAN):
+    """(time errors, those read twice) of a level's second run, or None where its table is usable.
+
+    A table whose charge keeps one sign is read again over a sweep widened
+    on the side of its zero, and any other table without one zero over the
+    same sweep, every point twice. A table whose zero has a point read in
+    one cycle within span of it gets those points read twice as well.
+    """
+    nominal = dict(zip(sorted(table["t_err"]), sorted(errors)))
+    twice = [nominal[t] for t, reads in zip(table["t_err"], table["reads"]) if reads > 1]
+    try:
+        zero = loop_gain.lock_offset(table["t_err"], table["q"])
+    except ValueError:
+        charges = np.asarray(table["q"])
+        wider = sorted(errors + (PUMP_EARLIER if np.all(charges > 0) else
+                                 PUMP_LATER if np.all(charges < 0) else []))
+        return wider, wider
+    once = [nominal[t] for t, reads in zip(table["t_err"], table["reads"])
+            if reads < 2 and abs(t - zero) <= span * (1 + 1e-6)]
+    if not once:
+        return None
+    return list(errors), sorted(set(twice) | set(once))
+
+
+def pump_run(setup, name, code, schedule):
+    """One run of the pump deck over a schedule: its tables and the waveforms they came from."""
     vdd = setup["vdd"]
-    name = f"pump_code{code}"
-    schedule = pump_schedule()
     parameters = {f"icp{bit}": vdd * ((code >> bit) & 1) for bit in range(3)}
     parameters.update(warm_edges=PUMP_WARM, block_cycles=PUMP_BLOCK, blocks=len(schedule),
                       squarer_bias=round(SQUARER_BIAS * vdd, 6), vcp_start=schedule[0][1])
@@ -589,38 +703,52 @@ def pump_bench(setup, code):
     starts = t_zero + PUMP_BLOCK * T_REF * np.arange(len(schedule))
     block_errors, block_charges = cycle_charges(t, v[:, 0], v[:, 1], v[:, 2], vdd / 2, starts, PUMP_BLOCK,
                                                 skip=0)
+    run = {"t": t, "v": v, "t_zero": t_zero, "starts": starts, "block_errors": block_errors}
+    return level_tables(schedule, block_errors, block_charges, name), run, cpu
 
-    # one table a vcp, the preset's giving the zero and the gain
+
+def pump_level(setup, code, vcp, twice=None, again=False, errors=PUMP_ERRORS):
+    """The table of one code at one held vcp, from a run of its own, and that run."""
+    name = f"pump_code{code}_vcp{round(vcp * 100):03d}" + ("_again" if again else "")
+    schedule = pump_schedule(errors, levels=[vcp], twice=twice)
+    tables, run, cpu = pump_run(setup, name, code, schedule)
+    run["schedule"] = schedule
+    return tables[0], run, cpu
+
+
+def pump_figures(name, levels, setup):
+    """Tables of one code at every level, checked, with its zero, gain and switch share at the preset.
+
+    levels maps each vcp to its (table, run) and a table read again to its
+    second run's table.
+    """
+    vdd = setup["vdd"]
     tables = []
     for vcp in PUMP_VCP:
-        chosen = [index for index, (_, level, read) in enumerate(schedule) if read and level == vcp]
-        errors, charges = sort_blocks(block_errors[chosen], block_charges[chosen], f"{name} at {vcp} V")
-        tables.append({"vcp": vcp, "t_err": errors.tolist(), "q": charges.tolist()})
+        table = dict(levels[vcp]["again"] or levels[vcp]["table"])
+        table["zero"] = check_table(table, name)
+        table["again"] = levels[vcp]["again"] is not None
+        tables.append(table)
     preset = tables[PUMP_VCP.index(PRESET_VTUNE)]
     errors, charges, zero, icp = pump_characteristic(np.array(preset["t_err"]), np.array(preset["q"]), name)
 
     # share of the cycle with a switch on, at the preset block nearest the zero
-    chosen = [index for index, (_, level, read) in enumerate(schedule) if read and level == PRESET_VTUNE]
+    run = levels[PRESET_VTUNE]["run"]
+    t, v, starts, block_errors = run["t"], run["v"], run["starts"], run["block_errors"]
+    chosen = [index for index, (_, _, role) in enumerate(run["schedule"]) if role == "read"]
     near = chosen[int(np.argmin(np.abs(block_errors[chosen] - zero)))]
     fraction = switch_fraction(t, v[:, 3], v[:, 4], vdd / 2, starts[near] - T_REF / 2,
                                starts[near] + T_REF / 2)
 
     # squarer and PFD input stage slews for the edge jitter, input then output of each
+    t_zero = run["t_zero"]
     t, v = t[t > t_zero], v[t > t_zero]
     slews = {"squarer": (edge_slew(t, v[:, 8], v[:, 8], 0.0, "rise"),
                          edge_slew(t, v[:, 5], v[:, 6], vdd / 2, "rise")),
              "pfd": (edge_slew(t, v[:, 0], v[:, 0], vdd / 2, "rise"),
                      edge_slew(t, v[:, 7], v[:, 7], vdd / 2, "rise"))}
     return {"t_err": errors.tolist(), "q": charges.tolist(), "icp": icp, "zero": zero,
-            "tables": tables, "fraction": fraction, "slews": slews}, cpu
-
-
-def sort_blocks(errors, charges, name):
-    order = np.argsort(errors)
-    errors, charges = np.asarray(errors)[order], np.asarray(charges)[order]
-    if np.any(np.diff(errors) <= 0):
-        raise BenchError(f"{name}: two blocks gave the same time error")
-    return errors, charges
+            "tables": tables, "fraction": fraction, "slews": slews}
 
 
 def table_zero(table):
@@ -629,6 +757,45 @@ def table_zero(table):
         return zero_crossing(np.array(table["t_err"]), np.array(table["q"]))
     except ValueError:
         return None
+
+
+def code_change_figures(text, name="pump_code"):
+    """Excess charge (C) of the code changes in lock from a pump_code run's log.
+
+    The deck prints one line "code_change up_fc X down_fc Y", up being the
+    change from the training code to the full code.
+    """
+    found = re.findall(r"^code_change\b(.*)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} code_change lines, one expected")
+    words = found[0].split()
+    if len(words) != 4 or words[0] != "up_fc" or words[2] != "down_fc":
+        raise BenchError(f"{name}: garbled code_change line {found[0].strip()!r}")
+    try:
+        up, down = float(words[1]), float(words[3])
+    except ValueError:
+        raise BenchError(f"{name}: garbled code_change line {found[0].strip()!r}")
+    if not (math.isfinite(up) and math.isfinite(down)):
+        raise BenchError(f"{name}: the code change charge is not finite")
+    return {"to_full": up * 1e-15, "to_training": down * 1e-15}
+
+
+def code_change_bench(setup):
+    """The pump's code change deck at the corner, its title line replaced by the corner's set-up."""
+    path = os.path.join(ROOT, "benches", "pump_code.sp")
+    if not os.path.isfile(path):
+        raise BenchError("benches/pump_code.sp not found, so the charge of a code change cannot be benched")
+    body = open(path).read().split("\n", 1)[1]
+    cells = sorted(set(re.findall(r"\b(sg13g2_\w+)", body)))
+    lines = ["* pump code change in lock",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}",
+             kit_cells(setup["netlist"], cells),
+             body.rstrip("\n")]
+    if not re.search(r"^\.end\s*$", body, re.M | re.I):
+        lines.append(".end")
+    folder, cpu, _ = run_deck(setup, "pump_code", "\n".join(lines) + "\n")
+    return code_change_figures(open(os.path.join(folder, "pump_code.log")).read()), cpu
 
 
 def pump_noise_bench(setup, on):
@@ -881,9 +1048,12 @@ def run_all(setup):
     cpu = {}
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
     try:
+        # the pump's runs are the longest, so they start first
+        code_job = pool.submit(code_change_bench, setup)
+        pump_jobs = {(code, vcp): pool.submit(pump_level, setup, code, vcp)
+                     for code in pump_codes() for vcp in PUMP_VCP}
         dac_job = pool.submit(dac_bench, setup)
         isf_job = pool.submit(isf_bench, setup, 3.5e9)
-        pump_jobs = {code: pool.submit(pump_bench, setup, code) for code in pump_codes()}
         band_jobs = [pool.submit(band_bench, setup, band) for band in range(BANDS)]
         step_job = pool.submit(dac_step_bench, setup, TRIM_NOMINAL)
         filter_job = pool.submit(filter_bench, setup)
@@ -903,11 +1073,24 @@ def run_all(setup):
         isf, cpu["isf"] = isf_job.result()
         tank_jobs = [pool.submit(tank_noise_bench, setup, isf["bias"], index) for index in range(BIAS_POINTS)]
 
-        pumps = {}
-        for code, job in pump_jobs.items():
-            pumps[code], cpu[f"pump_code{code}"] = job.result()
+        # A level whose zero lies off the design, as with a faulted pump, is
+        # read again with the points near its zero read twice.
+        levels = {}
+        for key, job in pump_jobs.items():
+            table, run, seconds = job.result()
+            levels[key] = {"table": table, "run": run, "again": None}
+            cpu[f"pump_code{key[0]}"] = cpu.get(f"pump_code{key[0]}", 0.0) + seconds
+        again_jobs = {key: pool.submit(pump_level, setup, key[0], key[1], points[1], True, points[0])
+                      for key, points in ((key, reread_points(item["table"])) for key, item in levels.items())
+                      if points is not None}
+        for key, job in again_jobs.items():
+            levels[key]["again"], _, seconds = job.result()
+            cpu[f"pump_code{key[0]}"] += seconds
+        pumps = {code: pump_figures(f"pump_code{code}", {vcp: levels[(code, vcp)] for vcp in PUMP_VCP}, setup)
+                 for code in pump_codes()}
         full = pumps[loop_gain.FULL_CODE]
         training = pumps[loop_gain.TRAINING_CODE]
+        code_change, cpu["pump_code"] = code_job.result()
         pole_delay, cpu["dac_step"] = step_job.result()
         filter_values, cpu["filter"] = filter_job.result()
         jitter, cpu["jitter"] = jitter_job.result()
@@ -951,9 +1134,10 @@ def run_all(setup):
                  "charge_full": {"t_err": full["t_err"], "q": full["q"]},
                  "charge_training": {"t_err": training["t_err"], "q": training["q"]},
                  "charge_vcp": {"vcp": sorted(PUMP_VCP),
-                                **{current: [{"t_err": table["t_err"], "q": table["q"]}
+                                **{current: [{key: table[key] for key in ("t_err", "q", "reads", "dq")}
                                              for table in sorted(pumps_of["tables"], key=lambda item: item["vcp"])]
                                    for current, pumps_of in (("full", full), ("training", training))}},
+                 "code_change": code_change,
                  "noise_a2_hz": {"f": f.tolist(), "s": pump_noise.tolist()}},
         "filter": {name: filter_values[name] for name in plant_model.FILTER_KEYS},
         "osc_noise": osc_noise,
@@ -963,7 +1147,9 @@ def run_all(setup):
     details = {"zero_full": full["zero"], "zero_training": training["zero"], "fraction": full["fraction"],
                "gamma_rms": gamma_rms, "carrier": isf["frequency"], "coil_white": coil_white,
                "tank_white": tank_white, "varactor": filter_values["varactor"], "vmod_zero": dac["zero"],
-               "pole_delay": pole_delay}
+               "pole_delay": pole_delay,
+               "read_again": {current: [table["vcp"] for table in pumps_of["tables"] if table["again"]]
+                              for current, pumps_of in (("full", full), ("training", training))}}
     return plant, details, cpu
 
 
@@ -993,6 +1179,8 @@ def plant_figures(plant, details):
         ("icp_training_ua", plant["pump"]["icp_training"] * 1e6),
         ("pump_zero_ps_full", details["zero_full"] * 1e12),
         ("pump_zero_ps_training", details["zero_training"] * 1e12),
+        ("pump_code_change_fc_to_full", plant["pump"]["code_change"]["to_full"] * 1e15),
+        ("pump_code_change_fc_to_training", plant["pump"]["code_change"]["to_training"] * 1e15),
         ("pump_noise_pa_rthz_1mhz", 1e12 * math.sqrt(loglog_interp(
             1e6, plant["pump"]["noise_a2_hz"]["f"], plant["pump"]["noise_a2_hz"]["s"]))),
         ("filter_c1_pf", values["c1"] * 1e12),
@@ -1026,8 +1214,12 @@ def main():
         for vcp, table in zip(section["vcp"], section[current]):
             zero = table_zero(table)
             where = "none in the sweep" if zero is None else f"{zero * 1e12:.0f} ps"
-            print(f"# {current} at vcp {vcp:.2f} V, zero {where}: "
+            print(f"# {current} at vcp {vcp:.2f} V, zero {where}"
+                  + (", read again" if vcp in details["read_again"][current] else "") + ": "
                   + " ".join(f"{t * 1e12:.0f}:{q * 1e15:.2f}" for t, q in zip(table["t_err"], table["q"])))
+            print(f"# {current} at vcp {vcp:.2f} V, first less second cycle (fC): "
+                  + " ".join(f"{t * 1e12:.0f}:{dq * 1e15:+.2f}"
+                             for t, dq, reads in zip(table["t_err"], table["dq"], table["reads"]) if reads > 1))
     print("# MASH swing of the time error about the lock point: +-565 ps")
     kmod = plant["kmod"]
     print("# Kmod at the lock point of each channel, in the order of the kmod_mhz_per_v figures")

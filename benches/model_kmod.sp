@@ -10,7 +10,7 @@
 * and which of them this deck runs: points of them from first on.
 
 * KLU solves the transient's matrix about 8% faster; this deck runs no .noise.
-.options klu
+.options klu trtol=1
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -9,7 +9,7 @@
 * as .csparam values.
 
 * KLU solves the transient's matrix about 8% faster; this deck runs no .noise.
-.options klu
+.options klu trtol=1
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -14,7 +14,7 @@ vlogic vlogic  0  {vdd}
 * Device under test
 * ------------------------------------------------------------------------------
 xbias  nbias vdd 0 cp_bias
-xpump  up dn enable icp0 icp1 icp2 nbias vcp vdd 0 charge_pump
+xpump  up dn enable icp0 icp1 icp2 nbias vcp steer vdd 0 charge_pump
 
 * vcp is held, and the current into the hold is read as a voltage
 vhold  vcp    0  {vlock}

@@ -85,10 +85,20 @@ def deck_head(setup, title, extra_cells=()):
             kit_cells(setup["netlist"], ["sg13g2_buf_1", *extra_cells]),
             f".param vddv={setup['vdd']}",
             "vdd vdd 0 {vddv}",
-            "* trtol stays at 1, XSPICE's default: at 7 the kit cells' edges fall inside",
-            "* one time point and their crossings carry tens of picoseconds of error",
-            ".options method=trap klu"]
+            "* ngspice lowers trtol to 1 only in a deck with an XSPICE device. At its",
+            "* default of 7 a kit cell's edge falls inside one time point.",
+            f".options method=trap klu trtol={setup.get('trtol', 1):g}"]
     return "\n".join(head) + "\n"
+
+
+def trtol_override(setup):
+    """A closing .options line for a run that varies trtol.
+
+    The plain decks set trtol to 1 themselves, and ngspice keeps the last
+    value it reads.
+    """
+    trtol = setup.get("trtol", 1)
+    return "" if trtol == 1 else f".options trtol={trtol:g}\n"
 
 
 def static_levels(vdd):

@@ -72,7 +72,7 @@ xw_carrier_n   carrier_n    0    cparasitic c=10f
 istart         tank_n       tank_p       pulse(0 16m 0 20p 20p 110p 1)
 .ic v(xdivide2.master_p)=1.2 v(xdivide2.master_n)=0.8
 
-.options method=trap klu
+.options method=trap klu trtol=1
 
 .control
 set num_threads=1

@@ -65,7 +65,7 @@ xw_carrier_n   carrier_n    0    cparasitic c=10f
 * set master latch, because its balanced state is metastable.
 .ic v(tank_p)=0.62 v(tank_n)=0.58 v(xdivide2.master_p)=1.2 v(xdivide2.master_n)=0.8
 
-.options method=trap
+.options method=trap trtol=1
 
 .control
 set num_threads=1

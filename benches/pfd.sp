@@ -3,7 +3,8 @@ PFD bench, squarer and PFD over a sweep of phase errors
 * pfd.sp               PFD net width, reset pulse, lead and window
 * ==============================================================================
 
-.options method=trap
+.options method=trap trtol=1
+.options klu
 .csparam vh = {vdd}
 .param period = {1/130e6}
 
@@ -39,17 +40,44 @@ ren   en_src en_in 50
 xeb   enable en_in vdd_aux 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
+* Trim code and ring enable
+* ------------------------------------------------------------------------------
+
+* The ring runs only in the calibration runs, from 1 ns on.
+vt0   t0_src  0 0
+vt1   t1_src  0 0
+vt2   t2_src  0 0
+vt3   t3_src  0 0
+vt4   t4_src  0 0
+rt0   t0_src  t0_in 50
+rt1   t1_src  t1_in 50
+rt2   t2_src  t2_in 50
+rt3   t3_src  t3_in 50
+rt4   t4_src  t4_in 50
+xt0   trim0   t0_in   vdd_aux 0 sg13g2_buf_1
+xt1   trim1   t1_in   vdd_aux 0 sg13g2_buf_1
+xt2   trim2   t2_in   vdd_aux 0 sg13g2_buf_1
+xt3   trim3   t3_in   vdd_aux 0 sg13g2_buf_1
+xt4   trim4   t4_in   vdd_aux 0 sg13g2_buf_1
+
+vcal  cal_src 0 pulse(0 0 1n 100p 100p 1 2)
+rcal  cal_src cal_in 50
+xcal  cal_enable cal_in vdd_aux 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
 * Device under test and loads
 * ------------------------------------------------------------------------------
 
 xpfd  clk_ref clk_div enable up dn vdd_pfd 0 pfd
-xwin  clk_ref clk_div up dn enable lead in_window vdd_pfd 0 pfd_window
+xwin  clk_ref clk_div up dn enable lead in_window trim0 trim1 trim2 trim3 trim4
++     cal_enable cal_clk vdd_pfd 0 pfd_window
 xw3   up 0 cparasitic c=10f
 xw4   dn 0 cparasitic c=10f
 xlu   up_load   up        vdd_aux 0 sg13g2_buf_1
 xld   dn_load   dn        vdd_aux 0 sg13g2_buf_1
 xll   lead_load lead      vdd_aux 0 sg13g2_buf_1
 xlw   win_load  in_window vdd_aux 0 sg13g2_buf_1
+xlc   cal_load  cal_clk   vdd_aux 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -61,8 +89,82 @@ let half = vh/2
 let per = 1/130e6
 let tedge = 100e-12
 let width = per/2 - tedge
+set vh = "$&vh"
+set half = "$&half"
+set per = "$&per"
 
-* squarer and buffer delays
+* ------------------------------------------------------------------------------
+* Trim calibration
+* ------------------------------------------------------------------------------
+
+* Successive approximation as the logic runs it: a trial bit is kept when
+* the ring gives more than 64 rising edges in 64 reference cycles. The
+* ring's first whole cycle matches the later ones, so it is read alone, and
+* each run's length follows the period at code 16. Both clocks are held
+* to save time points.
+alter @vcal[pulse] = [ 0 $vh 1e-9 $&tedge $&tedge 1 2 ]
+alter @vref[sin] = [ 0 0 130e6 0 0 0 ]
+alter @vdiv[pulse] = [ 0 0 2e-9 $&tedge $&tedge 1 2 ]
+set code = 0
+set p16 = 12e-9
+echo "ring trials" > ring_trials.txt
+foreach bit 16 8 4 2 1
+  let trial = $code + $bit
+  let b4 = floor(trial/16)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b0 = trial - 2*floor(trial/2)
+  alter vt0 dc = b0*$vh
+  alter vt1 dc = b1*$vh
+  alter vt2 dc = b2*$vh
+  alter vt3 dc = b3*$vh
+  alter vt4 dc = b4*$vh
+  set trial = "$&trial"
+  let t_stop = 1e-9 + 2.2*$p16*(0.6 + 0.03*trial)/(0.6 + 0.03*16)
+  tran 5p $&t_stop 0 20p
+  meas tran rise1 when v(cal_clk)=$half rise=1
+  meas tran rise2 when v(cal_clk)=$half rise=2
+  let ring = rise2 - rise1
+  let count = floor(64*$per/ring) + 1
+  let trial_ps = ring*1e12
+  echo "trial $trial period $&trial_ps ps count $&count" >> ring_trials.txt
+  echo "ring_period_ps_$trial = $&trial_ps"
+  if $trial eq 16
+    set p16 = "$&ring"
+  end
+  if count gt 64
+    set code = $trial
+  end
+  destroy all
+end
+echo "calibrated_code = $code"
+echo "calibrated_code = $code" >> ring_trials.txt
+
+* the ring stops and the code holds for the PFD runs
+alter @vcal[pulse] = [ 0 0 1e-9 $&tedge $&tedge 1 2 ]
+alter @vref[sin] = [ 0 0.3 130e6 0 0 0 ]
+alter @vdiv[pulse] = [ 0 $vh 2e-9 $&tedge $&tedge $&width $per ]
+let b4 = floor($code/16)
+let b3 = floor($code/8) - 2*floor($code/16)
+let b2 = floor($code/4) - 2*floor($code/8)
+let b1 = floor($code/2) - 2*floor($code/4)
+let b0 = $code - 2*floor($code/2)
+alter vt0 dc = b0*$vh
+alter vt1 dc = b1*$vh
+alter vt2 dc = b2*$vh
+alter vt3 dc = b3*$vh
+alter vt4 dc = b4*$vh
+
+* ------------------------------------------------------------------------------
+* Squarer and buffer delays
+* ------------------------------------------------------------------------------
+
+let half = $half
+let per = $per
+let tedge = 100e-12
+let width = per/2 - tedge
+
 tran 5p 17n 0 10p
 meas tran t_cmp when v(clk_ref)=half rise=1 td=12n
 meas tran t_src when v(div_src)=half rise=1 td=8n
@@ -78,9 +180,6 @@ let t_read = t_stop - 0.1e-9
 let td_base = t_cmp - buffer_delay - tedge/2 - per
 
 * control vectors do not survive a new plot, so carry them as variables
-set half = "$&half"
-set vh = "$&vh"
-set per = "$&per"
 set tedge = "$&tedge"
 set width = "$&width"
 set t_stop = "$&t_stop"
@@ -140,16 +239,17 @@ set found_points = 0
 * Lead decision point
 * ------------------------------------------------------------------------------
 
-* The bracket is halved down to 20 ps about the lock point and to 60 ps
-* (late) or 120 ps (early) at the window edges, which move by a quarter of
-* their distance from zero over the corners. Each side keeps the offset
+* The bracket is halved down to 20 ps about the lock point and to 120 ps at
+* the window edges. The decision's bracket spans the 150 ps that it may lie
+* from the pump's zero near -770 ps, and the window edges follow the trim
+* code as the decision does. Each side keeps the offset
 * measured at its last error, and a side that never moved means the edge is
 * outside the bracket, so no figure is printed.
-set lo = -1.089e-9
-set hi = -0.449e-9
+set lo = -0.93e-9
+set hi = -0.61e-9
 set lo_moved = 0
 set hi_moved = 0
-repeat 5
+repeat 4
   let mid = ( $lo + $hi )/2
   let td = $td_base + mid
   set mid = "$&mid"
@@ -180,18 +280,18 @@ if found
   let found_points = $found_points + 1
   set found_points = "$&found_points"
 else
-  echo "error: lead_decision_ps lies outside the bracket -1.089e-9 to -0.449e-9"
+  echo "error: lead_decision_ps lies outside the bracket -0.93e-9 to -0.61e-9"
 end
 
 * ------------------------------------------------------------------------------
 * Early window edge
 * ------------------------------------------------------------------------------
 
-set lo = -3.3e-9
-set hi = -1.38e-9
+set lo = -2.9e-9
+set hi = -1.94e-9
 set lo_moved = 0
 set hi_moved = 0
-repeat 4
+repeat 3
   let mid = ( $lo + $hi )/2
   let td = $td_base + mid
   set mid = "$&mid"
@@ -222,18 +322,18 @@ if found
   let found_points = $found_points + 1
   set found_points = "$&found_points"
 else
-  echo "error: window_early_ps lies outside the bracket -3.3e-9 to -1.38e-9"
+  echo "error: window_early_ps lies outside the bracket -2.9e-9 to -1.94e-9"
 end
 
 * ------------------------------------------------------------------------------
 * Late window edge
 * ------------------------------------------------------------------------------
 
-set lo = 0.25e-9
-set hi = 1.21e-9
+set lo = 0.4e-9
+set hi = 1.36e-9
 set lo_moved = 0
 set hi_moved = 0
-repeat 4
+repeat 3
   let mid = ( $lo + $hi )/2
   let td = $td_base + mid
   set mid = "$&mid"
@@ -264,7 +364,7 @@ if found
   let found_points = $found_points + 1
   set found_points = "$&found_points"
 else
-  echo "error: window_late_ps lies outside the bracket 0.25e-9 to 1.21e-9"
+  echo "error: window_late_ps lies outside the bracket 0.4e-9 to 1.36e-9"
 end
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@ Reference-loss bench, squarer with the reference stopped
 * ref_loss.sp          squarer edges on noise after the reference stops
 * ==============================================================================
 
-.options method=trap klu
+.options method=trap klu trtol=1
 .param period    = {1/130e6}
 .param ref_stop  = {10.5*period}
 .param sim_end   = {ref_stop + 1.01u}

@@ -3,7 +3,7 @@ Reference-stop bench, squarer, PFD, pump and filter with the reference stopped
 * ref_stop.sp          vtune hold-over after the reference stops
 * ==============================================================================
 
-.options method=trap
+.options method=trap trtol=1
 .param period   = {1/130e6}
 .param lead     = 10
 .param hold     = 10u
@@ -81,7 +81,7 @@ xbias   nbias vdd 0 cp_bias
 vprobe  vcp_pump vcp 0
 
 * full current, code 4
-xcp     up dn enable zero zero one nbias vcp_pump vdd 0 charge_pump
+xcp     up dn enable zero zero one nbias vcp_pump steer vdd 0 charge_pump
 xlf     vcp vtune preset vdd 0 loop_filter
 
 * oscillator's loop varactor, as in the loop bench's oscillator model

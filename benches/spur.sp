@@ -45,6 +45,7 @@ xdivbuf        clk_div clk_div_model vdd 0 sg13g2_buf_1
 .endif
 
 .save v(clk_ref) v(clk_div_model) v(vtune) i(vprobe) v(up) v(dn) v(xcp.vcas) v(xcp.pcas)
+.options trtol=1
 .tran 10p {t_end} 0 {t_cap}
 .control
 run

@@ -4,7 +4,7 @@ Squarer bench, loop drive and time step
 * ==============================================================================
 
 * drive, options and step limit of the loop's settling runs
-.options method=trap klu
+.options method=trap klu trtol=1
 .param period   = {1/130e6}
 .param sim_end  = 2.8u
 

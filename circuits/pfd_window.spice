@@ -2,7 +2,8 @@
 * pfd_window.spice     lead and lock-window detector of the PFD
 * ==============================================================================
 
-.subckt pfd_window clk_ref clk_div up dn enable lead in_window vdd vss
+.subckt pfd_window clk_ref clk_div up dn enable lead in_window
++ trim0 trim1 trim2 trim3 trim4 cal_enable cal_clk vdd vss
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -18,21 +19,24 @@ x2   div_buf     clk_div     vdd vss  sg13g2_buf_1
 x3   enable_buf  enable      vdd vss  sg13g2_buf_1
 x4   ref_n       ref_buf     vdd vss  sg13g2_inv_1          ; retiming clock
 
+* trim code and ring enable from the logic
+x5   trim_b0     trim0       vdd vss  sg13g2_buf_1
+x6   trim_b1     trim1       vdd vss  sg13g2_buf_1
+x7   trim_b2     trim2       vdd vss  sg13g2_buf_1
+x8   trim_b3     trim3       vdd vss  sg13g2_buf_1
+x9   trim_b4     trim4       vdd vss  sg13g2_buf_1
+x10  cal_buf     cal_enable  vdd vss  sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
-* Lock-point delay
+* Trimmed delays
 * ------------------------------------------------------------------------------
 
-* The delay is an RC of rppd and cap_cmim because it moved by +29/-23% over
-* the corners against +44/-27% for the kit's delay gates. The lead flop's
-* setup time is subtracted from it and moves with the gates, which pulls the
-* slow corner in a little.
-x10  div_drv     div_buf     vdd vss  sg13g2_buf_2          ; source R far below the rppd
-xr10 div_drv     div_rc      vss      rppd w=0.5u l=11u      ; decision at about -769 ps
-xc10 div_rc      vss                  cap_cmim w=8u l=8u
-xw10 div_rc      vss                  cparasitic c=5f
-x11  div_sq      div_rc      vdd vss  sg13g2_buf_1          ; squares the RC edge
-x12  div_lock    div_sq      vdd vss  sg13g2_buf_2          ; clocks two flops and the window RC
-xw11 div_lock    vss                  cparasitic c=10f
+* The code is set at power-up so that the ring runs at the reference
+* frequency, which puts one stage at Tref/10. clk_div is compared one stage
+* late for the decision, and the window reaches about two stages either side.
+xdl  div_buf ref_buf cal_buf trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
++    div_lock div_early ref_late cal_clk vdd vss  lead_delay
+xw10 div_lock    vss                  cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Lead
@@ -45,20 +49,10 @@ xld  lead_raw  lead_raw_n  div_lock  ref_buf  enable_buf  vdd vss  sg13g2_dfrbp_
 * Lock window
 * ------------------------------------------------------------------------------
 
-* late, reference delayed by the half-width
-x13  ref_drv     ref_buf     vdd vss  sg13g2_buf_2          ; source R far below the rppd
-xr13 ref_drv     ref_rc      vss      rppd w=0.5u l=22.6u    ; late edge 1.5 ns after the decision
-xc13 ref_rc      vss                  cap_cmim w=10u l=10u
-xw13 ref_rc      vss                  cparasitic c=5f
-x14  ref_late    ref_rc      vdd vss  sg13g2_buf_1          ; squares the RC edge
-xlt  late  late_n  div_lock  ref_late  enable_buf  vdd vss  sg13g2_dfrbp_1
+* late, clk_div more than a stage behind clk_ref
+xlt  late  late_n  div_buf  ref_late  enable_buf  vdd vss  sg13g2_dfrbp_1
 
-* early, delayed divider clock delayed again by the half-width
-x15  lock_drv    div_lock    vdd vss  sg13g2_buf_2          ; source R far below the rppd
-xr15 lock_drv    lock_rc     vss      rppd w=0.5u l=16u      ; early edge 1.5 ns before it, less two setup times
-xc15 lock_rc     vss                  cap_cmim w=10u l=10u
-xw15 lock_rc     vss                  cparasitic c=5f
-x16  div_early   lock_rc     vdd vss  sg13g2_buf_1          ; squares the RC edge
+* early, clk_div more than three stages ahead of clk_ref
 xer  early  early_n  ref_buf  div_early  enable_buf  vdd vss  sg13g2_dfrbp_1
 
 x20  window_raw  late  early  vdd vss  sg13g2_nor2_1

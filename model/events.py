@@ -19,6 +19,7 @@ import plant as plant_module
 # ------------------------------------------------------------------------------
 
 PFD_WINDOW_S        = 1.5e-9
+LEAD_SHARE          = 0.1             # lead decision before the reference edge, in reference periods
 COMPLIANCE_LOW      = 0.3
 COMPLIANCE_HIGH     = 0.9
 ICP_NOMINAL_CODE    = loop_gain.FULL_CODE
@@ -149,11 +150,10 @@ class Model:
         self.icp_training = float(pump["icp_training"])
         self.set_vcp(self.preset)
 
-        # The window detector decides lead against a delayed copy of clk_div,
-        # a fixed time error that does not follow vcp or the pump code. It is
-        # placed at the full-current zero at the preset vcp, where the
-        # detector was designed to sit.
-        self.lead_point = loop_gain.lock_offset(*self.charge_full) + float(lead_shift)
+        # The window detector's delay is trimmed at power-up against a count
+        # of the reference, so lead is decided a tenth of a reference period
+        # before the reference edge whatever vcp, the pump code or the corner.
+        self.lead_point = -LEAD_SHARE * self.period + float(lead_shift)
 
         # DAC
         dac = plant["dac"]
@@ -211,7 +211,7 @@ class Model:
 
     # pump
     def set_vcp(self, vcp):
-        """Take the charge tables at a pump voltage; the lead decision stays where it is."""
+        """Take the charge tables at a pump voltage; the lead decision does not move."""
         self.vcp = float(vcp)
         self.charge_full = plant_module.charge_at(self.plant, "full", self.vcp)
         self.charge_training = plant_module.charge_at(self.plant, "training", self.vcp)
@@ -489,6 +489,8 @@ class Loop:
         self.edge_known_phase = 0
 
         # clk_ref side
+        self.pump_code = self.controls.icp
+        self.code_changes = []
         self.sequence = "BIAS"
         self.count = 0
         self.search_bit = 3
@@ -639,6 +641,15 @@ class Loop:
             # The divider restarts once more on the release edge, so the
             # loop closes from a small phase error.
             controls.restart = self.count == 0
+
+        # A change of the pump code disturbs the pump's bias for some cycles.
+        # Its benched excess charge is put on the pump node in the cycle of
+        # the change, where a preset of the filter clears it again.
+        if controls.icp != self.pump_code:
+            charge = loop_gain.code_change_charge(self.model.plant, self.pump_code, controls.icp)
+            self.state.v[0] += charge / self.model.c1
+            self.code_changes.append((self.state.cycle, self.pump_code, controls.icp, charge))
+            self.pump_code = controls.icp
 
         reference_time = self.state.time
         edges, lead, in_window = plant_cycle(self.model, self.state, controls,

@@ -30,6 +30,17 @@ def extreme(entries, largest=False):
     return entries[int(np.argmax(values) if largest else np.argmin(values))]
 
 
+def folded_spread_note(plant, carrier):
+    """Least, median and largest folded MASH jitter with the tables moved by their reading difference."""
+    if "charge_vcp" not in plant["pump"]:
+        return "none, the plant holds no held-vcp tables with a second cycle"
+    values = np.array(noise.folded_spread(plant, carrier)) * 1e15
+    seeds = noise.SPREAD_SEEDS
+    return (f"{values.min():.1f}, {np.median(values):.1f}, {values.max():.1f} fs (least, median, largest) "
+            f"over seeds {seeds[0]} to {seeds[-1]}, each table point moved by its first less second cycle "
+            f"times a normal deviate")
+
+
 def training_extremes(plant):
     """Training loops at the smallest and largest loop gain over all band ends."""
     entries = []
@@ -59,7 +70,7 @@ def frequency_rows(plant):
 
     # jitter at the named channels and next to an integer N, the MASH term
     # from the event loop, which the two modes share with no modulation
-    jitter, jitter_low_pass, by_source = [], [], []
+    jitter, jitter_low_pass, by_source, spread = [], [], [], []
     for carrier in JITTER_CHANNELS:
         code = table[plant_model.search_band(plant, 2 * carrier)]
         label = _megahertz(carrier)
@@ -68,6 +79,7 @@ def frequency_rows(plant):
             figures = noise.jitter_by_source(plant, carrier, mode, code, folded)
             rows.append((label, figures["total"] * 1e12))
         by_source += [(f"{label} {name}", value * 1e15) for name, value in figures.items()]
+        spread.append((label, folded_spread_note(plant, carrier)))
 
     # modulation at the three channels
     flatness, doubled = [], []
@@ -109,4 +121,5 @@ def frequency_rows(plant):
         "dac_timing_ns": [(f"dac_delay {plant['dac']['delay_cycles']}", modulation.dac_timing(plant) * 1e9)],
         "trim_bias_pct": bias,
         "icp_code": icp,
+        "mash_folded_spread": spread,
     }

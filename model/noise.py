@@ -2,6 +2,10 @@
 # noise.py             phase noise by source and jitter at the carrier
 # ==============================================================================
 
+import concurrent.futures
+import copy
+import os
+
 import numpy as np
 
 import events
@@ -16,6 +20,7 @@ MASH_ORDER    = 3
 FOLD_CYCLES   = 1 << 17
 FOLD_SEGMENT  = 1 << 15           # 3.97 kHz bins, seven overlapping segments
 NOISE_SEED    = 5
+SPREAD_SEEDS  = (1, 2, 3, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -207,6 +212,43 @@ def folded_mash_jitter(plant, f_carrier, cycles=FOLD_CYCLES, linear=False, seed=
     phase, _ = events.locked_phase(plant, f_carrier, cycles, linear=linear, seed=seed)
     f, density = phase_density(phase, plant["f_ref"])
     return band_jitter(f, density, f_carrier)
+
+
+def perturbed_plant(plant, seed):
+    """A copy of the plant with every held-vcp table point moved by its reading difference.
+
+    Each point moves by its first less second cycle's charge (dq) times a
+    normal deviate of the seed. A point read in one cycle has a dq of zero
+    and stays.
+    """
+    section = plant["pump"].get("charge_vcp")
+    if section is None:
+        raise KeyError("plant.pump has no charge_vcp tables to perturb")
+    random = np.random.default_rng(seed)
+    moved = copy.deepcopy(plant)
+    for current in plant_model.CHARGE_CURRENTS:
+        for index, table in enumerate(moved["pump"]["charge_vcp"][current]):
+            if "dq" not in table:
+                raise KeyError(f"pump.charge_vcp.{current}[{index}] has no dq, the reading difference")
+            q = np.asarray(table["q"], dtype=float)
+            dq = np.asarray(table["dq"], dtype=float)
+            if dq.shape != q.shape or not np.all(np.isfinite(dq)):
+                raise ValueError(f"pump.charge_vcp.{current}[{index}].dq does not match its table")
+            table["q"] = (q + dq * random.standard_normal(q.size)).tolist()
+    return moved
+
+
+def _perturbed_jitter(plant, f_carrier, seed, cycles):
+    return folded_mash_jitter(perturbed_plant(plant, seed), f_carrier, cycles)
+
+
+def folded_spread(plant, f_carrier, seeds=SPREAD_SEEDS, cycles=FOLD_CYCLES):
+    """Folded MASH jitter (s) with the tables perturbed by their reading difference, one a seed."""
+    perturbed_plant(plant, seeds[0])
+    workers = min(len(seeds), int(os.environ.get("MODEL_BENCH_WORKERS", len(seeds))))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_perturbed_jitter, [plant] * len(seeds), [f_carrier] * len(seeds), seeds,
+                             [cycles] * len(seeds)))
 
 
 # ------------------------------------------------------------------------------

@@ -27,6 +27,7 @@ NOISE_KEYS  = ("osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 PUMP_KEYS   = ("icp_full", "icp_training", "charge_full", "charge_training", "noise_a2_hz")
 KMOD_KEYS   = ("carrier", "f_osc", "kmod", "band", "vtune")
 CHARGE_CURRENTS = ("full", "training")
+CODE_CHANGES    = ("to_full", "to_training")
 FILTER_KEYS = ("c1", "r2", "c2", "r3", "c3")
 
 
@@ -106,7 +107,34 @@ def _charge_vcp(section):
         if not isinstance(tables, list) or len(tables) != len(vcp):
             raise ValueError(f"pump.charge_vcp.{current} must hold one table a vcp")
         for index, table in enumerate(tables):
-            _table({"table": table}, "table", "t_err", "q", f"pump.charge_vcp.{current}[{index}]")
+            where = f"pump.charge_vcp.{current}[{index}]"
+            _table({"table": table}, "table", "t_err", "q", where)
+            _reading(table, where)
+
+
+def _reading(table, where):
+    """Cycles read at each point and the first less the second cycle's charge, where the bench gives them."""
+    if ("reads" in table) != ("dq" in table):
+        raise KeyError(f"{where} must hold both reads and dq, or neither")
+    if "reads" not in table:
+        return
+    reads = table["reads"]
+    if not isinstance(reads, list) or len(reads) != len(table["t_err"]) or not all(
+            isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in reads):
+        raise ValueError(f"{where}.reads must hold a count of one or more cycles a point")
+    dq = _vector(table["dq"], f"{where}.dq", length=len(reads), minimum=1)
+    if any(value != 0 for value, count in zip(dq, reads) if count == 1):
+        raise ValueError(f"{where}.dq must be zero at a point read in one cycle")
+
+
+def _code_change(section):
+    """Excess charge (C) of a code change in lock, from the training to the full code and back."""
+    if not isinstance(section, dict):
+        raise ValueError("pump.code_change is not a table")
+    for name in CODE_CHANGES:
+        if name not in section:
+            raise KeyError(f"pump.code_change has no {name}")
+        _number(section[name], f"pump.code_change.{name}", positive=False)
 
 
 def check_plant(plant, noise=True):
@@ -176,6 +204,8 @@ def check_plant(plant, noise=True):
     _table(pump, "charge_training", "t_err", "q", "pump")
     if "charge_vcp" in pump:
         _charge_vcp(pump["charge_vcp"])
+    if "code_change" in pump:
+        _code_change(pump["code_change"])
     if noise:
         _table(pump, "noise_a2_hz", "f", "s", "pump", y_positive=True)
 
@@ -257,7 +287,8 @@ def typical_plant():
     Kvco figures, and the charge tables are shaped around the zeros that
     the bleed pump gave at 0.6 V (-725 ps full, -653 ps training). The
     noise densities were never benched. They are estimates sized to the
-    jitter budget and serve tests and plots only.
+    jitter budget and serve tests and plots only, as does the charge of a
+    code change, which sits at the 10 fC bound with opposite signs.
     """
     vtune = np.round(np.arange(VTUNE_LOW, VTUNE_HIGH + 1e-9, 0.1), 3)
 
@@ -299,6 +330,7 @@ def typical_plant():
         "pump": {"icp_full": 101.7e-6, "icp_training": 12.5e-6,
                  "charge_full": _charge_table(101.7e-6, -725e-12),
                  "charge_training": _charge_table(12.5e-6, -653e-12),
+                 "code_change": {"to_full": -10e-15, "to_training": 10e-15},
                  "noise_a2_hz": {"f": noise_f.tolist(),
                                  "s": (4e-24 * (1 + 1e5 / noise_f)).tolist()}},
         "filter": {"c1": 5.2e-12, "r2": 11.9e3, "c2": 101e-12, "r3": 42e3, "c3": 0.52e-12},

@@ -11,6 +11,7 @@ module erdm_logic (
 
   input  logic              lead,
   input  logic              in_window,
+  input  logic              lead_cal_clk,
 
   input  logic              tx_data,
   input  logic              tx_valid,
@@ -26,6 +27,8 @@ module erdm_logic (
   output logic              vtune_preset,
   output logic              div_restart,
   output logic              pump_enable,
+  output logic [4:0]        lead_trim,
+  output logic              lead_cal,
 
   output logic [3:0]        modulus,
   output logic signed [8:0] dac_code,
@@ -70,6 +73,8 @@ module erdm_logic (
   logic [2:0]  dac_delay;
   logic        clear_lock_lost;
   logic        clear_out_of_range;
+  logic        clear_train_timeout;
+  logic        recalibrate_request;
 
   logic [3:0]  state;
   logic        searching;
@@ -82,6 +87,12 @@ module erdm_logic (
   logic        sequence_restart;
   logic        search_restart;
   logic        search_done;
+  logic        biasing;
+  logic        begin_calibration;
+  logic        calibrating;
+  logic        cal_enable;
+  logic        train_timeout;
+  logic        train_expired;
 
   logic        trim_valid;
   logic [3:0]  trim_band;
@@ -116,71 +127,98 @@ module erdm_logic (
   // ===========================================================================
 
   erdm_registers registers (
-    .clk_ref            (clk_ref),
-    .rst_n              (rst_ref_n),
-    .reg_addr           (reg_addr),
-    .reg_wdata          (reg_wdata),
-    .reg_we             (reg_we),
-    .reg_rdata          (reg_rdata),
-    .n_int              (n_int),
-    .n_frac             (n_frac),
-    .channel_write      (channel_write),
-    .start              (start),
-    .low_pass_request   (low_pass_request),
-    .modulation_enable  (modulation_enable),
-    .retrain_request    (retrain_request),
-    .burst_tracking     (burst_tracking),
-    .icp_table          (icp_table),
-    .trim_write         (trim_write),
-    .trim_write_code    (trim_write_code),
-    .trim_write_valid   (trim_write_valid),
-    .window             (window),
-    .dac_delay          (dac_delay),
-    .clear_lock_lost    (clear_lock_lost),
-    .clear_out_of_range (clear_out_of_range),
-    .trim_code          (dac_trim),
-    .trim_valid         (trim_valid),
-    .locked             (locked),
-    .lock_lost          (lock_lost),
-    .trim_out_of_range  (trim_out_of_range),
-    .low_pass           (mode),
-    .ref_lost           (ref_lost_ref),
-    .state              (state),
-    .band               (band)
+    .clk_ref             (clk_ref),
+    .rst_n               (rst_ref_n),
+    .reg_addr            (reg_addr),
+    .reg_wdata           (reg_wdata),
+    .reg_we              (reg_we),
+    .reg_rdata           (reg_rdata),
+    .n_int               (n_int),
+    .n_frac              (n_frac),
+    .channel_write       (channel_write),
+    .start               (start),
+    .low_pass_request    (low_pass_request),
+    .modulation_enable   (modulation_enable),
+    .retrain_request     (retrain_request),
+    .burst_tracking      (burst_tracking),
+    .icp_table           (icp_table),
+    .trim_write          (trim_write),
+    .trim_write_code     (trim_write_code),
+    .trim_write_valid    (trim_write_valid),
+    .window              (window),
+    .dac_delay           (dac_delay),
+    .clear_lock_lost     (clear_lock_lost),
+    .clear_out_of_range  (clear_out_of_range),
+    .clear_train_timeout (clear_train_timeout),
+    .recalibrate_request (recalibrate_request),
+    .trim_code           (dac_trim),
+    .trim_valid          (trim_valid),
+    .locked              (locked),
+    .lock_lost           (lock_lost),
+    .trim_out_of_range   (trim_out_of_range),
+    .low_pass            (mode),
+    .ref_lost            (ref_lost_ref),
+    .train_timeout       (train_timeout),
+    .lead_trim           (lead_trim),
+    .calibrating         (calibrating),
+    .state               (state),
+    .band                (band)
   );
 
   erdm_sequencer sequencer (
+    .clk_ref             (clk_ref),
+    .rst_n               (rst_ref_n),
+    .start               (start),
+    .channel_write       (channel_write),
+    .modulation_enable   (modulation_enable),
+    .retrain_request     (retrain_request),
+    .recalibrate_request (recalibrate_request),
+    .clear_lock_lost     (clear_lock_lost),
+    .clear_train_timeout (clear_train_timeout),
+    .icp_table           (icp_table),
+    .band                (band),
+    .in_window           (in_window),
+    .ref_lost            (ref_lost_ref),
+    .search_done         (search_done),
+    .trim_valid          (trim_valid),
+    .trim_band           (trim_band),
+    .trained             (trained),
+    .scaling             (scaling),
+    .calibrating         (calibrating),
+    .state               (state),
+    .biasing             (biasing),
+    .begin_calibration   (begin_calibration),
+    .searching           (searching),
+    .search_offset       (search_offset),
+    .begin_search        (begin_search),
+    .training            (training),
+    .begin_training      (begin_training),
+    .modulation          (modulation),
+    .vtune_preset        (vtune_preset),
+    .pump_request        (pump_request),
+    .div_restart         (sequence_restart),
+    .dac_enable          (dac_enable),
+    .icp                 (icp),
+    .locked              (locked),
+    .lock_lost           (lock_lost),
+    .train_timeout       (train_timeout),
+    .train_expired       (train_expired)
+  );
+
+  lead_trim_cal calibration (
     .clk_ref           (clk_ref),
     .rst_n             (rst_ref_n),
-    .start             (start),
-    .channel_write     (channel_write),
-    .modulation_enable (modulation_enable),
-    .retrain_request   (retrain_request),
-    .clear_lock_lost   (clear_lock_lost),
-    .icp_table         (icp_table),
-    .band              (band),
-    .in_window         (in_window),
-    .ref_lost          (ref_lost_ref),
-    .search_done       (search_done),
-    .trim_valid        (trim_valid),
-    .trim_band         (trim_band),
-    .trained           (trained),
-    .scaling           (scaling),
-    .state             (state),
-    .searching         (searching),
-    .search_offset     (search_offset),
-    .begin_search      (begin_search),
-    .training          (training),
-    .begin_training    (begin_training),
-    .modulation        (modulation),
-    .vtune_preset      (vtune_preset),
-    .pump_request      (pump_request),
-    .div_restart       (sequence_restart),
-    .dac_enable        (dac_enable),
-    .icp               (icp),
-    .locked            (locked),
-    .lock_lost         (lock_lost)
+    .active            (biasing),
+    .begin_calibration (begin_calibration),
+    .cal_clk           (lead_cal_clk),
+    .trim              (lead_trim),
+    .cal_enable        (cal_enable),
+    .busy              (calibrating)
   );
+
+  // The ring stops at once on a reference loss, because the clk_ref side
+  // cannot drop its enable without a clock.
+  assign lead_cal = cal_enable && !ref_lost;
 
   band_search search (
     .clk_ref      (clk_ref),
@@ -229,7 +267,7 @@ module erdm_logic (
     if (!rst_ref_n)
       low_pass_wanted <= 1'b0;
     else
-      low_pass_wanted <= low_pass_request || trim_out_of_range;
+      low_pass_wanted <= low_pass_request || trim_out_of_range || train_expired;
   end
 
   // ---------------------------------------------------------------------------

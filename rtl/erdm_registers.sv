@@ -33,10 +33,16 @@
 //                   2       R, W1C  0         trim_out_of_range
 //                   3       R       0         mode in use, 1 low-pass
 //                   4       R       0         ref_lost
+//                   5       R, W1C  0         train_timeout, TRAIN ran out
+//                                             of time
 //                   11:8    R       0         sequencer state
 //                   15:12   R       8         band
 //  0x7   DAC_DELAY  2:0     RW      3         dac_code delay, clk_div cycles
-//  0x8-  none               R       0
+//  0x8   LEAD_TRIM  4:0     R       16        lead delay trim code
+//                   8       W1      0         recalibrate, back to BIAS,
+//                                             reads 0
+//                   9       R       0         calibration running
+//  0x9-  none               R       0
 //
 //  reg_rdata is registered and follows reg_addr one clk_ref cycle later.
 //  Writes take effect on the clk_ref edge that samples reg_we.
@@ -69,6 +75,8 @@ module erdm_registers (
   output logic [2:0]  dac_delay,
   output logic        clear_lock_lost,
   output logic        clear_out_of_range,
+  output logic        clear_train_timeout,
+  output logic        recalibrate_request,
 
   input  logic [6:0]  trim_code,
   input  logic        trim_valid,
@@ -77,6 +85,9 @@ module erdm_registers (
   input  logic        trim_out_of_range,
   input  logic        low_pass,
   input  logic        ref_lost,
+  input  logic        train_timeout,
+  input  logic [4:0]  lead_trim,
+  input  logic        calibrating,
   input  logic [3:0]  state,
   input  logic [3:0]  band
 );
@@ -93,6 +104,7 @@ module erdm_registers (
   localparam logic [3:0] ADDR_WINDOW    = 4'h5;
   localparam logic [3:0] ADDR_STATUS    = 4'h6;
   localparam logic [3:0] ADDR_DAC_DELAY = 4'h7;
+  localparam logic [3:0] ADDR_LEAD_TRIM = 4'h8;
 
   localparam logic [23:0] ICP_RESET    = 24'h924924;
   localparam logic [22:0] WINDOW_RESET = 23'd7340;
@@ -101,12 +113,13 @@ module erdm_registers (
   // Writes
   // ---------------------------------------------------------------------------
 
-  logic write_channel, write_control, write_trim, write_status;
+  logic write_channel, write_control, write_trim, write_status, write_lead_trim;
 
-  assign write_channel = reg_we && reg_addr == ADDR_CHANNEL;
-  assign write_control = reg_we && reg_addr == ADDR_CONTROL;
-  assign write_trim    = reg_we && reg_addr == ADDR_TRIM;
-  assign write_status  = reg_we && reg_addr == ADDR_STATUS;
+  assign write_channel   = reg_we && reg_addr == ADDR_CHANNEL;
+  assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
+  assign write_trim      = reg_we && reg_addr == ADDR_TRIM;
+  assign write_status    = reg_we && reg_addr == ADDR_STATUS;
+  assign write_lead_trim = reg_we && reg_addr == ADDR_LEAD_TRIM;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -140,21 +153,25 @@ module erdm_registers (
   // one-cycle strobes
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      channel_write      <= 1'b0;
-      retrain_request    <= 1'b0;
-      trim_write         <= 1'b0;
-      trim_write_code    <= '0;
-      trim_write_valid   <= 1'b0;
-      clear_lock_lost    <= 1'b0;
-      clear_out_of_range <= 1'b0;
+      channel_write       <= 1'b0;
+      retrain_request     <= 1'b0;
+      trim_write          <= 1'b0;
+      trim_write_code     <= '0;
+      trim_write_valid    <= 1'b0;
+      clear_lock_lost     <= 1'b0;
+      clear_out_of_range  <= 1'b0;
+      clear_train_timeout <= 1'b0;
+      recalibrate_request <= 1'b0;
     end else begin
-      channel_write      <= write_channel;
-      retrain_request    <= write_control && reg_wdata[3];
-      trim_write         <= write_trim;
-      trim_write_code    <= write_trim ? reg_wdata[6:0] : trim_write_code;
-      trim_write_valid   <= write_trim && reg_wdata[7];
-      clear_lock_lost    <= write_status && reg_wdata[1];
-      clear_out_of_range <= write_status && reg_wdata[2];
+      channel_write       <= write_channel;
+      retrain_request     <= write_control && reg_wdata[3];
+      trim_write          <= write_trim;
+      trim_write_code     <= write_trim ? reg_wdata[6:0] : trim_write_code;
+      trim_write_valid    <= write_trim && reg_wdata[7];
+      clear_lock_lost     <= write_status && reg_wdata[1];
+      clear_out_of_range  <= write_status && reg_wdata[2];
+      clear_train_timeout <= write_status && reg_wdata[5];
+      recalibrate_request <= write_lead_trim && reg_wdata[8];
     end
   end
 
@@ -172,9 +189,10 @@ module erdm_registers (
     : reg_addr == ADDR_ICP_HIGH  ? {8'd0, icp_table[47:24]}
     : reg_addr == ADDR_TRIM      ? {24'd0, trim_valid, trim_code}
     : reg_addr == ADDR_WINDOW    ? {9'd0, window}
-    : reg_addr == ADDR_STATUS    ? {16'd0, band, state, 3'b000, ref_lost, low_pass,
-                                    trim_out_of_range, lock_lost, locked}
+    : reg_addr == ADDR_STATUS    ? {16'd0, band, state, 2'b00, train_timeout, ref_lost,
+                                    low_pass, trim_out_of_range, lock_lost, locked}
     : reg_addr == ADDR_DAC_DELAY ? {29'd0, dac_delay}
+    : reg_addr == ADDR_LEAD_TRIM ? {22'd0, calibrating, 4'd0, lead_trim}
     :                              32'd0;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -63,3 +63,27 @@ def test_missing_garbled_or_failed_runs_fail(tmp_path):
     short = convergence.read_figures(write_log(tmp_path, "b.log", ["lock_drift_ps = 4.0"]))
     with pytest.raises(ValueError):
         convergence.compare(chosen, short, TOLERANCES)
+
+
+def test_runs_in_groups_of_four():
+    runs = convergence.parse_runs(["typ", "a.log", "b.log", "c.log", "slow", "d.log", "e.log", "f.log"])
+    assert runs == [("typ", "a.log", "b.log", "c.log"), ("slow", "d.log", "e.log", "f.log")]
+    for bad in ([], ["typ", "a.log", "b.log"], ["typ", "a.log", "b.log", "c.log", "slow"]):
+        with pytest.raises(ValueError):
+            convergence.parse_runs(bad)
+
+
+def test_record_of_two_corners(tmp_path, capsys, monkeypatch):
+    logs = []
+    for corner in ("typ", "slow"):
+        logs.append(corner)
+        for name, drift in (("chosen", 4.0), ("halved", 4.5), ("trtol", 7.0 if corner == "slow" else 4.2)):
+            logs.append(write_log(tmp_path, f"{name}_{corner}.log", [f"lock_drift_ps = {drift}", "count_errors = 0"]))
+    monkeypatch.setattr(convergence, "row_tolerances", lambda: TOLERANCES)
+    status = convergence.main(["convergence.py"] + logs)
+    text = capsys.readouterr().out
+    assert status == 1
+    assert text.count("NO") == 1
+    assert "Corner typ" in text and "Corner slow" in text
+    assert "7 of 8 comparisons" in text
+    assert convergence.main(["convergence.py", "typ", logs[1]]) == 2

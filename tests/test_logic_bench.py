@@ -142,3 +142,70 @@ def test_bench_plant_scales_kmod_and_pump():
     assert plant["kmod"] == pytest.approx(1.1 * base["kmod"])
     assert plant["pump"]["icp_training"] == pytest.approx(0.7 * base["pump"]["icp_training"])
     assert plant["pump"]["charge_full"]["q"][0] == pytest.approx(0.7 * base["pump"]["charge_full"]["q"][0])
+
+
+# ------------------------------------------------------------------------------
+# Calibration ring
+# ------------------------------------------------------------------------------
+
+RING = {"corner": "typ", "source": "unit test", "code": [0, 31], "period_ps": [4000.0, 10200.0]}
+
+
+def test_ring_period_is_linear_between_codes():
+    ring = logic_bench.check_ring(RING)
+    assert logic_bench.ring_period_ps(ring, 0) == pytest.approx(4000.0)
+    assert logic_bench.ring_period_ps(ring, 31) == pytest.approx(10200.0)
+    assert logic_bench.ring_period_ps(ring, 10) == pytest.approx(6000.0)
+    with pytest.raises(ValueError):
+        logic_bench.ring_period_ps(ring, 32)
+    with pytest.raises(ValueError):
+        logic_bench.ring_period_ps(ring, 2.5)
+
+
+def test_ideal_lead_code_known_answer():
+    # 7692.3 ps lies (7692.3 - 4000) / 200 = 18.46 codes up the line
+    ring = logic_bench.check_ring(RING)
+    assert logic_bench.ideal_lead_code(ring) == pytest.approx(18.4615, abs=1e-3)
+    # past the kink at code 16: 16 + 692.3 / 6000 * 15 = 17.73
+    kinked = logic_bench.check_ring({**RING, "code": [0, 16, 31], "period_ps": [4000, 7000, 13000]})
+    assert logic_bench.ideal_lead_code(kinked) == pytest.approx(17.731, abs=1e-3)
+
+
+def test_ideal_lead_code_outside_the_table_fails():
+    ring = logic_bench.check_ring(RING)
+    with pytest.raises(ValueError):
+        logic_bench.ideal_lead_code(ring, period_ps=3000.0)
+    with pytest.raises(ValueError):
+        logic_bench.ideal_lead_code(ring, period_ps=11000.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"source": None}, {"code": [0, 30]}, {"code": [31, 0]}, {"code": [0, 16.0, 31]},
+    {"code": [False, 31]}, {"code": [0, 31], "period_ps": [10200.0, 4000.0]},
+    {"period_ps": [4000.0, math.nan]}, {"period_ps": [4000.0]}, {"code": [0], "period_ps": [4000.0]},
+])
+def test_ring_table_rejects_garbled_input(change):
+    ring = {**RING, **change}
+    if ring.get("source") is None:
+        del ring["source"]
+    if len(ring["code"]) == 3:
+        ring["period_ps"] = [4000.0, 7000.0, 10200.0]
+    with pytest.raises(ValueError):
+        logic_bench.check_ring(ring)
+
+
+def test_ring_file_must_be_json(tmp_path):
+    path = tmp_path / "lead_ring_typ.json"
+    path.write_text('{"corner": "typ", "code": [0, 31')
+    with pytest.raises(ValueError):
+        logic_bench.load_ring(path)
+
+
+def test_ring_case_files_order_the_corners():
+    # a slower ring reaches the reference period at a lower code
+    ideal = {}
+    for corner in ("typ", "slow", "fast"):
+        ring = logic_bench.load_ring(logic_bench.ring_file(corner))
+        assert ring["corner"] == corner
+        ideal[corner] = logic_bench.ideal_lead_code(ring)
+    assert 0 < ideal["slow"] < ideal["typ"] < ideal["fast"] < logic_bench.LEAD_CODES - 1

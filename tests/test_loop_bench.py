@@ -54,15 +54,185 @@ def test_averaged_removes_ripple():
     assert np.max(np.abs(mean[middle] - 0.6)) < 1e-4
 
 
+STEP_END = 1.4e-6
+
+
 def test_step_response_against_reference():
-    t = np.arange(0, loop.T_STEP_END, 50e-12)
-    drift = 0.6 - 0.002 * t / loop.T_STEP_END
+    t = np.arange(0, STEP_END, 50e-12)
+    drift = 0.6 - 0.002 * t / STEP_END
     step = np.where(t > loop.T_STEP, 1e-3, 0.0)
-    run, reference = loop.step_response({"t": t, "vtune": drift + step}, {"t": t, "vtune": drift})
+    run, reference, grid = loop.step_response({"t": t, "vtune": drift + step}, {"t": t, "vtune": drift}, STEP_END)
     late = slice(len(run) // 2, None)
     assert np.max(np.abs(run - reference)[late]) == pytest.approx(1e-3, rel=0.02)
-    down, reference = loop.step_response({"t": t, "vtune": drift - step}, {"t": t, "vtune": drift})
+    assert grid[0] == pytest.approx(loop.T_STEP)
+    assert STEP_END - 9 * loop.T_REF < grid[-1] < STEP_END - 7 * loop.T_REF
+    down, reference, _ = loop.step_response({"t": t, "vtune": drift - step}, {"t": t, "vtune": drift}, STEP_END)
     assert np.min((down - reference)[late]) == pytest.approx(-1e-3, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Step runs' window
+# ------------------------------------------------------------------------------
+
+def test_window_peak_inside_the_window():
+    grid = np.linspace(0.1e-6, 1.4e-6, 400)
+    overshoot = -1.6e-3 * (1 - np.exp(-(grid - 0.1e-6) / 0.2e-6)) - 0.3e-3 * np.sin(np.pi * (grid - 0.1e-6) / 1.3e-6)
+    time, value = loop.window_peak(grid, overshoot, "low-pass step")
+    assert value == pytest.approx(overshoot.min())
+    assert value < 0
+    assert 0.1e-6 < time < 1.4e-6
+
+    # a larger rise and fall later wins over the first
+    trace = 30e-6 * np.exp(-((grid - 0.4e-6) / 0.1e-6) ** 2) - 40e-6 * np.exp(-((grid - 1.0e-6) / 0.1e-6) ** 2)
+    time, value = loop.window_peak(grid, trace, "two-point difference")
+    assert time == pytest.approx(1.0e-6, abs=5e-9)
+    assert value == pytest.approx(-40e-6, rel=0.01)
+    time, value = loop.window_peak(grid, -trace, "two-point difference")
+    assert value == pytest.approx(40e-6, rel=0.01)
+
+
+def test_window_peak_at_the_last_point_fails():
+    grid = np.linspace(0.1e-6, 0.8e-6, 200)
+    rising = 1.6e-3 * (1 - np.exp(-(grid - 0.1e-6) / 0.5e-6))
+    with pytest.raises(loop.BenchError):
+        loop.window_peak(grid, rising, "low-pass step")
+    with pytest.raises(loop.BenchError):
+        loop.window_peak(grid, -rising, "low-pass step")
+
+
+def test_window_peak_garbled_fails():
+    grid = np.linspace(0.1e-6, 0.8e-6, 200)
+    trace = np.sin(grid * 1e7)
+    trace[50] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.window_peak(grid, trace, "low-pass step")
+    with pytest.raises(loop.BenchError):
+        loop.window_peak(grid[:-1], np.sin(grid * 1e7), "low-pass step")
+    with pytest.raises(loop.BenchError):
+        loop.window_peak(grid[:1], np.zeros(1), "low-pass step")
+
+
+def test_settled_from_a_decaying_ring():
+    # 10 at index 0, ringing down by e every 20 samples: below 5 % (0.5) for good after 20 ln 20 = 59.9
+    index = np.arange(300)
+    ring = 10 * np.exp(-index / 20) * np.cos(2 * np.pi * index / 40)
+    settled = loop.settled_from(ring, 0.05)
+    assert 40 <= settled <= 61
+    assert np.all(np.abs(ring[settled:]) < 0.5)
+    assert np.abs(ring[settled - 1]) >= 0.5
+    # a late lobe above the share moves the point past it
+    late = ring.copy()
+    late[200] = -0.6
+    assert loop.settled_from(late, 0.05) == 201
+    with pytest.raises(loop.BenchError):
+        loop.settled_from(np.zeros(10), 0.05)
+    with pytest.raises(loop.BenchError):
+        loop.settled_from(np.array([1.0, np.nan]), 0.05)
+
+
+def test_lowest_gain_of_a_known_curve():
+    # Kvco = 100 MHz/V - 400 MHz/V^2 (v - 0.6)^2: 91 at 0.45, 64 at 0.9, the lowest of 0.35 to 0.9
+    fit = {"k1": 100e6, "k2": 0.0, "k3": -400e6 / 3}
+    gain, vtune = loop.lowest_gain(fit, 0.6)
+    assert gain == pytest.approx(0.64, abs=1e-3)
+    assert vtune == pytest.approx(0.9)
+    gain, vtune = loop.lowest_gain(fit, 0.45)
+    assert gain == pytest.approx(0.64 / 0.91, abs=1e-3)
+
+    # a tilt puts the lowest gain at the other end
+    gain, vtune = loop.lowest_gain(dict(fit, k2=40e6), 0.6)
+    assert vtune == pytest.approx(0.35)
+    with pytest.raises(loop.BenchError):
+        loop.lowest_gain({"k1": 10e6, "k2": 0.0, "k3": -400e6 / 3}, 0.6)
+
+
+def bench_plant(corner):
+    """A plant of the loop bench's form from a model bench plant: band 8 only, three charge points."""
+    import json
+    root = os.path.dirname(os.path.abspath(__file__))
+    plant = json.load(open(os.path.join(root, "cases", f"plant_{corner}.json")))
+    band = plant["bands"][loop.PRESET_BAND]
+    coefficients = np.polyfit(np.array(band["vtune"]) - 0.6, band["f_osc"], 3)
+    vtune = np.round(np.arange(0.3, 0.9 + 1e-9, 0.1), 2)
+    curve = np.polyval(coefficients, vtune - 0.6)
+    plant["bands"] = [{"band": index, "vtune": vtune.tolist(),
+                       "f_osc": (curve + (index - loop.PRESET_BAND) * loop.NOMINAL_BAND_STEP).tolist()}
+                      for index in range(16)]
+    table = plant["pump"]["charge_full"]
+    points = np.array([-400e-12, 0.0, 400e-12])
+    charges = np.interp(points, table["t_err"], table["q"])
+    plant["pump"]["charge_full"] = {"t_err": (points - 750e-12).tolist(), "q": charges.tolist()}
+    plant["pump"]["charge_training"] = {"t_err": (points - 750e-12).tolist(), "q": (charges / 8).tolist()}
+    fit = {"k3": coefficients[0], "k2": coefficients[1], "k1": coefficients[2], "f0": coefficients[3]}
+    return plant, fit
+
+
+def test_step_window_from_the_model():
+    import events
+    import time_rows
+
+    plant, fit = bench_plant("typ")
+    carrier = fit["f0"] / 2
+    trim = time_rows.matched_code(events.Model(plant))
+    window = loop.step_window(plant, carrier, trim, 1.0)
+    assert 0.5e-6 < window["peak_own"] < 1.0e-6
+    assert window["peak_low"] == pytest.approx(window["peak_own"])
+    assert window["end"] >= window["peak_low"] + loop.PEAK_MARGIN - 1e-12
+    assert window["end"] >= window["settled"] - 1e-12
+    assert window["fraction"] < loop.TIMING_SHARE
+    assert window["end"] / loop.T_REF == pytest.approx(round(window["end"] / loop.T_REF), abs=1e-6)
+
+    # at half the loop gain the low-pass step peaks later, so the window is longer
+    slower = loop.step_window(plant, carrier, trim, 0.5)
+    assert slower["peak_low"] > 1.3 * window["peak_low"]
+    assert slower["end"] > window["end"]
+    assert slower["peak_own"] == pytest.approx(window["peak_own"])
+
+
+def test_scaled_pump_and_ideal_dac_leave_the_plant_alone():
+    plant, fit = bench_plant("typ")
+    before = str(plant)
+    scaled = loop.scaled_pump(plant, 0.5)
+    assert scaled["pump"]["charge_full"]["q"][0] == pytest.approx(0.5 * plant["pump"]["charge_full"]["q"][0])
+    assert scaled["pump"]["icp_full"] == pytest.approx(0.5 * plant["pump"]["icp_full"])
+    ideal = loop.ideal_dac(plant, fit["f0"] / 2)
+    assert len(set(ideal["dac"]["lsb_v"])) == 1
+    assert str(plant) == before
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+
+def test_lock_point_centres_the_mash_phase():
+    # time errors of a loop locked at -750 ps with a MASH swing; the phase is
+    # counted from an edge 300 ps off its mean, which must not move the figure
+    rng = np.random.default_rng(3)
+    swing = rng.uniform(-565e-12, 565e-12, 200)
+    swing -= swing[-32:].mean()
+    errors = -750e-12 + swing
+    assert loop.lock_point(errors, swing + 300e-12) == pytest.approx(-750e-12, abs=1e-15)
+    assert loop.lock_point(errors, swing - 300e-12) == pytest.approx(-750e-12, abs=1e-15)
+
+    # counted from the edge, the level would read -1050 ps
+    assert np.mean((errors - (swing + 300e-12))[-32:]) == pytest.approx(-1050e-12)
+    assert loop.lock_point(-1500e-12 + swing, swing) == pytest.approx(-1500e-12, abs=1e-15)
+    assert loop.lock_point(750e-12 + swing, swing) == pytest.approx(750e-12, abs=1e-15)
+
+    # only the last 32 cycles count
+    early = np.concatenate([np.full(100, 5e-9), errors[100:]])
+    assert loop.lock_point(early, swing) == pytest.approx(-750e-12, abs=1e-15)
+
+
+def test_lock_point_refuses_short_or_garbled_records():
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(np.zeros(31), np.zeros(31))
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(np.zeros(40), np.zeros(39))
+    errors = np.zeros(40)
+    errors[-1] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(errors, np.zeros(40))
 
 
 # ------------------------------------------------------------------------------

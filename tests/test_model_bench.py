@@ -232,6 +232,126 @@ def test_pump_schedule_fits_the_gain_on_both_sides(zero):
     assert halved == pytest.approx(icp / 2, rel=1e-6)
 
 
+def test_twice_read_points_cover_every_zero_the_design_allows():
+    twice = bench.twice_read()
+    for zero in np.linspace(bench.PUMP_DESIGN_ZERO - bench.PUMP_ZERO_SPREAD,
+                            bench.PUMP_DESIGN_ZERO + bench.PUMP_ZERO_SPREAD, 31):
+        near = [error for error in bench.PUMP_ERRORS if abs(error - zero) <= bench.PUMP_TWICE_SPAN]
+        assert set(near) <= set(twice)
+    assert 0.5e-9 not in twice and 0.2e-9 not in twice
+
+
+def test_schedule_settles_each_level_then_reads_twice_near_the_zero():
+    errors = [-1.1e-9, -0.8e-9, 0.2e-9]
+    schedule = bench.pump_schedule(errors, [0.35, 0.85], twice=[-0.8e-9], settle=2)
+    design = bench.PUMP_DESIGN_ZERO
+    assert schedule == [(design, 0.35, "settle"), (design, 0.35, "settle"),
+                        (-1.1e-9, 0.35, "read"), (-0.8e-9, 0.35, "first"), (-0.8e-9, 0.35, "read"),
+                        (0.2e-9, 0.35, "read"),
+                        (design, 0.85, "settle"), (design, 0.85, "settle"),
+                        (-1.1e-9, 0.85, "read"), (-0.8e-9, 0.85, "first"), (-0.8e-9, 0.85, "read"),
+                        (0.2e-9, 0.85, "read")]
+
+
+def read_blocks(schedule, zero=-0.75e-9, current=100e-6, carry=0.5e-15):
+    """Block errors and charges of a line through zero, a first cycle reading carry more."""
+    errors = np.array([error for error, _, _ in schedule])
+    charges = current * (errors - zero) + np.array([carry if role == "first" else 0.0 for _, _, role in schedule])
+    return errors, charges
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_level_tables_take_the_second_cycle_and_its_difference(reverse):
+    errors = list(reversed(bench.PUMP_ERRORS)) if reverse else bench.PUMP_ERRORS
+    schedule = bench.pump_schedule(errors, [0.35, 0.6])
+    block_errors, block_charges = read_blocks(schedule)
+    tables = bench.level_tables(schedule, block_errors, block_charges, "full")
+    assert [table["vcp"] for table in tables] == [0.35, 0.6]
+    twice = bench.twice_read()
+    for table in tables:
+        assert table["t_err"] == pytest.approx(sorted(bench.PUMP_ERRORS))
+        assert table["q"] == pytest.approx([100e-6 * (t + 0.75e-9) for t in table["t_err"]], abs=1e-21)
+        assert table["reads"] == [2 if t in twice else 1 for t in table["t_err"]]
+        assert table["dq"] == pytest.approx([0.5e-15 if t in twice else 0.0 for t in table["t_err"]], abs=1e-21)
+        assert bench.check_table(table, "full") == pytest.approx(-0.75e-9, abs=1e-15)
+
+
+def test_level_tables_refuse_a_short_run_or_an_unknown_block():
+    schedule = bench.pump_schedule([-1.1e-9, -0.8e-9, -0.5e-9], [0.6])
+    block_errors, block_charges = read_blocks(schedule)
+    with pytest.raises(bench.BenchError):
+        bench.level_tables(schedule, block_errors[:-1], block_charges[:-1], "full")
+    garbled = schedule[:-1] + [(-0.5e-9, 0.6, "skip")]
+    with pytest.raises(bench.BenchError):
+        bench.level_tables(garbled, block_errors, block_charges, "full")
+    doubled = schedule[:-1] + [(-0.8e-9, 0.6, "read")]
+    block_errors, block_charges = read_blocks(doubled)
+    with pytest.raises(bench.BenchError):
+        bench.level_tables(doubled, block_errors, block_charges, "full")
+
+
+def table_of(charges, reads=None, errors=(-1.3e-9, -1.1e-9, -0.8e-9, -0.5e-9, -0.3e-9)):
+    reads = [2] * len(errors) if reads is None else reads
+    return {"vcp": 0.35, "t_err": list(errors), "q": list(charges), "reads": reads, "dq": [0.0] * len(errors)}
+
+
+def test_check_table_stops_on_a_table_the_model_cannot_use():
+    assert bench.check_table(table_of([-5e-15, -3e-15, -1e-15, 1e-15, 3e-15]), "training") == \
+        pytest.approx(-0.65e-9, abs=1e-15)
+    # the faulted training table at slow and 0.35 V in one cycle a point
+    for charges in ([3.51e-15, 0.65e-15, -0.48e-15, 1.53e-15, 4.24e-15], [1e-15, 2e-15, 3e-15, 4e-15, 5e-15],
+                    [-1e-15, -2e-15, -3e-15, -4e-15, -5e-15], [5e-15, 3e-15, 1e-15, -1e-15, -3e-15]):
+        with pytest.raises(bench.BenchError):
+            bench.check_table(table_of(charges), "training")
+    with pytest.raises(bench.BenchError, match="one cycle"):
+        bench.check_table(table_of([-5e-15, -3e-15, -1e-15, 1e-15, 3e-15], reads=[2, 2, 2, 2, 1]), "training")
+    far = table_of([-7e-15, -5e-15, -3e-15, -1e-15, 1e-15], reads=[1, 2, 2, 2, 2])
+    assert bench.check_table(far, "training") == pytest.approx(-0.4e-9, abs=1e-15)
+
+
+def measured_table(zero, current=12e-6, reads=None, dent=0.0):
+    errors = np.array(bench.PUMP_ERRORS) - 8e-12
+    twice = bench.twice_read()
+    reads = [2 if error in twice else 1 for error in bench.PUMP_ERRORS] if reads is None else reads
+    charges = current * (errors - zero)
+    charges[0] += dent
+    return {"vcp": 0.85, "t_err": errors.tolist(), "q": charges.tolist(), "reads": reads,
+            "dq": [0.0] * errors.size}
+
+
+def test_reread_points_leave_a_usable_table_alone():
+    assert bench.reread_points(measured_table(-0.77e-9)) is None
+    assert bench.reread_points(measured_table(-0.6e-9)) is None
+
+
+def test_reread_points_add_the_single_points_near_an_odd_zero():
+    # the faulted training table at slow and 0.85 V, zero near -476 ps
+    twice = bench.twice_read()
+    assert bench.reread_points(measured_table(-0.476e-9)) == (bench.PUMP_ERRORS, sorted(set(twice) | {0.05e-9}))
+    assert bench.reread_points(measured_table(-0.1e-9)) == (bench.PUMP_ERRORS,
+                                                            sorted(set(twice) | {0.05e-9, 0.2e-9, 0.5e-9}))
+
+
+def test_reread_points_widen_the_sweep_towards_a_zero_outside_it():
+    # the faulted full-current table at slow and 0.85 V keeps a positive charge
+    earlier = sorted(bench.PUMP_ERRORS + bench.PUMP_EARLIER)
+    assert bench.reread_points(measured_table(-1.65e-9)) == (earlier, earlier)
+    later = sorted(bench.PUMP_ERRORS + bench.PUMP_LATER)
+    assert bench.reread_points(measured_table(0.7e-9)) == (later, later)
+    assert min(earlier) >= -2e-9 and max(later) <= 2e-9
+
+
+def test_reread_points_read_a_table_with_two_zeros_all_twice():
+    assert bench.reread_points(measured_table(-0.77e-9, dent=20e-15)) == (bench.PUMP_ERRORS, bench.PUMP_ERRORS)
+
+
+def test_schedule_takes_each_level_own_twice_points():
+    schedule = bench.pump_schedule([-0.8e-9, 0.2e-9], [0.85, 0.35], twice={0.85: [0.2e-9], 0.35: []}, settle=1)
+    roles = [(error, vcp, role) for error, vcp, role in schedule if role != "settle"]
+    assert roles == [(-0.8e-9, 0.85, "read"), (0.2e-9, 0.85, "first"), (0.2e-9, 0.85, "read"),
+                     (-0.8e-9, 0.35, "read"), (0.2e-9, 0.35, "read")]
+
+
 def test_switch_fraction():
     t = np.arange(0, 10e-9, 1e-12)
     up = np.where((t > 1e-9) & (t < 2e-9), 1.2, 0.0)
@@ -356,3 +476,24 @@ def test_bias_points_follow_the_cycle():
     assert v_p - v_n == pytest.approx([0, 1.1, 0, -1.1], abs=0.01)
     with pytest.raises(ValueError):
         bench.cycle_bias_points(t, 0.6 + swing, 0.6 - swing, 0.2e-9, 4)
+
+
+# ------------------------------------------------------------------------------
+# Code change charge
+# ------------------------------------------------------------------------------
+
+def test_code_change_figures_keep_the_direction_and_sign():
+    log = "Reference value : 1e-9\ncode_change up_fc -3.25 down_fc 1.5\nrusage time\n"
+    assert bench.code_change_figures(log) == pytest.approx({"to_full": -3.25e-15, "to_training": 1.5e-15},
+                                                           abs=1e-21)
+    swapped = "code_change up_fc 1.5 down_fc -3.25\n"
+    assert bench.code_change_figures(swapped) == pytest.approx({"to_full": 1.5e-15, "to_training": -3.25e-15},
+                                                               abs=1e-21)
+
+
+@pytest.mark.parametrize("log", ["", "code_change up_fc 1 down_fc 2\ncode_change up_fc 1 down_fc 2\n",
+                                 "code_change up_fc 1\n", "code_change down_fc 1 up_fc 2\n",
+                                 "code_change up_fc nan down_fc 2\n", "code_change up_fc x down_fc 2\n"])
+def test_code_change_figures_refuse_a_missing_or_garbled_line(log):
+    with pytest.raises(bench.BenchError):
+        bench.code_change_figures(log)

@@ -151,12 +151,15 @@ def test_tables_blend_in_vcp_and_hold_outside():
         assert model.charge(zero + 0.1e-9, events.ICP_TRAINING_CODE) == pytest.approx(1.25e-15, rel=1e-6)
 
 
-def test_lead_point_stays_at_the_preset_zero():
-    # the detector's decision is a fixed delay, so neither vcp nor the code moves it
+def test_lead_point_is_a_tenth_of_the_reference_period():
+    # the detector's delay is trimmed to the reference, so neither vcp nor the tables move it
     model = events.Model(vcp_plant(), lead_shift=50e-12)
     for vcp in (0.35, 0.85, 0.6):
         model.set_vcp(vcp)
-        assert model.lead_point == pytest.approx(-0.65e-9, abs=1e-13)
+        assert model.lead_point == pytest.approx(-0.1 / F_REF + 50e-12, abs=1e-15)
+    slow = vcp_plant()
+    slow["f_ref"] = 100e6
+    assert events.Model(slow).lead_point == pytest.approx(-1e-9, abs=1e-15)
 
 
 def test_charge_vcp_tables_are_checked():
@@ -178,14 +181,14 @@ def test_loop_takes_the_tables_at_the_lock_vtune():
     zero = np.interp(vtune, [0.35, 0.6, 0.85], [-0.9e-9, -0.7e-9, -0.4e-9])
     assert events.loop_gain.lock_offset(*loop.model.charge_full) == pytest.approx(zero, abs=1e-13)
     assert abs(zero + 0.7e-9) > 20e-12
-    assert loop.model.lead_point == pytest.approx(-0.7e-9, abs=1e-13)
+    assert loop.model.lead_point == pytest.approx(-0.1 / F_REF, abs=1e-15)
 
 
 @pytest.mark.parametrize("wait, lead, in_window", [
-    (-0.69e-9, True, True), (-0.71e-9, False, True), (0.79e-9, True, True),
-    (0.81e-9, True, False), (-2.19e-9, False, True), (-2.21e-9, False, False)])
+    (-0.759e-9, True, True), (-0.779e-9, False, True), (0.72e-9, True, True),
+    (0.74e-9, True, False), (-2.26e-9, False, True), (-2.28e-9, False, False)])
 @pytest.mark.parametrize("vcp", [0.6, 0.85])
-def test_lead_and_window_sit_at_the_preset_zero(wait, lead, in_window, vcp):
+def test_lead_and_window_sit_at_a_tenth_of_the_period(wait, lead, in_window, vcp):
     model = events.Model(vcp_plant())
     model.set_vcp(vcp)
     controls = events.Controls(pump_enable=False)
@@ -200,14 +203,80 @@ def test_lead_and_window_sit_at_the_preset_zero(wait, lead, in_window, vcp):
 # Training with the lead decision off the zero
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("shift", [250e-12, -250e-12])
-def test_trim_reaches_the_match_with_the_lead_off_the_zero(shift):
+@pytest.mark.parametrize("away", [250e-12, -250e-12])
+def test_trim_reaches_the_match_with_the_lead_off_the_zero(away):
+    # the decision is placed 250 ps either side of the training zero at the calibration channel
     corner = plant.typical_plant()
     model = events.Model(corner)
     matched = model.matched_trim(2 * CARRIER)
     start = int(round((matched + 63.5) * 1.1 - 63.5))
+    vcp = plant.lock_point(corner, 2 * CARRIER)[1]
+    zero = events.loop_gain.lock_offset(*plant.charge_at(corner, "training", vcp))
+    shift = zero + away + 0.1 / F_REF
     loop, _ = time_rows.train(corner, 1, start=start, lead_shift=shift)
-    zero = plant.charge_at(corner, "full", plant.PRESET_VTUNE)
-    assert loop.model.lead_point - shift == pytest.approx(events.loop_gain.lock_offset(*zero), abs=1e-13)
+    assert loop.model.lead_point == pytest.approx(zero + away, abs=1e-15)
     assert loop.trim_valid and not loop.trim_out_of_range
     assert abs(loop.model.mismatch(loop.calibration_trim, 2 * CARRIER)) < 0.02
+
+
+# ------------------------------------------------------------------------------
+# Spread that the table's reading leaves
+# ------------------------------------------------------------------------------
+
+def read_plant(dq=0.4e-15):
+    corner = vcp_plant()
+    for current in ("full", "training"):
+        for table in corner["pump"]["charge_vcp"][current]:
+            count = len(table["t_err"])
+            table["reads"] = [2] * (count - 2) + [1, 1]
+            table["dq"] = [dq] * (count - 2) + [0.0, 0.0]
+    return corner
+
+
+def test_perturbed_plant_moves_each_point_by_its_reading_difference():
+    corner = read_plant()
+    plant.check_plant(corner)
+    moved = noise.perturbed_plant(corner, 3)
+    random = np.random.default_rng(3)
+    for current in ("full", "training"):
+        for before, after in zip(corner["pump"]["charge_vcp"][current], moved["pump"]["charge_vcp"][current]):
+            shift = np.array(after["q"]) - np.array(before["q"])
+            assert shift == pytest.approx(np.array(before["dq"]) * random.standard_normal(len(shift)), abs=1e-24)
+            assert shift[-2:] == pytest.approx([0.0, 0.0], abs=0)
+    assert moved["pump"]["charge_vcp"]["full"][0]["q"] != noise.perturbed_plant(corner, 4)["pump"]["charge_vcp"][
+        "full"][0]["q"]
+
+
+def test_perturbed_plant_needs_the_reading_difference():
+    with pytest.raises(KeyError):
+        noise.perturbed_plant(vcp_plant(), 1)
+    with pytest.raises(KeyError):
+        noise.perturbed_plant(plant.typical_plant(), 1)
+    corner = read_plant()
+    corner["pump"]["charge_vcp"]["training"][1]["dq"].pop()
+    with pytest.raises(ValueError):
+        noise.perturbed_plant(corner, 1)
+
+
+def test_reading_columns_are_checked():
+    corner = read_plant()
+    corner["pump"]["charge_vcp"]["full"][0]["dq"][-1] = 1e-16
+    with pytest.raises(ValueError):
+        plant.check_plant(corner)
+    corner = read_plant()
+    del corner["pump"]["charge_vcp"]["full"][2]["reads"]
+    with pytest.raises(KeyError):
+        plant.check_plant(corner)
+    corner = read_plant()
+    corner["pump"]["charge_vcp"]["training"][0]["reads"][0] = 0
+    with pytest.raises(ValueError):
+        plant.check_plant(corner)
+
+
+def test_spread_of_an_exact_reading_is_the_figure_itself():
+    corner = read_plant(dq=0.0)
+    figure = noise.folded_mash_jitter(corner, CARRIER, cycles=1 << 15)
+    spread = noise.folded_spread(corner, CARRIER, seeds=(1, 2), cycles=1 << 15)
+    assert spread == pytest.approx([figure, figure], rel=1e-12, abs=0)
+    moved = noise.folded_spread(read_plant(dq=2e-15), CARRIER, seeds=(1, 2), cycles=1 << 15)
+    assert abs(moved[0] / figure - 1) > 1e-3 and abs(moved[0] / moved[1] - 1) > 1e-3

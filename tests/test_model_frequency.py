@@ -339,6 +339,9 @@ def test_rows_of_typical_plant():
     assert by_source["1747.5 MHz mash_folded"] > by_source["1747.5 MHz mash_linear"]
     assert by_source["1747.5 MHz total"] == pytest.approx(1e3 * dict(rows["jitter_ps"])["1747.5 MHz"])
     assert len(rows["bandwidth_mhz"]) == 2 * len(plant.band_channels(plant.typical_plant()))
+    spread = rows.pop("mash_folded_spread")
+    assert [label for label, _ in spread] == [label for label, _ in rows["jitter_ps"]]
+    assert all(text.startswith("none, the plant holds no held-vcp tables") for _, text in spread)
     note = rows.pop("icp_code")
     assert note == [("register reset", "ICP_LOW and ICP_HIGH 0x924924, 0x924924, codes by band "
                                        + " ".join(["4"] * 16) + ", training code 0")]

@@ -14,6 +14,7 @@ import frequency
 import loop_gain
 import noise
 import plant
+import time_rows
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -125,3 +126,77 @@ def test_bench_pump_codes_follow_the_table():
     with pytest.raises(bench.BenchError):
         bench.pump_codes([4] * 15 + [5])
 
+
+
+# ------------------------------------------------------------------------------
+# Charge of a code change
+# ------------------------------------------------------------------------------
+
+def changing_plant(to_full=-4e-15, to_training=2.5e-15):
+    corner = plant.typical_plant()
+    corner["pump"]["code_change"] = {"to_full": to_full, "to_training": to_training}
+    return corner
+
+
+def test_code_change_charge_in_each_direction():
+    corner = changing_plant()
+    assert loop_gain.code_change_charge(corner, 0, 4) == pytest.approx(-4e-15, abs=1e-24)
+    assert loop_gain.code_change_charge(corner, 4, 0) == pytest.approx(2.5e-15, abs=1e-24)
+    assert loop_gain.code_change_charge(corner, 4, 4) == 0.0
+    with pytest.raises(ValueError):
+        loop_gain.code_change_charge(corner, 4, 5)
+
+
+def test_missing_code_change_charge_is_an_error():
+    corner = plant.typical_plant()
+    corner["pump"].pop("code_change", None)
+    with pytest.raises(KeyError):
+        loop_gain.code_change_charge(corner, 0, 4)
+    corner = changing_plant()
+    del corner["pump"]["code_change"]["to_training"]
+    with pytest.raises(KeyError):
+        plant.check_plant(corner)
+    with pytest.raises(KeyError):
+        loop_gain.code_change_charge(corner, 4, 0)
+    corner = changing_plant(to_full="-4 fC")
+    with pytest.raises(ValueError):
+        plant.check_plant(corner)
+
+
+def filter_charge(loop):
+    values = loop.model.filter_values
+    return values[0] * loop.state.v[0] + values[2] * loop.state.v[1] + values[4] * loop.state.v[2]
+
+
+@pytest.mark.parametrize("old, new, expected", [(4, 0, 2.5e-15), (0, 4, -4e-15)])
+def test_loop_puts_the_charge_on_the_filter_in_the_cycle_of_the_change(old, new, expected):
+    # with the pump disabled the filter keeps its charge, so the step holds the change alone
+    runs = []
+    for corner in (changing_plant(), changing_plant(0.0, 0.0)):
+        loop = events.Loop(corner, 1747.5e6, trim=42)
+        loop.sequence = "READY"
+        loop.controls.preset = False
+        loop.controls.pump_enable = False
+        loop.controls.icp = old
+        loop.step()
+        loop.controls.icp = new
+        before = filter_charge(loop)
+        loop.step()
+        loop.step()
+        runs.append(filter_charge(loop) - before)
+        assert loop.pump_code == new
+    assert runs[1] == pytest.approx(0.0, abs=1e-21)
+    assert runs[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_training_changes_the_code_at_its_start_and_end():
+    loop, _ = time_rows.train(changing_plant(), 2, start=int(round(
+        events.Model(plant.typical_plant()).matched_trim(2 * 1747.5e6))), window=50000)
+    assert loop.trim_valid and len(loop.code_changes) == 1
+    loop.step()
+    changes = [(old, new, charge) for _, old, new, charge in loop.code_changes]
+    assert changes == [(4, 0, 2.5e-15), (0, 4, -4e-15)]
+    with pytest.raises(KeyError):
+        corner = plant.typical_plant()
+        corner["pump"].pop("code_change", None)
+        time_rows.train(corner, 2, window=50000)

@@ -141,7 +141,7 @@ def test_synthesis_check_fails_on_garbled_source(tmp_path):
 def reset_unknowns(log):
     found = re.findall(r"^reset_unknowns = (\d+)$", log, re.MULTILINE)
     assert len(found) == 1, log
-    assert "outputs checked = 16" in log, log
+    assert "outputs checked = 18" in log, log
     return int(found[0])
 
 
@@ -161,7 +161,21 @@ def test_reset_count_sees_a_planted_unknown(tmp_path):
 
 def test_sequencer_bias_to_ready(tmp_path):
     log = simulate(tmp_path, "tb_sequencer", SOURCES)
-    verdicts(log, "sequencer", 17)
+    verdicts(log, "sequencer", 22)
+
+
+@pytest.mark.parametrize("ideal", [0.6, 12.4, 30.7])
+def test_lead_calibration_lands_next_to_the_ideal_code(tmp_path, ideal):
+    log = simulate(tmp_path, "tb_lead_trim", rtl("lead_trim_cal.sv"), [("RING_IDEAL", ideal)])
+    verdicts(log, "lead_trim", 6)
+
+
+@pytest.mark.parametrize("ideal, slope", [(40.0, 0.03), (-3.0, 0.03), (12.4, 0.0)])
+def test_lead_calibration_ends_at_a_range_end(tmp_path, ideal, slope):
+    # a ring too fast at code 31, too slow at code 0, or never running
+    log = simulate(tmp_path, "tb_lead_trim", rtl("lead_trim_cal.sv"),
+                   [("RING_IDEAL", ideal), ("RING_SLOPE", slope)])
+    verdicts(log, "lead_trim", 6)
 
 
 def test_band_search_picks_the_nearest_band(tmp_path):

@@ -14,6 +14,7 @@ import traceback
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import events   # noqa: E402
@@ -42,13 +43,21 @@ ADDR_TRIM        = 0x4
 ADDR_WINDOW      = 0x5
 ADDR_STATUS      = 0x6
 ADDR_DAC_DELAY   = 0x7
+ADDR_LEAD_TRIM   = 0x8
 
 CONTROL_START    = 0x01
 CONTROL_LOW_PASS = 0x02
 CONTROL_MOD      = 0x04
 
+STATE_IDLE       = 0
+STATE_BIAS       = 1
 STATE_RELEASE    = 3
+STATE_TRAIN      = 5
 STATE_READY      = 6
+STATE_LOSS       = 7
+
+STATUS_TIMEOUT   = 0x20
+LEAD_RECALIBRATE = 0x100
 
 VTUNE_LOW        = 0.35
 VTUNE_HIGH       = 0.85
@@ -67,6 +76,13 @@ SETTLE_CYCLES    = 1500
 BURST_BITS       = 16
 BURST_SEED       = 7
 SWEEP_SEED       = 12
+
+# The ring starts and stops this long after the clk_ref edge that moves its
+# enable, through the kit buffers.
+RING_DELAY_PS      = 300
+
+LEAD_CODES         = 32
+TRAIN_LIMIT_CYCLES = 2097152
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +173,56 @@ def channel_register(carrier):
 
 
 # ------------------------------------------------------------------------------
+# Calibration ring
+# ------------------------------------------------------------------------------
+
+def check_ring(ring):
+    """A ring table checked: codes rising from 0 to 31, periods rising and finite."""
+    for key in ("corner", "source", "code", "period_ps"):
+        if key not in ring:
+            raise ValueError(f"ring table has no {key!r}")
+    codes = ring["code"]
+    periods = ring["period_ps"]
+    if len(codes) != len(periods) or len(codes) < 2:
+        raise ValueError("ring table needs two or more codes, each with a period")
+    if not all(isinstance(code, int) and not isinstance(code, bool) for code in codes):
+        raise ValueError("ring codes must be whole numbers")
+    if codes[0] != 0 or codes[-1] != LEAD_CODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"ring codes must rise from 0 to {LEAD_CODES - 1}")
+    periods = [float(period) for period in periods]
+    if not all(math.isfinite(period) and period > 0 for period in periods):
+        raise ValueError("ring periods must be positive and finite")
+    if any(b <= a for a, b in zip(periods, periods[1:])):
+        raise ValueError("ring period must rise with the code")
+    return {**ring, "period_ps": periods}
+
+
+def load_ring(path):
+    with open(path) as handle:
+        return check_ring(json.load(handle))
+
+
+def ring_period_ps(ring, code):
+    """Ring period at a trim code, linear between the table's codes."""
+    if isinstance(code, bool) or not 0 <= code < LEAD_CODES or int(code) != code:
+        raise ValueError(f"no lead trim code {code!r}")
+    return float(np.interp(code, ring["code"], ring["period_ps"]))
+
+
+def ideal_lead_code(ring, period_ps=REF_PS):
+    """The code, with its fraction, at which the ring runs at period_ps."""
+    codes, periods = ring["code"], ring["period_ps"]
+    if not periods[0] <= period_ps <= periods[-1]:
+        raise ValueError(f"{period_ps:.0f} ps lies outside the ring's "
+                         f"{periods[0]:.0f} to {periods[-1]:.0f} ps")
+    return float(np.interp(period_ps, periods, codes))
+
+
+def ring_file(corner):
+    return os.path.join(CASES, f"lead_ring_{corner}.json")
+
+
+# ------------------------------------------------------------------------------
 # Plants
 # ------------------------------------------------------------------------------
 
@@ -194,14 +260,14 @@ class Bench:
     prediction. Edges that miss either path are counted as stale.
     """
 
-    def __init__(self, dut, plant, jitter_s=0.0, seed=1):
+    def __init__(self, dut, plant, jitter_s=0.0, seed=1, ring="typ", lead_shift=0.0):
         from cocotb.utils import get_sim_time
 
         self.dut = dut
         self.handles = {}
         self.driven = {}
         self.get_sim_time = get_sim_time
-        self.model = events.Model(plant, jitter_s=jitter_s, seed=seed)
+        self.model = events.Model(plant, jitter_s=jitter_s, seed=seed, lead_shift=lead_shift)
         self.state = events.PlantState(self.model.filter_preset)
         self.controls = events.Controls(preset=True, pump_enable=False)
         self.base = (int(get_sim_time("ps")) // 1000 + 10) * 1000
@@ -240,9 +306,16 @@ class Bench:
         self.tx_valid = False
         self.first_bit_call = None
 
+        # calibration ring, None for one that never runs
+        self.ring = load_ring(ring_file(ring)) if isinstance(ring, str) else ring
+        self.ring_next = None
+        self.ring_edges = 0
+        self.ring_cycles = 0
+
         for name in ("clk_ref", "clk_div", "lead", "in_window", "tx_data", "tx_valid",
                      "reg_we", "reg_addr", "reg_wdata", "rst_n"):
             self.drive(name, 0)
+        self.drive("lead_cal_clk", 1)
 
         self.push(self.call_time(0), "call", 0)
         self.push(self.reference_time(0), "ref_rise", 0)
@@ -324,6 +397,9 @@ class Bench:
             elif kind == "div_fall":
                 if payload == self.div_serial and self.clk_div_high:
                     self.divider_fall()
+            elif kind == "ring":
+                self.ring_edges += payload
+                self.drive("lead_cal_clk", payload)
 
     async def run_until(self, condition, limit):
         """Run until condition holds, at most limit cycles; the cycles used or None."""
@@ -388,6 +464,7 @@ class Bench:
         controls.restart = bool(self.read("div_restart"))
         controls.pump_enable = bool(self.read("pump_enable")) and self.reference_present(k)
         controls.trim = self.read("dac_trim")
+        self.ring_cycle(k)
 
         # an early edge may still be high at its reference edge
         self.take_readout()
@@ -428,6 +505,29 @@ class Bench:
         self.push(self.call_time(k + 1), "call", k + 1)
         for monitor in self.monitors:
             monitor(self, k)
+
+    def ring_cycle(self, k):
+        """Ring cycles begun in this reference cycle.
+
+        lead_cal moves only on a clk_ref edge, so its level after edge k
+        holds for the whole cycle. The ring rests high, each cycle begins
+        with a fall of lead_cal_clk, and a cycle begun before the enable
+        falls still ends in a rise.
+        """
+        if not self.read("lead_cal"):
+            self.ring_next = None
+            return
+        self.ring_cycles += 1
+        if self.ring is None:
+            return
+        period = ring_period_ps(self.ring, self.read("lead_trim"))
+        if self.ring_next is None:
+            self.ring_next = self.reference_time(k) + RING_DELAY_PS
+        stop = self.reference_time(k + 1) + RING_DELAY_PS
+        while self.ring_next < stop:
+            self.push(int(round(self.ring_next + period / 2)), "ring", 0)
+            self.push(int(round(self.ring_next + period)), "ring", 1)
+            self.ring_next += period
 
     # --------------------------------------------------------------------------
     # Clocks
@@ -527,6 +627,13 @@ class Bench:
     async def settle_writes(self):
         while self.writes or self.write_active:
             await self.run(1)
+
+    async def read_register(self, address):
+        """A register's value, two reference cycles after its address is set."""
+        await self.settle_writes()
+        self.drive("reg_addr", address)
+        await self.run(2)
+        return self.peek("reg_rdata")
 
     def sequencer_state(self):
         return self.peek("sequencer.state")
@@ -924,6 +1031,173 @@ async def scenario_register_writes(dut, result):
 
 
 # ------------------------------------------------------------------------------
+# Lead delay calibration and TRAIN time-out
+# ------------------------------------------------------------------------------
+
+# A decision 770 ps from the pump's zero leaves every training cycle on one
+# side, so no decision is ever made.
+STUCK_LEAD_SHIFT = 770e-12
+
+
+async def calibrate(bench, result, carrier=1747.5e6):
+    """Power-up through BIAS; the reference cycles spent in BIAS, or None."""
+    bias = []
+    bench.monitors.append(lambda b, k: bias.append(k) if b.sequencer_state() == STATE_BIAS else None)
+    await power_up(bench, carrier)
+    left = await bench.run_until(lambda b: b.sequencer_state() not in (STATE_IDLE, STATE_BIAS), 2000)
+    bench.monitors.pop()
+    if not result.check(left is not None, "BIAS did not end"):
+        return None
+    return len(bias)
+
+
+async def scenario_lead_calibration(dut, result, corner):
+    bench = Bench(dut, bench_plant(), seed=20, ring=corner)
+    ideal = ideal_lead_code(bench.ring)
+    bias_cycles = await calibrate(bench, result)
+    if bias_cycles is None:
+        return
+    code = bench.read("lead_trim")
+    register = await bench.read_register(ADDR_LEAD_TRIM)
+    locked = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    result.figures.update(corner=corner, ideal_code=round(ideal, 2), lead_trim=code,
+                          register=hex(register), bias_cycles=bias_cycles,
+                          enable_cycles=bench.ring_cycles, ring_edges=bench.ring_edges,
+                          lock_cycles=locked)
+    result.check(abs(code - ideal) <= 1, f"lead_trim {code} against {ideal:.2f}")
+    result.check(register == code, f"LEAD_TRIM reads {register:#x}")
+    result.check(bench.ring_cycles == 5 * 64, f"ring enabled for {bench.ring_cycles} cycles")
+    result.check(not bench.read("lead_cal"), "ring still enabled")
+    result.check(locked is not None, "no lock after the calibration")
+    result.cycles = bench.call_index
+
+
+async def scenario_lead_calibration_dead_ring(dut, result):
+    bench = Bench(dut, bench_plant(), seed=21, ring=None)
+    bias_cycles = await calibrate(bench, result)
+    if bias_cycles is None:
+        return
+    code = bench.read("lead_trim")
+    locked = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    result.figures.update(lead_trim=code, bias_cycles=bias_cycles, lock_cycles=locked)
+    result.check(code == 0, f"lead_trim {code}, a ring with no edges reads as slow")
+    result.check(locked is not None, "the sequence stopped after the calibration")
+    result.cycles = bench.call_index
+
+
+async def scenario_lead_code_held(dut, result):
+    bench = Bench(dut, bench_plant(), seed=22)
+    ideal = ideal_lead_code(bench.ring)
+    band = await lock_with_forced_trim(bench, 1747.5e6, result)
+    if band is None:
+        return
+    code = bench.read("lead_trim")
+    enabled = bench.ring_cycles
+
+    # 10 us without a reference, in lock
+    stopped = bench.call_index + 1
+    gap = int(round(10e-6 * F_REF))
+    bench.reference_gap = (stopped, stopped + gap)
+    await bench.run(gap + 1)
+    relock = await bench.run_until(lambda b: b.read("locked") == 1 and b.call_index > stopped + 1400, 4000)
+    held = bench.read("lead_trim")
+    enabled_after = bench.ring_cycles
+
+    # a recalibration on request, back to READY with the trim kept
+    bench.write(ADDR_LEAD_TRIM, LEAD_RECALIBRATE)
+    await bench.settle_writes()
+    bias = await bench.run_until(lambda b: b.sequencer_state() == STATE_BIAS, 8)
+    ready = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 6000)
+    result.figures.update(lead_trim=code, after_loss=held, relock_cycles=relock,
+                          enable_cycles_in_loss=enabled_after - enabled,
+                          recalibrated=bench.read("lead_trim"), recalibration_to_ready=ready,
+                          ideal_code=round(ideal, 2))
+    result.check(relock is not None, "no relock after the loss")
+    result.check(held == code, f"lead_trim {code} became {held}")
+    result.check(enabled_after == enabled, "ring enabled by the loss")
+    result.check(bias is not None, "no BIAS after the request")
+    result.check(ready is not None, "no READY after the recalibration")
+    result.check(abs(bench.read("lead_trim") - ideal) <= 1, "recalibrated code off")
+    result.check(bench.ring_cycles - enabled_after == 5 * 64, "recalibration did not run 5 trials")
+    result.cycles = bench.call_index
+
+
+async def scenario_lead_loss_in_bias(dut, result):
+    bench = Bench(dut, bench_plant(), seed=23)
+    ideal = ideal_lead_code(bench.ring)
+    await power_up(bench, 1747.5e6)
+    await bench.run(150)
+    if not result.check(bench.sequencer_state() == STATE_BIAS, "not in BIAS"):
+        return
+
+    # 2 us without a reference in the middle of a trial
+    states = []
+    stopped = bench.call_index + 1
+    gap = int(round(2e-6 * F_REF))
+    bench.reference_gap = (stopped, stopped + gap)
+    bench.monitors.append(lambda b, k: states.append(b.sequencer_state())
+                          if not states or states[-1] != b.sequencer_state() else None)
+    locked = await bench.run_until(lambda b: b.read("locked") == 1, 6000)
+    bench.monitors.pop()
+    code = bench.read("lead_trim")
+    result.figures.update(states=" ".join(str(state) for state in states), lead_trim=code,
+                          ideal_code=round(ideal, 2), enable_cycles=bench.ring_cycles,
+                          lock_cycles=locked)
+    result.check(states[:3] == [STATE_BIAS, STATE_LOSS, STATE_BIAS], "BIAS not run again on return")
+    result.check(abs(code - ideal) <= 1, f"lead_trim {code} against {ideal:.2f}")
+    result.check(locked is not None, "no lock")
+    result.cycles = bench.call_index
+
+
+async def scenario_train_timeout(dut, result):
+    bench = Bench(dut, bench_plant(), jitter_s=1e-12, seed=24, lead_shift=STUCK_LEAD_SHIFT)
+    carrier = 1747.5e6
+    await power_up(bench, carrier)
+    used = await bench.run_until(lambda b: b.read("locked") == 1, 4000)
+    if not result.check(used is not None, "no lock"):
+        return
+    entered = await bench.run_until(lambda b: b.sequencer_state() == STATE_TRAIN, 8)
+    if not result.check(entered is not None, "no TRAIN"):
+        return
+
+    # 2^21 cycles would take hours here, so the timer is moved to 2000
+    # cycles short of its limit once the pattern runs.
+    await bench.run(1100)
+    bench.handle("sequencer.train_time").value = TRAIN_LIMIT_CYCLES - 2000
+    done = await bench.run_until(lambda b: b.sequencer_state() == STATE_READY, 4000)
+    trim = bench.read("dac_trim")
+    await bench.run(300)
+    status = await bench.read_register(ADDR_STATUS)
+    result.figures.update(ready_after=done, trim=trim, status=hex(status & 0xFFFF),
+                          mode=bench.read("mode"), out_of_range=bench.read("trim_out_of_range"),
+                          icp=bench.read("icp"))
+    result.check(done is not None and done > 1900, "TRAIN did not run to its limit")
+    result.check(bool(status & STATUS_TIMEOUT), "train_timeout not set")
+    result.check(bench.read("mode") == 1, "low-pass mode not selected")
+    result.check(not bench.read("trim_out_of_range"), "trim_out_of_range set")
+    result.check(bench.read("icp") == 4, "pump not back at full current")
+    if done is None:
+        return
+
+    # modulation goes on in low-pass mode, and the bit stays until cleared
+    codes = []
+    bench.write(ADDR_CONTROL, CONTROL_START | CONTROL_MOD)
+    await bench.settle_writes()
+    bench.monitors.append(lambda b, k: codes.append(b.read("dac_code", signed=True)))
+    await run_burst(bench, result, carrier, burst_bits(8))
+    bench.monitors.clear()
+    sticky = await bench.read_register(ADDR_STATUS)
+    bench.write(ADDR_STATUS, STATUS_TIMEOUT)
+    cleared = await bench.read_register(ADDR_STATUS)
+    result.figures.update(nonzero_dac=sum(1 for code in codes if code),
+                          status_after_burst=hex(sticky & 0xFFFF), status_cleared=hex(cleared & 0xFFFF))
+    result.check(not any(codes), "DAC code not zero in low-pass mode")
+    result.check(bool(sticky & STATUS_TIMEOUT), "train_timeout not sticky")
+    result.check(not cleared & STATUS_TIMEOUT, "train_timeout not cleared by a write")
+    result.cycles = bench.call_index
+
+
+# ------------------------------------------------------------------------------
 # Band search over every channel
 # ------------------------------------------------------------------------------
 
@@ -1033,7 +1307,20 @@ SCENARIOS = {
     "burst_1755.2":     ("16-bit burst at 1755.2 MHz", lambda dut, r: scenario_integer_burst(dut, r, 1755.2e6)),
     "register_writes":  ("register writes every 200 cycles during a burst",
                          scenario_register_writes),
+    "lead_cal_dead_ring": ("lead delay calibration with a ring that never runs, then lock",
+                           scenario_lead_calibration_dead_ring),
+    "lead_cal_held":    ("lead delay code through a 10 us reference loss in lock, then a "
+                         "recalibration on request", scenario_lead_code_held),
+    "lead_cal_loss_in_bias": ("2 us reference loss in the middle of the lead delay calibration",
+                              scenario_lead_loss_in_bias),
+    "train_timeout":    ("lead decision 770 ps from the pump zero, TRAIN timer moved to 2000 "
+                         "cycles short of 2^21, low-pass burst", scenario_train_timeout),
 }
+
+for corner in ("typ", "slow", "fast"):
+    SCENARIOS[f"lead_cal_{corner}"] = (
+        f"lead delay calibration at power-up against the {corner} ring table, then lock",
+        lambda dut, r, corner=corner: scenario_lead_calibration(dut, r, corner))
 
 for index, (kmod, code, gain) in enumerate(TRIM_CASES):
     SCENARIOS[trim_name(kmod, code, gain)] = (

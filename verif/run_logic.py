@@ -25,7 +25,7 @@ import logic_bench   # noqa: E402
 WORKERS = 2
 
 # rough CPU weight of a scenario by the first word of its name
-WEIGHTS = {"power": 3, "trim": 6, "band": 2, "burst": 2}
+WEIGHTS = {"power": 3, "trim": 6, "band": 2, "burst": 2, "train": 2}
 
 
 # ------------------------------------------------------------------------------

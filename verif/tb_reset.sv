@@ -10,18 +10,19 @@ module tb_reset;
   // that the count sees it.
   parameter int PLANT_UNKNOWN = 0;
 
-  localparam int OUTPUTS = 16;
+  localparam int OUTPUTS = 18;
 
-  logic        clk_ref   = 1'b0;
-  logic        clk_div   = 1'b0;
-  logic        rst_n     = 1'b0;
-  logic        lead      = 1'b0;
-  logic        in_window = 1'b0;
-  logic        tx_data   = 1'b0;
-  logic        tx_valid  = 1'b0;
-  logic [3:0]  reg_addr  = '0;
-  logic [31:0] reg_wdata = '0;
-  logic        reg_we    = 1'b0;
+  logic        clk_ref      = 1'b0;
+  logic        clk_div      = 1'b0;
+  logic        rst_n        = 1'b0;
+  logic        lead         = 1'b0;
+  logic        in_window    = 1'b0;
+  logic        lead_cal_clk = 1'b0;
+  logic        tx_data      = 1'b0;
+  logic        tx_valid     = 1'b0;
+  logic [3:0]  reg_addr     = '0;
+  logic [31:0] reg_wdata    = '0;
+  logic        reg_we       = 1'b0;
 
   wire              tx_request;
   wire [31:0]       reg_rdata;
@@ -30,6 +31,8 @@ module tb_reset;
   wire              vtune_preset;
   wire              div_restart;
   wire              pump_enable;
+  wire [4:0]        lead_trim;
+  wire              lead_cal;
   wire [3:0]        modulus;
   wire signed [8:0] dac_code;
   wire [6:0]        dac_trim;
@@ -46,6 +49,7 @@ module tb_reset;
     .rst_n             (rst_n),
     .lead              (lead),
     .in_window         (in_window),
+    .lead_cal_clk      (lead_cal_clk),
     .tx_data           (tx_data),
     .tx_valid          (tx_valid),
     .tx_request        (tx_request),
@@ -58,6 +62,8 @@ module tb_reset;
     .vtune_preset      (vtune_preset),
     .div_restart       (div_restart),
     .pump_enable       (pump_enable),
+    .lead_trim         (lead_trim),
+    .lead_cal          (lead_cal),
     .modulus           (modulus),
     .dac_code          (dac_code),
     .dac_trim          (dac_trim),
@@ -98,6 +104,8 @@ module tb_reset;
     reset_unknowns += unknown(vtune_preset, 1);
     reset_unknowns += unknown(div_restart, 1);
     reset_unknowns += unknown(pump_enable, 1);
+    reset_unknowns += unknown(lead_trim, 5);
+    reset_unknowns += unknown(lead_cal, 1);
     reset_unknowns += unknown(modulus, 4);
     reset_unknowns += unknown(dac_code, 9);
     reset_unknowns += unknown(dac_trim, 7);

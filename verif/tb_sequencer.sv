@@ -6,9 +6,12 @@
 
 module tb_sequencer;
 
-  localparam real REF_PERIOD = 1.0e9 / 130.0e6;
-  localparam real BAND_LOW   = 3.220e9;
-  localparam real BAND_STEP  = 33.0e6;
+  localparam real REF_PERIOD         = 1.0e9 / 130.0e6;
+  localparam real BAND_LOW           = 3.220e9;
+  localparam real BAND_STEP          = 33.0e6;
+  localparam real RING_IDEAL         = 19.6;
+  localparam real RING_SLOPE         = 0.025;
+  localparam int  TRAIN_LIMIT_CYCLES = 2097152;
 
   localparam logic [3:0] IDLE           = 4'd0;
   localparam logic [3:0] BIAS           = 4'd1;
@@ -22,16 +25,17 @@ module tb_sequencer;
   localparam logic [27:0] EXPECTED_PATH = {IDLE, BIAS, BAND_SEARCH, RELEASE,
                                             LOCK_DETECT, TRAIN, READY};
 
-  logic        clk_ref   = 1'b0;
-  logic        clk_div   = 1'b0;
-  logic        rst_n     = 1'b0;
-  logic        lead      = 1'b0;
-  logic        in_window = 1'b0;
-  logic        tx_data   = 1'b0;
-  logic        tx_valid  = 1'b0;
-  logic [3:0]  reg_addr  = '0;
-  logic [31:0] reg_wdata = '0;
-  logic        reg_we    = 1'b0;
+  logic        clk_ref      = 1'b0;
+  logic        clk_div      = 1'b0;
+  logic        rst_n        = 1'b0;
+  logic        lead         = 1'b0;
+  logic        in_window    = 1'b0;
+  logic        lead_cal_clk = 1'b1;
+  logic        tx_data      = 1'b0;
+  logic        tx_valid     = 1'b0;
+  logic [3:0]  reg_addr     = '0;
+  logic [31:0] reg_wdata    = '0;
+  logic        reg_we       = 1'b0;
 
   wire              tx_request;
   wire [31:0]       reg_rdata;
@@ -40,6 +44,8 @@ module tb_sequencer;
   wire              vtune_preset;
   wire              div_restart;
   wire              pump_enable;
+  wire [4:0]        lead_trim;
+  wire              lead_cal;
   wire [3:0]        modulus;
   wire signed [8:0] dac_code;
   wire [6:0]        dac_trim;
@@ -55,6 +61,7 @@ module tb_sequencer;
     .rst_n             (rst_n),
     .lead              (lead),
     .in_window         (in_window),
+    .lead_cal_clk      (lead_cal_clk),
     .tx_data           (tx_data),
     .tx_valid          (tx_valid),
     .tx_request        (tx_request),
@@ -67,6 +74,8 @@ module tb_sequencer;
     .vtune_preset      (vtune_preset),
     .div_restart       (div_restart),
     .pump_enable       (pump_enable),
+    .lead_trim         (lead_trim),
+    .lead_cal          (lead_cal),
     .modulus           (modulus),
     .dac_code          (dac_code),
     .dac_trim          (dac_trim),
@@ -138,6 +147,23 @@ module tb_sequencer;
         #(half);
         clk_div = 1'b0;
       end
+    end
+  end
+
+  // The calibration ring runs at Tref at code RING_IDEAL and rests high.
+  int ring_edges = 0;
+
+  always @(posedge lead_cal_clk)
+    ring_edges++;
+
+  initial forever begin
+    real period;
+    @(posedge lead_cal);
+    #0.3;
+    while (lead_cal === 1'b1) begin
+      period = REF_PERIOD * (1.0 + RING_SLOPE * (lead_trim - RING_IDEAL));
+      #(period / 2) lead_cal_clk = 1'b0;
+      #(period / 2) lead_cal_clk = 1'b1;
     end
   end
 
@@ -248,6 +274,9 @@ module tb_sequencer;
     int          train_entries;
     logic [3:0]  frozen_modulus;
     logic [31:0] value;
+    logic [4:0]  code_before;
+    int          edges_before;
+    logic        mode_before;
     bit          path_ok;
     real         ratio;
 
@@ -270,8 +299,12 @@ module tb_sequencer;
     verdict("sequencer path", path_ok && dut.state == READY,
             $sformatf("states %s(0 IDLE, 1 BIAS, 2 BAND_SEARCH, 3 RELEASE, 4 LOCK_DETECT, 5 TRAIN, 6 READY)",
                       path_text()));
-    verdict("bias time", entered[BAND_SEARCH] - entered[BIAS] == 260,
+    // BIAS runs past its 260 cycles until the 5 trials of 74 cycles end
+    verdict("bias time", entered[BAND_SEARCH] - entered[BIAS] == 372,
             $sformatf("%0d clk_ref cycles in BIAS", entered[BAND_SEARCH] - entered[BIAS]));
+    verdict("delay calibration", lead_trim >= 5'd19 && lead_trim <= 5'd20 && !lead_cal,
+            $sformatf("lead_trim %0d for a ring at Tref at code %.1f, %0d ring edges",
+                      lead_trim, RING_IDEAL, ring_edges));
     verdict("pump held in bias and search", held_errors == 0,
             $sformatf("%0d cycles with the pump on or the preset off", held_errors));
     verdict("restart before the pump", release_restart > 0 && release_pump > release_restart,
@@ -314,6 +347,8 @@ module tb_sequencer;
     verdict("lock_lost cleared", !lock_lost, $sformatf("lock_lost %b", lock_lost));
 
     // reference loss
+    code_before  = lead_trim;
+    edges_before = ring_edges;
     @(posedge clk_ref);
     ref_running = 1'b0;
     @(negedge pump_enable);
@@ -335,6 +370,10 @@ module tb_sequencer;
             && release_restart > 0 && release_pump > release_restart,
             $sformatf("state %0d, div_restart on cycle %0d, pump_enable on cycle %0d, path %s",
                       dut.state, release_restart, release_pump, path_text()));
+    verdict("delay code kept through the loss", lead_trim == code_before
+            && ring_edges == edges_before,
+            $sformatf("lead_trim %0d, %0d before, %0d ring edges since", lead_trim,
+                      code_before, ring_edges - edges_before));
 
     // nearby channel in the same band, the trim scales and training is skipped
     read_register(4'h4, value);
@@ -379,6 +418,42 @@ module tb_sequencer;
     verdict("status register", value[0] == locked && value[3] == mode && value[11:8] == dut.state
             && value[15:12] == band,
             $sformatf("status 0x%04h", value[15:0]));
+
+    // recalibration on request, back through BIAS to READY with the trim kept
+    write_register(4'h1, 32'h1);
+    edges_before = ring_edges;
+    write_register(4'h8, 32'h100);
+    wait_state(BIAS, 10, cycles);
+    wait_state(BAND_SEARCH, 1000, cycles);
+    read_register(4'h8, value);
+    wait_state(READY, 100000, cycles);
+    verdict("recalibration", dut.state == READY && value[4:0] == code_before
+            && ring_edges > edges_before,
+            $sformatf("state %0d, LEAD_TRIM 0x%03h, %0d ring edges", dut.state, value[9:0],
+                      ring_edges - edges_before));
+
+    // A training that can use no cycle never ends. The timer is advanced to
+    // 1000 cycles short of its limit, because 2^21 cycles would take some six
+    // minutes here.
+    write_register(4'h5, 32'h0);
+    write_register(4'h1, 32'h9);
+    wait_state(TRAIN, 10, cycles);
+    repeat (1100) @(posedge clk_ref);
+    mode_before = mode;
+    @(negedge clk_ref);
+    force dut.sequencer.train_time = 21'(TRAIN_LIMIT_CYCLES - 1000);
+    @(negedge clk_ref);
+    release dut.sequencer.train_time;
+    wait_state(READY, 2000, cycles);
+    repeat (300) @(posedge clk_ref);
+    read_register(4'h6, value);
+    verdict("train time-out", dut.state == READY && value[5] && !mode_before && mode
+            && icp == 3'd4 && !trim_out_of_range,
+            $sformatf("state %0d after %0d cycles, status 0x%04h, mode %b then %b, icp %0d",
+                      dut.state, cycles, value[15:0], mode_before, mode, icp));
+    write_register(4'h6, 32'h20);
+    read_register(4'h6, value);
+    verdict("train_timeout cleared", !value[5], $sformatf("status 0x%04h", value[15:0]));
 
     $display("sequencer: %0d passed, %0d failed", passed, failed);
     $finish;

@@ -18,7 +18,8 @@ module loop_cosim #(
   parameter int WORD_B         = 0,
   parameter int DAC_DELAY      = 0,
   parameter int PREROLL        = 0,
-  parameter int BOUNDARY_START = 64
+  parameter int BOUNDARY_START = 64,
+  parameter int MODULUS_AHEAD  = 0
 ) (
   input  wire [3:0]  in_bits,
   output wire [30:0] out_bits
@@ -167,9 +168,13 @@ module loop_cosim #(
     $fstrobe(edges_file, "%.4f %0d %0d %0d", edge_time, boundary, divide_by, preroll_done);
   end
 
+  // With MODULUS_AHEAD the modulus bits carry the register's next value, so
+  // that kit flip-flops on clk_div can stand in for the modulus register.
+  wire [3:0] modulus_out = MODULUS_AHEAD ? datapath.modulus_sum[3:0] : modulus;
+
   // The outputs hold through the preroll. Each change of an output is a
   // time point of the analog run, and the preroll's would be some 2,700.
-  assign out_bits = preroll_done ? {modulus, dac_code, boundary, step_line[MODULUS_LATENCY-1]}
+  assign out_bits = preroll_done ? {modulus_out, dac_code, boundary, step_line[MODULUS_LATENCY-1]}
                                  : {4'd0, 9'd0, boundary, 1'b0};
 
 endmodule

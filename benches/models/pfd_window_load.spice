@@ -12,6 +12,6 @@ x3   enable_buf  enable   vdd vss  sg13g2_buf_1
 
 * the first gates' own loads, as in the window
 x4   ref_n       ref_buf  vdd vss  sg13g2_inv_1
-x10  div_drv     div_buf  vdd vss  sg13g2_buf_2
-x13  ref_drv     ref_buf  vdd vss  sg13g2_buf_2
+x10  div_drv     div_buf  vdd vss  sg13g2_inv_2
+x13  ref_drv     ref_buf  vdd vss  sg13g2_inv_2
 .ends pfd_window_load
