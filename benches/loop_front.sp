@@ -37,7 +37,7 @@ vicp2          icp2_src     0    {vddv * icp_b2}
 xicp0          icp0 icp0_src vdd 0 sg13g2_buf_1
 xicp1          icp1 icp1_src vdd 0 sg13g2_buf_1
 xicp2          icp2 icp2_src vdd 0 sg13g2_buf_1
-xcp            up dn enable icp0 icp1 icp2 nbias vcp_pump steer vdd 0 charge_pump
+xcp            up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump
 xlf            vcp vtune preset vdd 0 loop_filter
 
 * static logic one and zero from kit buffers

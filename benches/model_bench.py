@@ -759,45 +759,6 @@ def table_zero(table):
         return None
 
 
-def code_change_figures(text, name="pump_code"):
-    """Excess charge (C) of the code changes in lock from a pump_code run's log.
-
-    The deck prints one line "code_change up_fc X down_fc Y", up being the
-    change from the training code to the full code.
-    """
-    found = re.findall(r"^code_change\b(.*)$", text, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{name}: {len(found)} code_change lines, one expected")
-    words = found[0].split()
-    if len(words) != 4 or words[0] != "up_fc" or words[2] != "down_fc":
-        raise BenchError(f"{name}: garbled code_change line {found[0].strip()!r}")
-    try:
-        up, down = float(words[1]), float(words[3])
-    except ValueError:
-        raise BenchError(f"{name}: garbled code_change line {found[0].strip()!r}")
-    if not (math.isfinite(up) and math.isfinite(down)):
-        raise BenchError(f"{name}: the code change charge is not finite")
-    return {"to_full": up * 1e-15, "to_training": down * 1e-15}
-
-
-def code_change_bench(setup):
-    """The pump's code change deck at the corner, its title line replaced by the corner's set-up."""
-    path = os.path.join(ROOT, "benches", "pump_code.sp")
-    if not os.path.isfile(path):
-        raise BenchError("benches/pump_code.sp not found, so the charge of a code change cannot be benched")
-    body = open(path).read().split("\n", 1)[1]
-    cells = sorted(set(re.findall(r"\b(sg13g2_\w+)", body)))
-    lines = ["* pump code change in lock",
-             f".include {setup['header']}",
-             f".include {setup['netlist']}",
-             kit_cells(setup["netlist"], cells),
-             body.rstrip("\n")]
-    if not re.search(r"^\.end\s*$", body, re.M | re.I):
-        lines.append(".end")
-    folder, cpu, _ = run_deck(setup, "pump_code", "\n".join(lines) + "\n")
-    return code_change_figures(open(os.path.join(folder, "pump_code.log")).read()), cpu
-
-
 def pump_noise_bench(setup, on):
     vdd = setup["vdd"]
     level = vdd if on else 0.0
@@ -1049,7 +1010,6 @@ def run_all(setup):
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
     try:
         # the pump's runs are the longest, so they start first
-        code_job = pool.submit(code_change_bench, setup)
         pump_jobs = {(code, vcp): pool.submit(pump_level, setup, code, vcp)
                      for code in pump_codes() for vcp in PUMP_VCP}
         dac_job = pool.submit(dac_bench, setup)
@@ -1090,7 +1050,6 @@ def run_all(setup):
                  for code in pump_codes()}
         full = pumps[loop_gain.FULL_CODE]
         training = pumps[loop_gain.TRAINING_CODE]
-        code_change, cpu["pump_code"] = code_job.result()
         pole_delay, cpu["dac_step"] = step_job.result()
         filter_values, cpu["filter"] = filter_job.result()
         jitter, cpu["jitter"] = jitter_job.result()
@@ -1137,7 +1096,6 @@ def run_all(setup):
                                 **{current: [{key: table[key] for key in ("t_err", "q", "reads", "dq")}
                                              for table in sorted(pumps_of["tables"], key=lambda item: item["vcp"])]
                                    for current, pumps_of in (("full", full), ("training", training))}},
-                 "code_change": code_change,
                  "noise_a2_hz": {"f": f.tolist(), "s": pump_noise.tolist()}},
         "filter": {name: filter_values[name] for name in plant_model.FILTER_KEYS},
         "osc_noise": osc_noise,
@@ -1179,8 +1137,6 @@ def plant_figures(plant, details):
         ("icp_training_ua", plant["pump"]["icp_training"] * 1e6),
         ("pump_zero_ps_full", details["zero_full"] * 1e12),
         ("pump_zero_ps_training", details["zero_training"] * 1e12),
-        ("pump_code_change_fc_to_full", plant["pump"]["code_change"]["to_full"] * 1e15),
-        ("pump_code_change_fc_to_training", plant["pump"]["code_change"]["to_training"] * 1e15),
         ("pump_noise_pa_rthz_1mhz", 1e12 * math.sqrt(loglog_interp(
             1e6, plant["pump"]["noise_a2_hz"]["f"], plant["pump"]["noise_a2_hz"]["s"]))),
         ("filter_c1_pf", values["c1"] * 1e12),

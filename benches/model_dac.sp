@@ -69,6 +69,8 @@ xwire     vmod 0 cparasitic c=20f
 .csparam f_low      = {f_low}
 .csparam f_high     = {f_high}
 
+.options trtol=1
+
 .control
 
 * ------------------------------------------------------------------------------

@@ -43,6 +43,8 @@ vmod_source    vmod         0    {vmod}
 xvco           tank_p tank_n vtune vmod band0 band1 band2 band3 vdd_vco 0 vco
 xcoil          tank_p tank_n 0 coil
 
+.options trtol=1
+
 .control
 op
 let r2 = 0.1 / abs(i(vr2))

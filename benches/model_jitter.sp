@@ -48,6 +48,8 @@ xdiv_load   div_load  clk_div   vlogic 0 sg13g2_buf_2
 .csparam f_low      = {f_low}
 .csparam f_high     = {f_high}
 
+.options trtol=1
+
 .control
 
 * thresholds, each where the stage's output crosses half the supply

@@ -69,7 +69,7 @@ xpfd  clk_ref clk_div enable up dn vdd 0 pfd
 xbias nbias vdd 0 cp_bias
 * The probe holds vcp where a locked loop would leave it.
 vprobe vcp_pump 0 {vcp_start}
-xcp   up dn enable icp0 icp1 icp2 nbias vcp_pump steer vdd 0 charge_pump
+xcp   up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -14,7 +14,7 @@ vlogic vlogic  0  {vdd}
 * Device under test
 * ------------------------------------------------------------------------------
 xbias  nbias vdd 0 cp_bias
-xpump  up dn enable icp0 icp1 icp2 nbias vcp steer vdd 0 charge_pump
+xpump  up dn enable icp0 icp1 icp2 nbias vcp vdd 0 charge_pump
 
 * vcp is held, and the current into the hold is read as a voltage
 vhold  vcp    0  {vlock}
@@ -39,6 +39,8 @@ xbc2   icp2   c2src  vlogic 0 sg13g2_buf_1
 .csparam per_decade = {per_decade}
 .csparam f_low      = {f_low}
 .csparam f_high     = {f_high}
+
+.options trtol=1
 
 .control
 op

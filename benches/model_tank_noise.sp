@@ -38,6 +38,8 @@ hsense_n       sense        sense_mid  vhold_n  -0.5
 .csparam f_low      = {f_low}
 .csparam f_high     = {f_high}
 
+.options trtol=1
+
 .control
 op
 noise v(sense) vtune_source dec $&per_decade $&f_low $&f_high

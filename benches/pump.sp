@@ -15,21 +15,11 @@ vdrv   vlogic 0  {vdd}
 * ------------------------------------------------------------------------------
 
 xbias  nbias vdd 0 cp_bias
-xpump  up dn enable icp0 icp1 icp2 nbias vcp steer vdd 0 charge_pump
+xpump  up dn enable icp0 icp1 icp2 nbias vcp vdd 0 charge_pump
 
 * vcp held by a bench source behind 10 ohm
-vhold  hold   0  pwl(0 0.3 800n 0.3 805n 0.6 1200n 0.6 1205n 0.9 1600n 0.9 1605n 0.6
-+                   2700n 0.6 2705n 0.35 2950n 0.35 2955n 0.6 3250n 0.6 3255n 0.85 3550n 0.85 3555n 0.9)
+vhold  hold   0  pwl(0 0.3 800n 0.3 805n 0.6 1200n 0.6 1205n 0.9 1600n 0.9 1605n 0.6)
 rhold  hold   vcp 10
-
-* Until 2650 ns a bench switch holds steer at the vcp level, as the buffer does
-* in lock, because the 200 ns one-sided pulses below would drive steer to a
-* clamp and couple into the bias lines. The switch then opens for the run in
-* lock, where the pump's own buffer drives steer.
-vsteer shold  0  pwl(0 0.3 800n 0.3 805n 0.6 1200n 0.6 1205n 0.9 1600n 0.9 1605n 0.6)
-vsctl  sctl   0  pwl(0 1 2650n 1 2660n 0)
-sforce steer  shold sctl 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * ------------------------------------------------------------------------------
 * Logic drivers
@@ -37,25 +27,15 @@ sforce steer  shold sctl 0 hold_switch
 
 * Each 400 ns frame holds up for 200 ns, then dn for 200 ns. Code 4 runs to
 * 1600 ns and code 0 after it. enable is low for the last frame.
-vup    upsrc  0  pwl(0 0 400n 0 400.05n {vdd} 600n {vdd} 600.05n 0 800n 0 800.05n {vdd} 1000n {vdd} 1000.05n 0
-+                    1200n 0 1200.05n {vdd} 1400n {vdd} 1400.05n 0 1600n 0 1600.05n {vdd} 1800n {vdd} 1800.05n 0
-+                    2000n 0 2000.05n {vdd} 2200n {vdd} 2200.05n 0 2400n 0 2400.05n {vdd} 2600n {vdd} 2600.05n 0)
-vdn    dnsrc  0  pwl(0 0 600n 0 600.05n {vdd} 800n {vdd} 800.05n 0 1000n 0 1000.05n {vdd} 1200n {vdd} 1200.05n 0
-+                    1400n 0 1400.05n {vdd} 1600n {vdd} 1600.05n 0 1800n 0 1800.05n {vdd} 2000n {vdd} 2000.05n 0
-+                    2200n 0 2200.05n {vdd} 2400n {vdd} 2400.05n 0)
+vup    upsrc  0  pulse(0 {vdd} 400n 50p 50p 199.95n 400n)
+vdn    dnsrc  0  pulse(0 {vdd} 600n 50p 50p 199.95n 400n)
 ven    ensrc  0  pulse({vdd} 0 2400n 50p 50p 400n 1)
 vc0    c0src  0  0
 vc1    c1src  0  0
-vc2    c2src  0  pwl(0 {vdd} 1600n {vdd} 1600.05n 0 2700n 0 2700.05n {vdd})
+vc2    c2src  0  pwl(0 {vdd} 1600n {vdd} 1600.05n 0)
 
-* From 2800 ns the pump runs in lock at code 4, dn leading up by a tenth of
-* the 130 MHz period and both ending together, with vcp held at 0.35, 0.6,
-* 0.85 and 0.9 V. The buffer needs up to 250 ns after each step of vcp.
-vupl   uplock upsrc   pulse(0 {vdd} 2800.769n 50p 50p 400p 7.6923n)
-vdnl   dnlock dnsrc   pulse(0 {vdd} 2800n 50p 50p 1169p 7.6923n)
-
-rup    uplock upin  100
-rdn    dnlock dnin  100
+rup    upsrc  upin  100
+rdn    dnsrc  dnin  100
 ren    ensrc  enin  100
 rc0    c0src  c0in  100
 rc1    c1src  c1in  100
@@ -81,8 +61,7 @@ itest  0 rtest 10u
 * ------------------------------------------------------------------------------
 
 .options method=trap klu trtol=1
-.csparam vh = {vdd}
-.tran 0.2n 3800n 0 2n
+.tran 0.2n 2600n 0 2n
 
 .control
 set num_threads=1
@@ -155,32 +134,6 @@ echo "detail dn_ua $&dn03_ua $&dn06_ua $&dn09_ua"
 echo "detail training_ua $&train_ua"
 echo "detail disabled_ua $&off_ua"
 echo "detail r2_kohm $&r2_kohm"
-
-* steer less vcp in lock, just before the last dn edge of each level (idle)
-* and at the up edge that follows (reference edge)
-let per = 7.6923e-9
-let half = vh/2
-let sdiff = v(steer) - v(vcp)
-foreach level 0.35 0.6 0.85 0.9
-  let t_last = 2950e-9
-  if $level eq 0.6
-    let t_last = 3250e-9
-  end
-  if $level eq 0.85
-    let t_last = 3550e-9
-  end
-  if $level eq 0.9
-    let t_last = 3800e-9
-  end
-  let cycle = floor((t_last - 10e-9 - 2800e-9)/per)
-  let t_idle = 2800e-9 + cycle*per - 0.1e-9
-  meas tran idle_at find sdiff at=$&t_idle
-  meas tran t_edge when v(up)=$&half rise=1 td=$&t_idle
-  meas tran edge_at find sdiff at=$&t_edge
-  let idle_mv = idle_at*1e3
-  let edge_mv = edge_at*1e3
-  echo "steer $level idle_mv $&idle_mv edge_mv $&edge_mv"
-end
 rusage time
 .endc
 

@@ -55,17 +55,12 @@ xbc2  icp2      c2_in   vdd_aux 0 sg13g2_buf_1
 
 xpfd  clk_ref clk_div enable up dn vdd 0 pfd
 xbias nbias vdd 0 cp_bias
-xcp   up dn enable icp0 icp1 icp2 nbias vcp steer vdd 0 charge_pump
+xcp   up dn enable icp0 icp1 icp2 nbias vcp vdd 0 charge_pump
 
 * vcp is held by a bench source in place of the filter, which also probes
 * the pump current (positive when the pump sources)
 vhold vcp       0       0.6
 xw5   vcp       0       cparasitic c=20f
-
-* Forces steer 10 mV above or below vcp for the step blocks, through 1 ohm.
-* Elsewhere the resistor is 1 Tohm and the pump's own buffer holds steer.
-vforce steer_set 0     0.6
-rforce steer_set steer 1e12
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -95,8 +90,7 @@ let tedge   = 100e-12
 let width   = per/2 - tedge
 let step    = 2
 let average = 2
-let warm    = 20
-let points  = 42
+let warm    = 2
 let t_start = 40*per
 
 * The step cap is 20 ps, because at 50 ps the PFD's reset edges move by up to
@@ -109,8 +103,8 @@ set cap = "$&cap"
 let td_base = 2e-9
 let t_enable = t_start - per/2 - 200e-12
 let block_period = step*per
-let levels = 4
-let blocks = 6 + warm + points
+let levels = 3
+let blocks = 50
 let t_end = t_start + levels*blocks*block_period + per
 
 set vh = "$&vh"
@@ -126,20 +120,15 @@ set t_end = "$&t_end"
 set step = "$&step"
 set average = "$&average"
 set warm = "$&warm"
-let settled = 6 + warm
-set settled = "$&settled"
 
 * The bias settles over the first 40 cycles with enable low. Each vcp level
-* then starts with six blocks with steer forced through 1 ohm to vcp +10 mV
-* and then -10 mV, each sign a settle block at -800 ps and force lines at
-* -800 and -700 ps. Twenty warm blocks at the first error follow, read as
-* settle lines, because the steer buffer needs up to 250 ns at slow to come
-* back from the forced blocks and the step of vcp. Each error holds for two
-* cycles, and the second is read. The first already runs at the new error, so
-* its difference from the second (drift) shows how far the pump had settled.
+* then starts with warm blocks at the first error, read as settle lines. Each
+* error holds for two cycles, and the second is read. The first already runs
+* at the new error, so its difference from the second (drift) shows how far
+* the pump had settled.
 foreach code 4 0
   reset
-  save v(clk_ref) v(clk_div) v(up) v(dn) i(vhold) v(steer)
+  save v(clk_ref) v(clk_div) v(up) v(dn) i(vhold) v(xcp.steer)
   alter @ven[pulse] = [ 0 $vh $t_enable 100p 100p 1 2 ]
   alter @vc2[dc] = $vh
   if $code eq 0
@@ -149,9 +138,9 @@ foreach code 4 0
   alter @vdiv[pulse] = [ 0 $vh $td_base $tedge $tedge $width $per ]
   set block = 0
   set first = 1
-  foreach level 0.35 0.6 0.85 0.9
+  foreach level 0.35 0.6 0.85
     set count = 0
-    foreach error -800e-12 -800e-12 -700e-12 -800e-12 -800e-12 -700e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1500e-12 -1400e-12 -1300e-12 -1200e-12 -1100e-12 -1000e-12 -925e-12 -900e-12 -875e-12 -850e-12 -825e-12 -800e-12 -775e-12 -750e-12 -725e-12 -700e-12 -675e-12 -650e-12 -625e-12 -600e-12 -575e-12 -550e-12 -525e-12 -450e-12 -350e-12 -250e-12 -150e-12 -100e-12 -50e-12 0 50e-12 100e-12 150e-12 250e-12 350e-12 450e-12 550e-12 650e-12 750e-12 850e-12 950e-12 1000e-12
+    foreach error -1500e-12 -1500e-12 -1500e-12 -1400e-12 -1300e-12 -1200e-12 -1100e-12 -1000e-12 -925e-12 -900e-12 -875e-12 -850e-12 -825e-12 -800e-12 -775e-12 -750e-12 -725e-12 -700e-12 -675e-12 -650e-12 -625e-12 -600e-12 -575e-12 -550e-12 -525e-12 -450e-12 -350e-12 -250e-12 -150e-12 -125e-12 -100e-12 -75e-12 -50e-12 -25e-12 0 25e-12 50e-12 75e-12 100e-12 125e-12 150e-12 250e-12 350e-12 450e-12 550e-12 650e-12 750e-12 850e-12 950e-12 1000e-12
       let td = $td_base + $error
       let t_next = $t_start + $block*$block_period
       let t_from = $t_start + $block*$block_period + ($step - $average - 0.5)*$per + $td_base
@@ -176,17 +165,6 @@ foreach code 4 0
       delete all
       alter @vdiv[pulse] = [ 0 $vh $&td $tedge $tedge $width $per ]
       alter @vhold[dc] = $level
-      let force_mv = 0
-      alter @rforce[resistance] = 1e12
-      if $count lt 6
-        let force_mv = 10
-        if $count ge 3
-          let force_mv = -10
-        end
-        let force_v = $level + force_mv*1e-3
-        alter @vforce[dc] = $&force_v
-        alter @rforce[resistance] = 1
-      end
 
       stop when time > $t_block
       resume
@@ -200,7 +178,7 @@ foreach code 4 0
       meas tran dn_fall when v(dn)=$half fall=1 td=$t_from
       meas tran q_first integ i(vhold) from=$t_from to=$t_second
       meas tran q_last integ i(vhold) from=$t_second to=$t_stop
-      meas tran steer_avg avg v(steer) from=$t_from to=$t_stop
+      meas tran steer_avg avg v(xcp.steer) from=$t_from to=$t_stop
 
       * i(vhold) is the current into the source, so the pump sources when it is positive
       let error_ps = (div_at - ref_at)*1e12
@@ -211,17 +189,8 @@ foreach code 4 0
       let drift_fc = (q_last - q_first)*1e15
       let level_mv = $level*1e3
       set kind = point
-      if $count lt $settled
+      if $count lt $warm
         set kind = settle
-      end
-      if $count lt 6
-        set kind = force
-        if $count eq 0
-          set kind = settle
-        end
-        if $count eq 3
-          set kind = settle
-        end
       end
       echo "$kind $code $&level_mv $&error_ps $&charge_fc $&up_ps $&dn_ps $&steer_mv $&drift_fc"
 

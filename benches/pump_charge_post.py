@@ -10,8 +10,7 @@ import sys
 import numpy as np
 
 CURRENTS = {4: "full", 0: "training"}
-LEVELS_MV = (350, 600, 850, 900)
-FORCE_MV = 10.0
+LEVELS_MV = (350, 600, 850)
 FIELDS = ("error_ps", "charge_fc", "up_ps", "dn_ps", "steer_mv", "drift_fc")
 SLOPE_SPAN = 150e-12
 SWING = 565e-12
@@ -137,30 +136,12 @@ def figures(rows):
     }
 
 
-def steer_step(rows, forced, zero):
-    """Shift of the zero (s) for steer forced above and below vcp.
-
-    The two forced points of each sign give a line whose crossing is the forced
-    zero. Returns (shift at +FORCE_MV, shift at -FORCE_MV).
-    """
-    shifts = []
-    for sign in (+1, -1):
-        pair = [row for row in forced if abs(row["steer_mv"] - sign * FORCE_MV) < FORCE_MV / 2]
-        if len(pair) != 2:
-            raise ValueError(f"{len(pair)} points with steer forced to {sign * FORCE_MV:+.0f} mV, 2 needed")
-        (e1, q1), (e2, q2) = sorted((row["error_ps"], row["charge_fc"]) for row in pair)
-        if e2 - e1 <= 0 or q2 <= q1:
-            raise ValueError(f"forced points at {sign * FORCE_MV:+.0f} mV do not rise with the time error")
-        shifts.append((e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e-12 - zero)
-    return tuple(shifts)
-
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
 COLUMNS = ("zero_ps", "zero_below_ua", "zero_above_ua", "kink_ps", "kink_below_ua", "kink_above_ua",
-           "kink_margin_ps", "steer_plus_ps", "steer_minus_ps")
+           "kink_margin_ps")
 
 
 def points_table(rows):
@@ -191,7 +172,6 @@ def main():
         lines = handle.readlines()
     points = parse(lines)
     settles = parse(lines, "settle")
-    forces = parse(lines, "force")
 
     results = []
     for code, current in CURRENTS.items():
@@ -202,11 +182,6 @@ def main():
             print(f"# {current} current, icp code {code}, vcp {level} mV")
             print("\n".join(points_table(rows)))
             result = figures(rows)
-            if (code, level) not in forces:
-                raise ValueError(f"no forced steer points at icp code {code} and vcp {level} mV")
-            plus, minus = steer_step(rows, forces[(code, level)], result["zero_ps"] * 1e-12)
-            result["steer_plus_ps"] = plus * 1e12
-            result["steer_minus_ps"] = minus * 1e12
 
             # the first point repeats the error of the warm-up blocks
             if settles.get((code, level)):
@@ -220,7 +195,7 @@ def main():
         handle.write("\n".join(table) + "\n")
     print("# " + "\n# ".join(table))
     print("datasheet | vcp (V) | current | zero (ps) | below zero (uA) | above zero (uA) | kink (ps) "
-          "| below kink (uA) | above kink (uA) | kink beyond swing (ps) | steer +10 mV (ps) | steer -10 mV (ps) |")
+          "| below kink (uA) | above kink (uA) | kink beyond swing (ps) |")
     for (code, level), result in results:
         print(datasheet_row(code, level, result))
 

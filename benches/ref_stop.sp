@@ -81,7 +81,7 @@ xbias   nbias vdd 0 cp_bias
 vprobe  vcp_pump vcp 0
 
 * full current, code 4
-xcp     up dn enable zero zero one nbias vcp_pump steer vdd 0 charge_pump
+xcp     up dn enable zero zero one nbias vcp_pump vdd 0 charge_pump
 xlf     vcp vtune preset vdd 0 loop_filter
 
 * oscillator's loop varactor, as in the loop bench's oscillator model

@@ -28,7 +28,7 @@ xicp0          icp0 icp0_src vdd 0 sg13g2_buf_1
 xicp1          icp1 icp1_src vdd 0 sg13g2_buf_1
 xicp2          icp2 icp2_src vdd 0 sg13g2_buf_1
 xbias          nbias vdd 0 cp_bias
-xcp            up dn enable icp0 icp1 icp2 nbias vcp_pump steer vdd 0 charge_pump
+xcp            up dn enable icp0 icp1 icp2 nbias vcp_pump vdd 0 charge_pump
 vprobe         vcp_pump     vcp          0
 vcp            vcp          0    0.6
 

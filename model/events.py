@@ -489,8 +489,6 @@ class Loop:
         self.edge_known_phase = 0
 
         # clk_ref side
-        self.pump_code = self.controls.icp
-        self.code_changes = []
         self.sequence = "BIAS"
         self.count = 0
         self.search_bit = 3
@@ -641,15 +639,6 @@ class Loop:
             # The divider restarts once more on the release edge, so the
             # loop closes from a small phase error.
             controls.restart = self.count == 0
-
-        # A change of the pump code disturbs the pump's bias for some cycles.
-        # Its benched excess charge is put on the pump node in the cycle of
-        # the change, where a preset of the filter clears it again.
-        if controls.icp != self.pump_code:
-            charge = loop_gain.code_change_charge(self.model.plant, self.pump_code, controls.icp)
-            self.state.v[0] += charge / self.model.c1
-            self.code_changes.append((self.state.cycle, self.pump_code, controls.icp, charge))
-            self.pump_code = controls.icp
 
         reference_time = self.state.time
         edges, lead, in_window = plant_cycle(self.model, self.state, controls,

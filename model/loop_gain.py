@@ -154,25 +154,6 @@ TRAINING_CODE      = 0
 # icp codes with a benched charge table, and the plant entry that holds it
 BENCHED_CODES = {FULL_CODE: "charge_full", TRAINING_CODE: "charge_training"}
 
-# code changes with a benched excess charge, and the plant entry that holds it
-CODE_CHANGES = {(TRAINING_CODE, FULL_CODE): "to_full", (FULL_CODE, TRAINING_CODE): "to_training"}
-
-
-def code_change_charge(plant, old, new):
-    """Excess charge (C) into vcp after the icp code changes from old to new, as benched in lock."""
-    if old == new:
-        return 0.0
-    if (old, new) not in CODE_CHANGES:
-        raise ValueError(f"no benched charge for a change of the icp code from {old!r} to {new!r}")
-    pump = plant["pump"]
-    if "code_change" not in pump:
-        raise KeyError("plant.pump has no code_change, the benched charge of a change of the icp code")
-    section = pump["code_change"]
-    name = CODE_CHANGES[(old, new)]
-    if name not in section:
-        raise KeyError(f"pump.code_change has no {name}")
-    return float(section[name])
-
 
 def register_table(words=ICP_REGISTER_RESET):
     """icp code of each band from the ICP_LOW and ICP_HIGH words."""

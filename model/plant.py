@@ -27,7 +27,6 @@ NOISE_KEYS  = ("osc_noise", "ref_jitter_s2_hz", "div_jitter_s2_hz")
 PUMP_KEYS   = ("icp_full", "icp_training", "charge_full", "charge_training", "noise_a2_hz")
 KMOD_KEYS   = ("carrier", "f_osc", "kmod", "band", "vtune")
 CHARGE_CURRENTS = ("full", "training")
-CODE_CHANGES    = ("to_full", "to_training")
 FILTER_KEYS = ("c1", "r2", "c2", "r3", "c3")
 
 
@@ -127,16 +126,6 @@ def _reading(table, where):
         raise ValueError(f"{where}.dq must be zero at a point read in one cycle")
 
 
-def _code_change(section):
-    """Excess charge (C) of a code change in lock, from the training to the full code and back."""
-    if not isinstance(section, dict):
-        raise ValueError("pump.code_change is not a table")
-    for name in CODE_CHANGES:
-        if name not in section:
-            raise KeyError(f"pump.code_change has no {name}")
-        _number(section[name], f"pump.code_change.{name}", positive=False)
-
-
 def check_plant(plant, noise=True):
     """Raise on a missing key, a value that is not finite or a wrong length.
 
@@ -204,8 +193,6 @@ def check_plant(plant, noise=True):
     _table(pump, "charge_training", "t_err", "q", "pump")
     if "charge_vcp" in pump:
         _charge_vcp(pump["charge_vcp"])
-    if "code_change" in pump:
-        _code_change(pump["code_change"])
     if noise:
         _table(pump, "noise_a2_hz", "f", "s", "pump", y_positive=True)
 
@@ -330,7 +317,6 @@ def typical_plant():
         "pump": {"icp_full": 101.7e-6, "icp_training": 12.5e-6,
                  "charge_full": _charge_table(101.7e-6, -725e-12),
                  "charge_training": _charge_table(12.5e-6, -653e-12),
-                 "code_change": {"to_full": -10e-15, "to_training": 10e-15},
                  "noise_a2_hz": {"f": noise_f.tolist(),
                                  "s": (4e-24 * (1 + 1e5 / noise_f)).tolist()}},
         "filter": {"c1": 5.2e-12, "r2": 11.9e3, "c2": 101e-12, "r3": 42e3, "c3": 0.52e-12},

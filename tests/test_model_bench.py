@@ -481,19 +481,3 @@ def test_bias_points_follow_the_cycle():
 # ------------------------------------------------------------------------------
 # Code change charge
 # ------------------------------------------------------------------------------
-
-def test_code_change_figures_keep_the_direction_and_sign():
-    log = "Reference value : 1e-9\ncode_change up_fc -3.25 down_fc 1.5\nrusage time\n"
-    assert bench.code_change_figures(log) == pytest.approx({"to_full": -3.25e-15, "to_training": 1.5e-15},
-                                                           abs=1e-21)
-    swapped = "code_change up_fc 1.5 down_fc -3.25\n"
-    assert bench.code_change_figures(swapped) == pytest.approx({"to_full": 1.5e-15, "to_training": -3.25e-15},
-                                                               abs=1e-21)
-
-
-@pytest.mark.parametrize("log", ["", "code_change up_fc 1 down_fc 2\ncode_change up_fc 1 down_fc 2\n",
-                                 "code_change up_fc 1\n", "code_change down_fc 1 up_fc 2\n",
-                                 "code_change up_fc nan down_fc 2\n", "code_change up_fc x down_fc 2\n"])
-def test_code_change_figures_refuse_a_missing_or_garbled_line(log):
-    with pytest.raises(bench.BenchError):
-        bench.code_change_figures(log)

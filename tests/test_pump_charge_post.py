@@ -13,8 +13,7 @@ import pump_charge_post as post  # noqa: E402
 
 # the bench's own sweep
 ERRORS_PS = ([-1500, -1400, -1300, -1200, -1100, -1000] + list(range(-925, -500, 25))
-             + [-450, -350, -250] + list(range(-150, 175, 50)) + list(range(250, 1000, 100)) + [1000])
-FORCED_PS = (-800, -700)
+             + [-450, -350, -250] + list(range(-150, 175, 25)) + list(range(250, 1000, 100)) + [1000])
 
 
 def curve(zero_ps, below_ua, above_ua, kink_ps=0.0, errors=ERRORS_PS):
@@ -30,16 +29,6 @@ def curve(zero_ps, below_ua, above_ua, kink_ps=0.0, errors=ERRORS_PS):
     return rows
 
 
-def forced(zero_ps, gain_ua, plus_ps, minus_ps):
-    """Forced points whose zeros lie plus_ps and minus_ps from zero_ps."""
-    rows = []
-    for force_mv, shift_ps in ((10.0, plus_ps), (-10.0, minus_ps)):
-        for error in FORCED_PS:
-            rows.append({"error_ps": float(error), "charge_fc": gain_ua * (error - zero_ps - shift_ps) * 1e-3,
-                         "up_ps": 550.0, "dn_ps": 550.0 - error, "steer_mv": force_mv, "drift_fc": 0.02})
-    return rows
-
-
 def log_lines(rows, code, level, kind="point"):
     return [f"{kind} {code} {level} " + " ".join(f"{row[field]:.6g}" for field in post.FIELDS) + "\n"
             for row in rows]
@@ -49,10 +38,8 @@ def full_log(shift_ps=0.0):
     lines = []
     for code, gain in ((4, 100.0), (0, 12.5)):
         for level in post.LEVELS_MV:
-            zero_ps = -770.0 + shift_ps + level / 10
-            rows = curve(zero_ps, gain, gain * 1.05, kink_ps=5.0)
+            rows = curve(-770.0 + shift_ps + level / 10, gain, gain * 1.05, kink_ps=5.0)
             lines += log_lines(rows[:1], code, level, "settle") + log_lines(rows, code, level)
-            lines += log_lines(forced(zero_ps, gain, level / 100, -level / 50), code, level, "force")
     return lines
 
 
@@ -74,7 +61,7 @@ def test_known_zero_kink_and_slopes(order, zero_ps, kink_ps, below_ua, above_ua)
     assert result["kink_above_ua"] == pytest.approx(above_ua, rel=1e-9)
     assert result["kink_margin_ps"] == pytest.approx(kink_ps - zero_ps - 565.0, abs=1e-6)
     assert result["zero_step_ps"] == pytest.approx(25.0)
-    assert result["kink_step_ps"] == pytest.approx(50.0)
+    assert result["kink_step_ps"] == pytest.approx(25.0)
     assert result["sweep_step_ps"] == pytest.approx(100.0)
 
 
@@ -97,26 +84,6 @@ def test_coarse_sweep_near_zero_is_shown():
     assert result["zero_step_ps"] == pytest.approx(50.0)
     assert result["kink_step_ps"] == pytest.approx(25.0)
     assert result["zero_below_ua"] == pytest.approx(100.0)
-
-
-@pytest.mark.parametrize("plus_ps, minus_ps", [(12.0, -30.0), (-30.0, 12.0), (0.0, 0.0)])
-def test_steer_step_shifts(plus_ps, minus_ps):
-    rows = forced(-760.0, 95.0, plus_ps, minus_ps)
-    plus, minus = post.steer_step(curve(-760.0, 95.0, 95.0), rows[::-1], -760e-12)
-    assert plus == pytest.approx(plus_ps * 1e-12, abs=1e-18)
-    assert minus == pytest.approx(minus_ps * 1e-12, abs=1e-18)
-
-
-def test_steer_step_needs_both_signs():
-    rows = [row for row in forced(-760.0, 95.0, 5.0, -5.0) if row["steer_mv"] > 0]
-    with pytest.raises(ValueError, match="-10 mV, 2 needed"):
-        post.steer_step(curve(-760.0, 95.0, 95.0), rows, -760e-12)
-
-
-def test_steer_step_falling_points_fail():
-    rows = forced(-760.0, -95.0, 5.0, -5.0)
-    with pytest.raises(ValueError, match="do not rise"):
-        post.steer_step(curve(-760.0, 95.0, 95.0), rows, -760e-12)
 
 
 def test_ends_extend_by_tolerance_only():
@@ -202,7 +169,7 @@ def test_missing_log_fails(tmp_path, monkeypatch):
 
 
 def test_missing_level_fails(tmp_path, monkeypatch):
-    lines = [line for line in full_log() if not line.startswith(("point 0 850", "settle 0 850", "force 0 850"))]
+    lines = [line for line in full_log() if not line.startswith(("point 0 850", "settle 0 850"))]
     (tmp_path / "run.log").write_text("".join(lines))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="code 0 and vcp 850"):
@@ -219,19 +186,9 @@ def test_main_prints_every_level(tmp_path, monkeypatch, capsys):
     assert float(figures["zero_ps_training_850"]) == pytest.approx(-685.0, abs=1e-3)
     assert float(figures["kink_above_ua_training_600"]) == pytest.approx(12.5 * 1.05, rel=1e-6)
     assert float(figures["warm_change_fc_full_600"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(figures["steer_plus_ps_full_900"]) == pytest.approx(9.0, abs=1e-3)
-    assert float(figures["steer_minus_ps_training_350"]) == pytest.approx(-7.0, abs=1e-3)
     rows = [line for line in out.splitlines() if line.startswith("datasheet | 0.")]
-    assert len(rows) == 8
+    assert len(rows) == 6
     assert rows[0].split(" | ")[1:4] == ["0.35", "full", "-735.0"]
     table = (tmp_path / post.TABLE).read_text().splitlines()
-    assert len(table) == 9
-    assert table[-1].split()[:3] == ["0.90", "training", "-680.0"]
-
-
-def test_missing_forced_points_fail(tmp_path, monkeypatch):
-    lines = [line for line in full_log() if not line.startswith("force 4 600")]
-    (tmp_path / "run.log").write_text("".join(lines))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="forced steer points at icp code 4 and vcp 600"):
-        post.main()
+    assert len(table) == 7
+    assert table[-1].split()[:3] == ["0.85", "training", "-685.0"]
