@@ -41,9 +41,17 @@ block's own bench.
      - clk_ref, clk_div, enable, up, dn
      - two kit flip-flops, reset pulse 503 ps, no dead zone at ±20 ps (pfd)
    * - pfd_window
-     - clk_ref, clk_div, up, dn, enable, lead, in_window
-     - lead decided at -719 ps (clk_div first), window -2.20 to +0.82 ns
-       about it (pfd)
+     - clk_ref, clk_div, up, dn, enable, lead, in_window, trim[4:0],
+       cal_enable, cal_clk
+     - lead decided at -740 ps (clk_div first) at the calibrated code 15,
+       window -2.12 to +0.94 ns (pfd)
+   * - lead_delay
+     - div, ref, cal_enable, trim[4:0], div_lock, div_early, ref_late,
+       cal_clk
+     - rppd and cap_cmim stages with a 5-bit capacitor trim and a
+       five-stage calibration ring, ring period 7694 ps at code 16, 3.0 %
+       of the reference period a code, 187 µW while the ring runs
+       (lead_delay)
    * - charge_pump, cp_bias
      - up, dn, enable, icp[2:0], nbias, vcp
      - 100.7 µA, Icp·R2 1.1917 V, bleed 9.7 µA into vcp, zero of net
@@ -185,11 +193,15 @@ correction walks by -1.29, -0.99 and -1.61 ps (pending, rv-14-cycle-walk).
 3.1 How the loop is run
 -----------------------
 
-Every loop transient runs at trtol 1, ngspice's default once XSPICE is
-loaded, with KLU. The largest time step is 100 ps in the settling run,
+Every loop transient runs at trtol 1 with KLU. ngspice sets trtol 1 only
+where an XSPICE device is present, so every deck writes it in its options
+(failure note 4.57). The largest time step is 100 ps in the settling run,
 50 ps in the step runs, 25 ps in the offset runs and 5 ps in the
-oscillator fit, build-up and cycle runs; ``make convergence`` halves every
-one of them at typ (``doc/results/convergence.txt``, failure note 4.43).
+oscillator fit, build-up and cycle runs. ``make convergence`` runs the loop
+bench at typ and slow at these caps, at half of them and at trtol 0.5, and
+writes every row figure's move against a tenth of its limit; the committed
+record ``doc/results/convergence.txt`` is still the one made at typ on the
+pump before the bleed (failure note 4.43, pending loop-convergence-corners).
 The settling, step and cycle runs are the plain decks
 ``benches/loop_settle.sp`` and ``benches/loop_cycle.sp``, which share the
 front end ``benches/loop_front.sp`` (with the offset runs) and the
@@ -216,8 +228,12 @@ run ends where the model's drift of the 32-cycle means, phase tail and
 channel step together, has fallen to 10 ps, half the lock limit. The lock
 rows read the last 64 cycles of that run. The two-point, low-pass and
 reference runs start in lock from the same initial state and preroll, step
-the word by 1092 at 0.1 µs and run 100 reference cycles beyond it, side by
-side. The reference run holds the DAC at code zero and steps the fitted
+the word by 1092 at 0.1 µs and run side by side to a fixed time after the
+step. That end is the model's low-pass peak at the corner's lowest loop
+gain (the lowest fitted Kvco over vtune 0.35 to 0.90 V) plus 0.3 µs, where
+the model's timing term of the two-point difference has fallen below 5 %
+of its peak (1.49 µs after the step at typ). Both peaks are read inside the
+window, and a peak on its last point stops the bench (failure note 4.58). The reference run holds the DAC at code zero and steps the fitted
 oscillator by the word's frequency on the edge of the first modulus that
 carries it, so the three step runs share one MASH sequence. dac_delay is
 chosen at each corner so that the DAC step, delayed by its benched pole,
@@ -232,7 +248,11 @@ that frequency lies 1.3 MHz above the driven fit at typ (section 3). The fit's
 level at the lock voltage is taken from the build-up run, and the fitted
 model loads vtune with the benched varactor capacitance.
 
-The cycle run has every block on transistors for ten reference cycles. A
+The cycle run has every block on transistors for ten reference cycles. Its
+modulus bits are launched from kit flip-flops clocked by clk_div, as in
+the divider bench. The alignment run's window detector carries the delay
+code that the calibration picks at the corner, from a short run of the
+``lead_delay`` ring. A
 prefix with the pump held, run beside the offset runs, finds the first
 divider edge after restart, and the run repeats it. The
 reference is placed 200 ps beyond the lock offset from the mean edge that
@@ -854,6 +874,15 @@ The table lists the logic pins and the clock each is timed by.
      - in
      - clk_ref
      - reference edge first, time error inside the lock window
+   * - lead_trim[4:0], lead_cal
+     - out
+     - clk_ref
+     - window detector's delay trim, calibration ring enable (low while the
+       reference is lost)
+   * - lead_cal_clk
+     - in
+     - own
+     - calibration ring output, counted while lead_cal is high
    * - tx_data, tx_valid, tx_request
      - in, in, out
      - clk_ref
@@ -878,7 +907,7 @@ The table lists the logic pins and the clock each is timed by.
      - out
      - clk_ref
      - DAC reference trim and enable
-   * - locked, lock_lost, trim_out_of_range, mode
+   * - locked, lock_lost, trim_out_of_range, train_timeout, mode
      - out
      - clk_ref
      - status
@@ -935,23 +964,38 @@ one clk_ref cycle later.
      - training window half-width in 2^-20 oscillator cycles (±2 ps)
    * - 0x6
      - STATUS
-     - 0 to 4, 11:8, 15:12
-     - R (1 and 2 W1C)
+     - 0 to 5, 11:8, 15:12
+     - R (1, 2 and 5 W1C)
      - 0
-     - locked, lock_lost, trim_out_of_range, mode, ref_lost, sequencer
-       state, band
+     - locked, lock_lost, trim_out_of_range, mode, ref_lost,
+       train_timeout, sequencer state, band
    * - 0x7
      - DAC_DELAY
      - 2:0
      - RW
      - 3
      - DAC code delay in clk_div cycles
+   * - 0x8
+     - LEAD_TRIM
+     - 4:0, 8, 9
+     - R, W1, R
+     - 16, 0, 0
+     - window detector's delay code from the power-up calibration,
+       recalibrate (back to BIAS, reads 0), calibration running
 
 5.3 Operation
 -------------
 
-After start the sequencer holds the pump with vtune preset to vdd/2 for 260
-reference cycles, then runs a 4-bit successive-approximation band search.
+After start the sequencer holds the pump with vtune preset to vdd/2 and
+calibrates the window detector's delay, then runs a 4-bit
+successive-approximation band search. The calibration sets the 5-bit delay
+code by successive approximation, most significant bit first. Each trial
+runs the calibration ring of ``lead_delay`` for exactly 64 reference cycles
+and keeps the bit when the ring gives more than 64 rising edges, so the
+code ends as the largest one whose ring period, ten stage delays, is
+shorter than the reference period. A trial takes 74 cycles and BIAS 372.
+The code is kept through a reference loss and calibrated again only at a
+new start or on request.
 Each trial restarts the divider on a reference edge with the target plus
 half a nominal band step in the MASH word, counts clk_div edges over 128
 reference cycles and keeps the bit unless the oscillator is fast. The loop
@@ -966,7 +1010,9 @@ decision, and the step halves from 16 at each change of direction. A code
 that reaches 0 or 127 still pushing sets trim_out_of_range and selects
 low-pass mode. A new channel rescales the trained code as (code + 63.5)
 (N_cal/N)³ − 63.5. The trim is frozen in bursts unless burst tracking is
-set.
+set. TRAIN ends after 2^21 reference cycles (16.1 ms) without a converged
+trim, sets train_timeout and continues in low-pass mode until the next
+lock.
 
 The shaper takes one bit every 480 clk_div cycles and updates the word every
 30 cycles from a 64-entry pulse table (BT 0.3, four bits, each phase's four
@@ -1022,6 +1068,36 @@ passed, and the Icarus reset test counted no unknown output.
    * - trim from ±10% at codes 0, 127, 42 at 0.7 and 1.46 times the
        training gain (four of twelve)
      - mismatch -2.0%, -0.4%, -0.1%, +0.4%
+
+The calibration of the window detector's delay and the TRAIN time-out
+brought seven more scenarios. The next table gives them from ``signoff sim
+signoff/erdm.toml logic --corner typ`` on the working tree that became
+commit 0f4f422 (343 CPU-seconds, 24 scenarios, no failure, no unknown
+output in the reset test). The ring plants are the ``lead_delay`` design
+bench's periods at codes 0, 1, 15, 16, 30 and 31 at each corner
+(``tests/cases/lead_ring_*.json``), read linearly between them; that run
+used straight-line estimates in their place, so its codes below are those
+of the estimates. The two time-out scenarios move the TRAIN timer forward
+rather than run 2^21 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Figures
+   * - calibration on the typ, slow and fast ring
+     - ideal code 16.0, 8.25 and 25.48, lead_trim 16, 8 and 25, ring
+       enabled 320 cycles, BIAS 372 cycles
+   * - calibration with a dead ring
+     - code 0, lock 787 cycles after BIAS
+   * - code held through a 10 µs reference loss in lock
+     - code 16 before and after, ring enabled for no cycle in the loss,
+       relock in 125 cycles; a requested recalibration gives 16 again
+   * - reference lost during BIAS
+     - BIAS runs again on return, code 16
+   * - TRAIN that cannot finish
+     - train_timeout set, low-pass mode, 8-bit burst at 1.66° rms with no
+       DAC code other than zero, the bit cleared by a write
 
 Applied to a copy of the RTL before the reference-loss change of failure
 note 4.29, ``tests/faults/lms_sign.patch`` raised the bench's failures from

@@ -515,3 +515,136 @@ The minor findings of the same review, and what covers each, follow.
   noise not yet taken as its output noise over its output slew are not
   mended yet and stand in the pending list (rv-minor-logic,
   rv-minor-model).
+
+5. Findings of the review of the pump and its offset
+====================================================
+
+The pump with its steer buffer and bleed, the window detector and the loop
+and model benches were reviewed after the sixth landing by operating points
+and short transients of the pump, its bias and the PFD with vcp held, and
+by reading the CI run's decks and raw outputs. The changes made after that
+review were read again before they were built. The table gives the fix and
+the test or run that covers each finding. A finding whose fix is not landed
+says so, and its part stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-25
+     - A pump code change in lock switches segment gates between a rail
+       and the bias lines and puts -1.75 pC into vcp at slow.
+     - high
+     - Segment gates stay on nbias and pgate, and an unselected segment's
+       current goes to a dump at a rail through switches at the on-level.
+     - Built in the segmented pump of commit 0f4f422, whose code-change
+       deck gave -50.7 fC and +9.7 fC at slow against 10 fC. Not landed;
+       stands in the pending list (rv-25-code-change).
+   * - RV-26
+     - At the training current the up switch is no cascode at vcp 0.85 V
+       and slow, so the training zero moves to about -270 ps.
+     - high
+     - Switches segmented with the current segments, one replica for every
+       code.
+     - Built in the segmented pump, which put the slow training zeros at
+       -763 to -766 ps at 0.35 to 0.85 V but raised the jitter at slow to
+       1.54 to 1.65 ps (failure note 4.60). Not landed; pending
+       (rv-26-segmented-switches, rv-4-pump-offset).
+   * - RV-27
+     - The RC lead decision lands at -939 ps at slow, 332 ps from the
+       full-current zero.
+     - high
+     - The decision and the window's edges come from a delay stage whose
+       5-bit trim is set at power-up so that a ring of ten stage delays
+       runs at the reference frequency (``lead_delay``).
+     - The ``pfd`` design bench puts the decision at -740, -740 and -760 ps
+       at typ, slow and fast at the calibrated codes 15, 8 and 24, and the
+       ``lead_delay`` design bench gives the ring's period against code.
+       Against the landed pump's zeros it still misses at slow and 0.85 V
+       (pfd-window-corners).
+   * - RV-28
+     - The steer buffer carries a constant load and loses its PMOS half at
+       the top of the vcp range.
+     - medium
+     - The bleed's sink copy is matched within each cycle and steer is
+       driven by a two-stage buffer.
+     - Built in the segmented pump (steer within 1.5 to 8.5 mV of vcp at
+       0.35 to 0.85 V at every corner, 14 mV at slow and 0.90 V). Not
+       landed (steer-buffer).
+   * - RV-29
+     - Decks without an XSPICE device run at trtol 7.
+     - high
+     - trtol=1 in the options of every deck and in the sign-off's options.
+     - Every deck under ``benches/`` and every deck a bench script writes;
+       ``make convergence`` varies trtol to 0.5 beside the halved step cap.
+   * - RV-30
+     - The two-point residual is read at the edge of its window.
+     - high
+     - Both peaks are read within a window that ends at a fixed time after
+       the step, and a peak on its last point stops the bench.
+     - ``loop`` bench, two_point_step at every corner;
+       ``tests/test_loop_bench.py``.
+   * - RV-31
+     - The settling run's printed lock point counts the MASH phase from
+       its first edge.
+     - medium
+     - The MASH phase is centred on its mean over the window before the
+       level is printed.
+     - ``loop`` bench; ``tests/test_loop_bench.py``.
+   * - RV-32
+     - The folded MASH term at slow follows the charge table's reading
+       error, and the training table at slow and 0.35 V crosses zero
+       twice.
+     - medium
+     - Each vcp level starts next to the lock point and reads its points in
+       the second of two cycles; the folded term is printed with the
+       spread of four reads perturbed by the first-less-second difference.
+     - ``model`` bench; ``tests/test_model_pump_table.py``,
+       ``tests/test_model_fold.py``.
+   * - RV-33
+     - An ideal source drives the transistor divider's modulus in the
+       cycle run.
+     - low
+     - Each modulus bit is launched from a kit flip-flop clocked by
+       clk_div.
+     - ``loop`` bench, cycle_count and cycle_correction.
+   * - RV-34
+     - No sizing saturates the up switch at slow and vcp 0.90 V.
+     - high
+     - Steer held within about 10 mV of vcp over 0.35 to 0.90 V, shown by
+       the zero's shift for a forced 10 mV step of steer.
+     - The segmented pump's short charge runs at slow gave 23 to 25 ps at
+       0.35 V and 110 to 180 ps at 0.85 V. Not landed
+       (charge-bench-fourth-level, dr-4-band-search).
+   * - RV-35
+     - Two-cycle tables, trtol 1 and longer step runs break the 60-minute
+       bound.
+     - high
+     - Two cycles only near the lock point; step runs end at a fixed time
+       from the model.
+     - The CI run's time and CPU stand in the README and in ci-cpu-time.
+   * - RV-36
+     - A two-point difference with a gain error never decays, so a window
+       "until it has decayed" never ends.
+     - medium
+     - Each step run ends 0.3 µs after the model's low-pass peak at the
+       corner's lowest loop gain, where the model's timing term is below
+       5 % of its peak.
+     - ``loop`` bench detail lines (window end, timing term);
+       ``tests/test_loop_bench.py``.
+   * - RV-37
+     - A delay line locked over the reference period relocks at twice the
+       period after a reference loss, and TRAIN has no way out.
+     - medium
+     - A trimmed RC, not a locked line, keeps its code through a loss;
+       TRAIN ends after 2^21 reference cycles with the status bit
+       train_timeout and continues in low-pass mode.
+     - Logic bench scenarios lead_cal_typ, lead_cal_slow, lead_cal_fast,
+       lead_cal_held, lead_cal_loss_in_bias, lead_cal_dead_ring and
+       train_timeout; ``verif/tb_lead_trim.sv`` and
+       ``verif/tb_sequencer.sv``.

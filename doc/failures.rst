@@ -867,7 +867,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    vcp, which moved it with the channel where the window detector decides at
    a fixed time error; it is now fixed at the full-current zero at 0.6 V.
 
-4.51 Table read in one cycle a point (open)
+4.51 Table read in one cycle a point (closed)
    Halving the held-vcp deck's step cap moved the full-current zeros by 1.1
    to 1.4 ps. A second read cycle at 0.6 V sits 0.2 to 0.5 fC above the
    first, and inserting one point moved the 0.85 V zeros at typ by 33 ps
@@ -875,7 +875,12 @@ Each entry names the failure, its cause and its fix, in the order met.
    cycle's charge into the next. The folded MASH term at 1747.5 MHz read
    215 fs with the bench's table and 118 fs with a second read, so about
    half of that term is reading error. Two cycles a point would add about
-   300 CPU-seconds a code to every model bench run.
+   300 CPU-seconds a code to every model bench run. Each vcp level now runs
+   in a deck of its own, opens with two unread cycles at -769 ps and reads
+   every point from -1.5 to -0.05 ns in the second of two cycles. A level
+   whose zero falls outside that span is read again with the points near
+   its zero read twice, over a sweep widened to -1.9 ns where the charge
+   keeps one sign. The first cycle differs from the second by up to 2.1 fC.
 
 4.52 Spur bench thrown out of lock at its start
    With the pump enabled from time zero the PFD paired the first reference
@@ -929,3 +934,112 @@ Each entry names the failure, its cause and its fix, in the order met.
    read cycles for the first point after each step of vcp, or a sweep that
    starts each level next to its zero, is the next step.
 
+4.57 Decks without an XSPICE device ran at trtol 7
+   Every deck said trtol stayed at 1, but ngspice lowers it to 1 only where
+   an XSPICE device is present, so the offset, oscillator-fit, build-up,
+   align and DAC-step decks and the spur bench's align and scan decks ran
+   at 7. trtol=1 is now written in the options of every deck and in the
+   sign-off's [spice] options. A trtol above 1 is reset to 1 in an XSPICE
+   deck, so the convergence record varies trtol down to 0.5, not up to 7.
+
+4.58 Step runs read at the edge of their window
+   The step runs ended 100 cycles after the step. The two-point difference
+   peaked at the window's last point at typ, and the low-pass step at slow
+   had not peaked. Each step run now ends 0.3 us after the model's
+   low-pass peak at the corner's lowest loop gain (Kvco over vtune 0.35 to
+   0.90 V), where the model's timing term of the two-point difference is
+   below 5 % of its peak, and a peak on the window's last point stops the
+   bench. Dropping the reference run or the low-pass run to pay for the
+   longer windows was refused by the model: without the reference run the
+   MASH moves the averaged vtune by up to 0.36 mV against a 1.6 mV peak,
+   and the settling run's channel step overstates the low-pass peak by 17
+   to 28 % through the phase step's tail.
+
+4.59 Kmod read at a mixed time step
+   At trtol 1 the Kmod runs mixed 5 ps steps with 1.4 to 1.8 ps ones near
+   the divider's edges, in another share at each vmod, and the trapezoidal
+   warp of the tank (about 550 ppm) differed between the two points by up
+   to 24 ppm against Kmod's 120 ppm. At typ and 1785 MHz Kmod read 2.035,
+   2.259 and 2.268 MHz/V at 5, 1.25 and 0.625 ps, and gain_mismatch read
+   7.7 % at 5 ps. The Kmod runs now use a 1.25 ps cap. With the converged
+   Kmod gain_mismatch reads 3.19 % at typ on the landed pump, where 2.04 %
+   was read before on Kmod at trtol 7 (open, erdm:spec:gain_mismatch).
+
+4.60 Segmented pump short of its targets (open)
+   The switches were segmented with the five current segments, every
+   segment's mirror kept on nbias or pgate with its current dumped to a
+   rail through switches at the on-level when unselected, the bleed taken
+   as one finger in eleven of each source segment with a matching copy from
+   steer, and steer driven by a two-stage buffer. The training zeros at
+   slow moved to -763, -746 and -766 ps at vcp 0.35, 0.6 and 0.85 V
+   (-268 ps before at 0.85 V). Three attempts are recorded: a one-stage
+   buffer had a loop gain near 25 and drifted -37 mV a volt of vcp; the
+   NMOS pair ran in triode at slow until it was made narrow and long with
+   cascoded loads; narrow bleed devices took 4.3 % in place of 9.1 % until
+   every switch became an equal finger. As built it still misses: at slow
+   and 0.85 to 0.90 V a 10 mV step of steer moves the training zero by 110
+   to 180 ps because the bleed shares the segment node, a code change puts
+   -50.7 fC (0 to 4) and +9.7 fC (4 to 0) into vcp at slow against 10 fC,
+   vcas settles 2.25 us after the supply ramp at slow against the 2 us
+   BIAS state, and the pump's noise at slow rose from 14 to 55 pA/rtHz at
+   10 kHz, which put the jitter row at 1.54 to 1.65 ps at slow against
+   1.5 ps. It also cost about three times the CPU of the pump in every
+   loop and model deck. The earlier pump stays in the product and the
+   segmented one is kept in commit 0f4f422. Separate tenth mirrors for the
+   bleed and its copy, a quieter steer buffer and a shorter code-change
+   deck are the next steps.
+
+4.61 Trim scenarios re-rolled by a longer BIAS
+   The power-up calibration of the lead delay lengthened BIAS from 260 to
+   362 reference cycles, which shifts the MASH and jitter sequences seen in
+   TRAIN. Three trim scenarios of the logic bench then failed (mismatch
+   +4.2 % and -3.9 %, and a training that did not end in 90,000 cycles).
+   The unchanged RTL with BIAS_CYCLES set to 362 gave the same three
+   figures, and further seeds fail 2 to 3 of 8 runs, so the bench leaves
+   the trim little margin against 3 %. At 372 cycles the fixed seeds pass
+   (open, rv-16-trim-stop).
+
+4.62 Calibration restarted in the middle of a ring run
+   A calibration restarted while the ring ran released the edge counter one
+   cycle after the enable fell, while the ring's last cycle, up to two
+   reference cycles long at slow, could still end in a rising edge. The
+   release now waits three cycles, so a trial takes 74 cycles and BIAS 372.
+
+4.63 Lead delay switches wired gate to drain
+   The kit NMOS of the trim's transmission gates was instantiated as
+   (d s g b) in place of (d g s b). The switches then held each RC node
+   near 0.15 V and the ring made no edges at code 0. The pin order is
+   mended.
+
+4.64 Lead delay twice as long as sized
+   Code 16 first gave 1435 ps a stage. The squarer's delay grows with the
+   slow RC edge and the switch junctions added about 20 fF to each RC node,
+   so 0.69 RC underestimated it. The stage was refitted from the measured
+   offset and slope a code: 12 squares of rppd, 0.15 um switches and a
+   smaller fixed capacitor.
+
+4.65 Operating point singular with floating trim plates
+   An unselected trim capacitor's top plate floated, and the operating
+   point was singular with NMOS-only switches, and at slow and -40 C even
+   with transmission gates. A small NMOS gated by the inverted trim bit now
+   holds each unselected plate at vss.
+
+4.66 Lead flop setup time offset the decision
+   With the ring at Tref the decision lay at -699 ps at typ, because the
+   lead flop's setup time exceeds the buf_2 delay by about 60 ps. Two pad
+   buffers overshot to -820 ps, and one sg13g2_buf_1 gives -740 to -760 ps
+   over the corners. It tracks the setup time, as both are gate delays.
+
+4.67 Model's band search a band high at fast
+   In the clean-clone run of commit 958b6f4 the model bench stopped at fast
+   with "no lock at 1747.5 MHz". The band curves had moved by about 1 MHz
+   with trtol 1, and band 6 at the preset ran 0.96 divider cycles ahead of
+   the search target over the 128 counted cycles. The model counted only
+   the edges before the last compared reference edge, so it saw 128 edges
+   with the next one just after that edge, judged the band slow and kept
+   band 6, which cannot reach the channel. The logic samples its count on
+   the falling reference edge, half a period later. The model now counts
+   edges up to that point and picks band 5 (``tests/test_model_time.py``
+   on that run's fast plant). Its search still differs from the ideal
+   search by one band at one to three of 19 channels at each corner, where the
+   chosen band reaches the channel (dr-4-band-search).

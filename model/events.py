@@ -654,13 +654,17 @@ class Loop:
 
         elif sequence == "BAND_SEARCH":
             # The step after the 128th counted cycle compares the 128th
-            # reference edge, so only its edges from before that edge count.
+            # reference edge. The logic samples its count on the falling
+            # reference edge after it, so edges up to half a period past
+            # that edge count; counting only those before it put a band
+            # that cannot reach the channel ahead of the right one.
             if self.count == 0:
                 controls.restart = False
             elif self.count <= SEARCH_CYCLES:
                 self.search_edges += len(edges)
             else:
-                self.search_edges += sum(1 for edge in edges if edge <= reference_time)
+                self.search_edges += sum(1 for edge in edges
+                                         if edge <= reference_time + 0.5 * self.model.period)
             self.count += 1
             if self.count > SEARCH_CYCLES + 1:
                 fast = self.search_edges > SEARCH_CYCLES or (self.search_edges == SEARCH_CYCLES and not lead)

@@ -431,3 +431,15 @@ def test_frequency_step_moves_vtune_by_the_gain():
     band, vtune = plant.lock_point(corner, 2 * CARRIER)
     expected = 3226 * 130e6 / 2**20 / plant.kvco_at(corner, band, vtune)
     assert np.mean(record["vtune"][-32:]) == pytest.approx(expected, rel=0.05)
+
+
+def test_band_search_counts_edges_to_the_falling_reference_edge():
+    # The fast plant of the model bench in the clean-clone run of commit
+    # 958b6f4. At 1747.5 MHz band 6 runs 0.96 divider cycles ahead of the
+    # search target over the 128 counted cycles, so its 129th edge falls just
+    # after the last compared reference edge. Band 6 cannot reach the channel.
+    with open(os.path.join(ROOT, "tests", "cases", "plant_fast_band_edge.json")) as handle:
+        corner = json.load(handle)
+    loop = events.lock(corner, 1747.5e6, trim=42)
+    assert loop.controls.band == 5
+    assert 0.35 <= loop.state.v[2] <= 0.85
