@@ -1041,5 +1041,6 @@ Each entry names the failure, its cause and its fix, in the order met.
    the falling reference edge, half a period later. The model now counts
    edges up to that point and picks band 5 (``tests/test_model_time.py``
    on that run's fast plant). Its search still differs from the ideal
-   search by one band at one to three of 19 channels at each corner, where the
-   chosen band reaches the channel (dr-4-band-search).
+   search by one band at one to three of 19 channels at each corner. Of
+   those, 1747.5 MHz at slow was run to lock (band 12, vtune 0.356 V); the
+   others were not (dr-4-band-search).
