@@ -1044,3 +1044,14 @@ Each entry names the failure, its cause and its fix, in the order met.
    search by one band at one to three of 19 channels at each corner. Of
    those, 1747.5 MHz at slow was run to lock (band 12, vtune 0.356 V); the
    others were not (dr-4-band-search).
+
+4.68 Offset run read before the pump settled at fast
+   In the clean-clone run of commit 958b6f4 the loop bench stopped at fast
+   with "pump charge does not rise with the PFD time error". The offset run
+   at -1084 ps sourced some 350 fC a cycle for its first 26 cycles before
+   it settled near -40 fC, so its last 24 cycles of 44 still held part of
+   that excursion (+32.9 fC). The same run at trtol 7 gave the same cycles,
+   so the step setting is not the cause. The offset runs now last 64 cycles
+   and read the last 24, which gave -37.8, +6.4 and +52.6 fC at -1078,
+   -678 and -278 ps at fast. The cause of the slow start at fast was not
+   found.
