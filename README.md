@@ -61,6 +61,8 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB) and gain_mismatch at slow, where the gain training does not end because the pump's training-current zero at the calibration channel's vtune lies some 500 ps from the window detector's lead decision (failure note 4.47). The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel. The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt` (at typ, on the pump before the bleed; pending loop-convergence-corners). Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
 
+A clean-clone run of commit 958b6f4 (trtol 1 in every deck, step runs ending 1.49 µs after the step at typ, the window detector's delay calibrated against the reference, two-cycle charge tables) met every loop row at typ and slow: lock drift 4.56 and 2.78 ps, two-point residual 10.5 and 11.1 %, phase agreement 1.9 and 4.3 %, channel agreement 2.2 and 9.7 %, cycle_start 14.7 and 26.8 ps, correction 0.88 and 0.77, no count error, 25.6 and 18.6 mW. Its loop bench took 166 and 163 CPU-minutes at typ and slow. At fast the model bench stopped on its band search (failure note 4.67) and the loop bench on its offset runs (failure note 4.68); both are mended, `signoff sim signoff/erdm.toml model --corner fast` on commit 77bd991 met every model row there (gain_mismatch 1.53 %, jitter at most 0.706 ps), and the loop bench at fast was not run to its end after the mend. The table above is still that of the CI run of commit d72daf6, and the logic bench now runs 24 scenarios.
+
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d, before the pump's bleed, the charge characteristics from the charge design bench's runs named in the datasheet, and the phase noise and modulation steps from the model at typ in the CI run of commit f42b0d3), and the design review findings are in `doc/design_review.rst`.
 
 The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit d72daf6 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
