@@ -74,7 +74,7 @@ STEP_CAPS = {
 }
 NOMINAL_BAND_STEP = 33e6          # oscillator, between band centres
 # kit cells of the loop decks, beside sg13g2_buf_1
-LOOP_CELLS = ["sg13g2_inv_1", "sg13g2_dlygate4sd3_1", "sg13g2_dfrbp_1"]
+LOOP_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_dlygate4sd3_1", "sg13g2_dfrbp_1"]
 # The settling run and the cycle run are the bench's serial paths; each step
 # run takes about half their CPU time, so on a busy machine the step runs yield.
 SIDE_NICE = 5

@@ -1055,3 +1055,13 @@ Each entry names the failure, its cause and its fix, in the order met.
    and read the last 24, which gave -37.8, +6.4 and +52.6 fC at -1078,
    -678 and -278 ps at fast. The cause of the slow start at fast was not
    found.
+
+4.69 Model bench past its time-out and spur alignment without a kit cell
+   In the clean-clone run of commit 958b6f4 the model bench, now 34 to 40
+   CPU-minutes a corner with the two-cycle tables and the 1.25 ps Kmod
+   cap, had not finished after 30 minutes at any corner beside the other
+   benches, and its rows gave no value. Its time-out is now 60 minutes. The
+   spur bench's alignment deck stopped at slow on "unknown subckt
+   sg13g2_inv_2", because the window detector's load now starts with that
+   cell and the loop decks' kit-cell list did not hold it. It does now;
+   the spur bench was not rerun after the mend.
