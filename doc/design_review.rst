@@ -414,8 +414,10 @@ not built yet says so, and its part stands in the pending list.
      - high
      - Rounded mean of the last eight decisions in the logic; the model
        trains from codes 0, 42 and 127 and reports the worst.
-     - The ``model`` bench's gain_mismatch (model part). The logic part
-       stands in the pending list (rv-16-trim-stop).
+     - The ``model`` bench's gain_mismatch from three start codes, and
+       ``tb_trim``, which checks the trained code against the rounded mean
+       of its last eight decisions. The logic bench still holds its trim
+       scenarios to 3%, not 1.5% (pending row rv-16-trim-stop).
    * - RV-17
      - The model chose pump codes per band and vtune that the logic cannot
        set.

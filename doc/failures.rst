@@ -1065,3 +1065,25 @@ Each entry names the failure, its cause and its fix, in the order met.
    sg13g2_inv_2", because the window detector's load now starts with that
    cell and the loop decks' kit-cell list did not hold it. It does now;
    the spur bench was not rerun after the mend.
+
+4.70 Gain trim ending on its last code
+   The model bench on commit 113e5fc gave gain_mismatch 3.19 % at typ and
+   3.22 % at slow (1785 MHz). The training from code 42 stopped at 46 and
+   42 against matched trims of 47.59 and 43.13, because the stop rule kept
+   the last code of a settled block, which dithers a code or two about the
+   match, and the (N_cal/N)^3 carry to the band's end added the rest. The
+   logic and the model now end the training on the mean of the block's
+   eight codes, halves up. On the plants of those runs every start code
+   then ends at 48 (typ) and 43 (slow), and the row reads 1.35 % and
+   2.24 % (``trim_rows`` of the model on those plants). The logic bench's
+   scenario trim_minus10_code127_gain0.7 still ends at -1.97 %, so its
+   tolerance stays at 3 %.
+
+4.71 Reference step run kept
+   Dropping the reference step run was tried on the typ loop bench of
+   commit 113e5fc (`signoff sim`), by reading each step run against its
+   own level over the eight cycles before the step. The reference run's
+   own vtune moves 1.50 mV after the step, against the low-pass run's
+   1.63 mV peak, so the residual read that way is 82 % in place of 6.78 %.
+   The reference run holds what the two step runs share besides the
+   high-pass point and stays in the bench.

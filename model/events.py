@@ -445,6 +445,13 @@ def sign(value):
     return (value > 0) - (value < 0)
 
 
+def block_mean(codes):
+    """Mean of a block of trim codes, halves up, as the logic's sum and shift."""
+    if not codes:
+        raise ValueError("a training block holds no code")
+    return (sum(codes) + len(codes) // 2) // len(codes)
+
+
 class Loop:
     """The plant with the logic's algorithms written in Python.
 
@@ -515,6 +522,7 @@ class Loop:
         self.last_direction = 0
         self.block_count = 0
         self.block_start = self.trim
+        self.block_codes = []
         self.decisions = []
         self.train_cycles = 0
         self.pattern_sign_line = collections.deque([0] * mash.MODULUS_LATENCY,
@@ -780,14 +788,20 @@ class Loop:
         self.controls.trim = code
         self.decisions.append(code)
 
+        # A settled block ends the training on the mean of its codes, halves
+        # up, as the last code alone dithers a code or two about the match.
         if self.step_size == 1:
             self.block_count += 1
+            self.block_codes.append(code)
             if self.block_count >= TRIM_SETTLE_BLOCK:
                 if abs(self.trim - self.block_start) <= TRIM_SETTLE_MOVE:
+                    self.trim = block_mean(self.block_codes)
+                    self.controls.trim = self.trim
                     self.finish_train()
                     return
                 self.block_count = 0
                 self.block_start = self.trim
+                self.block_codes = []
         else:
             self.block_start = self.trim
 

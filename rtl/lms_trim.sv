@@ -161,6 +161,9 @@ module lms_trim (
   logic              pushed_out;
   logic [6:0]        code_next;
   logic signed [4:0] net_after;
+  logic [9:0]        final_sum;
+  logic [9:0]        sum_after;
+  logic [6:0]        final_mean;
   logic              decide_now;
 
   assign total      = accumulator + contribution;
@@ -177,9 +180,13 @@ module lms_trim (
                     : (code_moved > 8'sd127) ? 7'd127
                     :                          code_moved[6:0];
   assign net_after  = final_net + (move_up ? 5'sd1 : move_down ? -5'sd1 : 5'sd0);
+  assign sum_after  = final_sum + 10'(code_next);
+  assign final_mean = 7'((sum_after + 10'(FINAL_DECISIONS / 2)) >> $clog2(FINAL_DECISIONS));
 
   // A trim has converged after FINAL_DECISIONS decisions at step 1 that net
-  // at most two codes. After that only burst tracking makes decisions.
+  // at most two codes. It then keeps the mean of those decisions' codes,
+  // halves up, because the last code alone dithers a code or two about the
+  // match. After that only burst tracking makes decisions.
   assign decide_now = decide && (tracking || !trained);
 
   // ---------------------------------------------------------------------------
@@ -235,6 +242,7 @@ module lms_trim (
       moved_before    <= 1'b0;
       final_count     <= '0;
       final_net       <= '0;
+      final_sum       <= '0;
       scale_state     <= SCALE_IDLE;
       scale_count     <= '0;
       product_index   <= '0;
@@ -269,6 +277,7 @@ module lms_trim (
         moved_before <= 1'b0;
         final_count  <= '0;
         final_net    <= '0;
+        final_sum    <= '0;
       end
 
       // decision
@@ -288,16 +297,19 @@ module lms_trim (
           if (final_count == 4'(FINAL_DECISIONS - 1)) begin
             final_count <= '0;
             final_net   <= '0;
+            final_sum   <= '0;
             if (net_after >= -5'sd2 && net_after <= 5'sd2) begin
+              code            <= final_mean;
               trained         <= 1'b1;
               trim_valid      <= 1'b1;
               trim_band       <= band;
               channel_trained <= channel_now;
-              code_trained    <= code_next;
+              code_trained    <= final_mean;
             end
           end else begin
             final_count <= final_count + 4'd1;
             final_net   <= net_after;
+            final_sum   <= sum_after;
           end
         end
 

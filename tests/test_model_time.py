@@ -244,6 +244,26 @@ def test_trim_converges_from_ten_percent(matched, percent):
     assert abs(loop.calibration_trim - start) >= 6
 
 
+def test_training_keeps_its_last_block_mean(matched):
+    loop, _ = trimmed(int(round(matched)) - 12)
+    assert len(loop.block_codes) == events.TRIM_SETTLE_BLOCK
+    assert loop.calibration_trim == events.block_mean(loop.block_codes)
+    assert loop.controls.trim == loop.calibration_trim
+
+
+@pytest.mark.parametrize("codes, mean", [([46, 47] * 4, 47), ([47, 46] * 4, 47), ([40] * 8, 40),
+                                         ([44, 45, 45, 45, 45, 45, 45, 45], 45),
+                                         ([46, 45, 45, 45, 45, 45, 45, 45], 45),
+                                         ([50, 49, 49, 49, 48, 48, 48, 48], 49)])
+def test_block_mean_rounds_halves_up(codes, mean):
+    assert events.block_mean(codes) == mean
+
+
+def test_block_mean_of_no_code_fails():
+    with pytest.raises(ValueError):
+        events.block_mean([])
+
+
 def test_inverted_trim_sign_walks_away(matched):
     start = int(round((matched + 63.5) * 1.1 - 63.5))
     loop, _ = trimmed(start, trim_sign=-1)

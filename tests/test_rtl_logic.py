@@ -212,7 +212,7 @@ def test_known_phase_follows_the_datapath(tmp_path):
 
 def test_trim_converges_and_scales(tmp_path):
     log = simulate(tmp_path, "tb_trim", rtl("lms_trim.sv"))
-    verdicts(log, "trim", 4)
+    verdicts(log, "trim", 7)
 
 
 def test_trim_runs_out_of_range_on_an_inverted_plant(tmp_path):

@@ -115,6 +115,26 @@ module tb_trim;
   end
 
   // ---------------------------------------------------------------------------
+  // Final block
+  // ---------------------------------------------------------------------------
+
+  // codes of the decisions at step 1 that count toward convergence
+  int counted[$];
+
+  always @(posedge clk_ref)
+    if (training && dut.decide_now && !dut.pushed_out && dut.step_used == 5'd1
+        && (dut.move_up || dut.move_down))
+      counted.push_back(int'(dut.code_next));
+
+  function automatic int block_mean();
+    int sum;
+    sum = 0;
+    for (int i = counted.size() - 8; i < counted.size(); i++)
+      sum += counted[i];
+    return (sum + 4) / 8;
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Steps
   // ---------------------------------------------------------------------------
 
@@ -183,11 +203,16 @@ module tb_trim;
     if (PLANT_SIGN > 0) begin
       foreach (starts[i]) begin
         force_code(starts[i], 1'b0);
+        counted.delete();
         train(cycles);
         verdict($sformatf("trim from code %0d", starts[i]),
                 trained && trim_valid && !out_of_range && code >= MATCH_CODE - 3 && code <= MATCH_CODE + 3,
                 $sformatf("code %0d (match %0d), valid %b, out of range %b, %0d clk_ref cycles",
                           code, MATCH_CODE, trim_valid, out_of_range, cycles));
+        verdict($sformatf("trim from code %0d keeps its last block's mean", starts[i]),
+                counted.size() >= 8 && code == block_mean(),
+                $sformatf("code %0d, mean of the last eight decisions %0d", code,
+                          counted.size() >= 8 ? block_mean() : -1));
       end
 
       // channel scaling from a code trained at n_cal
