@@ -529,7 +529,8 @@ device noise), in place of the linear transfer of the MASH's noise, and the
 GMSK bursts and the fractional spur run in the same event loop with device
 noise synthesised from the plant's densities. The tables give the model
 bench's figures in the CI run of commit d72daf6 (``bash .ci/run`` in a
-clean clone) at each corner.
+clean clone) at each corner, except gain_mismatch, whose runs are named
+below the rows table.
 
 .. list-table::
    :header-rows: 1
@@ -560,9 +561,9 @@ scaled by that law is judged at the benched Kmod of each channel.
      - 0.644 to 0.710
      - at most 1.5
    * - gain_mismatch after trim, worst of three start codes, five channels (%)
-     - 2.04
-     - none, training does not end (open)
-     - 1.85
+     - 1.35
+     - 2.24
+     - 1.49
      - at most 3
    * - settling 1710 to 1785 MHz and back (µs)
      - 12.6
@@ -605,9 +606,13 @@ scaled by that law is judged at the benched Kmod of each channel.
      - -56.8
      - at most -45
 
-At slow the calibration channel locks at vcp 0.753 V, where the pump's
-training zero lies some 500 ps after the window's lead decision, so every
-edge of the training leads and no decision is made (failure note 4.47).
+The training ends on the rounded mean of the codes of its last eight
+decisions at step 1, so every start code lands on the same trim at each
+corner. The gain_mismatch figures come from the model: at fast from
+``signoff sim signoff/erdm.toml model --corner fast`` on commit f22d0f3, at
+typ and slow from the model's trim rows run on the plants that the same
+command wrote on commit 113e5fc, whose other rows the training does not
+change (failure note 4.70).
 The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz).
 The pump's term dominates, because the bleed keeps the dn switch on for
 about a tenth of each cycle more and adds its own current noise. The
