@@ -65,6 +65,8 @@ A clean-clone run of commit 958b6f4 (trtol 1 in every deck, step runs ending 1.4
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d, before the pump's bleed, the charge characteristics from the charge design bench's runs named in the datasheet, and the phase noise and modulation steps from the model at typ in the CI run of commit f42b0d3), and the design review findings are in `doc/design_review.rst`.
 
+In the clean-clone run of commit f22d0f3 (started at 17:11 and still in its planted faults when this was written) the unit tests passed (484 in 20.5 minutes beside the sign-off), the model bench gave gain_mismatch 1.35, 2.24 and 1.49 % at typ, slow and fast with 28, 27 and 32 CPU-minutes, and the loop bench met every loop row at the three corners: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.93, 0.79 and 1.10, no count error, 25.6, 18.6 and 34.3 mW, with 136, 136 and 164 CPU-minutes. The spur bench took 20.7 CPU-minutes at slow. That run's end and its total time were not seen here.
+
 The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit d72daf6 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
 
 | Bench | Rows | CPU-minutes a corner | Run |
