@@ -21,12 +21,19 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_figures(path):
-    """Figures printed by a loop bench run, name to list of values in print order."""
+def read_run(path):
+    """Figures printed by a loop bench run, name to list of values in print order, and its failure.
+
+    A run that stopped with "loop bench failed" gives the figures it printed
+    before it stopped and the failure's text; any other run gives None.
+    """
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: no bench log")
-    figures = {}
+    figures, failure = {}, None
     for line in open(path):
+        if line.startswith("loop bench failed"):
+            failure = line.strip().partition(": ")[2] or line.strip()
+            continue
         match = FIGURE.match(line.strip())
         if not match:
             continue
@@ -37,8 +44,14 @@ def read_figures(path):
         figures.setdefault(match.group(1), []).append(value)
     if not figures:
         raise ValueError(f"{path}: no figure lines")
-    if any(line.startswith("loop bench failed") for line in open(path)):
-        raise ValueError(f"{path}: the bench failed")
+    return figures, failure
+
+
+def read_figures(path):
+    """Figures of a loop bench run that ended; a failed run is an error."""
+    figures, failure = read_run(path)
+    if failure is not None:
+        raise ValueError(f"{path}: the bench failed: {failure}")
     return figures
 
 
@@ -65,12 +78,22 @@ def row_tolerances(paths=(LIMITS, OWN_ROWS)):
 # Comparison
 # ------------------------------------------------------------------------------
 
-def compare(chosen, halved, tolerances):
-    """Rows of (figure, rows, chosen, halved, move, tolerance, converged)."""
+def compare(chosen, halved, tolerances, failed=False):
+    """Rows of (figure, rows, chosen, halved, move, tolerance, converged).
+
+    Where failed is set, the halved run stopped, and a figure it did not
+    print gets None for its value and move and counts as not converged.
+    Otherwise a figure missing from either run is an error.
+    """
     results = []
     for figure, (rows, tolerance) in sorted(tolerances.items()):
-        if figure not in chosen or figure not in halved:
-            raise ValueError(f"{figure} is missing from a run")
+        if figure not in chosen:
+            raise ValueError(f"{figure} is missing from the chosen run")
+        if figure not in halved:
+            if not failed:
+                raise ValueError(f"{figure} is missing from a run")
+            results.extend((figure, rows, first, None, None, tolerance, False) for first in chosen[figure])
+            continue
         if len(chosen[figure]) != len(halved[figure]):
             raise ValueError(f"{figure}: {len(chosen[figure])} values against {len(halved[figure])}")
         for first, second in zip(chosen[figure], halved[figure]):
@@ -82,6 +105,9 @@ def compare(chosen, halved, tolerances):
 def report(results, chosen_name, halved_name):
     lines = [f"{'Figure':<26} {'Rows':<36} {chosen_name:>12} {halved_name:>12} {'Move':>9} {'Tenth':>9}  Converged"]
     for figure, rows, first, second, move, tolerance, converged in results:
+        if second is None:
+            lines.append(f"{figure:<26} {rows:<36} {first:>12.4g} {'not run':>12} {'-':>9} {tolerance:>9.3g}  NO")
+            continue
         lines.append(f"{figure:<26} {rows:<36} {first:>12.4g} {second:>12.4g} {move:>9.3g} {tolerance:>9.3g}  "
                      + ("yes" if converged else "NO"))
     return lines
@@ -123,8 +149,11 @@ def main(argv):
         print()
         print(f"Corner {corner_name}: chosen {os.path.relpath(chosen_log, ROOT)}")
         for name, path in (("halved", halved_log), ("trtol 0.5", tighter_log)):
-            results = compare(chosen, read_figures(path), tolerances)
+            figures, failure = read_run(path)
+            results = compare(chosen, figures, tolerances, failed=failure is not None)
             print(f"{name}: {os.path.relpath(path, ROOT)}")
+            if failure is not None:
+                print(f"This run stopped before its end: {failure}")
             for line in report(results, "chosen", name):
                 print(line)
             missed += sum(1 for result in results if not result[-1])

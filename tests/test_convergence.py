@@ -87,3 +87,29 @@ def test_record_of_two_corners(tmp_path, capsys, monkeypatch):
     assert "Corner typ" in text and "Corner slow" in text
     assert "7 of 8 comparisons" in text
     assert convergence.main(["convergence.py", "typ", logs[1]]) == 2
+
+
+def test_stopped_run_is_recorded_as_not_converged(tmp_path, capsys, monkeypatch):
+    chosen = write_log(tmp_path, "chosen.log", ["lock_drift_ps = 4.0", "count_errors = 0"])
+    stopped = write_log(tmp_path, "stopped.log", ["lock_drift_ps = 4.5",
+                                                  "loop bench failed: the peak lies beyond the run"])
+    figures, failure = convergence.read_run(stopped)
+    assert figures == {"lock_drift_ps": [4.5]} and failure == "the peak lies beyond the run"
+    assert convergence.read_run(chosen)[1] is None
+    results = {row[0]: row for row in convergence.compare(convergence.read_figures(chosen), figures, TOLERANCES,
+                                                          failed=True)}
+    assert results["lock_drift_ps"][-1] and results["lock_drift_ps"][4] == pytest.approx(0.5)
+    assert results["count_errors"][3] is None and not results["count_errors"][-1]
+
+    # the record names the stop and counts the figures it left out as missed
+    trtol = write_log(tmp_path, "trtol.log", ["lock_drift_ps = 4.1", "count_errors = 0"])
+    monkeypatch.setattr(convergence, "row_tolerances", lambda: TOLERANCES)
+    status = convergence.main(["convergence.py", "typ", chosen, stopped, trtol])
+    text = capsys.readouterr().out
+    assert status == 1
+    assert "stopped before its end: the peak lies beyond the run" in text
+    assert "not run" in text and "3 of 4 comparisons" in text
+
+    # a chosen run that stopped leaves nothing to compare against
+    with pytest.raises(ValueError):
+        convergence.main(["convergence.py", "typ", stopped, chosen, trtol])
