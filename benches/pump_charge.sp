@@ -104,7 +104,7 @@ let td_base = 2e-9
 let t_enable = t_start - per/2 - 200e-12
 let block_period = step*per
 let levels = 3
-let blocks = 50
+let blocks = 61
 let t_end = t_start + levels*blocks*block_period + per
 
 set vh = "$&vh"
@@ -122,7 +122,9 @@ set average = "$&average"
 set warm = "$&warm"
 
 * The bias settles over the first 40 cycles with enable low. Each vcp level
-* then starts with warm blocks at the first error, read as settle lines. Each
+* then starts with warm blocks at the first error, read as settle lines. The
+* errors step by 25 ps from -925 to +150 ps, where the full-current zeros
+* (near -750 ps) and the training zeros (-300 ps at slow and 0.85 V) lie. Each
 * error holds for two cycles, and the second is read. The first already runs
 * at the new error, so its difference from the second (drift) shows how far
 * the pump had settled.
@@ -140,7 +142,7 @@ foreach code 4 0
   set first = 1
   foreach level 0.35 0.6 0.85
     set count = 0
-    foreach error -1500e-12 -1500e-12 -1500e-12 -1400e-12 -1300e-12 -1200e-12 -1100e-12 -1000e-12 -925e-12 -900e-12 -875e-12 -850e-12 -825e-12 -800e-12 -775e-12 -750e-12 -725e-12 -700e-12 -675e-12 -650e-12 -625e-12 -600e-12 -575e-12 -550e-12 -525e-12 -450e-12 -350e-12 -250e-12 -150e-12 -125e-12 -100e-12 -75e-12 -50e-12 -25e-12 0 25e-12 50e-12 75e-12 100e-12 125e-12 150e-12 250e-12 350e-12 450e-12 550e-12 650e-12 750e-12 850e-12 950e-12 1000e-12
+    foreach error -1500e-12 -1500e-12 -1500e-12 -1400e-12 -1300e-12 -1200e-12 -1100e-12 -1000e-12 -925e-12 -900e-12 -875e-12 -850e-12 -825e-12 -800e-12 -775e-12 -750e-12 -725e-12 -700e-12 -675e-12 -650e-12 -625e-12 -600e-12 -575e-12 -550e-12 -525e-12 -500e-12 -475e-12 -450e-12 -425e-12 -400e-12 -375e-12 -350e-12 -325e-12 -300e-12 -275e-12 -250e-12 -225e-12 -200e-12 -175e-12 -150e-12 -125e-12 -100e-12 -75e-12 -50e-12 -25e-12 0 25e-12 50e-12 75e-12 100e-12 125e-12 150e-12 250e-12 350e-12 450e-12 550e-12 650e-12 750e-12 850e-12 950e-12 1000e-12
       let td = $td_base + $error
       let t_next = $t_start + $block*$block_period
       let t_from = $t_start + $block*$block_period + ($step - $average - 0.5)*$per + $td_base
