@@ -291,13 +291,18 @@ lies on one side of the kink at zero time error, where the up and dn
 currents trade places, and the pump does not fold the MASH noise. The
 ``charge`` design bench holds vcp with a bench source and reads the net
 charge a reference cycle over -1.5 to +1 ns, in 25 ps steps over -925 to
--525 ps and -150 to +150 ps and 100 ps steps elsewhere. The table gives
-the zero of net charge, the slope within 150 ps either side of it and how
-far the kink lies beyond the swing about the zero (negative where it lies
-inside). The figures are schematic figures from ``signoff sim
-signoff/erdm.toml charge`` at each corner on the pump of commit dfa2f3b
-(about 31 CPU-minutes of analysis a corner). Halving the step cap at typ
-moved the zeros by 0.7 ps (full) and 9.0 ps (training) at 0.6 V.
++150 ps and 100 ps steps elsewhere. The table gives the zero of net charge,
+the slope within 150 ps either side of it and how far the kink lies beyond
+the swing about the zero (negative where it lies inside). The figures are
+schematic figures from ``signoff sim signoff/erdm.toml charge`` on the
+landed pump. The slow rows come from the run of the 25 ps grid on commit
+08f5650 (32 CPU-minutes of analysis, beside other runs), which puts 25 ps
+steps about the training zero at 0.85 V as well. The typ and fast rows
+come from the runs of commit dfa2f3b (about 31 CPU-minutes of analysis a
+corner), whose grid had 100 ps steps from -525 to -150 ps; no zero at typ
+or fast lies there. At slow the two grids put the zeros within 11 ps of
+each other. Halving the step cap at typ moved the zeros by 0.7 ps (full)
+and 9.0 ps (training) at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -347,39 +352,39 @@ moved the zeros by 0.7 ps (full) and 9.0 ps (training) at 0.6 V.
    * - slow
      - 0.35
      - full
-     - -745
-     - 80.8 / 81.1
-     - 180
+     - -747
+     - 82.2 / 81.1
+     - 183
    * - slow
      - 0.60
      - full
-     - -709
-     - 87.7 / 84.4
-     - 143
+     - -710
+     - 88.9 / 81.2
+     - 145
    * - slow
      - 0.85
      - full
      - -616
-     - 76.0 / 73.4
-     - 50
+     - 75.7 / 74.7
+     - 51
    * - slow
      - 0.35
      - training
-     - -804
-     - 10.2 / 10.3
-     - 240
+     - -803
+     - 9.9 / 10.4
+     - 239
    * - slow
      - 0.60
      - training
-     - -734
-     - 11.5 / 11.6
-     - 168
+     - -740
+     - 12.0 / 11.4
+     - 175
    * - slow
      - 0.85
      - training
-     - -275
-     - 10.0 / 9.7
-     - -291
+     - -265
+     - 9.8 / 10.4
+     - -300
    * - fast
      - 0.35
      - full
