@@ -45,8 +45,8 @@ band-sweep:
 
 # The loop bench at typ and slow, each at its chosen time steps and trtol 1,
 # at half the steps and at trtol 0.5, the three of a corner side by side.
-# Each row figure must move by less than a tenth of its limit. Some 600 to
-# 700 CPU-minutes, so it is kept out of CI.
+# Each row figure must move by less than a tenth of its limit. Some 530
+# CPU-minutes and 80 minutes on 8 cores, so it is kept out of CI.
 CONVERGENCE := build/convergence
 CONVERGENCE_CORNERS := typ slow
 CONVERGENCE_BENCHES := loop loop_half loop_trtol

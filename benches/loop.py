@@ -1180,13 +1180,20 @@ def main():
         traces[kind] = {"t": t, "vtune": vtune}
     two_point, reference, grid = step_response(traces["two_point"], traces["reference"], step_end)
     low_pass, _, _ = step_response(traces["low_pass"], traces["reference"], step_end)
-    low_peak, low_value = window_peak(grid, low_pass - reference, "low-pass step")
-    two_peak, two_value = window_peak(grid, two_point - reference, "two-point difference")
-    residual = measure.two_point_residual(two_point, low_pass, reference, reference)
-    print(f"# low-pass step excursion {low_value * 1e3:+.3f} mV at {(low_peak - T_STEP) * 1e6:.2f} us after "
-          f"the step, two-point {two_value * 1e3:+.3f} mV at {(two_peak - T_STEP) * 1e6:.2f} us, "
-          f"read to {(grid[-1] - T_STEP) * 1e6:.2f} us")
-    print(f"two_point_residual_pct = {residual:.2f}")
+    # A peak beyond the window stops the bench, but only once the other
+    # figures are printed, so that a run of the convergence record keeps them.
+    window_stop = None
+    try:
+        low_peak, low_value = window_peak(grid, low_pass - reference, "low-pass step")
+        two_peak, two_value = window_peak(grid, two_point - reference, "two-point difference")
+    except BenchError as error:
+        window_stop = error
+    else:
+        residual = measure.two_point_residual(two_point, low_pass, reference, reference)
+        print(f"# low-pass step excursion {low_value * 1e3:+.3f} mV at {(low_peak - T_STEP) * 1e6:.2f} us after "
+              f"the step, two-point {two_value * 1e3:+.3f} mV at {(two_peak - T_STEP) * 1e6:.2f} us, "
+              f"read to {(grid[-1] - T_STEP) * 1e6:.2f} us")
+        print(f"two_point_residual_pct = {residual:.2f}")
 
     # model beside the settling run
     phase_error, channel_error, settled, steps = model_agreement(plant, frequency / 2, record, switch)
@@ -1226,6 +1233,8 @@ def main():
     for name, seconds in cpu.items():
         print(f"# cpu {name} {seconds:.0f} s")
     print(f"# cpu total {sum(cpu.values()) / 60:.1f} min")
+    if window_stop is not None:
+        raise window_stop
 
 
 if __name__ == "__main__":

@@ -1087,3 +1087,31 @@ Each entry names the failure, its cause and its fix, in the order met.
    1.63 mV peak, so the residual read that way is 82 % in place of 6.78 %.
    The reference run holds what the two step runs share besides the
    high-pass point and stays in the bench.
+
+4.72 Two-point residual not converged on the bleed pump (open)
+   ``make convergence`` at typ and slow (doc/results/convergence.txt, the
+   loop decks of commit a0d12fb, schematic) leaves every loop figure within
+   a tenth of its limit at trtol 0.5 and, at slow, at half the step caps,
+   but not the two-point residual: 14.33 % at the chosen caps against
+   2.63 % at trtol 0.5 at typ, and 6.71 % against 17.70 % (half caps) and
+   8.90 % (trtol 0.5) at slow. The CI run of commit f22d0f3 read 6.78 % at
+   typ on the same decks, on another machine. Read from the same runs'
+   traces, the two-point difference wanders after the step by 0.11 mV rms
+   at typ and the chosen caps, 0.025 mV at trtol 0.5 and 0.020 mV at half
+   the caps, while the slow run at half the caps wanders most (-0.308 mV at
+   0.80 us); the low-pass peak moves from 1.77 to 1.58 mV at typ. So the
+   figure is set by a wander of 0.02 to 0.3 mV, not by the DAC path, and no
+   one cap of these is converged. The typ run at half the caps also
+   stopped on its window rule, because its 0.045 mV difference peaked on
+   the window's last point, and lost its phase, channel and cycle figures
+   with it; the bench now prints every other figure before such a stop.
+   A word step 2.5 times larger (2728, DAC code 341) on the typ decks at
+   the chosen caps read 27.21 %: a 1.122 mV difference on a 4.121 mV
+   low-pass peak, so the difference grew 4.4 times for a peak 2.3 times
+   larger, and a larger step is no cure either. The row stays the ratio of
+   the two peaks and stands in the pending list with these figures
+   (two-point-convergence). Next steps: find what moves the difference
+   between two runs that share the MASH sequence (the bleed's lock point
+   puts the kink of the pump's characteristic 50 ps beyond the swing at
+   slow and 0.85 V), and a window rule that tells a rising difference from
+   a wander.

@@ -114,7 +114,7 @@ The make targets are listed in the following table.
 | `make test` | `make unit` beside `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
 | `make unit` | the unit tests (`pytest -q tests`) | 3.1 min alone, 7.9 min beside the sign-off |
 | `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
-| `make convergence` | the loop bench at typ and then at slow, three runs side by side at each: at its chosen time steps, at half of them (bench `loop_half`) and at trtol 0.5 (bench `loop_trtol`); then `benches/convergence.py` writes every row figure and its move against a tenth of the row's limit to `doc/results/convergence.txt` | estimated at 600 to 700 CPU-minutes, not yet run in this form (the committed record, at typ alone, took about 80 and 100) |
+| `make convergence` | the loop bench at typ and then at slow, three runs side by side at each: at its chosen time steps, at half of them (bench `loop_half`) and at trtol 0.5 (bench `loop_trtol`); then `benches/convergence.py` writes every row figure and its move against a tenth of the row's limit to `doc/results/convergence.txt` | 81 minutes on 8 cores with other runs beside it, and some 530 CPU-minutes: 75.7 and 78.1 at the chosen caps, 95.7 at half the caps at slow (the typ run at half the caps stopped before it printed its CPU time), 90.7 and 95.4 at trtol 0.5, at typ and slow, in the record's runs |
 | `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
 
 A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on its own in the working tree of commit 43798b5 (335 tests) and beside the sign-off in the CI run of commit 687162d. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
