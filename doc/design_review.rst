@@ -583,14 +583,21 @@ says so, and its part stands in the pending list.
      - high
      - trtol=1 in the options of every deck and in the sign-off's options.
      - Every deck under ``benches/`` and every deck a bench script writes;
-       ``make convergence`` varies trtol to 0.5 beside the halved step cap.
+       ``make convergence`` varies trtol to 0.5 beside the halved step cap,
+       at typ and slow on the bleed pump (doc/results/convergence.txt):
+       every loop figure moves by less than a tenth of its limit except the
+       two-point residual (pending two-point-convergence, failure note
+       4.72).
    * - RV-30
      - The two-point residual is read at the edge of its window.
      - high
      - Both peaks are read within a window that ends at a fixed time after
        the step, and a peak on its last point stops the bench.
      - ``loop`` bench, two_point_step at every corner;
-       ``tests/test_loop_bench.py``.
+       ``tests/test_loop_bench.py``. The rule stopped the typ run at half
+       the step caps in the convergence record, whose difference of
+       0.045 mV peaked on the window's last point; the figure is not
+       converged (two-point-convergence, failure note 4.72).
    * - RV-31
      - The settling run's printed lock point counts the MASH phase from
        its first edge.
