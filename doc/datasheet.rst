@@ -618,14 +618,19 @@ corner. The gain_mismatch figures come from the model: at fast from
 typ and slow from the model's trim rows run on the plants that the same
 command wrote on commit 113e5fc, whose other rows the training does not
 change (failure note 4.70).
-The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz).
+The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz),
+from the model bench of the CI run of commit 4f84753 (``bash .ci/run`` in a
+clean clone, HOME empty), fed by that run's block runs on the schematic.
 The pump's term dominates, because the bleed keeps the dn switch on for
 about a tenth of each cycle more and adds its own current noise. The
-folded MASH term lies between 71 and 292 fs over the channels and corners,
-and near an integer N (1754.8 and 1755.2 MHz) most of it is the fractional
-spur at 400 kHz.
-About half of it is reading error of the one-cycle charge table (failure
-note 4.51).
+folded MASH term lies between 81 and 261 fs over the channels and corners.
+The bench reads each charge table point near a zero in the second of two
+cycles and also prints the spread that the reading leaves: with every
+point moved by its first-less-second-cycle difference times a normal
+deviate (seeds 1 to 4), the folded term reaches 102 to 561 fs at typ, 102
+to 882 fs at slow and 171 to 1047 fs at fast. Added in quadrature in place
+of the folded figure, the largest of these puts the jitter at most at
+0.99 ps at typ, 1.33 ps at slow and 1.24 ps at fast, still within 1.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -644,185 +649,184 @@ note 4.51).
      - Total
    * - typ
      - 1710.0
-     - 119
-     - 752
-     - 100
-     - 211
-     - 37
-     - 15
-     - 6
-     - 85
-     - 194
-     - 821
-   * - typ
-     - 1747.5
-     - 114
-     - 746
-     - 100
-     - 211
+     - 117
+     - 751
+     - 101
+     - 213
      - 38
      - 15
      - 6
      - 87
-     - 98
-     - 797
+     - 180
+     - 816
+   * - typ
+     - 1747.5
+     - 114
+     - 767
+     - 103
+     - 217
+     - 38
+     - 15
+     - 6
+     - 86
+     - 224
+     - 843
    * - typ
      - 1754.8
-     - 118
-     - 747
+     - 116
+     - 740
      - 99
      - 208
      - 37
      - 15
      - 6
-     - 80
-     - 139
-     - 803
+     - 81
+     - 202
+     - 810
    * - typ
      - 1755.2
-     - 117
-     - 749
-     - 100
+     - 116
+     - 743
+     - 99
      - 209
      - 37
      - 15
      - 6
-     - 81
-     - 148
-     - 808
+     - 82
+     - 202
+     - 813
    * - typ
      - 1785.0
-     - 111
-     - 738
-     - 99
-     - 209
+     - 112
+     - 773
+     - 104
+     - 219
      - 38
      - 15
      - 6
-     - 86
-     - 167
-     - 800
+     - 84
+     - 245
+     - 855
    * - slow
      - 1710.0
-     - 109
-     - 862
-     - 123
-     - 263
-     - 42
-     - 29
-     - 7
-     - 71
-     - 81
-     - 921
+     - 112
+     - 935
+     - 131
+     - 278
+     - 40
+     - 28
+     - 8
+     - 64
+     - 95
+     - 996
    * - slow
      - 1747.5
-     - 107
-     - 853
-     - 121
-     - 260
-     - 42
-     - 29
-     - 7
-     - 69
-     - 71
-     - 910
+     - 110
+     - 936
+     - 131
+     - 277
+     - 40
+     - 28
+     - 8
+     - 62
+     - 81
+     - 995
    * - slow
      - 1754.8
-     - 105
-     - 947
+     - 104
+     - 951
      - 135
-     - 290
+     - 292
      - 43
      - 30
      - 7
-     - 71
-     - 217
-     - 1029
+     - 73
+     - 131
+     - 1019
    * - slow
      - 1755.2
-     - 105
-     - 948
-     - 135
-     - 291
+     - 104
+     - 953
+     - 136
+     - 292
      - 43
      - 30
      - 7
-     - 72
-     - 225
-     - 1032
+     - 74
+     - 139
+     - 1022
    * - slow
      - 1785.0
-     - 103
-     - 881
-     - 126
-     - 271
-     - 43
-     - 30
-     - 7
-     - 71
-     - 83
-     - 942
+     - 105
+     - 953
+     - 134
+     - 287
+     - 41
+     - 29
+     - 8
+     - 65
+     - 94
+     - 1015
    * - fast
      - 1710.0
      - 101
-     - 601
-     - 79
-     - 163
+     - 608
+     - 80
+     - 165
      - 39
      - 9
      - 5
-     - 104
-     - 250
-     - 684
+     - 106
+     - 216
+     - 679
    * - fast
      - 1747.5
-     - 102
-     - 589
+     - 103
+     - 587
      - 76
-     - 158
+     - 157
      - 38
      - 9
      - 6
-     - 93
-     - 157
-     - 644
+     - 94
+     - 176
+     - 647
    * - fast
      - 1754.8
      - 97
-     - 611
-     - 81
-     - 167
-     - 40
-     - 9
-     - 5
-     - 107
-     - 292
-     - 710
-   * - fast
-     - 1755.2
-     - 97
-     - 610
-     - 81
-     - 167
-     - 40
-     - 9
-     - 5
-     - 107
-     - 282
-     - 705
-   * - fast
-     - 1785.0
-     - 94
      - 619
      - 82
-     - 171
+     - 170
      - 40
      - 9
      - 5
      - 108
-     - 229
-     - 694
-
+     - 261
+     - 706
+   * - fast
+     - 1755.2
+     - 97
+     - 620
+     - 82
+     - 170
+     - 40
+     - 9
+     - 5
+     - 108
+     - 254
+     - 704
+   * - fast
+     - 1785.0
+     - 94
+     - 625
+     - 83
+     - 172
+     - 41
+     - 10
+     - 5
+     - 109
+     - 193
+     - 689
 The jitter is the same in both modes because the DAC sits at code zero in
 low-pass mode and its noise still reaches vmod. The model bench of the CI
 run of commit 001da11 also printed the following figures. Kvco at the lock

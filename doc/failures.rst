@@ -1115,3 +1115,24 @@ Each entry names the failure, its cause and its fix, in the order met.
    puts the kink of the pump's characteristic 50 ps beyond the swing at
    slow and 0.85 V), and a window rule that tells a rising difference from
    a wander.
+
+4.73 CI time, fifth attempt
+   The typ loop bench of commit a0d12fb (``signoff sim``, this machine)
+   gave the low-pass run's peak as 1.791 mV at 0.62 us after the step. Its
+   settling run's channel step of -3 channels, scaled by -1092/9678 and
+   read from the switch, climbs to 1.94 mV at its end, 0.76 us after the
+   step, and still rises: the phase step's tail still moves vtune there,
+   and the run ends before the low-pass peak at the corner's lowest loop
+   gain (1.18 us). Reading the low-pass peak from the settling run would
+   need that run some 0.7 us longer and a model of the phase tail, so the
+   low-pass run stays. The same bench took 70.7 CPU-minutes on this machine
+   against 136 in the CI run of commit f22d0f3 on another, and the CI run
+   of commit 4f84753 took 52.0 minutes and 380 CPU-minutes against that
+   run's 98 and 705, with the same benches: the CI time follows the
+   machine. In that run the step runs and the settling and cycle runs
+   took 11.4 to 12.6 CPU-minutes each at typ and made up 78 % of the loop
+   bench. A static DAC code in the settling, low-pass and reference runs
+   loads only vmod, so a source at the DAC's own operating point could
+   stand in for it there, as the offset runs already leave it out; that
+   was not built, because it changes decks whose convergence record was
+   being made.

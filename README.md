@@ -24,64 +24,63 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 | Row | Figure | Unit | Where | Source | Run |
 |---|---|---|---|---|---|
-| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| carrier_high | 1891 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| band_overlap | 59.8, 59.3, 58.9, 58.4, 57.9, 57.6, 57.1, 56.9, 56.1, 55.8, 55.2, 54.9, 54.4, 53.9, 53.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| jitter_two_point | 0.8211, 0.7971, 0.8033, 0.8077, 0.7999 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| jitter_low_pass | 0.8211, 0.7971, 0.8033, 0.8077, 0.7999 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| settling | 12.6, 11.7 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| bandwidth | 1.086, 1.059, 0.8717, 1.071, 0.8994, 1.077, 0.9321, 1.086, 0.9588, 1.145 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| phase_margin | 55.82, 56.02, 57.12, 55.93, 57, 55.89, 56.83, 55.82, 56.68, 55.35 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| mode_switch | 9.43 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| flat_matched (pending) | 0.2354, 0.236, 0.2361 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| doubled_gain_error | 6.761, 6.728, 6.722 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| gmsk_phase_error | 0.504 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| gmsk_phase_error_low_pass | 1.529 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| fractional_spur | -59.6, -59.1 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| reference_spur | -87.32 | dBc | slow | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| power | 25.62 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| lock_typical | 4.331 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| lock_every_corner | 4.331 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| cycle_correction | 0.84 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| two_point_step | 7.52 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| agree_phase_step | 3.14 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| agree_frequency_step | 2.6 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| logic_scenarios | 17 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| icp_r2_tracking | 1.192 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
-| cycle_start | 11.5 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit d72daf6, 2026-12-22) |
+| carrier_low | 1612 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| carrier_high | 1892 | MHz | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| band_overlap | 62.8, 62.4, 61.9, 61.4, 60.9, 60.5, 60, 59.7, 58.9, 58.6, 58, 57.6, 57.1, 56.7, 56.1 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| jitter_two_point | 0.8164, 0.8429, 0.8103, 0.8134, 0.855 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| jitter_low_pass | 0.8164, 0.8429, 0.8103, 0.8134, 0.855 | ps | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| gain_mismatch | 0.89, 1.35, 0.37, 0.84, 1.3 | % | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| settling | 12.42, 11.98 | us | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| bandwidth | 1.114, 0.9936, 0.9169, 1.002, 0.9414, 1.004, 0.9716, 1.012, 0.9965, 1.111 | MHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| phase_margin | 55.6, 56.47, 56.91, 56.42, 56.78, 56.4, 56.61, 56.35, 56.45, 55.62 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| mode_switch | 9.51 | kHz | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| flat_matched (pending) | 0.236, 0.2361, 0.236 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| doubled_gain_error | 6.744, 6.738, 6.746 | dB | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| gmsk_phase_error | 0.54 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| gmsk_phase_error_low_pass | 1.567 | deg | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| fractional_spur | -58.3, -58.4 | dBc | typ | model | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| reference_spur | -87.25 | dBc | slow | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| duty_cycle | 49.27, 50.76 | % | slow, 3sigma of 20 samples | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| power | 25.64 | mW | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| lock_typical | 3.058 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| lock_every_corner | 3.058 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| cycle_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| cycle_correction | 0.928 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| two_point_step | 14.33 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| agree_phase_step | 1.83 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| agree_frequency_step | 3.23 | % | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| logic_bench | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| logic_scenarios | 24 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| reset_unknowns | 0 |  | typ | logic simulation | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| icp_r2_tracking | 1.192 | V | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| ref_loss_quiet | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| ref_loss_running | 10 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| divider_count | 0 |  | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
+| cycle_start | 14.1 | ps | typ | schematic | signoff run signoff/erdm.toml (CI run of commit 4f84753) |
 
 <!-- end of results table -->
 
-The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB) and gain_mismatch at slow, where the gain training does not end because the pump's training-current zero at the calibration channel's vtune lies some 500 ps from the window detector's lead decision (failure note 4.47). The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel. The logic bench runs 17 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1, and `make convergence` records each of their figures at half the time step in `doc/results/convergence.txt` (at typ, on the pump before the bleed; pending loop-convergence-corners). Lock drift, cycle count and correction, cycle_start, the two-point residual and the model's agreement with the phase and channel steps are met at every corner. The datasheet gives every corner and `doc/failures.rst` the attempts.
+The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). gain_mismatch reads at most 1.35, 2.24 and 1.49 % at typ, slow and fast, since the training ends on the rounded mean of its last eight decisions. The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel from the same CI run, with the spread that the charge tables' reading leaves. The logic bench runs 24 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1. In the CI run of commit 4f84753 they are met at every corner: lock drift 3.06, 0.32 and 2.62 ps at typ, slow and fast, two-point residual 14.33, 6.71 and 8.47 %, phase agreement 1.83, 3.82 and 1.42 %, channel agreement 3.23, 10.34 and 11.49 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.928, 0.794 and 1.104, no count error, 25.6, 18.6 and 34.3 mW. The planted faults are caught: the halved pump mirror puts the bandwidth at 0.37 to 0.51 MHz at every corner. The CI run of commit f22d0f3 ran the same decks on another machine. Its cycle-run figures were the same, but its settling and step runs gave other figures at every corner: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %. On this machine the loop bench repeats its figures exactly, so the runs differ from machine to machine, by far more in the two-point residual than in the other figures.
 
-A clean-clone run of commit 958b6f4 (trtol 1 in every deck, step runs ending 1.49 µs after the step at typ, the window detector's delay calibrated against the reference, two-cycle charge tables) met every loop row at typ and slow: lock drift 4.56 and 2.78 ps, two-point residual 10.5 and 11.1 %, phase agreement 1.9 and 4.3 %, channel agreement 2.2 and 9.7 %, cycle_start 14.7 and 26.8 ps, correction 0.88 and 0.77, no count error, 25.6 and 18.6 mW. Its loop bench took 166 and 163 CPU-minutes at typ and slow. At fast the model bench stopped on its band search (failure note 4.67) and the loop bench on its offset runs (failure note 4.68); both are mended, `signoff sim signoff/erdm.toml model --corner fast` on commit 77bd991 met every model row there (gain_mismatch 1.53 %, jitter at most 0.706 ps), and the loop bench at fast was not run to its end after the mend. The table above is still that of the CI run of commit d72daf6, and the logic bench now runs 24 scenarios.
+`make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule before it printed its other figures; the bench now prints them first.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d, before the pump's bleed, the charge characteristics from the charge design bench's runs named in the datasheet, and the phase noise and modulation steps from the model at typ in the CI run of commit f42b0d3), and the design review findings are in `doc/design_review.rst`.
 
-In the clean-clone run of commit f22d0f3 (started at 17:11 and still in its planted faults when this was written) the unit tests passed (484 in 20.5 minutes beside the sign-off), the model bench gave gain_mismatch 1.35, 2.24 and 1.49 % at typ, slow and fast with 28, 27 and 32 CPU-minutes, and the loop bench met every loop row at the three corners: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.93, 0.79 and 1.10, no count error, 25.6, 18.6 and 34.3 mW, with 136, 136 and 164 CPU-minutes. The spur bench took 20.7 CPU-minutes at slow. That run's end and its total time were not seen here.
+The benches and their CPU time are listed in the following table, from the CI run of commit 4f84753 (`bash .ci/run` in a clean clone, HOME empty, nothing else running). The command benches print their CPU time. The plain decks print none, so their figure is the wall time of each run under the run's load, which bounds the CPU time of its single ngspice thread from above.
 
-The benches and their CPU time at one corner are listed in the following table. The figures come from the CI run of commit d72daf6 where its logs give them, and otherwise from the runs named in the last column, all on this machine with other runs beside them.
-
-| Bench | Rows | CPU-minutes a corner | Run |
+| Bench | Rows | CPU-minutes a corner | Runs in CI |
 |---|---|---|---|
-| osc | carrier_low, carrier_high, band_overlap | 2.4 to 2.9 | as recorded at commit 5254ac6 |
-| divider | divider_count | 5.5 to 5.7 | commit 8df7e4a, typ and slow |
-| duty | duty_cycle (20 samples at slow) | 0.3 a sample | as recorded at commit 5254ac6 |
-| pump | icp_r2_tracking | 0.2 | commit 6bb332a, typ |
-| ref_loss | ref_loss_quiet, ref_loss_running | 1.6 | as recorded at commit 5254ac6 |
-| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 13.0 to 13.6, of which 2.4 to 3.5 are the model's rows | CI run of commit d72daf6 |
-| logic | logic_bench, logic_scenarios, reset_unknowns | 5.4 (once) | as recorded at commit 5254ac6 |
-| loop | lock, cycle, two-point, agreement, cycle_start, power | 82 to 107 | CI run of commit d72daf6 |
-| spur | reference_spur (slow only) | 20.4 | CI run of commit d72daf6 |
+| osc | carrier_low, carrier_high, band_overlap | at most 4.5 (wall) | typ, slow, fast; again under the open bank switch fault (at most 2.1 wall) |
+| divider | divider_count | at most 4.9 (wall) | typ, slow, fast |
+| duty | duty_cycle (20 samples at slow) | at most 0.5 a sample (wall), 7.8 for the 20 | slow |
+| pump | icp_r2_tracking | 0.1 to 0.14 (ngspice's analysis time) | typ, slow, fast |
+| ref_loss | ref_loss_quiet, ref_loss_running | at most 1.9 (wall) | typ, slow, fast |
+| model | jitter, gain mismatch, settling, bandwidth, margin, mode switch, flatness, stretch rows | 17.2, 17.3 and 19.1, of which 2.7 to 3.0 are the model's rows | typ, slow, fast; again under the halved-mirror fault (14.1 to 14.9) |
+| logic | logic_bench, logic_scenarios, reset_unknowns | 3.3 | once; again under the inverted LMS sign (2.3) |
+| loop | lock, cycle, two-point, agreement, cycle_start, power | 75.2, 74.1 and 88.0 | typ, slow, fast |
+| spur | reference_spur | 11.5 | slow |
 
-The loop bench spends about 3.3 CPU-minutes on block runs, then runs its three offset runs (9.3 to 9.5 minutes for the three) beside its cycle run's prefix (2.5 to 4.9 minutes), then its settling run (21.1 to 25.7 minutes), its three step runs (11.1 to 13.3 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (12.9 to 24.0 minutes) side by side. The model bench runs four decks side by side and its three trainings in processes of their own. The spur bench runs at slow only. The planted faults run the osc, model and logic benches again at their corners. The CI run of commit d72daf6 (`bash .ci/run` in a clean clone, HOME empty) took 59.8 minutes on 8 cores and 446 CPU-minutes, with the unit tests (15.7 minutes) beside the sign-off's rows and its planted faults (8.9 minutes) after them. It ended with SIGNOFF FAIL, because the halved-mirror fault stopped the model bench at slow instead of failing its bandwidth row there (failure note 4.56); that item now stands in the pending list, which was not run again through CI. The CI run of commit f42b0d3, whose rows gave the same figures, took 48.7 minutes and 366 CPU-minutes, so a run's CPU time moves by some 20 % with the machine's load. Both are over the specification's 30-minute aim and the 200 CPU-minute aim, the later one is at the 60-minute bound, and on a machine with 2 cores CI would pass its two-hour stop; the pending row ci-cpu-time holds it.
+The loop bench at typ spends 5.2 CPU-minutes on block runs, then runs its three offset runs (8.4 minutes for the three) beside its cycle run's prefix (2.6 minutes), then its settling run (12.1 minutes), its three step runs (11.4 to 11.5 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (12.6 minutes) side by side. The model bench runs four decks side by side and its trainings in processes of their own. The unit tests (485) took 11.2 minutes beside the sign-off. The whole run took 52.0 minutes on 8 cores and 380 CPU-minutes (user and system time of `.ci/run` and its children): 42.2 minutes of rows and 9.7 of planted faults, which signoff runs after the rows. It ended with SIGNOFF OPEN, every item that failed being on the pending list. This is within the 60-minute bound but over the specification's 30-minute aim and the 200 CPU-minute aim, and on a machine with 2 cores it would pass CI's two-hour stop (pending ci-cpu-time). The CI run of commit f22d0f3 ran the same benches (all but the charge design bench's grid, which CI does not run) in 98 minutes and 705 CPU-minutes on the machine of that session: the loop bench there took 136, 136 and 164 CPU-minutes, against 75, 74 and 88 here. The difference is the machine's, not the work's.
 
 ## 3. Set-up and commands
 
@@ -112,7 +111,7 @@ The make targets are listed in the following table.
 |---|---|---|
 | `make bench` | runs the osc, pump, divider, duty, ref_loss, model, logic and loop benches with `signoff sim signoff/erdm.toml BENCH --corner typ`, keeps their logs in `build/bench/` and prints one table of the rows met, missed and not measured | 49 min and 114 CPU-minutes |
 | `make test` | `make unit` beside `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
-| `make unit` | the unit tests (`pytest -q tests`) | 3.1 min alone, 7.9 min beside the sign-off |
+| `make unit` | the unit tests (`pytest -q tests`) | 4.2 min alone (484 tests, commit a0d12fb), 11.2 min beside the sign-off in the CI run of commit 4f84753 |
 | `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
 | `make convergence` | the loop bench at typ and then at slow, three runs side by side at each: at its chosen time steps, at half of them (bench `loop_half`) and at trtol 0.5 (bench `loop_trtol`); then `benches/convergence.py` writes every row figure and its move against a tenth of the row's limit to `doc/results/convergence.txt` | 81 minutes on 8 cores with other runs beside it, and some 530 CPU-minutes: 75.7 and 78.1 at the chosen caps, 95.7 at half the caps at slow (the typ run at half the caps stopped before it printed its CPU time), 90.7 and 95.4 at trtol 0.5, at typ and slow, in the record's runs |
 | `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
