@@ -76,20 +76,15 @@ block's own bench.
 3. Results
 ==========
 
-The oscillator figures come from the CI run of commit afcde5f, with vtune
-driven directly (failure note 4.33). The duty, divider and reference-loss
-figures come from the CI run of commit 61f3ea0 (``signoff run
-signoff/erdm.toml`` in a clean clone, HOME empty), whose circuits these
-blocks still are. The pump and loop figures come from the CI run of
-commit d72daf6 (``bash .ci/run`` in a clean clone, HOME empty; the CI run
-of commit f42b0d3 gave the same figures), with the
-bleed pump and the window detector of section 2, every loop transient at
-trtol 1, the offset runs at a 25 ps step cap and the step runs at 50 ps
-(section 3.1). ``make convergence`` showed each loop figure converged at
-typ on the pump before the bleed (commit 03bf418); the record has not been
-made again for this pump, nor at slow and fast (pending,
-loop-convergence-corners). All are schematic figures. A row marked open
-stands in the pending list.
+The figures of the table below come from the CI run of commit 4f84753
+(``bash .ci/run`` in a clean clone, HOME empty), with the bleed pump and
+the window detector of section 2, every loop transient at trtol 1, the
+offset runs at a 25 ps step cap and the step runs at 50 ps (section 3.1).
+``make convergence`` reran the loop bench at typ and slow at half the step
+caps and at trtol 0.5 (doc/results/convergence.txt): every loop figure
+moves by less than a tenth of its limit except the two-point residual,
+which is not converged (pending two-point-convergence, failure note 4.72).
+All are schematic figures. A row marked open stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -100,19 +95,19 @@ stands in the pending list.
      - fast
      - Limit
    * - carrier_low (MHz)
-     - 1611.5
-     - 1553.6
-     - 1670.1
+     - 1611.8
+     - 1553.7
+     - 1670.5
      - at most 1710
    * - carrier_high (MHz)
-     - 1890.9
-     - 1834.3
-     - 1944.8
+     - 1892.2
+     - 1835.1
+     - 1946.4
      - at least 1785
    * - band_overlap, worst pair (%)
-     - 53.6
-     - 44.3
-     - 62.5
+     - 56.1
+     - 46.3
+     - 65.5
      - at least 20
    * - duty_cycle, 3σ of 20 samples (%)
      -
@@ -122,12 +117,12 @@ stands in the pending list.
    * - power, two-point mode (mW)
      - 25.6
      - 18.6 (not judged)
-     - 34.2 (not judged)
+     - 34.3 (not judged)
      - at most 80
    * - lock drift, settling run (ps)
-     - 4.3
-     - 3.9
-     - 2.8
+     - 3.1
+     - 0.3
+     - 2.6
      - at most 20
    * - cycle run count errors
      - 0
@@ -135,33 +130,33 @@ stands in the pending list.
      - 0
      - 0
    * - cycle run correction ratio
-     - 0.840
-     - 0.693
-     - 1.033
+     - 0.928
+     - 0.794
+     - 1.104
      - 0.5 to 2
    * - two-point residual (%)
-     - 7.5
-     - 15.0
-     - 4.4
+     - 14.3 (not converged)
+     - 6.7 (not converged)
+     - 8.5 (convergence not run)
      - at most 20
    * - model against the phase step (%)
-     - 3.1
-     - 3.6
+     - 1.8
+     - 3.8
      - 1.4
      - at most 20
    * - model against the channel step (%)
-     - 2.6
+     - 3.2
      - 10.3
-     - 11.4
+     - 11.5
      - at most 20
    * - cycle_start, own row (ps)
-     - 11.5
-     - 10.9
-     - 32.5
+     - 14.1
+     - 26.5
+     - 7.3
      - at most 50
    * - icp_r2_tracking, own row (V)
      - 1.1917
-     - 1.1666
+     - 1.1668
      - 1.2393
      - 1.1426 to 1.2628
    * - ref_loss_quiet, own row (edges)
@@ -176,19 +171,18 @@ stands in the pending list.
      - 0
 
 The loop bench of the same CI run also printed Kvco at the preset band
-(99.98, 99.90 and 99.18 MHz/V at typ, slow and fast), the trim that
-matches the DAC to the varactor (52, 61 and 36), the dac_delay chosen from
+(101.61, 101.52 and 100.57 MHz/V at typ, slow and fast), the trim that
+matches the DAC to the varactor (52, 60 and 37), the dac_delay chosen from
 the DAC's step delay (2, 0 and 3), and the PFD time error less the MASH
-phase at which its offset runs put the zero of net charge (-726, -723 and
--734 ps, the bleed's offset). The settling run's mean time error less the
-MASH phase over its last 32 cycles is -802, -356 and -780 ps. At slow the
-channel locks high in vtune, where the pump's zero moves toward zero error
-(section 3.2), so there the MASH swing reaches the kink. Less the MASH
-phase and a quadratic trend, the settling run's time error has 0.97, 1.20
-and 1.02 ps rms over its last 64 cycles, where the model gives 0.94, 1.01
-and 0.81 ps for the same cycles. The cycle run's ten time errors less the
-MASH phase walk by -1.41, +0.95 and -3.69 ps a cycle, where the model's own
-correction walks by -1.29, -0.99 and -1.61 ps (pending, rv-14-cycle-walk).
+phase at which its offset runs put the zero of net charge (-726, -719 and
+-736 ps, the bleed's offset). The settling run's mean time error less the
+MASH phase over its last 32 cycles is -746, -741 and -760 ps. Less the
+MASH phase and a quadratic trend, the settling run's time error has 1.26,
+1.25 and 0.98 ps rms over its last 64 cycles, where the model gives 0.92,
+1.05 and 0.75 ps for the same cycles. The cycle run's ten time errors less
+the MASH phase walk by +1.37, +2.85 and +0.07 ps a cycle, where the model's
+own correction walks by -1.29, -1.01 and -1.63 ps (pending,
+rv-14-cycle-walk).
 
 3.1 How the loop is run
 -----------------------
@@ -199,9 +193,12 @@ where an XSPICE device is present, so every deck writes it in its options
 50 ps in the step runs, 25 ps in the offset runs and 5 ps in the
 oscillator fit, build-up and cycle runs. ``make convergence`` runs the loop
 bench at typ and slow at these caps, at half of them and at trtol 0.5, and
-writes every row figure's move against a tenth of its limit; the committed
-record ``doc/results/convergence.txt`` is still the one made at typ on the
-pump before the bleed (failure note 4.43, pending loop-convergence-corners).
+writes every row figure's move against a tenth of its limit. The
+committed record ``doc/results/convergence.txt`` was made at typ and slow
+on the bleed pump: only the two-point residual moves by more (failure
+note 4.72), and the typ run at half the caps stopped on its two-point
+window before it printed its other figures (pending
+loop-convergence-corners); the bench now prints them before such a stop.
 The settling, step and cycle runs are the plain decks
 ``benches/loop_settle.sp`` and ``benches/loop_cycle.sp``, which share the
 front end ``benches/loop_front.sp`` (with the offset runs) and the
@@ -233,7 +230,9 @@ step. That end is the model's low-pass peak at the corner's lowest loop
 gain (the lowest fitted Kvco over vtune 0.35 to 0.90 V) plus 0.3 µs, where
 the model's timing term of the two-point difference has fallen below 5 %
 of its peak (1.49 µs after the step at typ). Both peaks are read inside the
-window, and a peak on its last point stops the bench (failure note 4.58). The reference run holds the DAC at code zero and steps the fitted
+window, and a peak on its last point stops the bench (failure note 4.58),
+once every other figure is printed. The reference run holds the DAC at
+code zero and steps the fitted
 oscillator by the word's frequency on the edge of the first modulus that
 carries it, so the three step runs share one MASH sequence. dac_delay is
 chosen at each corner so that the DAC step, delayed by its benched pole,
@@ -445,7 +444,9 @@ runs 16 cycles, then 64 settled reference cycles are read. The spur at
 130 MHz from the oscillator is 20 log10(Kvco V / 2 f_ref), with V the
 component of vtune at f_ref over those cycles. The figures are schematic
 figures of the CI run of commit d72daf6, 20.4 CPU-minutes (17.4 in that of
-commit f42b0d3, with the same figures). Halving the
+commit f42b0d3, with the same figures). The CI run of commit 4f84753 gave
+-87.92 dBc (fractional) and -87.25 dBc (integer) with 11.5 CPU-minutes; the
+table was not redrawn from it. Halving the
 step caps moved them by 0.06 dB (fractional) and 0 dB (integer) in a run
 by hand on the same netlist.
 
@@ -533,9 +534,8 @@ loop with the charge tables at the channel's vcp (2^17 reference cycles, no
 device noise), in place of the linear transfer of the MASH's noise, and the
 GMSK bursts and the fractional spur run in the same event loop with device
 noise synthesised from the plant's densities. The tables give the model
-bench's figures in the CI run of commit d72daf6 (``bash .ci/run`` in a
-clean clone) at each corner, except gain_mismatch, whose runs are named
-below the rows table.
+bench's figures in the CI run of commit 4f84753 (``bash .ci/run`` in a
+clean clone, HOME empty) at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -545,9 +545,9 @@ below the rows table.
      - slow
      - fast
    * - Kmod over the five channels (MHz/V)
-     - 2.051 to 2.277
-     - 2.238 to 2.387
-     - 1.998 to 2.233
+     - 2.055 to 2.259
+     - 2.244 to 2.396
+     - 1.988 to 2.230
 
 Over 1710 to 1785 MHz Kmod falls short of the f³ law, which is why a trim
 scaled by that law is judged at the benched Kmod of each channel.
@@ -561,9 +561,9 @@ scaled by that law is judged at the benched Kmod of each channel.
      - fast
      - Limit
    * - jitter, two-point and low-pass, five channels (ps rms)
-     - 0.797 to 0.821
-     - 0.910 to 1.032
-     - 0.644 to 0.710
+     - 0.810 to 0.855
+     - 0.995 to 1.022
+     - 0.647 to 0.706
      - at most 1.5
    * - gain_mismatch after trim, worst of three start codes, five channels (%)
      - 1.35
@@ -571,53 +571,50 @@ scaled by that law is judged at the benched Kmod of each channel.
      - 1.49
      - at most 3
    * - settling 1710 to 1785 MHz and back (µs)
-     - 12.6
-     - 15.17
-     - 10.02
+     - 12.42
+     - 15.06
+     - 10.29
      - at most 20
    * - bandwidth (MHz)
-     - 0.872 to 1.145
-     - 0.957 to 1.148
-     - 0.750 to 1.169
+     - 0.917 to 1.114
+     - 0.829 to 1.068
+     - 0.790 to 1.186
      - 0.7 to 1.3
    * - phase_margin, lowest (°)
-     - 55.3
-     - 53.9
+     - 55.6
+     - 54.9
      - 55.6
      - at least 50
    * - mode_switch (kHz)
-     - 9.43
-     - 10.14
-     - 10.11
+     - 9.51
+     - 10.86
+     - 10.08
      - at most 50
    * - flat_matched (dB)
      - 0.236
-     - 0.531 (open)
-     - 0.097
+     - 0.525 (open)
+     - 0.096
      - at most 0.25
    * - doubled_gain_error, lowest (dB)
-     - 6.72
-     - 6.79
-     - 6.57
+     - 6.74
+     - 6.81
+     - 6.55
      - at least 3
    * - GMSK phase error, two-point / low-pass (°, stretch)
-     - 0.50 / 1.53
-     - 0.60 / 1.97
-     - 0.41 / 1.48
+     - 0.54 / 1.57
+     - 0.67 / 2.27
+     - 0.42 / 1.48
      - at most 2
    * - fractional spur at 1754.8 and 1755.2 MHz (dBc, stretch)
-     - -59.1
-     - -58.2
-     - -56.8
+     - -58.3
+     - -59.6
+     - -56.6
      - at most -45
 
 The training ends on the rounded mean of the codes of its last eight
 decisions at step 1, so every start code lands on the same trim at each
-corner. The gain_mismatch figures come from the model: at fast from
-``signoff sim signoff/erdm.toml model --corner fast`` on commit f22d0f3, at
-typ and slow from the model's trim rows run on the plants that the same
-command wrote on commit 113e5fc, whose other rows the training does not
-change (failure note 4.70).
+corner (failure note 4.70). The GMSK phase error in low-pass mode at slow,
+2.27°, is over its stretch aim of 2°; a stretch row gates nothing.
 The jitter by source follows (fs rms at the carrier, 10 kHz to 40 MHz),
 from the model bench of the CI run of commit 4f84753 (``bash .ci/run`` in a
 clean clone, HOME empty), fed by that run's block runs on the schematic.
@@ -1120,9 +1117,11 @@ note 4.29, ``tests/faults/lms_sign.patch`` raised the bench's failures from
 6. Benches and CPU time
 =======================
 
-The CPU times below were measured on this machine with other runs beside
-them, so they are upper figures. The deck benches were timed in the design
-runs named; the loop bench's runs print their own CPU time in its log.
+The CPU times below come from the CI run of commit 4f84753 (``bash
+.ci/run`` in a clean clone, HOME empty, nothing else running), with other
+benches beside each. The command benches print their own CPU time; the
+plain decks print none, so their figure is each run's wall time under that
+load, an upper figure for the CPU of its single ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -1133,66 +1132,68 @@ runs named; the loop bench's runs print their own CPU time in its log.
    * - osc
      - 32 transients of 2.8 ns, 16 bands at vtune 0.3 and 0.9 V, with
        divider loads
-     - 2.4 to 2.9 min (design runs at typ, slow, fast)
+     - at most 4.5 min (wall)
    * - divider
      - chain at the 4.0 GHz margin clock, every modulus 16 to 31 once
-     - 5.5 to 5.7 min (design runs at typ and slow of commit 8df7e4a)
+     - at most 4.9 min (wall)
    * - duty
      - divide-by-2 and buffer at 3.5 and 4.0 GHz, 20 mismatch samples at slow
-     - 18 s a sample (design run at slow)
+     - at most 30 s a sample (wall), 7.8 min for the 20
    * - pump
      - Icp, Icp·R2, mismatch and compliance
-     - 5 to 9 s (design runs)
+     - 6 to 8 s (ngspice's analysis time)
    * - ref_loss
      - squarer with the reference stopped and seeded noise
-     - 91 to 97 s (design runs)
+     - at most 1.9 min (wall)
    * - model
      - 16 bands at 5 vtune points, Kmod at five channels in one deck a
        channel, 24 charge kicks and tank noise, pump charge at 11 points
        and three vcp levels for icp codes 4 and 0 and noise, filter, DAC,
        edge jitter, four decks side by side, then the model's rows with the
        three trainings in processes of their own and the event loop's
-       folded MASH term at five channels (2.4 to 3.5 min of CPU)
-     - 13.1, 13.0 and 13.6 min at typ, slow and fast, rows included (CI
-       run of commit d72daf6)
+       folded MASH term at five channels (2.7 to 3.0 min of CPU)
+     - 17.2, 17.3 and 19.1 min at typ, slow and fast, rows included
    * - logic
-     - 17 cocotb scenarios around the model and the Icarus reset test, no
+     - 24 scenarios around the model and the Icarus reset test, no
        corners
-     - 5.4 to 6.2 min (run of commit 3cf0f01, CI run of commit 9f0ca5b)
+     - 3.3 min
    * - loop
      - oscillator fit and build-up run, DAC gain and step, alignment and
        filter benches, then the offset runs beside the cycle run's prefix,
        then the settling run, three step runs and the cycle run side by
        side, then the model's phase and channel steps
-     - block benches 3.2 to 3.4 min, offset runs 9.3 to 9.5 min for the
-       three, prefix 2.5 to 4.9 min, settling run 21.1 to 25.7 min, each
-       step run 11.1 to 13.3 min, cycle run 12.9 to 24.0 min, 82.5 to 106.8
-       min a corner (CI run of commit d72daf6)
+     - at typ: block benches 5.2 min, offset runs 8.4 min for the three,
+       prefix 2.6 min, settling run 12.1 min, each step run 11.4 to 11.5
+       min, cycle run 12.6 min; 75.2, 74.1 and 88.0 min at typ, slow and
+       fast
    * - spur
      - oscillator scan and fit, alignment, pump operating points, two
        prefixes and two runs in lock side by side, at slow only
-     - 20.4 min (CI run of commit d72daf6)
+     - 11.5 min
 
 The design benches run by hand and kept out of CI take about 31 minutes of
 analysis a corner (``charge``, three vcp levels and both currents), 7 to 10.5
 minutes (``pfd``, with the bisection of the lead decision and the window
 edges) and 3.3 to 5.0 minutes (``drift``, five supply and temperature
-conditions) on this machine. The CI run of commit d72daf6 took 59.8
-minutes on 8 cores and 446 CPU-minutes, with the unit tests beside the
-sign-off's rows and the planted faults (8.9 minutes) after them, and ended
-with SIGNOFF FAIL on the halved-mirror fault at slow (failure note 4.56).
-The CI run of commit f42b0d3, whose rows gave the same figures, took 48.7
-minutes and 366 CPU-minutes. Both are over the 30-minute aim and the 200
-CPU-minute aim, which stand in the pending list.
+conditions), as measured in their own design runs; the charge bench on
+the 25 ps grid took 32 minutes of analysis at slow. The CI run of commit
+4f84753 took 52.0 minutes on 8 cores and 380 CPU-minutes, with the unit
+tests (11.2 minutes) beside the sign-off's rows (42.2 minutes) and the
+planted faults (9.7 minutes) after them, and ended with SIGNOFF OPEN. The
+CI run of commit f22d0f3 ran the same benches in 98 minutes and 705
+CPU-minutes on the machine of that session. Both are over the 30-minute
+aim and the 200 CPU-minute aim, which stand in the pending list
+(ci-cpu-time).
 
 7. Open items
 =============
 
 The rows and parts that are not met or not built are listed in
 ``signoff/pending``, which CI prints after the sign-off run, each with its
-figure or the reason it is not built. They include gain_mismatch and
-flat_matched at slow, the pump's training-current zero at slow and vcp
-0.85 V and its steer buffer, the window detector's lead decision at fast,
-the one-cycle reads of the model's charge table, the retrain timer and the
-drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell and its planted
-fault, the logic's repairs of the third review, and CI's CPU time.
+figure or the reason it is not built. They include flat_matched at slow,
+the two-point residual's convergence, the pump's training-current zero at
+slow and vcp 0.85 V with its steer buffer, its segmented switches and
+quiet code changes, the lead decision against that zero, the retrain timer
+and the drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell and its
+planted fault, the logic's repairs of the third review, and CI's CPU
+time.
