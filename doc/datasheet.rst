@@ -422,10 +422,43 @@ and 9.0 ps (training) at 0.6 V.
      - 189
 
 The full-current zeros lie within -770 ±100 ps but at slow and 0.85 V
-(-616 ps), and the training zeros but at slow and 0.85 V (-275 ps), where
+(-616 ps), and the training zeros but at slow and 0.85 V (-265 ps), where
 the steer buffer's NMOS pair leaves saturation and the kink falls inside the
-swing (failure note 4.47, pending rv-4-pump-offset). The window detector's
-lead decision sits at -719, -939 and -539 ps at typ, slow and fast.
+swing (failure note 4.47, pending rv-4-pump-offset).
+
+The model bench reads its own charge tables at 0.35, 0.6 and 0.85 V (two
+cycles a point within 0.6 ns of a zero), and in the CI run of commit
+4f84753 it put the zeros at the following time errors (ps). The lead
+decision of the window detector, which follows the reference period
+through the delay trimmed at power-up (``lead_delay``), lies at -740.0,
+-740.1 and -760.0 ps at typ, slow and fast (``signoff sim
+signoff/erdm.toml pfd --corner C`` on commit a996d93, calibrated codes 15,
+8 and 24). Every zero lies within ±150 ps of it except the training zero
+at slow and 0.85 V, 408 ps from it (pending pfd-window-corners). A code
+change in lock still moves the bias lines: the segmented pump with dump
+switches of commit 0f4f422 put -50.7 fC (code 0 to 4) and +9.7 fC (4 to 0)
+into vcp at slow against 10 fC and was not landed (pending
+rv-25-code-change, failure note 4.60).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full, 0.35 / 0.6 / 0.85 V
+     - Training, 0.35 / 0.6 / 0.85 V
+     - Lead decision
+   * - typ
+     - -755 / -730 / -706
+     - -849 / -810 / -678
+     - -740
+   * - slow
+     - -767 / -730 / -657
+     - -832 / -762 / -332
+     - -740
+   * - fast
+     - -768 / -742 / -724
+     - -857 / -833 / -773
+     - -760
 
 .. image:: plots/charge_characteristic.png
 
