@@ -64,6 +64,8 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 `make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule before it printed its other figures; the bench now prints them first.
 
+The pump and its lead decision, from the same CI run and the runs named: the model bench's charge tables put the full-current zeros at -768 to -657 ps over vcp 0.35 to 0.85 V and the three corners, and the training zeros at -857 to -678 ps except at slow and 0.85 V, where the training zero lies at -332 ps (-265 ps on the charge design bench's 25 ps grid, commit 08f5650). The lead decision, which follows the reference period through the delay trimmed at power-up, lies at -740.0, -740.1 and -760.0 ps at typ, slow and fast (`signoff sim signoff/erdm.toml pfd --corner C` on commit a996d93), within 150 ps of every zero but that one (pending pfd-window-corners, rv-4-pump-offset). A pump code change in lock is not yet quiet: the segmented pump of commit 0f4f422 put -50.7 and +9.7 fC into vcp at slow against 10 fC and was not landed (rv-25-code-change). The jitter by source (model, CI run of commit 4f84753) is dominated by the pump, 0.59 to 0.95 ps of the 0.65 to 1.02 ps totals; the datasheet gives every source at every corner and channel.
+
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the plots are in `doc/plots/` (`make plots` draws them from a sign-off run; the tuning curves and the lock transient committed now come from the schematic runs of the CI run of commit 687162d, before the pump's bleed, the charge characteristics from the charge design bench's runs named in the datasheet, and the phase noise and modulation steps from the model at typ in the CI run of commit f42b0d3), and the design review findings are in `doc/design_review.rst`.
 
 The benches and their CPU time are listed in the following table, from the CI run of commit 4f84753 (`bash .ci/run` in a clean clone, HOME empty, nothing else running). The command benches print their CPU time. The plain decks print none, so their figure is the wall time of each run under the run's load, which bounds the CPU time of its single ngspice thread from above.
