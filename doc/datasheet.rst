@@ -857,6 +857,7 @@ of the folded figure, the largest of these puts the jitter at most at
      - 109
      - 193
      - 689
+
 The jitter is the same in both modes because the DAC sits at code zero in
 low-pass mode and its noise still reaches vmod. The model bench of the CI
 run of commit 001da11 also printed the following figures. Kvco at the lock
