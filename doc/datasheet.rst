@@ -196,9 +196,9 @@ bench at typ and slow at these caps, at half of them and at trtol 0.5, and
 writes every row figure's move against a tenth of its limit. The
 committed record ``doc/results/convergence.txt`` was made at typ and slow
 on the bleed pump: only the two-point residual moves by more (failure
-note 4.72), and the typ run at half the caps stopped on its two-point
-window before it printed its other figures (pending
-loop-convergence-corners); the bench now prints them before such a stop.
+note 4.72). The typ run at half the caps stopped on its two-point window;
+run again on commit 7fc3faa, whose bench prints every other figure before
+such a stop, its other figures are in the record.
 The settling, step and cycle runs are the plain decks
 ``benches/loop_settle.sp`` and ``benches/loop_cycle.sp``, which share the
 front end ``benches/loop_front.sp`` (with the offset runs) and the

@@ -356,8 +356,11 @@ not built yet says so, and its part stands in the pending list.
        than a tenth of their limits at half the caps. The
        ``loop`` bench prints the rms of the settling run's time error about
        a quadratic trend over its last 64 cycles (0.87 to 1.01 ps at the
-       three corners in the CI run of commit 687162d). The record covers
-       typ only (pending, loop-convergence-corners).
+       three corners in the CI run of commit 687162d). The record now
+       covers typ and slow on the bleed pump, at half the caps and at
+       trtol 0.5: every figure but the two-point residual moves by less
+       than a tenth of its limit (pending two-point-convergence, failure
+       note 4.72).
    * - RV-12
      - The jitter passes the MASH noise through the loop as if the pump
        were linear and leaves out what the pump's kinks fold into the band.

@@ -788,7 +788,8 @@ Each entry names the failure, its cause and its fix, in the order met.
    residual moved from 5.33 to 3.04 % at slow and from 1.52 to 3.18 % at
    fast, more than a tenth of its limit, though the circuit changed only in
    how its static bits are driven; the convergence record is made at typ
-   alone, so this stands in the pending list (loop-convergence-corners).
+   alone, so this stood in the pending list (loop-convergence-corners)
+   until the record at typ and slow of failure note 4.72.
    With the static bits behind kit buffers, the CI run of commit 687162d
    met every loop row at every corner again; its two-point residual read
    3.29, 6.03 and 2.88 % at typ, slow and fast.
@@ -1104,7 +1105,9 @@ Each entry names the failure, its cause and its fix, in the order met.
    one cap of these is converged. The typ run at half the caps also
    stopped on its window rule, because its 0.045 mV difference peaked on
    the window's last point, and lost its phase, channel and cycle figures
-   with it; the bench now prints every other figure before such a stop.
+   with it. The bench now prints every other figure before such a stop;
+   run again so on commit 7fc3faa, that run gave the same lock drift and
+   moved every other figure by less than a tenth of its limit.
    A word step 2.5 times larger (2728, DAC code 341) on the typ decks at
    the chosen caps read 27.21 %: a 1.122 mV difference on a 4.121 mV
    low-pass peak, so the difference grew 4.4 times for a peak 2.3 times

@@ -62,7 +62,7 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). gain_mismatch reads at most 1.35, 2.24 and 1.49 % at typ, slow and fast, since the training ends on the rounded mean of its last eight decisions. The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel from the same CI run, with the spread that the charge tables' reading leaves. The logic bench runs 24 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1. In the CI run of commit 4f84753 they are met at every corner: lock drift 3.06, 0.32 and 2.62 ps at typ, slow and fast, two-point residual 14.33, 6.71 and 8.47 %, phase agreement 1.83, 3.82 and 1.42 %, channel agreement 3.23, 10.34 and 11.49 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.928, 0.794 and 1.104, no count error, 25.6, 18.6 and 34.3 mW. The planted faults are caught: the halved pump mirror puts the bandwidth at 0.37 to 0.51 MHz at every corner. The CI run of commit f22d0f3 ran the same decks on another machine. Its cycle-run figures were the same, but its settling and step runs gave other figures at every corner: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %. On this machine the loop bench repeats its figures exactly, so the runs differ from machine to machine, by far more in the two-point residual than in the other figures.
 
-`make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule before it printed its other figures; the bench now prints them first.
+`make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule, because its 0.045 mV difference peaked on the window's last point. Run again on commit 7fc3faa, whose bench prints every other figure before such a stop, it gave the same lock drift and moved every other figure by less than a tenth of its limit.
 
 The pump and its lead decision, from the same CI run and the runs named: the model bench's charge tables put the full-current zeros at -768 to -657 ps over vcp 0.35 to 0.85 V and the three corners, and the training zeros at -857 to -678 ps except at slow and 0.85 V, where the training zero lies at -332 ps (-265 ps on the charge design bench's 25 ps grid, commit 08f5650). The lead decision, which follows the reference period through the delay trimmed at power-up, lies at -740.0, -740.1 and -760.0 ps at typ, slow and fast (`signoff sim signoff/erdm.toml pfd --corner C` on commit a996d93), within 150 ps of every zero but that one (pending pfd-window-corners, rv-4-pump-offset). A pump code change in lock is not yet quiet: the segmented pump of commit 0f4f422 put -50.7 and +9.7 fC into vcp at slow against 10 fC and was not landed (rv-25-code-change). The jitter by source (model, CI run of commit 4f84753) is dominated by the pump, 0.59 to 0.95 ps of the 0.65 to 1.02 ps totals; the datasheet gives every source at every corner and channel.
 
@@ -115,7 +115,7 @@ The make targets are listed in the following table.
 | `make test` | `make unit` beside `signoff run` on each configuration in `signoff/` other than the limits files, then prints the pending list | as the CI run in section 2 |
 | `make unit` | the unit tests (`pytest -q tests`) | 4.2 min alone (484 tests, commit a0d12fb), 11.2 min beside the sign-off in the CI run of commit 4f84753 |
 | `make plots` | draws the tuning curves and the lock transient in `doc/plots/` from the run folders that `signoff run signoff/erdm.toml` leaves in `build/signoff/erdm/` | not measured |
-| `make convergence` | the loop bench at typ and then at slow, three runs side by side at each: at its chosen time steps, at half of them (bench `loop_half`) and at trtol 0.5 (bench `loop_trtol`); then `benches/convergence.py` writes every row figure and its move against a tenth of the row's limit to `doc/results/convergence.txt` | 81 minutes on 8 cores with other runs beside it, and some 530 CPU-minutes: 75.7 and 78.1 at the chosen caps, 95.7 at half the caps at slow (the typ run at half the caps stopped before it printed its CPU time), 90.7 and 95.4 at trtol 0.5, at typ and slow, in the record's runs |
+| `make convergence` | the loop bench at typ and then at slow, three runs side by side at each: at its chosen time steps, at half of them (bench `loop_half`) and at trtol 0.5 (bench `loop_trtol`); then `benches/convergence.py` writes every row figure and its move against a tenth of the row's limit to `doc/results/convergence.txt` | 81 minutes on 8 cores with other runs beside it, and some 530 CPU-minutes: 75.7 and 78.1 at the chosen caps, 93.8 and 95.7 at half the caps (the typ one from its run again on commit 7fc3faa), 90.7 and 95.4 at trtol 0.5, at typ and slow, in the record's runs |
 | `make band-sweep` | band search of the RTL at all 374 channels on the typ, slow and fast plants (`tests/cases/plant_*.json`), written to `doc/results/band_sweep.txt` | 9.5 CPU-minutes of simulation |
 
 A missed or unmeasured row does not stop `make bench`. The job exits with an error only when a bench could not run, that is when `signoff sim` reports a failed run in place of the bench's figures or the bench wrote no table. The time of `make bench` is that of one run on a fresh clone with an empty home folder, made before the loop bench's latest changes, and the CPU time of each bench is given at the end of section 2. `make unit` was timed on its own in the working tree of commit 43798b5 (335 tests) and beside the sign-off in the CI run of commit 687162d. The band sweep's time is the sum of the simulation CPU times in its recorded result (commit 6112e5c), and it is kept out of CI. A design bench, such as `ref_stop`, is run by hand with `signoff sim signoff/erdm.toml ref_stop --corner typ`.
