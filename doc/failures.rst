@@ -1100,9 +1100,10 @@ Each entry names the failure, its cause and its fix, in the order met.
    traces, the two-point difference wanders after the step by 0.11 mV rms
    at typ and the chosen caps, 0.025 mV at trtol 0.5 and 0.020 mV at half
    the caps, while the slow run at half the caps wanders most (-0.308 mV at
-   0.80 us); the low-pass peak moves from 1.77 to 1.58 mV at typ. So the
-   figure is set by a wander of 0.02 to 0.3 mV, not by the DAC path, and no
-   one cap of these is converged. The typ run at half the caps also
+   0.80 us); the low-pass peak reads 1.791 mV at the chosen caps and
+   1.680 mV at trtol 0.5 at typ. At the GMSK step the figure is thus set
+   mostly by a wander of 0.02 to 0.3 mV, and no one cap of these is
+   converged. The typ run at half the caps also
    stopped on its window rule, because its 0.045 mV difference peaked on
    the window's last point, and lost its phase, channel and cycle figures
    with it. The bench now prints every other figure before such a stop;
@@ -1111,7 +1112,8 @@ Each entry names the failure, its cause and its fix, in the order met.
    A word step 2.5 times larger (2728, DAC code 341) on the typ decks at
    the chosen caps read 27.21 %: a 1.122 mV difference on a 4.121 mV
    low-pass peak, so the difference grew 4.4 times for a peak 2.3 times
-   larger, and a larger step is no cure either. The row stays the ratio of
+   larger: part of it grows faster than the step, from a source not yet
+   found, and a larger step is no cure either. The row stays the ratio of
    the two peaks and stands in the pending list with these figures
    (two-point-convergence). Next steps: find what moves the difference
    between two runs that share the MASH sequence (the bleed's lock point

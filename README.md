@@ -60,7 +60,7 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 <!-- end of results table -->
 
-The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). gain_mismatch reads at most 1.35, 2.24 and 1.49 % at typ, slow and fast, since the training ends on the rounded mean of its last eight decisions. The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel from the same CI run, with the spread that the charge tables' reading leaves. The logic bench runs 24 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1. In the CI run of commit 4f84753 they are met at every corner: lock drift 3.06, 0.32 and 2.62 ps at typ, slow and fast, two-point residual 14.33, 6.71 and 8.47 %, phase agreement 1.83, 3.82 and 1.42 %, channel agreement 3.23, 10.34 and 11.49 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.928, 0.794 and 1.104, no count error, 25.6, 18.6 and 34.3 mW. The planted faults are caught: the halved pump mirror puts the bandwidth at 0.37 to 0.51 MHz at every corner. The CI run of commit f22d0f3 ran the same decks on another machine. Its cycle-run figures were the same, but its settling and step runs gave other figures at every corner: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %. On this machine the loop bench repeats its figures exactly, so the runs differ from machine to machine, by far more in the two-point residual than in the other figures.
+The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at every corner except flat_matched at slow (0.53 dB). gain_mismatch reads at most 1.35, 2.24 and 1.49 % at typ, slow and fast, since the training ends on the rounded mean of its last eight decisions. The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel from the same CI run, with the spread that the charge tables' reading leaves. The logic bench runs 24 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1. In the CI run of commit 4f84753 they are met at every corner: lock drift 3.06, 0.32 and 2.62 ps at typ, slow and fast, two-point residual 14.33, 6.71 and 8.47 %, phase agreement 1.83, 3.82 and 1.42 %, channel agreement 3.23, 10.34 and 11.49 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.928, 0.794 and 1.104, no count error, 25.6, 18.6 and 34.3 mW. The planted faults are caught: the halved pump mirror puts the bandwidth at 0.37 to 0.51 MHz at every corner. The CI run of commit f22d0f3 ran the same decks on another machine. Its cycle-run figures were the same, but its settling and step runs gave other figures at every corner: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %. On this machine the loop bench repeats its figures exactly from run to run, so the difference comes with the machine the run was made on; its cause was not traced. It is far larger in the two-point residual than in the other figures.
 
 `make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule, because its 0.045 mV difference peaked on the window's last point. Run again on commit 7fc3faa, whose bench prints every other figure before such a stop, it gave the same lock drift and moved every other figure by less than a tenth of its limit.
 
