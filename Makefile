@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all bench test unit signoff pending plots band-sweep convergence clean
+.PHONY: all bench test unit signoff pending plots layout layout-plot band-sweep convergence clean
 
 all: bench
 
@@ -29,6 +29,18 @@ bench:
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# The drawn CML 2/3 cell. The GDS is built here and never committed.
+layout:
+	$(PYTHON) layout/div23_cml.py build/gds/div23_cml.gds
+
+# The picture needs KLayout's Python module, which $PYTHON_EXE carries.
+layout-plot: layout
+	$${PYTHON_EXE:-python3} doc/plots/layout_plot.py build/gds/div23_cml.gds
 
 # ------------------------------------------------------------------------------
 # Recorded runs
@@ -69,20 +81,21 @@ convergence:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The unit tests run beside the sign-off, which takes most of the time, and
-# print their output when they end; the pending list comes after both.
+# The unit tests and every configuration's sign-off run side by side, and
+# each prints its output when it ends; the pending list comes after them all.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
 test:
-	@$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
+	@$(MAKE) --no-print-directory -j$(words unit $(SIGNOFF_RUNS)) --output-sync=target unit $(SIGNOFF_RUNS)
 	@$(MAKE) --no-print-directory pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: layout
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
