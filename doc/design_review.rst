@@ -660,3 +660,36 @@ says so, and its part stands in the pending list.
        lead_cal_held, lead_cal_loss_in_bias, lead_cal_dead_ring and
        train_timeout; ``verif/tb_lead_trim.sv`` and
        ``verif/tb_sequencer.sv``.
+
+6. Planted faults
+=================
+
+The table below gives each planted fault, the check that must catch it and
+the run that showed the catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Fault
+     - Check that fails
+     - Run
+   * - ``open_bank_switch``
+     - band_overlap (``signoff/erdm.toml``)
+     - Fault check of the CI run of commit 4f84753, and the osc bench on a
+       patched copy (DR-10).
+   * - ``halved_pump_mirror``
+     - bandwidth (``signoff/erdm.toml``)
+     - Fault check of the CI run of commit 4f84753: 0.37 to 0.51 MHz at
+       every corner.
+   * - ``inverted_lms_sign``
+     - logic_bench (``signoff/erdm.toml``)
+     - Fault check of the CI run of commit 4f84753.
+   * - ``dropped_via``
+     - lvs (``signoff/div23_cml.toml``)
+     - ``tests/faults/div23_dropped_via.patch`` leaves out the Via3 of the
+       first restart vertical. LVS of the patched layout against the cell's
+       schematic (``signoff run`` of a scratch analog configuration on a
+       patched copy) reported the restart port one gate short and one net
+       more in the layout. The fault check of ``signoff run
+       signoff/div23_cml.toml`` repeats it.

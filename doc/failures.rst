@@ -175,6 +175,55 @@ Each entry names the failure, its cause and its fix, in the order met.
    of cycle latches and shifters run on less current, which holds the two
    CML cells at 8.05 mW.
 
+6.7 Drawn cell miscounts after extraction
+   The first drawn cell (``layout/div23_cml.py`` on commit 3a130d4, DRC and
+   LVS clean, schematic of the 6x end-of-cycle path and 4x shifters)
+   carried 20 to 50 fF of extracted wiring on each inter-stage net, against
+   the 3 fF that the schematic assumed, because its nets reached a channel
+   of Metal4 tracks above the vdd rail through Metal3 verticals of 10 to
+   20 µm. In the divider bench with the extracted cell (``signoff sim``,
+   layout key added in a scratch copy) every odd modulus counted one short
+   at typ and 4.0 GHz, and the cell alone (div23 bench) counted 4 and 3 by
+   turns with p held at 1 at typ and did not toggle at slow and 3.5 GHz.
+   Scaling the end-of-cycle path and the shifters to the prescaler's
+   current alone did not cure it (6.8, 6.9).
+
+6.8 Drawn tails weaker than the schematic's
+   With the same nbias the extracted cell drew 2.87 mA at slow against
+   3.58 mA for the schematic, and its latch swing was 0.28 V against 0.39 V.
+   The schematic's tails (w=36u, ng=4) have 9 µm fingers, which at slow
+   carry 22 % more than nine 4 µm fingers (331 against 271 µA at 0.46 V
+   gate and 0.15 V drain, ngspice operating point at ss and 125 °C), so the
+   schematic's "9x" tail ran at some 11 units of its 4 µm reference device.
+   The tails are now drawn and written as 4 µm fingers equal to the
+   reference device, 11 or 16 of them, and the reference is one such
+   finger.
+
+6.9 Wiring of the drawn cell against the latch current
+   With those tails and the channel above the vdd rail the extracted cell
+   counted right at typ and fast but held single-cycle pulses (q, modout,
+   sw) to +0.06 to +0.10 V at slow, against +0.17 to +0.38 V on the
+   schematic. The channel now lies between the upper pairs and the loads,
+   nets that do not overlap share a track, and the halves of a
+   differential net run two tracks apart, which cut the wire lengths by a
+   fifth to a third. The toggle loop (m1, s1, g1) and the end-of-cycle path
+   (m2, s2, g2, modout's shifter) run on 16 units with 1.5 µm wide loads,
+   the shifters of out and modin on 11, and the inverter of p is four times
+   larger, beside the swallow gate. The extracted cell alone then counts
+   right at every case at typ and fast up to 4.0 GHz and at slow up to
+   3.5 GHz.
+
+6.10 Drawn cell short of 4.0 GHz at slow (open)
+   At slow and 4.0 GHz the extracted cell alone still counts 3 and 4 by
+   turns with p held at 1 and miscounts once with p toggled, where the
+   schematic counts right (div23 bench, ``signoff sim`` at 3.5 and 4.0 GHz
+   on a scratch copy of the design of 6.9). In the divider bench at slow
+   and 4.0 GHz the chain with the extracted cell miscounts 22 of its 22
+   cycles, while typ and fast count right, so the loop configuration still
+   simulates the schematic. Next steps: the clock and q wires (110 and 90
+   µm, 47 to 51 fF) over the four latches and the three gates that q
+   drives, and the chain's first cell at slow.
+
 7. DAC
 ======
 

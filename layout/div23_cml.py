@@ -7,7 +7,7 @@
 # bottom (a substrate tie under Metal1 and Metal2) and a vdd rail on top:
 # tail, clock or lower pair, upper pair, then the load resistors. Nets that
 # leave a stage run on Metal4 tracks of a channel above the vdd rail, one net
-# a track and the two halves of every differential net on neighbouring tracks.
+# a track, the two halves of every differential net two tracks apart.
 # Metal1 carries the device strips, Metal2 the straps across the fingers and
 # Metal3 the verticals from a strap to the next row or the channel.
 
@@ -121,6 +121,8 @@ def mos(x, y, strips, gates, width, length, stage, pmos=False, straps=None, bars
         xs = [columns[i] + CONTACT / 2 + CONTACT_TO_GATE for i, g in enumerate(gates) if g == net]
         x0 = columns[0] + CONTACT / 2 + CONTACT_TO_GATE - 0.1
         x1 = columns[-1] - CONTACT / 2 - CONTACT_TO_GATE + 0.1
+        if x1 - x0 < 0.75:
+            x0, x1 = (x0 + x1) / 2 - 0.375, (x0 + x1) / 2 + 0.375
         y0 = y + width + reach if side == "top" else y - reach - BAR
         box(GATPOLY, x0, y0, x1, y0 + BAR)
         for gx in xs:
@@ -141,10 +143,13 @@ def mos(x, y, strips, gates, width, length, stage, pmos=False, straps=None, bars
         cy = y + 0.15 + level * PITCH
         assert cy + VIA / 2 + 0.05 <= y + width + margin, (stage, strips, width)
         xs = [cx for cx, n in zip(columns, strips) if n == net]
-        box(METAL2, columns[0] - 0.15, cy - WIRE / 2, columns[-1] + 0.15, cy + WIRE / 2)
+        x0, x1 = columns[0] - 0.15, columns[-1] + 0.15
+        if x1 - x0 < 0.75:
+            x0, x1 = (x0 + x1) / 2 - 0.375, (x0 + x1) / 2 + 0.375
+        box(METAL2, x0, cy - WIRE / 2, x1, cy + WIRE / 2)
         for cx in xs:
             via(VIA1, cx, cy)
-        pin(net, columns[0] - 0.15, columns[-1] + 0.15, cy, stage)
+        pin(net, x0, x1, cy, stage)
     return right, columns
 
 
@@ -175,7 +180,9 @@ def single(source, gate, drain, fingers):
 # Rows of a stage
 # ------------------------------------------------------------------------------
 VSS_TOP = 1.0               # vss rail, a substrate tie strip under Metal1 and Metal2
-VDD_BOTTOM = 22.0           # vdd rail
+CHANNEL = 19.3              # first track, over the highest row
+CHANNEL_TRACKS = 16
+VDD_BOTTOM = CHANNEL + CHANNEL_TRACKS * 0.42 + 5.2
 RAIL = 1.0
 FIRST_ROW = 1.6
 DEVICE_GAP = 0.6
@@ -244,20 +251,26 @@ def resistor(x, w, length, top, bottom, stage, ytop=RESISTOR_TOP):
 SHORT = 0.13
 LONG = 0.26
 
+# finger widths of clock, data and latch pairs, and the load width, for
+# latches of 11 and 16 reference units; the toggle loop runs on 16
+FINGERS = {11: (2.0, 2.5, 4.0, 1.0), 16: (2.9, 3.625, 5.8, 1.5)}
+LOADS = {1.0: 3.0, 1.5: 3.1}
+
 
 def latch(x, tag, track, hold, data_a, data_b, out_a, out_b, scale, force=None):
-    """Vaucher latch: data_a = (gate, drain=out_a), data_b = (gate, drain=out_b)."""
-    big = scale == 9
+    """Vaucher latch of scale reference units: data_a = (gate, drain=out_a),
+    data_b = (gate, drain=out_b)."""
+    clock_width, data_width, latch_width, load_width = FINGERS[scale]
     tail, sd, sh = tag + "_tail", tag + "_sd", tag + "_sh"
     clock = pair(tail, (track, sd), (hold, sh), 2)
     rows = [
-        [(*single("vss", "nbias", tail, 9 if big else 6), 4.0, LONG, [tail])],
-        [(*clock, 2.0 if big else 1.325, SHORT, [tail, sd, sh])],
-        [(*pair(sd, data_a, data_b, 2), 2.5 if big else 1.675, SHORT, [sd, out_a, out_b]),
-         (*pair(sh, (out_b, out_a), (out_a, out_b), 2), 4.0 if big else 2.675, SHORT, [sh, out_a, out_b])],
+        [(*single("vss", "nbias", tail, scale), 4.0, LONG, [tail])],
+        [(*clock, clock_width, SHORT, [tail, sd, sh])],
+        [(*pair(sd, data_a, data_b, 2), data_width, SHORT, [sd, out_a, out_b]),
+         (*pair(sh, (out_b, out_a), (out_a, out_b), 2), latch_width, SHORT, [sh, out_a, out_b])],
     ]
     if force:
-        rows[1].insert(0, (*single(tail, "restart", force, 4), 2.0 if big else 1.325, SHORT, [tail, force]))
+        rows[1].insert(0, (*single(tail, "restart", force, 4), clock_width, SHORT, [tail, force]))
 
     # The clock pair sits under the middle of the upper row, so its drains
     # meet the data pair's source on one side and the latch pair's on the other.
@@ -270,72 +283,74 @@ def latch(x, tag, track, hold, data_a, data_b, out_a, out_b, scale, force=None):
 
     # loads over the regeneration pair, whose gate bars carry the outputs
     regen = x + 1.5 * device + DEVICE_GAP
-    length = 3.0 if big else 4.5
-    resistor(regen - 1.9, 1.0, length, "vdd", out_a, tag)
-    resistor(regen + 0.9, 1.0, length, "vdd", out_b, tag)
-    assert RESISTOR_TOP - length - 0.61 > top, (tag, top)
+    resistor(regen - 0.9 - load_width, load_width, LOADS[load_width], "vdd", out_a, tag)
+    resistor(regen + 0.9, load_width, LOADS[load_width], "vdd", out_b, tag)
+    assert top < CHANNEL, (tag, top)
     return right
 
 
 def shifter(x, tag, in_a, in_b, out_a, out_b, scale, common, load):
-    """Source-coupled pair with a common resistor: in_a drives out_a's other side."""
-    big = scale == 9
+    """Source-coupled pair of scale reference units with a common resistor:
+    in_a drives out_a's other side."""
+    _, data_width, _, load_width = FINGERS[scale]
     tail, top_net = tag + "_tail", tag + "_top"
     rows = [
-        [(*single("vss", "nbias", tail, 9 if big else 4), 4.0, LONG, [tail])],
-        [(*pair(tail, (in_a, out_b), (in_b, out_a), 2), 2.5 if big else 1.1, SHORT, [tail, out_a, out_b])],
+        [(*single("vss", "nbias", tail, scale), 4.0, LONG, [tail])],
+        [(*pair(tail, (in_a, out_b), (in_b, out_a), 2), data_width, SHORT, [tail, out_a, out_b])],
     ]
     right, top = stack(x, rows, tag)
-    resistor(x + 0.2, 1.0, load, top_net, out_a, tag)
-    resistor(x + 2.1, 1.0, common, "vdd", top_net, tag)
-    right = max(right, resistor(x + 4.0, 1.0, load, top_net, out_b, tag))
-    assert RESISTOR_TOP - load - 0.61 > top, (tag, top)
+    pitch = load_width + 0.9
+    resistor(x + 0.2, load_width, load, top_net, out_a, tag)
+    resistor(x + 0.2 + pitch, load_width, common, "vdd", top_net, tag)
+    right = max(right, resistor(x + 0.2 + 2 * pitch, load_width, load, top_net, out_b, tag))
+    assert top < CHANNEL, (tag, top)
     return right
 
 
 def swallow(x):
     """g1 = !q & !(modout & p): lower pairs on sw and p, upper pair on q."""
     rows = [
-        [(*single("vss", "nbias", "g1_tail", 9), 4.0, LONG, ["g1_tail"])],
-        [(*pair("g1_tail", ("sw_n", "g1_cs"), ("p_b", "g1_cs"), 2), 2.0, SHORT, ["g1_tail", "g1_cs"]),
-         (*single("g1_tail", "p", "g1_sw", 8), 2.0, SHORT, ["g1_tail", "g1_sw"]),
-         (*single("g1_sw", "sw_p", "g1_p", 4), 2.0, SHORT, ["g1_p", "g1_sw"])],
-        [(*pair("g1_cs", ("q_n", "g1_n"), ("q_p", "g1_p"), 2), 2.5, SHORT, ["g1_cs", "g1_n", "g1_p"])],
+        [(*single("vss", "nbias", "g1_tail", 16), 4.0, LONG, ["g1_tail"])],
+        [(*pair("g1_tail", ("sw_n", "g1_cs"), ("p_b", "g1_cs"), 2), 2.9, SHORT, ["g1_tail", "g1_cs"]),
+         (*single("g1_tail", "p", "g1_sw", 8), 2.9, SHORT, ["g1_tail", "g1_sw"]),
+         (*single("g1_sw", "sw_p", "g1_p", 4), 2.9, SHORT, ["g1_p", "g1_sw"])],
+        [(*pair("g1_cs", ("q_n", "g1_n"), ("q_p", "g1_p"), 2), 3.625, SHORT, ["g1_cs", "g1_n", "g1_p"])],
     ]
     right, top = stack(x, rows, "g1")
-    resistor(x + 0.6, 1.0, 3.0, "vdd", "g1_n", "g1")
-    resistor(x + 2.8, 1.0, 3.0, "vdd", "g1_p", "g1")
+    resistor(x + 0.6, 1.5, 3.1, "vdd", "g1_n", "g1")
+    resistor(x + 3.0, 1.5, 3.1, "vdd", "g1_p", "g1")
     return right
 
 
 def retime(x):
     """g2 = modin & q: lower pair on mi, upper pair on q."""
     rows = [
-        [(*single("vss", "nbias", "g2_tail", 6), 4.0, LONG, ["g2_tail"])],
-        [(*pair("g2_tail", ("mi_p", "g2_cs"), ("mi_n", "g2_p"), 2), 1.325, SHORT, ["g2_tail", "g2_cs", "g2_p"])],
-        [(*pair("g2_cs", ("q_p", "g2_n"), ("q_n", "g2_p"), 2), 1.675, SHORT, ["g2_cs", "g2_n", "g2_p"])],
+        [(*single("vss", "nbias", "g2_tail", 16), 4.0, LONG, ["g2_tail"])],
+        [(*pair("g2_tail", ("mi_p", "g2_cs"), ("mi_n", "g2_p"), 2), 2.9, SHORT, ["g2_tail", "g2_cs", "g2_p"])],
+        [(*pair("g2_cs", ("q_p", "g2_n"), ("q_n", "g2_p"), 2), 3.625, SHORT, ["g2_cs", "g2_n", "g2_p"])],
     ]
     right, top = stack(x, rows, "g2")
-    resistor(x + 0.6, 1.0, 4.5, "vdd", "g2_n", "g2")
-    resistor(x + 2.8, 1.0, 4.5, "vdd", "g2_p", "g2")
+    resistor(x + 0.6, 1.5, 3.1, "vdd", "g2_n", "g2")
+    resistor(x + 3.0, 1.5, 3.1, "vdd", "g2_p", "g2")
     return right
 
 
 def bias(x):
     """Tail reference and the static inverter of p."""
-    rows = [[(*single("vss", "nbias", "nbias", 2), 2.0, LONG, ["nbias"]),
-             (["vss", "p_b", "vss"], ["p", "p"], 0.37, SHORT, ["p_b"])]]
+    rows = [[(*single("vss", "nbias", "nbias", 1), 4.0, LONG, ["nbias"]),
+             (*single("vss", "p", "p_b", 4), 0.74, SHORT, ["p_b"])]]
     right, top = stack(x, rows, "bias")
 
-    # inverter's PMOS and its well tie, well clear of the NMOS rows
-    y = top + 1.0
-    edge, columns = mos(x + 2.18, y, ["vdd", "p_b", "vdd"], ["p", "p"], 0.56, SHORT, "bias", pmos=True,
+    # inverter's PMOS and its well tie, beside the NMOS row
+    y = FIRST_ROW + 0.6
+    edge, columns = mos(right + 1.2, y, *single("vdd", "p", "p_b", 4), 1.12, SHORT, "bias", pmos=True,
                         straps=["p_b"], bars=("bottom",))
     tie = edge + 0.6
-    for cx in (columns[0], columns[2]):
-        box(METAL1, cx - STRIP / 2, y + 0.4, cx + STRIP / 2, y + 1.0)
-    box(METAL1, columns[0] - STRIP / 2, y + 0.79, tie + 0.5, y + 1.0)
-    box(NWELL, edge + 0.31, y - 0.31, edge + 1.9, y + 1.34)
+    for cx in columns[::2]:
+        box(METAL1, cx - STRIP / 2, y + 1.0, cx + STRIP / 2, y + 1.6)
+    box(METAL1, columns[0] - STRIP / 2, y + 1.39, tie + 0.92, y + 1.6)
+    box(METAL1, tie + 0.08, y + 0.9, tie + 0.92, y + 1.6)
+    box(NWELL, edge + 0.31, y - 0.31, edge + 1.9, y + 1.43)
     box(ACTIV, tie, y, tie + 1.0, y + 1.0)
     box(METAL1, tie + 0.08, y + 0.03, tie + 0.92, y + 0.97)
     for cx in (tie + 0.16, tie + 0.5, tie + 0.84):
@@ -346,20 +361,22 @@ def bias(x):
     pin("vdd", tie + 0.08, tie + 0.92, y + 0.5, "bias")
     right = max(right, tie + 1.9)
 
-    # 28 um reference resistor as four 7 um segments in series
+    # 28 um reference resistor as four 7 um segments in series, under the
+    # channel; the first one's vdd head reaches the rail on Metal1
     heads = []
+    ytop = CHANNEL - 1.0
     for index in range(4):
-        left = x + 0.3 + index * 1.5
+        left = x + 0.3 + (3 - index) * 1.5
         top_net = "vdd" if index == 0 else ("nbias" if index == 3 else None)
-        resistor(left, 0.5, 7.0, top_net, None, "bias")
+        resistor(left, 0.5, 7.0, top_net, None, "bias", ytop=ytop)
         heads.append(left)
-    low = RESISTOR_TOP - 7.0 - 0.43
-    high = RESISTOR_TOP + 0.13
-    box(METAL1, heads[0] + 0.02, low, heads[1] + 0.48, low + 0.30)
-    box(METAL1, heads[1] + 0.02, high, heads[2] + 0.48, high + 0.30)
-    box(METAL1, heads[2] + 0.02, low, heads[3] + 0.48, low + 0.30)
-    assert low - 0.61 > y + 1.5
-    return max(right, heads[3] + 0.5)
+    low = ytop - 7.0 - 0.43
+    high = ytop + 0.13
+    box(METAL1, heads[1] + 0.02, low, heads[0] + 0.48, low + 0.30)
+    box(METAL1, heads[2] + 0.02, high, heads[1] + 0.48, high + 0.30)
+    box(METAL1, heads[3] + 0.02, low, heads[2] + 0.48, low + 0.30)
+    assert low - 0.61 > max(top, y + 1.5)
+    return max(right, heads[0] + 0.5)
 
 
 # ------------------------------------------------------------------------------
@@ -380,18 +397,18 @@ def draw():
     x = 0.0
     edges = {}
     for name, build in (
-            ("bias", lambda x: bias(x)),
-            ("ls", lambda x: shifter(x, "ls", "q_p", "q_n", "out_p", "out_n", 9, 1.0, 3.6)),
+            ("ls", lambda x: shifter(x, "ls", "q_p", "q_n", "out_p", "out_n", 11, 1.0, 3.6)),
             ("s1", lambda x: latch(x, "s1", "clk_p", "clk_n", ("m1_p", "q_n"), ("m1_n", "q_p"),
-                                   "q_n", "q_p", 9, force="q_n")),
-            ("m1", lambda x: latch(x, "m1", "clk_n", "clk_p", ("g1_p", "m1_n"), ("g1_n", "m1_p"), "m1_n", "m1_p", 9)),
+                                   "q_n", "q_p", 16, force="q_n")),
+            ("m1", lambda x: latch(x, "m1", "clk_n", "clk_p", ("g1_p", "m1_n"), ("g1_n", "m1_p"), "m1_n", "m1_p", 16)),
+            ("bias", lambda x: bias(x)),
             ("g1", lambda x: swallow(x)),
             ("g2", lambda x: retime(x)),
-            ("lm", lambda x: shifter(x, "lm", "modout_p", "modout_n", "sw_p", "sw_n", 4, 2.25, 8.1)),
+            ("lm", lambda x: shifter(x, "lm", "modout_p", "modout_n", "sw_p", "sw_n", 16, 1.0, 3.7)),
             ("s2", lambda x: latch(x, "s2", "clk_p", "clk_n", ("m2_p", "modout_n"), ("m2_n", "modout_p"),
-                                   "modout_n", "modout_p", 6, force="modout_p")),
-            ("m2", lambda x: latch(x, "m2", "clk_n", "clk_p", ("g2_p", "m2_n"), ("g2_n", "m2_p"), "m2_n", "m2_p", 6)),
-            ("mi", lambda x: shifter(x, "mi", "modin_p", "modin_n", "mi_p", "mi_n", 4, 2.25, 8.1))):
+                                   "modout_n", "modout_p", 16, force="modout_p")),
+            ("m2", lambda x: latch(x, "m2", "clk_n", "clk_p", ("g2_p", "m2_n"), ("g2_n", "m2_p"), "m2_n", "m2_p", 16)),
+            ("mi", lambda x: shifter(x, "mi", "modin_p", "modin_n", "mi_p", "mi_n", 11, 1.0, 3.6))):
         right = build(x)
         edges[name] = (x - STAGE_GAP / 2, right + STAGE_GAP / 2)
         x = right + STAGE_GAP
@@ -414,7 +431,6 @@ def rails(width):
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-CHANNEL = VDD_BOTTOM + RAIL + 0.7
 RAILS = {"vss": VSS_TOP / 2, "vdd": VDD_BOTTOM + RAIL / 2}
 
 
@@ -449,17 +465,47 @@ def clusters(items):
     return groups
 
 
+def pack(spans):
+    """Tracks for the channel: the halves of a differential net two tracks
+    apart, so the coupling between them is small, and nets that do not
+    overlap in x sharing a track."""
+    order = [net for net in TRACKS if net in spans] + sorted(set(spans) - set(TRACKS))
+    items = []
+    for net in order:
+        if net.endswith("_n") and net[:-2] + "_p" in spans:
+            continue
+        other = net[:-2] + "_n"
+        items.append([net, other] if net.endswith("_p") and other in spans else [net])
+    used = []                       # per track, the spans already on it
+    track_y = {}
+    for item in items:
+        x0 = min(spans[n][0] for n in item) - 1.0
+        x1 = max(spans[n][1] for n in item) + 1.0
+        slots = [0, 2][:len(item)]
+        index = 0
+        while True:
+            while len(used) < index + slots[-1] + 1:
+                used.append([])
+            if all(b1 < x0 or x1 < b0 for k in slots for b0, b1 in used[index + k]):
+                break
+            index += 1
+        for k, net in zip(slots, item):
+            used[index + k].append((x0, x1))
+            track_y[net] = CHANNEL + (index + k) * PITCH
+    assert len(used) <= CHANNEL_TRACKS, len(used)
+    return track_y
+
+
 def route(edges, width):
     stage_of = {}
     for stage, items in pins.items():
         for net, *_ in items:
             stage_of.setdefault(net, set()).add(stage)
     leaving = {net for net, stages in stage_of.items() if len(stages) > 1 or net in PORTS} - set(RAILS)
-    missing = leaving - set(TRACKS)
-    assert not missing, missing
-    track_y = {net: CHANNEL + index * PITCH for index, net in enumerate(TRACKS)}
 
-    verticals = []
+    # clusters of each stage, and the nets that need the channel
+    groups_of = []
+    channel_spans = {}
     for stage, items in pins.items():
         left, right = edges[stage]
         items = bridges(items)
@@ -473,11 +519,19 @@ def route(edges, width):
             channel = net not in RAILS and (net in leaving or len(groups) > 1)
             if not channel and len(groups[0]) == 1:
                 continue
-            for group in groups:
-                low = max(p[1] for p in group) + 0.15
-                high = min(p[2] for p in group) - 0.15
-                ys = [p[3] for p in group] + ([track_y[net]] if channel else [])
-                verticals.append([net, low, high, min(ys), max(ys), [p[3] for p in group]])
+            groups_of.append((net, groups, channel))
+            if channel:
+                span = channel_spans.setdefault(net, [left, right])
+                span[0], span[1] = min(span[0], left), max(span[1], right)
+    track_y = pack(channel_spans)
+
+    verticals = []
+    for net, groups, channel in groups_of:
+        for group in groups:
+            low = max(p[1] for p in group) + 0.15
+            high = min(p[2] for p in group) - 0.15
+            ys = [p[3] for p in group] + ([track_y[net]] if channel else [])
+            verticals.append([net, low, high, min(ys), max(ys), [p[3] for p in group]])
 
     # columns: narrowest choice first, nearest the middle of its range
     placed = []
@@ -499,8 +553,8 @@ def route(edges, width):
         box(METAL3, column - WIRE / 2, y0 - 0.15, column + WIRE / 2, y1 + 0.15)
         for y in stops:
             via(VIA2, column, y)
-        if y1 == max(y1, *stops) and net in track_y and y1 == track_y[net]:
-            via(VIA3, column, y1)
+        if net in track_y:
+            via(VIA3, column, track_y[net])
         vertical.append(column)
 
     # channel tracks
@@ -509,7 +563,7 @@ def route(edges, width):
         length[net] = length.get(net, 0.0) + y1 - y0
     spans = {}
     for net, y in track_y.items():
-        columns = [v[6] for v in verticals if v[0] == net and v[4] == y]
+        columns = [v[6] for v in verticals if v[0] == net]
         if columns:
             spans[net] = [min(min(columns), max(columns) - 0.6), max(columns)]
             length[net] += spans[net][1] - spans[net][0]
@@ -522,11 +576,13 @@ def route(edges, width):
             short = net if length[net] < length[other] else other
             extra = abs(length[net] - length[other])
             x0, x1 = spans[short]
-            if x1 + extra <= width:
-                spans[short][1] += extra
-            else:
-                spans[short][0] -= extra
-            length[short] += extra
+            others = [b for n, b in spans.items() if n != short and track_y[n] == track_y[short]]
+            right = min([b[0] - 0.6 for b in others if b[0] >= x1] + [width])
+            left = max([b[1] + 0.6 for b in others if b[1] <= x0] + [0.0])
+            grow = min(extra, max(0.0, right - x1))
+            spans[short][1] += grow
+            spans[short][0] -= min(extra - grow, max(0.0, x0 - left))
+            length[short] += spans[short][1] - spans[short][0] - (x1 - x0)
 
     for net, (x0, x1) in spans.items():
         y = track_y[net]
