@@ -68,7 +68,7 @@ block's own bench.
      - 0.44 mV a code at trim 42, trim 0.60 to 1.78 times, pole 8.1 MHz (dac)
    * - div23_cml, div23_tspc, cml_to_cmos
      - clk, modin, p, restart, out, modout
-     - N = 16 to 31 at the 4.0 GHz margin clock, no count error at any corner, 8.5 mW (divider)
+     - N = 16 to 31 at the 4.0 GHz margin clock, no count error at any corner, 14.7 mW (divider, ``signoff sim`` on commit 9a5b67d)
    * - div2_cml, out_buffer
      - clk_p/n, out_p/n, lo_p/n
      - duty 50.0%, swing 534 mV into 250 fF, 10.6 mW (div2_buffer)
@@ -518,6 +518,77 @@ The bleed sets the spur. Each cycle the dn pulse takes back the charge that
 the bleed gave over the whole period, and the ripple on vtune is that
 exchange. Mismatch, injection and leakage lie 25 dB or more below it. The
 row reference_spur takes the larger of the two, -87.3 dBc against -45 dBc.
+
+3.4 Drawn CML 2/3 cell
+----------------------
+
+The first CML 2/3 cell is drawn by ``layout/div23_cml.py`` (``make
+layout``) and judged by ``signoff/div23_cml.toml``: DRC in the kit's
+KLayout deck, LVS and a capacitance extraction. Its stages stand in a row
+between a vss rail on a substrate tie and a vdd rail, each with its tail,
+its clock or lower pair and its upper pair, and the loads above a channel
+of Metal4 tracks. Every pair is drawn A A B B B B A A on a shared source,
+and every tail is a row of 4 µm fingers equal to the reference device.
+The halves of each differential net carry equal lengths of wire. The loop
+configuration still simulates the schematic (pending
+div23-extraction-in-loop). A picture of the layout is
+``doc/plots/layout_div23_cml.png`` (``make layout-plot``).
+
+The size and the extracted wiring below come from ``signoff run`` on the
+layout of commit 9a5b67d. Area is reported only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 111.9 × 32.2 µm, 3607 µm²
+   * - Extracted wiring capacitance, whole cell
+     - 617 fF
+   * - clk_p, clk_n
+     - 50.9, 47.2 fF (136 µm of wire each)
+   * - q_p, q_n
+     - 37.9, 47.6 fF (111 µm each; q_n also carries the restart device)
+   * - modout_p, modout_n
+     - 29.3, 31.0 fF
+   * - other inter-stage nets
+     - 18.6 to 28.8 fF
+   * - out_p, out_n and modin_p, modin_n
+     - 4.8 to 6.2 fF
+
+The div23 bench runs the cell alone from the chain's clock coupling, with a
+second cell as its load and modin held asserted, with p held at 0, held
+at 1 and toggled, at 3.0 to 6.0 GHz in steps of 0.25 GHz. Its figures on
+the schematic come from ``signoff sim signoff/div23_cml.toml div23 --corner
+C --schematic`` on commit 9a5b67d; those of the extracted cell will come
+from the CI run. max_clock_ghz is the highest clock at which that clock
+and every lower one count right, and the delay runs from the clock's
+rising zero crossing to modout's at 3.5 GHz with p held at 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ schematic
+     - slow schematic
+     - fast schematic
+   * - count_errors at 3.0, 3.5 and 4.0 GHz
+     - 0
+     - 30 (every p-toggled cycle, see the pending list)
+     - 0
+   * - max_clock_ghz
+     - 4.50
+     - 0 (as above); 4.00 with p held at 0 or 1
+     - 5.25
+   * - delay_ps, clock to modout
+     - 71.5
+     - 93.0
+     - 63.5
+   * - supply_ma, cell alone
+     - 5.83
+     - 4.66
+     - 7.39
 
 4. Phase-domain model
 =====================
@@ -1228,6 +1299,6 @@ figure or the reason it is not built. They include flat_matched at slow,
 the two-point residual's convergence, the pump's training-current zero at
 slow and vcp 0.85 V with its steer buffer, its segmented switches and
 quiet code changes, the lead decision against that zero, the retrain timer
-and the drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell and its
-planted fault, the logic's repairs of the third review, and CI's CPU
-time.
+and the drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell at slow
+and 4.0 GHz and its extraction in the loop, the logic's repairs of the
+third review, and CI's CPU time.

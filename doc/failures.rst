@@ -220,9 +220,14 @@ Each entry names the failure, its cause and its fix, in the order met.
    on a scratch copy of the design of 6.9). In the divider bench at slow
    and 4.0 GHz the chain with the extracted cell miscounts 22 of its 22
    cycles, while typ and fast count right, so the loop configuration still
-   simulates the schematic. Next steps: the clock and q wires (110 and 90
-   µm, 47 to 51 fF) over the four latches and the three gates that q
-   drives, and the chain's first cell at slow.
+   simulates the schematic. On the schematic at slow the div23 bench's
+   own rule, which reads p at the clock edge after modout's rise, judges
+   all ten p-toggled cycles wrong at every clock from 3.0 GHz (30 errors,
+   ``signoff sim --schematic`` on commit 9a5b67d), although the counts
+   alternate 3 and 2 there; this was not traced. Next steps: that rule at
+   slow, the clock and q wires (136 and 111 µm, 47 to 51 fF) over the four
+   latches and the three gates that q drives, and the chain's first cell
+   at slow.
 
 7. DAC
 ======

@@ -6,10 +6,11 @@
 # The cell is a row of stages, each a column hung between a vss rail at the
 # bottom (a substrate tie under Metal1 and Metal2) and a vdd rail on top:
 # tail, clock or lower pair, upper pair, then the load resistors. Nets that
-# leave a stage run on Metal4 tracks of a channel above the vdd rail, one net
-# a track, the two halves of every differential net two tracks apart.
-# Metal1 carries the device strips, Metal2 the straps across the fingers and
-# Metal3 the verticals from a strap to the next row or the channel.
+# leave a stage run on Metal4 tracks of a channel between the upper pairs
+# and the loads. Nets that do not overlap share a track, and the two halves
+# of a differential net run two tracks apart. Metal1 carries the device
+# strips, Metal2 the straps across the fingers and Metal3 the verticals from
+# a strap to the next row or the channel.
 
 import os
 import sys
@@ -385,8 +386,7 @@ def bias(x):
 PORTS = ["clk_p", "clk_n", "modin_p", "modin_n", "p", "restart", "out_p", "out_n",
          "modout_p", "modout_n", "vdd", "vss"]
 
-# channel tracks, bottom up, the toggle loop's nets nearest the stages; the
-# halves of a differential net are neighbours
+# order in which nets take their channel tracks, the toggle loop's first
 TRACKS = ["q_p", "q_n", "m1_p", "m1_n", "g1_p", "g1_n", "clk_p", "clk_n",
           "g2_p", "g2_n", "m2_p", "m2_n", "modout_p", "modout_n", "sw_p", "sw_n",
           "out_p", "out_n", "mi_p", "mi_n", "modin_p", "modin_n", "restart", "p", "p_b", "nbias"]
@@ -416,7 +416,7 @@ def draw():
 
 
 def rails(width):
-    # Each rail carries the cell's 3.1 mA on Metal1 and Metal2 in parallel.
+    # Each rail carries the cell's 4.7 to 7.4 mA on Metal1 and Metal2 in parallel.
     for y0, y1 in ((0.0, VSS_TOP), (VDD_BOTTOM, VDD_BOTTOM + RAIL)):
         box(METAL1, -0.5, y0, width + 0.5, y1)
         box(METAL2, -0.5, y0, width + 0.5, y1)
