@@ -317,10 +317,7 @@ def swallow(x):
          (*single("g1_sw", "sw_p", "g1_p", 4), 2.9, SHORT, ["g1_p", "g1_sw"])],
         [(*pair("g1_cs", ("q_n", "g1_n"), ("q_p", "g1_p"), 2), 3.625, SHORT, ["g1_cs", "g1_n", "g1_p"])],
     ]
-    right, top = stack(x, rows, "g1")
-    resistor(x + 0.6, 1.5, 3.1, "vdd", "g1_n", "g1")
-    resistor(x + 3.0, 1.5, 3.1, "vdd", "g1_p", "g1")
-    return right
+    return gate(x, "g1", rows)
 
 
 def retime(x):
@@ -330,9 +327,14 @@ def retime(x):
         [(*pair("g2_tail", ("mi_p", "g2_cs"), ("mi_n", "g2_p"), 2), 2.9, SHORT, ["g2_tail", "g2_cs", "g2_p"])],
         [(*pair("g2_cs", ("q_p", "g2_n"), ("q_n", "g2_p"), 2), 3.625, SHORT, ["g2_cs", "g2_n", "g2_p"])],
     ]
-    right, top = stack(x, rows, "g2")
-    resistor(x + 0.6, 1.5, 3.1, "vdd", "g2_n", "g2")
-    resistor(x + 3.0, 1.5, 3.1, "vdd", "g2_p", "g2")
+    return gate(x, "g2", rows)
+
+
+def gate(x, tag, rows):
+    right, top = stack(x, rows, tag)
+    resistor(x + 0.6, 1.5, 3.1, "vdd", tag + "_n", tag)
+    resistor(x + 3.0, 1.5, 3.1, "vdd", tag + "_p", tag)
+    assert top < CHANNEL, (tag, top)
     return right
 
 
