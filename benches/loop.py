@@ -84,13 +84,23 @@ SIDE_NICE = 5
 # ------------------------------------------------------------------------------
 
 def oscillator_with_loads(band):
-    """Oscillator, coil and the first divider cells as tank loads, vmod behind 10 kOhm."""
+    """Oscillator, coil and the first divider cells as tank loads, vmod behind 10 kOhm.
+
+    The first 2/3 cell hangs on the tank through the chain's own input
+    coupling, so the fitted oscillator sees the load of the cycle run.
+    """
     bands = " ".join(level((band >> bit) & 1) for bit in range(4))
     return f"""vmsrc vmsrc 0 0.6
 xrmod vmsrc vmod 0 rppd w=0.5u l=19.4u
 xvco tank_p tank_n vtune vmod {bands} vdd 0 vco
 xcoil tank_p tank_n 0 coil
-xfirst tank_p tank_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
+xrbt vdd ck_bias 0 rppd w=0.5u l=18.5u
+xrbb ck_bias 0 0 rppd w=0.5u l=27.7u
+xccp tank_p ck_p cap_cmim w=13u l=13u
+xccn tank_n ck_n cap_cmim w=13u l=13u
+xrcp ck_bias ck_p 0 rppd w=0.5u l=19u
+xrcn ck_bias ck_n 0 rppd w=0.5u l=19u
+xfirst ck_p ck_n one zero zero zero f_out_p f_out_n f_mod_p f_mod_n vdd 0 div23_cml
 xdiv2 tank_p tank_n d2_p d2_n vdd 0 div2_cml
 xwf1 f_out_p 0 cparasitic c=10f
 xwf2 f_out_n 0 cparasitic c=10f
