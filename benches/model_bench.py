@@ -51,7 +51,7 @@ OSC_SETTLE       = 1.0e-9         # earliest reading; later if the swing still g
 # is the cap, so the warp is the same at both points and cancels.
 KMOD_STEP        = 1.25e-12
 KMOD_STOP        = 3.5e-9         # every point is read to here
-KMOD_SLEW_STOP   = 4.5e-9         # the first point runs on to the first clk_div edge after restart
+KMOD_SLEW_STOP   = 5.5e-9         # the first point runs on to the first clk_div edge after restart
 KMOD_SETTLE      = 1.5e-9
 KMOD_SPAN        = 0.1            # vmod either side of the DAC's code-zero level
 T_RESTART        = 0.8e-9
