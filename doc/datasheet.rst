@@ -559,36 +559,60 @@ layout of commit 9a5b67d. Area is reported only.
 
 The div23 bench runs the cell alone from the chain's clock coupling, with a
 second cell as its load and modin held asserted, with p held at 0, held
-at 1 and toggled, at 3.0 to 6.0 GHz in steps of 0.25 GHz. Its figures on
-the schematic come from ``signoff sim signoff/div23_cml.toml div23 --corner
-C --schematic`` on commit 9a5b67d; those of the extracted cell will come
-from the CI run. max_clock_ghz is the highest clock at which that clock
-and every lower one count right, and the delay runs from the clock's
+at 1 and toggled, at 3.0 to 6.0 GHz in steps of 0.25 GHz. The extracted
+cell's figures come from the CI run of commit 6f0d615 (``signoff run
+signoff/div23_cml.toml``), and the schematic's from ``signoff sim
+signoff/div23_cml.toml div23 --corner C --schematic`` on commit 9a5b67d,
+whose cell is the same. max_clock_ghz is the highest clock at which that
+clock and every lower one count right, and the delay runs from the clock's
 rising zero crossing to modout's at 3.5 GHz with p held at 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - typ extracted
      - typ schematic
+     - slow extracted
      - slow schematic
+     - fast extracted
      - fast schematic
    * - count_errors at 3.0, 3.5 and 4.0 GHz
      - 0
-     - 30 (every p-toggled cycle, see the pending list)
+     - 0
+     - 16
+     - 30
+     - 0
      - 0
    * - max_clock_ghz
+     - 4.25
      - 4.50
-     - 0 (as above); 4.00 with p held at 0 or 1
+     - 3.50
+     - 0
+     - 4.75
      - 5.25
    * - delay_ps, clock to modout
+     - 70.7
      - 71.5
+     - 111.6
      - 93.0
+     - 61.3
      - 63.5
    * - supply_ma, cell alone
+     - 5.45
      - 5.83
+     - 4.34
      - 4.66
+     - 6.96
      - 7.39
+
+At slow the extracted cell's 16 errors all fall at 4.0 GHz: one with p
+held at 0, ten with p held at 1 and five with p toggled. On the schematic
+at slow the bench's rule, which reads p at the clock edge after modout's
+rise, judges every p-toggled cycle wrong at every clock, although the
+counts alternate 3 and 2; with p held the schematic counts right up to
+4.0 GHz. This is not yet traced (pending div23_cml:spec:count, failure
+note 6.10).
 
 4. Phase-domain model
 =====================

@@ -214,12 +214,15 @@ Each entry names the failure, its cause and its fix, in the order met.
    3.5 GHz.
 
 6.10 Drawn cell short of 4.0 GHz at slow (open)
-   At slow and 4.0 GHz the extracted cell alone still counts 3 and 4 by
-   turns with p held at 1 and miscounts once with p toggled, where the
-   schematic counts right (div23 bench, ``signoff sim`` at 3.5 and 4.0 GHz
-   on a scratch copy of the design of 6.9). In the divider bench at slow
+   At slow and 4.0 GHz the extracted cell alone still miscounts: 1 of 10
+   cycles with p held at 0, 10 with p held at 1 and 5 with p toggled, and
+   its highest clock is 3.50 GHz, where typ and fast reach 4.25 and 4.75 GHz
+   (div23 bench in the CI run of commit 6f0d615). With p held the
+   schematic counts right up to 4.0 GHz there. In the divider bench at slow
    and 4.0 GHz the chain with the extracted cell miscounts 22 of its 22
-   cycles, while typ and fast count right, so the loop configuration still
+   cycles, while typ and fast count right (``signoff sim`` of the divider
+   bench with the layout key added, on a scratch copy of the design of
+   commit 9a5b67d), so the loop configuration still
    simulates the schematic. On the schematic at slow the div23 bench's
    own rule, which reads p at the clock edge after modout's rise, judges
    all ten p-toggled cycles wrong at every clock from 3.0 GHz (30 errors,
@@ -228,6 +231,28 @@ Each entry names the failure, its cause and its fix, in the order met.
    slow, the clock and q wires (136 and 111 µm, 47 to 51 fF) over the four
    latches and the three gates that q drives, and the chain's first cell
    at slow.
+
+6.11 Cycle run walking after the larger first cell
+   With the 16-unit clock pairs the loop bench's cycle run walked by
+   -8.68 ps a cycle at typ, and cycle_start read 76.7 ps at typ and
+   108.3 ps at fast against 50 ps (loop bench on commit 5290883,
+   ``signoff sim``). The bench fits its oscillator with the first 2/3 cell
+   hung straight on the tank, which now loaded the tank more than the
+   chain's 250 fF input coupling does in the cycle run, so the cycle run's
+   oscillator ran faster than the fit. The fit's first cell now takes the
+   chain's input coupling, and cycle_start reads 35.6, 36.9 and 30.7 ps at
+   typ, slow and fast (loop bench on commit 6f0d615).
+
+6.12 Model bench stopped at slow by the later first clk_div edge
+   In the CI run of commit 6f0d615 the model bench stopped at slow with "no
+   crossing to read the slew at", so its rows went unmeasured there and
+   the halved-mirror fault, which reruns it, could not be judged. The Kmod
+   deck's first point ran to 4.5 ns, and with the 16-unit cell the slow
+   chain's first clk_div edge after restart came after that (at typ it came
+   at 4.15 to 4.23 ns). The point now runs to 5.5 ns, and the model bench
+   at slow and fast (``signoff sim`` on commit 519fba3) measured every row,
+   each met but flat_matched at slow (0.53 dB, pending as before). This fix
+   has not yet been through a CI run.
 
 7. DAC
 ======

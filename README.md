@@ -84,7 +84,7 @@ The benches and their CPU time are listed in the following table, from the CI ru
 
 The loop bench at typ spends 5.2 CPU-minutes on block runs, then runs its three offset runs (8.4 minutes for the three) beside its cycle run's prefix (2.6 minutes), then its settling run (12.1 minutes), its three step runs (11.4 to 11.5 minutes each, at nice 5 so that the settling and cycle runs keep their cores) and its cycle run (12.6 minutes) side by side. The model bench runs four decks side by side and its trainings in processes of their own. The unit tests (485) took 11.2 minutes beside the sign-off. The whole run took 52.0 minutes on 8 cores and 380 CPU-minutes (user and system time of `.ci/run` and its children): 42.2 minutes of rows and 9.7 of planted faults, which signoff runs after the rows. It ended with SIGNOFF OPEN, every item that failed being on the pending list. This is within the 60-minute bound but over the specification's 30-minute aim and the 200 CPU-minute aim, and on a machine with 2 cores it would pass CI's two-hour stop (pending ci-cpu-time). The CI run of commit f22d0f3 ran the same benches (all but the charge design bench's grid, which CI does not run) in 98 minutes and 705 CPU-minutes on the machine of that session: the loop bench there took 136, 136 and 164 CPU-minutes, against 75, 74 and 88 here. The difference is the machine's, not the work's.
 
-The first CML 2/3 cell is drawn by `layout/div23_cml.py` and judged by `signoff run signoff/div23_cml.toml`, which holds DRC, LVS, the extraction and the div23 bench of the cell alone, with a planted dropped via that LVS must catch. On the layout of commit 9a5b67d the cell measures 111.9 by 32.2 µm and carries 617 fF of extracted wiring, 19 to 51 fF on each inter-stage net. Its tails are drawn as 4 µm fingers equal to the reference device, and its toggle loop and end-of-cycle path run on 16 of them (failure notes 6.7 to 6.9). The extracted cell counts right at typ and fast, but not yet at slow and 4.0 GHz, and the chain with it miscounts at slow, so the loop configuration still simulates the schematic (pending div23_cml:spec:count and div23-extraction-in-loop, failure note 6.10). The datasheet gives its margins against the schematic at each corner.
+The first CML 2/3 cell is drawn by `layout/div23_cml.py` and judged by `signoff run signoff/div23_cml.toml`, which holds DRC, LVS, the extraction and the div23 bench of the cell alone, with a planted dropped via that LVS must catch. On the layout of commit 9a5b67d the cell measures 111.9 by 32.2 µm and carries 617 fF of extracted wiring, 19 to 51 fF on each inter-stage net. Its tails are drawn as 4 µm fingers equal to the reference device, and its toggle loop and end-of-cycle path run on 16 of them (failure notes 6.7 to 6.9). The extracted cell counts right at typ and fast, but not yet at slow and 4.0 GHz, and the chain with it miscounts at slow, so the loop configuration still simulates the schematic (pending div23_cml:spec:count and div23-extraction-in-loop, failure note 6.10). The datasheet gives its margins against the schematic at each corner. The clean-clone CI run of commit 6f0d615 ended SIGNOFF OPEN for the drawn cell and SIGNOFF FAIL for the synthesizer, because the model bench stopped at slow before its rows (failure note 6.12). The mended commit after it was checked by the model bench at slow and fast alone, not yet by CI. In that run the loop rows were met at every corner with the new cell's schematic: power 31.8, 23.4 and 42.5 mW and cycle_start 35.6, 36.9 and 30.7 ps at typ, slow and fast.
 
 ## 3. Set-up and commands
 
