@@ -194,8 +194,8 @@ def highest_clock(passing):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     table, passing = [], {}
     count_errors = judged_cycles = 0
     delay = supply = None

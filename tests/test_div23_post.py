@@ -304,3 +304,12 @@ def test_wrong_columns_fail(tmp_path):
         np.savetxt(handle, np.column_stack([table[name] for name in div23_post.NAMES]))
     with pytest.raises(ValueError, match="columns"):
         div23_post.load(path)
+
+
+def test_missing_corner_supply_fails(tmp_path):
+    write_sweep(tmp_path)
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "count_errors" not in result.stdout
