@@ -190,7 +190,9 @@ Each entry names the failure, its cause and its fix, in the order met.
 
 6.8 Drawn tails weaker than the schematic's
    With the same nbias the extracted cell drew 2.87 mA at slow against
-   3.58 mA for the schematic, and its latch swing was 0.28 V against 0.39 V.
+   3.58 mA for the schematic, and its latch swing was 0.28 V against 0.39 V
+   (div23 deck at 1 GHz with p held at 0, ``signoff sim`` with and without
+   ``--schematic`` on a scratch copy with the 11-unit tails not yet drawn).
    The schematic's tails (w=36u, ng=4) have 9 µm fingers, which at slow
    carry 22 % more than nine 4 µm fingers (331 against 271 µA at 0.46 V
    gate and 0.15 V drain, ngspice operating point at ss and 125 °C), so the
@@ -203,7 +205,8 @@ Each entry names the failure, its cause and its fix, in the order met.
    With those tails and the channel above the vdd rail the extracted cell
    counted right at typ and fast but held single-cycle pulses (q, modout,
    sw) to +0.06 to +0.10 V at slow, against +0.17 to +0.38 V on the
-   schematic. The channel now lies between the upper pairs and the loads,
+   schematic (div23 deck at 3.5 GHz with p held at 1, inner nets saved,
+   ``signoff sim`` with and without ``--schematic`` on a scratch copy). The channel now lies between the upper pairs and the loads,
    nets that do not overlap share a track, and the halves of a
    differential net run two tracks apart, which cut the wire lengths by a
    fifth to a third. The toggle loop (m1, s1, g1) and the end-of-cycle path
