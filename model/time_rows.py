@@ -79,6 +79,10 @@ def random_bits(count, seed=BURST_SEED):
 # Settling
 # ------------------------------------------------------------------------------
 
+class NotSettled(RuntimeError):
+    """The loop was still outside the settling band at the end of the run."""
+
+
 def settle_time(plant, start, target, seed=1):
     """Time (s) from a channel write to the last cycle outside 178 Hz.
 
@@ -96,19 +100,25 @@ def settle_time(plant, start, target, seed=1):
     error = np.abs(frequency / 2 - target)
     outside = np.nonzero(error > SETTLE_LIMIT_HZ)[0]
     if outside.size and outside[-1] == len(error) - 1:
-        raise RuntimeError(f"no settling to {target / 1e6:.1f} MHz within {SETTLE_CYCLES} cycles")
+        raise NotSettled(f"no settling to {target / 1e6:.1f} MHz within {SETTLE_CYCLES} cycles")
     last = times[outside[-1]] if outside.size else written
     return last - written, loop
 
 
 def settle_rows(plant, seed=1):
-    up, loop = settle_time(plant, 1710e6, 1785e6, seed)
-    band_up = loop.controls.band
-    down, loop = settle_time(plant, 1785e6, 1710e6, seed)
-    band_down = loop.controls.band
-    return [("1710 to 1785 MHz", round(up * 1e6, 2)),
-            ("1785 to 1710 MHz", round(down * 1e6, 2)),
-            ("bands", f"{band_up}, {band_down}")]
+    """Both band-end jumps. A jump that does not settle within the run gets
+    no figure but a note, so the row fails for want of a value while the
+    other rows of the model are still computed."""
+    rows, bands = [], []
+    for label, start, target in (("1710 to 1785 MHz", 1710e6, 1785e6), ("1785 to 1710 MHz", 1785e6, 1710e6)):
+        try:
+            taken, loop = settle_time(plant, start, target, seed)
+        except NotSettled as error:
+            rows.append((label, f"not settled: {error}"))
+            continue
+        rows.append((label, round(taken * 1e6, 2)))
+        bands.append(str(loop.controls.band))
+    return rows + [("bands", ", ".join(bands))]
 
 
 # ------------------------------------------------------------------------------

@@ -423,8 +423,23 @@ def test_garbled_plant_raises(tmp_path):
 
 def test_settle_time_raises_without_settling(monkeypatch):
     monkeypatch.setattr(time_rows, "SETTLE_CYCLES", 200)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(time_rows.NotSettled):
         time_rows.settle_time(plant.typical_plant(), 1710e6, 1785e6)
+
+
+def test_settle_rows_without_settling_give_notes_not_figures(monkeypatch):
+    # a jump that has not settled leaves its row with no figure to judge
+    monkeypatch.setattr(time_rows, "SETTLE_CYCLES", 200)
+    rows = time_rows.settle_rows(plant.typical_plant())
+    assert [label for label, _ in rows[:2]] == ["1710 to 1785 MHz", "1785 to 1710 MHz"]
+    assert all(isinstance(value, str) and value.startswith("not settled") for _, value in rows[:2])
+
+
+def test_settle_rows_of_a_settling_loop_are_figures():
+    rows = dict(time_rows.settle_rows(plant.typical_plant()))
+    up, down = rows["1710 to 1785 MHz"], rows["1785 to 1710 MHz"]
+    assert isinstance(up, float) and isinstance(down, float)
+    assert 1 < up < 100 and 1 < down < 100
 
 
 # ------------------------------------------------------------------------------
