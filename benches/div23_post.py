@@ -49,8 +49,15 @@ def load(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 100 or data.shape[1] != len(names):
         raise ValueError(f"{path}: too few samples or a garbled table")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: a value is not finite or time does not advance")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+
+    # ngspice can end a run with a few points closer than the printed digits
+    # of time, so equal times are kept once; time that goes back is garbled.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise ValueError(f"{path}: time goes back")
+    data = data[np.concatenate(([True], step > 0))]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

@@ -296,6 +296,32 @@ def test_garbled_run_fails(tmp_path):
     assert "count_errors" not in result.stdout
 
 
+def test_repeated_last_time_is_read_once(tmp_path):
+    # ngspice's last points at the stop time can print with equal times
+    table = waves("m3")
+    path = tmp_path / "run.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(div23_post.NAMES) + "\n")
+        rows = np.column_stack([table[name] for name in div23_post.NAMES])
+        np.savetxt(handle, np.vstack([rows, rows[-1:], rows[-1:]]))
+    loaded = div23_post.load(path)
+    assert loaded["time"].size == table["time"].size
+    assert np.all(np.diff(loaded["time"]) > 0)
+    assert div23_post.check_case(loaded, div23_post.PLANS["m3"], VDD, MHZ)[0] == 0
+
+
+def test_time_going_back_fails(tmp_path):
+    table = waves("m3")
+    rows = np.column_stack([table[name] for name in div23_post.NAMES])
+    rows[500, 0], rows[501, 0] = rows[501, 0], rows[500, 0]
+    path = tmp_path / "run.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(div23_post.NAMES) + "\n")
+        np.savetxt(handle, rows)
+    with pytest.raises(ValueError, match="time goes back"):
+        div23_post.load(path)
+
+
 def test_wrong_columns_fail(tmp_path):
     table = waves("m3")
     path = tmp_path / "run.dat"
