@@ -52,17 +52,20 @@ xwckn    ck_n      0    cparasitic c=10f
 * buffer's delays at slow and fast (133 and 72 ps).
 vrst     rst_src   0    pwl(0 {vdd} {tfirst-tper/4-125p} {vdd} {tfirst-tper/4-75p} 0)
 
-* p moves about 0.35 periods after a clock edge (its source leads by the typ
-* delay of 120 ps), far from the edges that read it. With moduli = 32, p is
+* p moves about a quarter period after a clock edge (its source leads by the
+* typ delay of 60 ps), far from the edges that read it. With moduli = 32, p is
 * high at two clock edges of every five. The cell reads p at the second edge
 * after each output edge, so it falls into 3 then 2 from any phase within one
 * output cycle.
 vsel     sel_src   0    pulse({vdd*(moduli == 3 ? 1 : 0)} {vdd*(moduli > 2 ? 1 : 0)}
-+                             {tfirst+0.35*tper-130p} 20p 20p {2*tper-20p} {5*tper})
++                             {tfirst+0.25*tper-60p} 20p 20p {2*tper-20p} {5*tper})
 
 xbrst    restart   rst_src   vdd_bench 0  sg13g2_buf_2
 xbrstn   rst_next  rst_src   vdd_bench 0  sg13g2_buf_2
-xbsel    p         sel_src   vdd_bench 0  sg13g2_buf_1
+* p takes buf_8 because the cell's p pin carries 30 um of gate (swallow pair and
+* p_b inverter). Through buf_1 at slow, p and p_b crossed only 35 ps before the
+* edge that reads p, so the cell took the level that p had just left.
+xbsel    p         sel_src   vdd_bench 0  sg13g2_buf_8
 xwrst    restart   0    cparasitic c=10f
 xwrstn   rst_next  0    cparasitic c=10f
 xwp      p         0    cparasitic c=5f
@@ -88,7 +91,7 @@ xwon     out_n     0    cparasitic c=5f
 xwmop    modout_p  0    cparasitic c=2f
 xwmon    modout_n  0    cparasitic c=2f
 
-xnext    out_n out_p   mi_src_p mi_src_n   0 rst_next  next_p next_n   back_p back_n   vdd_next 0  div23_cml
+xnext    out_n out_p   mi_src_p mi_src_n   0 rst_next  next_p next_n   back_p back_n   vdd_next 0  div23_cml_second
 xwnp     next_p    0    cparasitic c=5f
 xwnn     next_n    0    cparasitic c=5f
 xwbp     back_p    0    cparasitic c=5f

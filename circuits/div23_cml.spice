@@ -1,5 +1,5 @@
 * ==============================================================================
-* div23_cml.spice      CML 2/3 cell, Vaucher latches
+* div23_cml.spice      first CML 2/3 cell, clocked by the oscillator
 * ==============================================================================
 
 .subckt div23_cml clk_p clk_n modin_p modin_n p restart out_p out_n modout_p modout_n vdd vss
@@ -21,21 +21,24 @@ xmm1c1   m1_sd     clk_n     m1_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1
 xmm1c2   m1_sh     clk_p     m1_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; full switch at 0.3 V
 xmm1d1   m1_n      g1_p      m1_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
 xmm1d2   m1_p      g1_n      m1_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
-xmm1r1   m1_n      m1_p      m1_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
-xmm1r2   m1_p      m1_n      m1_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
+xmm1r1   m1_n      m1_p      m1_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
+xmm1r2   m1_p      m1_n      m1_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
 xrm1p    vdd       m1_p      vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 xrm1n    vdd       m1_n      vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 
 * Only the slaves are forced. The masters follow from them, so a release in
-* either clock phase gives a clean first edge.
+* either clock phase gives a clean first edge. The regeneration pairs are no
+* wider than the track pairs, because wider ones loaded every latch output of
+* the drawn cell and held single-period pulses short at slow and 4 GHz. The
+* second cell, clocked by this one, needs the wider pairs and has its own file.
 * slave, held at 1 by restart
 xms1t    s1_tail   nbias     vss       vss  sg13_lv_nmos w=64u    l=0.26u  ng=16 ad=9.18p as=9.18p pd=56u ps=56u  ; 16 reference units
 xms1c1   s1_sd     clk_p     s1_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; full switch at 0.3 V
 xms1c2   s1_sh     clk_n     s1_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; full switch at 0.3 V
 xms1d1   q_n       m1_p      s1_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
 xms1d2   q_p       m1_n      s1_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
-xms1r1   q_n       q_p       s1_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
-xms1r2   q_p       q_n       s1_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
+xms1r1   q_n       q_p       s1_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
+xms1r2   q_p       q_n       s1_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
 xms1f    q_n       restart   s1_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; outruns clock pair
 xrs1p    vdd       q_p       vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 xrs1n    vdd       q_n       vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
@@ -64,8 +67,8 @@ xmm2c1   m2_sd     clk_n     m2_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1
 xmm2c2   m2_sh     clk_p     m2_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; full switch at 0.3 V
 xmm2d1   m2_n      g2_p      m2_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
 xmm2d2   m2_p      g2_n      m2_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
-xmm2r1   m2_n      m2_p      m2_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
-xmm2r2   m2_p      m2_n      m2_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
+xmm2r1   m2_n      m2_p      m2_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
+xmm2r2   m2_p      m2_n      m2_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
 xrm2p    vdd       m2_p      vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 xrm2n    vdd       m2_n      vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 
@@ -75,8 +78,8 @@ xms2c1   s2_sd     clk_p     s2_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1
 xms2c2   s2_sh     clk_n     s2_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; full switch at 0.3 V
 xms2d1   modout_n  m2_p      s2_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
 xms2d2   modout_p  m2_n      s2_sd     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; track gain above 2
-xms2r1   modout_n  modout_p  s2_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
-xms2r2   modout_p  modout_n  s2_sh     vss  sg13_lv_nmos w=23.2u    l=0.13u  ng=1  ad=7.91p as=7.91p pd=47.56u ps=47.56u  ; loop gain above 1
+xms2r1   modout_n  modout_p  s2_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
+xms2r2   modout_p  modout_n  s2_sh     vss  sg13_lv_nmos w=14.5u    l=0.13u  ng=1  ad=4.95p as=4.95p pd=30.11u ps=30.11u  ; loop gain above 1
 xms2f    modout_p  restart   s2_tail   vss  sg13_lv_nmos w=11.6u   l=0.13u  ng=1  ad=3.96p as=3.96p pd=24.29u ps=24.29u  ; outruns clock pair
 xrs2p    vdd       modout_p  vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing
 xrs2n    vdd       modout_n  vss            rppd         w=1.5u   l=3.1u  ; 0.4 V swing

@@ -37,7 +37,7 @@ xrcn     ck_bias   ck_n      vss  rppd      w=0.5u  l=19u    ; 55 MHz high-pass 
 * Each cell is clocked by the inverted output of the cell before it, which leaves
 * two clock periods for the modulus pulse coming back from the next cell.
 xcell0   ck_p ck_n   mod1_p mod1_n   p0_buf rst_first   out0_p out0_n   mod0_p mod0_n   vdd vss  div23_cml
-xcell1   out0_n out0_p   mod2_p mod2_n   p1_buf rst   out1_p out1_n   mod1_p mod1_n   vdd vss  div23_cml
+xcell1   out0_n out0_p   mod2_p mod2_n   p1_buf rst   out1_p out1_n   mod1_p mod1_n   vdd vss  div23_cml_second
 
 * ------------------------------------------------------------------------------
 * Level conversion

@@ -7,10 +7,12 @@
 # bottom (a substrate tie under Metal1 and Metal2) and a vdd rail on top:
 # tail, clock or lower pair, upper pair, then the load resistors. Nets that
 # leave a stage run on Metal4 tracks of a channel between the upper pairs
-# and the loads. Nets that do not overlap share a track, and the two halves
-# of a differential net run two tracks apart. Metal1 carries the device
-# strips, Metal2 the straps across the fingers and Metal3 the verticals from
-# a strap to the next row or the channel.
+# and the loads. Nets that do not overlap share a track, the two halves of a
+# differential net run two tracks apart, and a free track lies between any
+# two nets, because the coupling between neighbours on the minimum pitch
+# held the clock, q and swallow nets short of 4 GHz at slow. Metal1 carries
+# the device strips, Metal2 the straps across the fingers and Metal3 the
+# verticals from a strap to the next row or the channel.
 
 import os
 import sys
@@ -46,7 +48,8 @@ ENDCAP = 0.18
 STRIP = 0.21                # Metal1 over a contact column, wide enough for Via1
 VIA = 0.19
 WIRE = 0.20                 # Metal2 to Metal4
-PITCH = 0.42                # Metal2 to Metal4 track pitch
+PITCH = 0.42                # Metal2 and Metal3 track pitch
+TRACK_PITCH = 0.84          # Metal4 channel, one track left free between nets
 BAR = 0.30                  # poly bar under a row of gate contacts
 ROW_GAP = 0.50
 
@@ -183,7 +186,7 @@ def single(source, gate, drain, fingers):
 VSS_TOP = 1.0               # vss rail, a substrate tie strip under Metal1 and Metal2
 CHANNEL = 19.3              # first track, over the highest row
 CHANNEL_TRACKS = 16
-VDD_BOTTOM = CHANNEL + CHANNEL_TRACKS * 0.42 + 5.2
+VDD_BOTTOM = CHANNEL + CHANNEL_TRACKS * TRACK_PITCH + 5.2
 RAIL = 1.0
 FIRST_ROW = 1.6
 DEVICE_GAP = 0.6
@@ -252,16 +255,15 @@ def resistor(x, w, length, top, bottom, stage, ytop=RESISTOR_TOP):
 SHORT = 0.13
 LONG = 0.26
 
-# finger widths of clock, data and latch pairs, and the load width, for
-# latches of 11 and 16 reference units; the toggle loop runs on 16
-FINGERS = {11: (2.0, 2.5, 4.0, 1.0), 16: (2.9, 3.625, 5.8, 1.5)}
-LOADS = {1.0: 3.0, 1.5: 3.1}
+# finger widths of clock, data and latch pairs, the load width and length,
+# for stages of 11 and 16 reference units; the latches run on 16
+FINGERS = {11: (2.0, 2.5, 4.0, 1.0, 3.0), 16: (2.9, 3.625, 3.625, 1.5, 3.1)}
 
 
 def latch(x, tag, track, hold, data_a, data_b, out_a, out_b, scale, force=None):
     """Vaucher latch of scale reference units: data_a = (gate, drain=out_a),
     data_b = (gate, drain=out_b)."""
-    clock_width, data_width, latch_width, load_width = FINGERS[scale]
+    clock_width, data_width, latch_width, load_width, load_length = FINGERS[scale]
     tail, sd, sh = tag + "_tail", tag + "_sd", tag + "_sh"
     clock = pair(tail, (track, sd), (hold, sh), 2)
     rows = [
@@ -284,8 +286,8 @@ def latch(x, tag, track, hold, data_a, data_b, out_a, out_b, scale, force=None):
 
     # loads over the regeneration pair, whose gate bars carry the outputs
     regen = x + 1.5 * device + DEVICE_GAP
-    resistor(regen - 0.9 - load_width, load_width, LOADS[load_width], "vdd", out_a, tag)
-    resistor(regen + 0.9, load_width, LOADS[load_width], "vdd", out_b, tag)
+    resistor(regen - 0.9 - load_width, load_width, load_length, "vdd", out_a, tag)
+    resistor(regen + 0.9, load_width, load_length, "vdd", out_b, tag)
     assert top < CHANNEL, (tag, top)
     return right
 
@@ -293,7 +295,7 @@ def latch(x, tag, track, hold, data_a, data_b, out_a, out_b, scale, force=None):
 def shifter(x, tag, in_a, in_b, out_a, out_b, scale, common, load):
     """Source-coupled pair of scale reference units with a common resistor:
     in_a drives out_a's other side."""
-    _, data_width, _, load_width = FINGERS[scale]
+    _, data_width, _, load_width, _ = FINGERS[scale]
     tail, top_net = tag + "_tail", tag + "_top"
     rows = [
         [(*single("vss", "nbias", tail, scale), 4.0, LONG, [tail])],
@@ -493,7 +495,7 @@ def pack(spans):
             index += 1
         for k, net in zip(slots, item):
             used[index + k].append((x0, x1))
-            track_y[net] = CHANNEL + (index + k) * PITCH
+            track_y[net] = CHANNEL + (index + k) * TRACK_PITCH
     assert len(used) <= CHANNEL_TRACKS, len(used)
     return track_y
 
