@@ -17,9 +17,11 @@ a small modulation varactor (high-pass point).
 The logic top (``rtl/erdm_logic.sv``) runs the loop from power-up through
 band search, lock and gain training to modulation, and a phase-domain model
 fed by block benches at each corner gives the rows that a transistor run
-cannot reach. Every transistor figure below comes from the schematic: kit
-transistors with junction areas and estimated wire loads, simulated in
-ngspice. Model figures say so. No block is drawn yet.
+cannot reach. Transistor figures come from the schematic (kit transistors
+with junction areas, simulated in ngspice), except that every bench that
+holds the first CML 2/3 cell simulates its extracted layout (osc, divider,
+loop, spur and model). Tables of the earlier CI runs named with them
+predate that and come from the schematic alone. Model figures say so.
 
 2. Blocks
 =========
@@ -66,9 +68,9 @@ block's own bench.
    * - dac
      - code[8:0], trim[6:0], enable, vmod
      - 0.44 mV a code at trim 42, trim 0.60 to 1.78 times, pole 8.1 MHz (dac)
-   * - div23_cml, div23_tspc, cml_to_cmos
+   * - div23_cml, div23_cml_second, div23_tspc, cml_to_cmos
      - clk, modin, p, restart, out, modout
-     - N = 16 to 31 at the 4.0 GHz margin clock, no count error at any corner, 14.7 mW (divider, ``signoff sim`` on commit 9a5b67d)
+     - N = 16 to 31 at the 4.0 GHz margin clock, no count error at any corner with the first cell extracted, 14.3 mW (divider, ``signoff sim`` of the design of commit 32ffc37)
    * - div2_cml, out_buffer
      - clk_p/n, out_p/n, lo_p/n
      - duty 50.0%, swing 534 mV into 250 fF, 10.6 mW (div2_buffer)
@@ -527,15 +529,23 @@ layout``) and judged by ``signoff/div23_cml.toml``: DRC in the kit's
 KLayout deck, LVS and a capacitance extraction. Its stages stand in a row
 between a vss rail on a substrate tie and a vdd rail, each with its tail,
 its clock or lower pair and its upper pair, and the loads above a channel
-of Metal4 tracks. Every pair is drawn A A B B B B A A on a shared source,
-and every tail is a row of 4 µm fingers equal to the reference device.
-The halves of each differential net carry equal lengths of wire. The loop
-configuration still simulates the schematic (pending
-div23-extraction-in-loop). A picture of the layout is
-``doc/plots/layout_div23_cml.png`` (``make layout-plot``).
+of Metal4 tracks with a free track between any two nets. Every pair is
+drawn A A B B B B A A on a shared source, and every tail is a row of 4 µm
+fingers equal to the reference device. The halves of each differential
+net carry equal lengths of wire. The loop configuration simulates this
+cell's extraction in every bench that holds it (divider, osc, loop, spur
+and model). A picture of the layout is ``doc/plots/layout_div23_cml.png``
+(``make layout-plot``).
 
-The size and the extracted wiring below come from ``signoff run`` on the
-layout of commit 9a5b67d. Area is reported only.
+The second CML cell (``circuits/div23_cml_second.spice``) is not drawn.
+It is clocked by the first cell's output, some 0.3 V peak to peak at slow
+and 2 GHz, and keeps regeneration pairs 1.6 times wider than the first
+cell's so that its latches hold on the part of the tail current that such
+a clock leaves them (failure note 6.14).
+
+The size and the extracted wiring below come from ``signoff run
+signoff/div23_cml.toml --only drc,lvs,pex`` and ``signoff extract`` on the
+design of commit 32ffc37. Area is reported only.
 
 .. list-table::
    :header-rows: 1
@@ -543,29 +553,28 @@ layout of commit 9a5b67d. Area is reported only.
    * - Figure
      - Value
    * - Size
-     - 111.9 × 32.2 µm, 3607 µm²
+     - 111.9 × 38.9 µm, 4359 µm²
    * - Extracted wiring capacitance, whole cell
-     - 617 fF
+     - 556 fF
    * - clk_p, clk_n
-     - 50.9, 47.2 fF (136 µm of wire each)
+     - 35.0, 35.4 fF (148 µm of wire each)
    * - q_p, q_n
-     - 37.9, 47.6 fF (111 µm each; q_n also carries the restart device)
+     - 30.0, 39.3 fF (121 µm each; q_n also carries the restart device)
    * - modout_p, modout_n
-     - 29.3, 31.0 fF
+     - 23.8, 26.0 fF
    * - other inter-stage nets
-     - 18.6 to 28.8 fF
+     - 15.4 to 21.6 fF
    * - out_p, out_n and modin_p, modin_n
-     - 4.8 to 6.2 fF
+     - 5.2 to 7.2 fF
 
-The div23 bench runs the cell alone from the chain's clock coupling, with a
-second cell as its load and modin held asserted, with p held at 0, held
-at 1 and toggled, at 3.0 to 6.0 GHz in steps of 0.25 GHz. The extracted
-cell's figures come from the CI run of commit 6f0d615 (``signoff run
-signoff/div23_cml.toml``), and the schematic's from ``signoff sim
-signoff/div23_cml.toml div23 --corner C --schematic`` on commit 9a5b67d,
-whose cell is the same. max_clock_ghz is the highest clock at which that
-clock and every lower one count right, and the delay runs from the clock's
-rising zero crossing to modout's at 3.5 GHz with p held at 1.
+The div23 bench runs the cell alone from the chain's clock coupling, with
+the second cell as its load and modin held asserted, with p held at 0,
+held at 1 and toggled, at 3.0 to 6.0 GHz in steps of 0.25 GHz. Both views
+come from ``signoff sim signoff/div23_cml.toml div23 --corner C``, without
+and with ``--schematic``, on the design of commit 32ffc37. max_clock_ghz is
+the highest clock at which that clock and every lower one count right, and
+the delay runs from the clock's rising zero crossing to modout's at
+3.5 GHz with p held at 1.
 
 .. list-table::
    :header-rows: 1
@@ -580,39 +589,35 @@ rising zero crossing to modout's at 3.5 GHz with p held at 1.
    * - count_errors at 3.0, 3.5 and 4.0 GHz
      - 0
      - 0
-     - 16
-     - 30
+     - 0
+     - 0
      - 0
      - 0
    * - max_clock_ghz
-     - 4.25
-     - 4.50
-     - 3.50
-     - 0
-     - 4.75
+     - 5.00
      - 5.25
+     - 4.25
+     - 4.75
+     - 6.00
+     - 6.00
    * - delay_ps, clock to modout
-     - 70.7
-     - 71.5
-     - 111.6
-     - 93.0
-     - 61.3
-     - 63.5
+     - 58.4
+     - 58.3
+     - 73.1
+     - 69.5
+     - 52.0
+     - 52.6
    * - supply_ma, cell alone
-     - 5.45
+     - 5.48
      - 5.83
      - 4.34
      - 4.66
-     - 6.96
+     - 6.99
      - 7.39
 
-At slow the extracted cell's 16 errors all fall at 4.0 GHz: one with p
-held at 0, ten with p held at 1 and five with p toggled. On the schematic
-at slow the bench's rule, which reads p at the clock edge after modout's
-rise, judges every p-toggled cycle wrong at every clock, although the
-counts alternate 3 and 2; with p held the schematic counts right up to
-4.0 GHz. This is not yet traced (pending div23_cml:spec:count, failure
-note 6.10).
+The extracted cell draws 5 to 7 % less than its schematic; the cause was
+not traced. Above max_clock_ghz at slow the extracted cell first misses
+with p held at 1 (3 of 10 cycles at 4.5 GHz).
 
 4. Phase-domain model
 =====================
@@ -1323,6 +1328,5 @@ figure or the reason it is not built. They include flat_matched at slow,
 the two-point residual's convergence, the pump's training-current zero at
 slow and vcp 0.85 V with its steer buffer, its segmented switches and
 quiet code changes, the lead decision against that zero, the retrain timer
-and the drift of Kmod, the OpenROAD flow, the drawn CML 2/3 cell at slow
-and 4.0 GHz and its extraction in the loop, the logic's repairs of the
+and the drift of Kmod, the OpenROAD flow, the logic's repairs of the
 third review, and CI's CPU time.

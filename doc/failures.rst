@@ -114,6 +114,17 @@ Each entry names the failure, its cause and its fix, in the order met.
    frequency error of the order of the modulus variance. The delay is set
    to 20 ps.
 
+4.74 Halved-mirror fault unjudged at fast
+   In the CI run of commit 6f0d615 the halved-mirror fault's model bench
+   stopped at fast with "no settling to 1710.0 MHz within 5200 cycles", so
+   no row of that run had a value and the fault was judged failed for want
+   of the bandwidth row. A jump that does not settle now leaves the settle
+   row with a note and no figure, and the other rows are still computed.
+   With the patch applied (``signoff sim`` of the model bench at fast on
+   commit b969bb7) the bandwidth row read 0.39 to 0.52 MHz
+   against its 0.7 MHz floor, so the fault is caught there, and the
+   1785 to 1710 MHz jump printed its note.
+
 5. Oscillator
 =============
 
@@ -216,7 +227,7 @@ Each entry names the failure, its cause and its fix, in the order met.
    right at every case at typ and fast up to 4.0 GHz and at slow up to
    3.5 GHz.
 
-6.10 Drawn cell short of 4.0 GHz at slow (open)
+6.10 Drawn cell short of 4.0 GHz at slow
    At slow and 4.0 GHz the extracted cell alone still miscounts: 1 of 10
    cycles with p held at 0, 10 with p held at 1 and 5 with p toggled, and
    its highest clock is 3.50 GHz, where typ and fast reach 4.25 and 4.75 GHz
@@ -234,6 +245,13 @@ Each entry names the failure, its cause and its fix, in the order met.
    slow, the clock and q wires (136 and 111 µm, 47 to 51 fF) over the four
    latches and the three gates that q drives, and the chain's first cell
    at slow.
+   The bench's p-toggled verdict at slow was the deck's, not the rule's or
+   the cell's: p came from a buf_1 source timed 0.35 periods after the clock
+   edge, and its 30 µm of gate load slowed it so that p and p_b crossed some
+   35 ps before the edge that reads p, so the cell kept the level that p had
+   just left. The deck drives p from buf_8 a quarter period after the edge,
+   and the schematic at slow then counts right up to 4.0 GHz. The cell's
+   own miss was mended as 6.13 and 6.14 tell.
 
 6.11 Cycle run walking after the larger first cell
    With the 16-unit clock pairs the loop bench's cycle run walked by
@@ -256,6 +274,33 @@ Each entry names the failure, its cause and its fix, in the order met.
    at slow and fast (``signoff sim`` on commit 519fba3) measured every row,
    each met but flat_matched at slow (0.53 dB, pending as before). This fix
    has not yet been through a CI run.
+
+6.13 More current in the drawn cell
+   Scaling the latch and gate tails to 20 units with loads shortened by the
+   same factor, and the regeneration pairs to the track pairs' 14.5 µm,
+   made the extracted cell alone count right at slow up to 4.0 GHz (div23
+   runs on an extracted netlist edited to those sizes, then on the drawn
+   cell, ``signoff sim`` at slow). In the divider bench at slow and 4.0 GHz
+   the chain then made no clk_div edge at all. The first cell's output
+   reached the second cell at only 0.3 V peak to peak at 2 GHz (q inside
+   the first cell swung 0.35 V), and the second cell sat balanced with
+   that clock. Extra current in the first cell's output shifter raised the
+   output to 0.4 V and did not wake it, nor did tails left at 16 units.
+
+6.14 Narrow regeneration pairs stall the second cell
+   With the first cell's regeneration pairs at 14.5 or 18.8 µm the second
+   cell, the same subcircuit, stalled in the chain at slow, and with
+   23.2 µm pairs in both cells the first cell alone still missed 3 of 10
+   cycles with p held at 1 at slow and 4.0 GHz (12 ns chain runs and div23
+   runs on the drawn cell, edited copies of ``signoff sim`` decks). The
+   regeneration pairs of the first cell are now 14.5 µm and the second cell
+   is a subcircuit of its own with 23.2 µm pairs, which hold on the part of
+   the tail current that a 0.3 V clock leaves them. The layout leaves a
+   free Metal4 track between any two channel nets, which cut the cell's
+   coupling capacitance from 400 to 329 fF. The extracted cell alone then
+   counts right at every corner (highest clock 5.00, 4.25 and 6.00 GHz at
+   typ, slow and fast), and the divider bench with it counts right at all
+   three (``signoff sim`` of the design of commit 32ffc37).
 
 7. DAC
 ======
