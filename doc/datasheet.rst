@@ -18,10 +18,8 @@ The logic top (``rtl/erdm_logic.sv``) runs the loop from power-up through
 band search, lock and gain training to modulation, and a phase-domain model
 fed by block benches at each corner gives the rows that a transistor run
 cannot reach. Transistor figures come from the schematic (kit transistors
-with junction areas, simulated in ngspice), except that every bench that
-holds the first CML 2/3 cell simulates its extracted layout (osc, divider,
-loop, spur and model). Tables of the earlier CI runs named with them
-predate that and come from the schematic alone. Model figures say so.
+with junction areas, simulated in ngspice), except where a figure names the
+extracted layout of the first CML 2/3 cell. Model figures say so.
 
 2. Blocks
 =========
@@ -532,9 +530,10 @@ its clock or lower pair and its upper pair, and the loads above a channel
 of Metal4 tracks with a free track between any two nets. Every pair is
 drawn A A B B B B A A on a shared source, and every tail is a row of 4 µm
 fingers equal to the reference device. The halves of each differential
-net carry equal lengths of wire. The loop configuration simulates this
-cell's extraction in every bench that holds it (divider, osc, loop, spur
-and model). A picture of the layout is ``doc/plots/layout_div23_cml.png``
+net carry equal lengths of wire. The loop configuration still simulates
+the schematic, because with the extraction in it the loop bench's channel
+agreement at fast read 20.85 % against 20 % (pending
+div23-extraction-in-loop, failure note 6.15). A picture of the layout is ``doc/plots/layout_div23_cml.png``
 (``make layout-plot``).
 
 The second CML cell (``circuits/div23_cml_second.spice``) is not drawn.

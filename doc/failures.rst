@@ -302,6 +302,31 @@ Each entry names the failure, its cause and its fix, in the order met.
    typ, slow and fast), and the divider bench with it counts right at all
    three (``signoff sim`` of the design of commit 32ffc37).
 
+6.15 Channel agreement at fast with the extracted cell in the loop (open)
+   With the layout key of the first cell in the loop configuration (design
+   of commit 32ffc37, ``signoff sim`` of each bench at typ, slow and fast)
+   the divider counted right, the oscillator met its rows (carrier_low
+   1601.5, 1544.4 and 1659.1 MHz, carrier_high 1875.9, 1820.2 and
+   1928.6 MHz, band overlap from 46.8 %), the model bench at slow met every
+   row but the pending flat_matched, and the loop bench met every row at
+   typ and slow: power 31.5 and 23.1 mW, lock drift 4.21 and 1.83 ps,
+   two-point residual 13.83 and 12.95 %, phase agreement 1.90 and 5.42 %,
+   channel agreement 1.87 and 10.82 %, cycle_start 30.6 and 36.0 ps. At
+   fast the channel agreement read 20.85 % against 20 % (13.14 % in the CI
+   run of commit 6f0d615), every other row met. The transistor run's
+   channel step hardly moved (103, 68, 27 ps against 102, 67, 27 ps every
+   16th cycle), but the model's did (111, 74, 33 ps against 116, 78, 36 ps).
+   The drawn cell's clock wiring lowered the preset band by 6.5 MHz, so the
+   bench's channel for vtune 0.63 V moved from 27 + 696326/2^20 to
+   27 + 642944/2^20, and the offset runs, read over 24 cycles of that
+   channel's MASH phase, put the pump gain at 108.4 µA instead of 113.7 µA.
+   The same bench at fast with the schematic cell (design of commit
+   32ffc37 without the layout key, ``signoff sim``) picked 27 +
+   695582/2^20, read a pump gain of 115.6 µA and a channel agreement of
+   6.2 %, so the figure follows the channel that the bench picks by some
+   15 points. The loop configuration keeps the schematic until the model's
+   pump table no longer follows the MASH pattern of that channel.
+
 7. DAC
 ======
 
