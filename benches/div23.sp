@@ -85,13 +85,16 @@ xwmin    modin_n   0    cparasitic c=5f
 * ------------------------------------------------------------------------------
 * Cell and the next cell as its load
 * ------------------------------------------------------------------------------
+* The load is a second drawn cell. Its clock pairs are those of the chain's
+* second cell, which is not drawn, and only drawn cells may stand in the
+* bench of a drawn block.
 xdut     ck_p ck_n   modin_p modin_n   p restart   out_p out_n   modout_p modout_n   vdd_cell 0  div23_cml
 xwop     out_p     0    cparasitic c=5f
 xwon     out_n     0    cparasitic c=5f
 xwmop    modout_p  0    cparasitic c=2f
 xwmon    modout_n  0    cparasitic c=2f
 
-xnext    out_n out_p   mi_src_p mi_src_n   0 rst_next  next_p next_n   back_p back_n   vdd_next 0  div23_cml_second
+xnext    out_n out_p   mi_src_p mi_src_n   0 rst_next  next_p next_n   back_p back_n   vdd_next 0  div23_cml
 xwnp     next_p    0    cparasitic c=5f
 xwnn     next_n    0    cparasitic c=5f
 xwbp     back_p    0    cparasitic c=5f
