@@ -44,7 +44,9 @@ block's own bench.
      - clk_ref, clk_div, up, dn, enable, lead, in_window, trim[4:0],
        cal_enable, cal_clk
      - lead decided at -740 ps (clk_div first) at the calibrated code 15,
-       window -2.12 to +0.94 ns (pfd)
+       window -2.12 to +0.94 ns (pfd); enable is tied high and never to
+       pump_enable, because the band search reads lead while the pump is
+       held
    * - lead_delay
      - div, ref, cal_enable, trim[4:0], div_lock, div_early, ref_late,
        cal_clk
@@ -76,15 +78,21 @@ block's own bench.
 3. Results
 ==========
 
-The figures of the table below come from the CI run of commit 4f84753
-(``bash .ci/run`` in a clean clone, HOME empty), with the bleed pump and
-the window detector of section 2, every loop transient at trtol 1, the
-offset runs at a 25 ps step cap and the step runs at 50 ps (section 3.1).
+The figures of the table below, but the power row, come from the CI run of
+commit 4f84753 (``bash .ci/run`` in a clean clone, HOME empty), with the
+bleed pump and the window detector of section 2, every loop transient at
+trtol 1, the offset runs at a 25 ps step cap and the step runs at 50 ps
+(section 3.1).
 ``make convergence`` reran the loop bench at typ and slow at half the step
 caps and at trtol 0.5 (doc/results/convergence.txt): every loop figure
 moves by less than a tenth of its limit except the two-point residual,
 which is not converged (pending two-point-convergence, failure note 4.72).
-All are schematic figures. A row marked open stands in the pending list.
+These are schematic figures. The power row is the present design's, read
+with the first CML 2/3 cell extracted in the run named below the table. A
+row marked open stands in the pending list. The slow corner is hot (ss,
+1.14 V, 125 °C). At slow transistors, 1.14 V and −40 °C the oscillator
+does not start, so its three rows are open at that crossing
+(vco-start-slow-cold, failure note 5.6).
 
 .. list-table::
    :header-rows: 1
@@ -94,17 +102,17 @@ All are schematic figures. A row marked open stands in the pending list.
      - slow
      - fast
      - Limit
-   * - carrier_low (MHz)
+   * - carrier_low (MHz), open at ss, 1.14 V, −40 °C
      - 1611.8
      - 1553.7
      - 1670.5
      - at most 1710
-   * - carrier_high (MHz)
+   * - carrier_high (MHz), open at ss, 1.14 V, −40 °C
      - 1892.2
      - 1835.1
      - 1946.4
      - at least 1785
-   * - band_overlap, worst pair (%)
+   * - band_overlap, worst pair (%), open at ss, 1.14 V, −40 °C
      - 56.1
      - 46.3
      - 65.5
@@ -115,9 +123,9 @@ All are schematic figures. A row marked open stands in the pending list.
      -
      - 48 to 52
    * - power, two-point mode (mW)
-     - 25.6
-     - 18.6 (not judged)
-     - 34.3 (not judged)
+     - 31.5
+     - 23.1 (not judged)
+     - not read
      - at most 80
    * - lock drift, settling run (ps)
      - 3.1
@@ -170,18 +178,25 @@ All are schematic figures. A row marked open stands in the pending list.
      - 0
      - 0
 
-The loop bench of the same CI run also printed Kvco at the preset band
-(101.61, 101.52 and 100.57 MHz/V at typ, slow and fast), the trim that
-matches the DAC to the varactor (52, 60 and 37), the dac_delay chosen from
-the DAC's step delay (2, 0 and 3), and the PFD time error less the MASH
-phase at which its offset runs put the zero of net charge (-726, -719 and
--736 ps, the bleed's offset). The settling run's mean time error less the
-MASH phase over its last 32 cycles is -746, -741 and -760 ps. Less the
-MASH phase and a quadratic trend, the settling run's time error has 1.26,
-1.25 and 0.98 ps rms over its last 64 cycles, where the model gives 0.92,
-1.05 and 0.75 ps for the same cycles. The cycle run's ten time errors less
-the MASH phase walk by +1.37, +2.85 and +0.07 ps a cycle, where the model's
-own correction walks by -1.29, -1.01 and -1.63 ps (pending,
+The power row comes from the loop bench on the present circuits with the
+first cell's extraction in the loop configuration (``signoff sim`` of the
+design of commit 32ffc37 at typ and slow, failure note 6.15), within the
+specification's 90 mW. The power of the committed configuration, which
+simulates that cell's schematic, is not on record, and the power at fast
+has not been read on the present circuits.
+
+The loop bench of the CI run of commit 4f84753 also printed Kvco at the
+preset band (101.61, 101.52 and 100.57 MHz/V at typ, slow and fast), the
+trim that matches the DAC to the varactor (52, 60 and 37), the dac_delay
+chosen from the DAC's step delay (2, 0 and 3), and the PFD time error less
+the MASH phase at which its offset runs put the zero of net charge (-726,
+-719 and -736 ps, the bleed's offset). The settling run's mean time error
+less the MASH phase over its last 32 cycles is -746, -741 and -760 ps. Less
+the MASH phase and a quadratic trend, the settling run's time error has
+1.26, 1.25 and 0.98 ps rms over its last 64 cycles, where the model gives
+0.92, 1.05 and 0.75 ps for the same cycles. The cycle run's ten time errors
+less the MASH phase walk by +1.37, +2.85 and +0.07 ps a cycle, where the
+model's own correction walks by -1.29, -1.01 and -1.63 ps (pending,
 rv-14-cycle-walk).
 
 3.1 How the loop is run
@@ -702,7 +717,7 @@ scaled by that law is judged at the benched Kmod of each channel.
      - 2.24
      - 1.49
      - at most 3
-   * - settling 1710 to 1785 MHz and back (µs)
+   * - settling 1710 to 1785 MHz and back, open with the shipped logic (µs)
      - 12.42
      - 15.06
      - 10.29
@@ -742,6 +757,15 @@ scaled by that law is judged at the benched Kmod of each channel.
      - -59.6
      - -56.6
      - at most -45
+
+The settling figures assume that the model scales the trim into the new
+band, which the logic does not do for a jump into another band. With the
+shipped logic the sequencer finds no valid trim for the new band after the
+band search and trains again, so 1024 reference cycles after lock the pump
+drops to an eighth and the training pattern moves the carrier through both
+points until the training ends, long after 20 µs. The settling row is
+therefore open with the shipped logic (settling-shipped-logic, failure note
+4.75).
 
 The training ends on the rounded mean of the codes of its last eight
 decisions at step 1, so every start code lands on the same trim at each
@@ -1042,7 +1066,9 @@ The table lists the logic pins and the clock each is timed by.
    * - pump_enable
      - out
      - clk_ref, cleared from clk_div
-     - low while the pump is held or the reference is lost
+     - low while the pump is held or the reference is lost; the window
+       detector's enable is tied high and never to pump_enable, because
+       the band search reads lead while the pump is held
    * - modulus[3:0], dac_code[8:0]
      - out
      - clk_div
@@ -1153,7 +1179,9 @@ sign of the pattern's zero-mean phase is summed over 256 used cycles a
 decision, and the step halves from 16 at each change of direction. A code
 that reaches 0 or 127 still pushing sets trim_out_of_range and selects
 low-pass mode. A new channel rescales the trained code as (code + 63.5)
-(N_cal/N)³ − 63.5. The trim is frozen in bursts unless burst tracking is
+(N_cal/N)³ − 63.5, and the rescaled code is used only when the band search
+lands in the band where the code was trained. In another band the trim is
+trained again. The trim is frozen in bursts unless burst tracking is
 set. TRAIN ends after 2^21 reference cycles (16.1 ms) without a converged
 trim, sets train_timeout and continues in low-pass mode until the next
 lock.
@@ -1323,9 +1351,11 @@ aim and the 200 CPU-minute aim, which stand in the pending list
 
 The rows and parts that are not met or not built are listed in
 ``signoff/pending``, which CI prints after the sign-off run, each with its
-figure or the reason it is not built. They include flat_matched at slow,
-the two-point residual's convergence, the pump's training-current zero at
-slow and vcp 0.85 V with its steer buffer, its segmented switches and
-quiet code changes, the lead decision against that zero, the retrain timer
-and the drift of Kmod, the OpenROAD flow, the logic's repairs of the
+figure or the reason it is not built. They include the oscillator, which
+does not start at slow transistors, 1.14 V and −40 °C, the 1710 to 1785 MHz
+jump, which does not settle in 20 µs with the shipped logic, flat_matched
+at slow, the two-point residual's convergence, the pump's training-current
+zero at slow and vcp 0.85 V with its steer buffer, its segmented switches
+and quiet code changes, the lead decision against that zero, the retrain
+timer and the drift of Kmod, the OpenROAD flow, the logic's repairs of the
 third review, and CI's CPU time.

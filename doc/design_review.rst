@@ -661,7 +661,30 @@ says so, and its part stands in the pending list.
        train_timeout; ``verif/tb_lead_trim.sv`` and
        ``verif/tb_sequencer.sv``.
 
-6. Planted faults
+6. Findings at the slow and cold crossing
+=========================================
+
+Runs outside the project's benches at slow transistors, 1.14 V and −40 °C
+gave the finding in the table below. Its part stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-38
+     - At ss, 1.14 V and −40 °C the tailless complementary oscillator does
+       not start.
+     - high
+     - None built yet.
+     - Not covered. The osc bench does not run this crossing
+       (vco-start-slow-cold, failure note 5.6).
+
+7. Planted faults
 =================
 
 The table below gives each planted fault, the check that must catch it and

@@ -125,6 +125,26 @@ Each entry names the failure, its cause and its fix, in the order met.
    against its 0.7 MHz floor, so the fault is caught there, and the
    1785 to 1710 MHz jump printed its note.
 
+4.75 Channel jump settled only in the model (open)
+   The README and the datasheet gave the model's 12.42, 15.06 and
+   10.29 µs (CI run of commit 4f84753) as the settling row met. The model
+   scales the trim into the new band, but 1710 and 1785 MHz lie in
+   different bands, and the shipped sequencer keeps a trim only in the
+   band where it was trained. After the band search it finds no valid trim
+   and trains again. 1024 reference cycles after lock the pump drops to an
+   eighth and the training pattern moves the carrier through both points
+   until the training ends, long after 20 µs. The row is now listed as
+   unmet with the shipped logic until training at both band ends is built
+   (rv-15-band-hop).
+
+4.76 Power of an earlier design in the documents
+   The README and the datasheet gave 25.6, 18.6 and 34.3 mW at typ, slow
+   and fast from the CI run of commit 4f84753, before the present first
+   and second CML 2/3 cells, whose block figures already summed past
+   25.6 mW. They now give 31.5 and 23.1 mW at typ and slow from the loop
+   bench of note 6.15, and no figure at fast, which has not been read on
+   the present circuits.
+
 5. Oscillator
 =============
 
@@ -152,6 +172,19 @@ Each entry names the failure, its cause and its fix, in the order met.
    The varactors rectify the tank swing and lift vtune by about 34 mV above
    a source behind 42 kΩ, settling in about 20 ns. Every bench measures
    after that, as the loop filter would see it.
+
+5.6 No start at slow transistors, 1.14 V and −40 °C (open)
+   At ss, 1.14 V and −40 °C the tank swing after a kick decays at every
+   band and tuning voltage tried, loaded as in the loop, and also with the
+   vco and coil alone. The same deck starts when any one of the three is
+   relaxed (tt, 1.2 V or 25 °C). These runs were made outside the project's
+   benches and are not kept. The complementary pair has no tail and no
+   bias, so its current is set by vdd against Vthn + Vthp, and at this
+   crossing both pairs sit near threshold. The osc bench never ran the
+   crossing, and it reads the frequency 0.8 to 2.8 ns after a 2 pC kick
+   without checking that the swing holds, so a tank that rings down still
+   gives a figure. No fix is built yet, and carrier_low, carrier_high and
+   band_overlap stand unmet at that crossing in the pending list.
 
 6. Divider chain
 ================
@@ -363,6 +396,18 @@ Each entry names the failure, its cause and its fix, in the order met.
 8.3 Net-width offset of 13 ps at zero error
    The bench's clk_div had a slower edge than the squarer's output. The
    bench now drives it with a matching buffer.
+
+8.4 Window detector enabled with the pump
+   No document said what drives the window detector's enable, and the pfd
+   and loop decks share one enable net between the PFD and the window
+   detector, so a user would tie it to pump_enable. Its flops are then held
+   in reset while the pump is held, lead reads 0, and the band search takes
+   every trial that counts exactly 128 edges as fast. With lead held low
+   while pump_enable is low (an edited copy of ``verif/tb_band_search.sv``
+   run in Icarus on commit 98c3fdc) the search picked a band one too low
+   for the 3441.1, 3535.2 and 3567.5 MHz targets, 3 of its 8 cases, where
+   the unedited bench passes all 8. The datasheet now states that the
+   enable is tied high and never to pump_enable.
 
 4.5 Cycle run lost its first reference edge
    The reference sine started at its delay, and the AC-coupled squarer

@@ -19,6 +19,9 @@ END = "<!-- end of results table -->"
 RUN = "signoff run signoff/erdm.toml"
 RUN_LABEL = RUN
 
+# rows that signoff judges met but a project row of the pending list holds unmet
+HELD = {"settling-shipped-logic": "settling"}
+
 
 def rows(values, corner):
     """Figures of each row at the corner, or at the row's own corners if it skips it."""
@@ -51,7 +54,7 @@ def bench_sources():
             if spec["figure"].split(".")[0] in kinds}
 
 
-def render(table, corner, pending, sources=None):
+def render(table, corner, pending, sources=None, held=None):
     lines = [BEGIN, "",
              "| Row | Figure | Unit | Where | Source | Run |",
              "|---|---|---|---|---|---|"]
@@ -60,6 +63,8 @@ def render(table, corner, pending, sources=None):
         where = records[0]["where"]
         source = (sources or {}).get(row) or records[0]["netlist"] or "schematic"
         state = " (pending)" if row in pending else ""
+        if row in (held or {}):
+            state = f" (pending {held[row]})"
         lines.append(f"| {row}{state} | {figures} | {records[0]['unit']} | {where} | {source} | {RUN_LABEL} |")
     lines += ["", END]
     return "\n".join(lines)
@@ -73,13 +78,15 @@ def main():
     values = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "build", "signoff", "erdm", "spec", "values.csv")
     pending = {line.split()[0].split(":")[-1] for line in open(os.path.join(ROOT, "signoff", "pending"))
                if line.strip() and line.split()[0].startswith("erdm:spec:")}
+    keys = {line.split()[0] for line in open(os.path.join(ROOT, "signoff", "pending")) if line.strip()}
+    held = {row: key for key, row in HELD.items() if key in keys}
     text = open(os.path.join(ROOT, "README.md")).read()
     if BEGIN not in text or END not in text:
         raise SystemExit("README.md has no results table markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     with open(os.path.join(ROOT, "README.md"), "w") as handle:
-        handle.write(head + render(rows(values, corner), corner, pending, bench_sources()) + tail)
+        handle.write(head + render(rows(values, corner), corner, pending, bench_sources(), held) + tail)
 
 
 if __name__ == "__main__":
