@@ -82,17 +82,15 @@ The figures of the table below, but the power row, come from the CI run of
 commit 4f84753 (``bash .ci/run`` in a clean clone, HOME empty), with the
 bleed pump and the window detector of section 2, every loop transient at
 trtol 1, the offset runs at a 25 ps step cap and the step runs at 50 ps
-(section 3.1).
-``make convergence`` reran the loop bench at typ and slow at half the step
-caps and at trtol 0.5 (doc/results/convergence.txt): every loop figure
-moves by less than a tenth of its limit except the two-point residual,
-which is not converged (pending two-point-convergence, failure note 4.72).
-These are schematic figures. The power row is the present design's, read
-with the first CML 2/3 cell extracted in the run named below the table. A
-row marked open stands in the pending list. The slow corner is hot (ss,
-1.14 V, 125 °C). At slow transistors, 1.14 V and −40 °C the oscillator
-does not start, so its three rows are open at that crossing
-(vco-start-slow-cold, failure note 5.6).
+(section 3.1). ``make convergence`` reran the loop bench at typ and slow at
+half the step caps and at trtol 0.5 (doc/results/convergence.txt): every
+loop figure moves by less than a tenth of its limit except the two-point
+residual, which is not converged (pending two-point-convergence, failure
+note 4.72). These are schematic figures. The power row is the present
+design's, from the run named below the table. A row marked open stands in
+the pending list. The slow corner is hot (ss, 1.14 V, 125 °C). At slow
+transistors, 1.14 V and −40 °C the oscillator does not start, so its three
+rows are open at that crossing (vco-start-slow-cold, failure note 5.6).
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +121,9 @@ does not start, so its three rows are open at that crossing
      -
      - 48 to 52
    * - power, two-point mode (mW)
-     - 31.5
-     - 23.1 (not judged)
-     - not read
+     - 31.85
+     - 23.42 (not judged)
+     - 42.48 (not judged)
      - at most 80
    * - lock drift, settling run (ps)
      - 3.1
@@ -178,12 +176,11 @@ does not start, so its three rows are open at that crossing
      - 0
      - 0
 
-The power row comes from the loop bench on the present circuits with the
-first cell's extraction in the loop configuration (``signoff sim`` of the
-design of commit 32ffc37 at typ and slow, failure note 6.15), within the
-specification's 90 mW. The power of the committed configuration, which
-simulates that cell's schematic, is not on record, and the power at fast
-has not been read on the present circuits.
+The power row comes from the loop bench of the CI run of commit 702dc06
+(``bash .ci/run`` in a clean clone, HOME empty), on the schematic, within
+the specification's 90 mW. With the first cell's extraction in the loop
+configuration the same bench read 31.5 and 23.1 mW at typ and slow
+(failure note 6.15).
 
 The loop bench of the CI run of commit 4f84753 also printed Kvco at the
 preset band (101.61, 101.52 and 100.57 MHz/V at typ, slow and fast), the

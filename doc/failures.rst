@@ -141,9 +141,9 @@ Each entry names the failure, its cause and its fix, in the order met.
    The README and the datasheet gave 25.6, 18.6 and 34.3 mW at typ, slow
    and fast from the CI run of commit 4f84753, before the present first
    and second CML 2/3 cells, whose block figures already summed past
-   25.6 mW. They now give 31.5 and 23.1 mW at typ and slow from the loop
-   bench of note 6.15, and no figure at fast, which has not been read on
-   the present circuits.
+   25.6 mW. They now give 31.85, 23.42 and 42.48 mW at typ, slow and fast
+   from the loop bench of the CI run of commit 702dc06, on the schematic
+   of the present circuits.
 
 5. Oscillator
 =============

@@ -62,7 +62,7 @@ The table gives the figures at the typical corner of the CI run named in its las
 
 The table holds only rows with a figure at typ (duty_cycle is judged at slow alone). The model's rows (jitter, gain mismatch, settling, bandwidth and margin at the band-end channels, mode switch, flatness, doubled-gain error and the stretch rows) come from the phase-domain model fed by the model bench's block runs at the same corner; the datasheet gives them at every corner and channel. All are met at the three corners except flat_matched at slow (0.53 dB), and the settling row holds only for the model, whose trim scaling the shipped logic does not apply to a jump into another band (below). gain_mismatch reads at most 1.35, 2.24 and 1.49 % at typ, slow and fast, since the training ends on the rounded mean of its last eight decisions. The jitter's MASH term comes from the model's event loop with the pump's charge tables at the channel's vtune, at 1710, 1747.5, 1754.8, 1755.2 and 1785 MHz, and the datasheet gives the jitter by source at every corner and channel from the same CI run, with the spread that the charge tables' reading leaves. The logic bench runs 24 scenarios of the logic top around the model with no failure. The loop rows come from the transistor settling and cycle runs, every transient at trtol 1. In the CI run of commit 4f84753 they are met at every corner: lock drift 3.06, 0.32 and 2.62 ps at typ, slow and fast, two-point residual 14.33, 6.71 and 8.47 %, phase agreement 1.83, 3.82 and 1.42 %, channel agreement 3.23, 10.34 and 11.49 %, cycle_start 14.1, 26.5 and 7.3 ps, correction 0.928, 0.794 and 1.104, and no count error. The planted faults are caught: the halved pump mirror puts the bandwidth at 0.37 to 0.51 MHz at every corner. The CI run of commit f22d0f3 ran the same decks on another machine. Its cycle-run figures were the same, but its settling and step runs gave other figures at every corner: lock drift 3.73, 0.02 and 2.27 ps, two-point residual 6.78, 11.06 and 6.25 %, phase agreement 1.88, 3.53 and 1.62 %, channel agreement 1.98, 9.68 and 12.97 %. On this machine the loop bench repeats its figures exactly from run to run, so the difference comes with the machine the run was made on; its cause was not traced. It is far larger in the two-point residual than in the other figures.
 
-The present design draws 31.5 mW at typ and 23.1 mW at slow in two-point mode, read by the loop bench with the first cell's extraction in the loop configuration (`signoff sim` of the design of commit 32ffc37, failure note 6.15), which is within the specification's 90 mW. Its power at fast has not been read.
+The present design draws 31.85, 23.42 and 42.48 mW at typ, slow and fast in two-point mode, on the schematic (loop bench of the CI run of commit 702dc06), within the specification's 90 mW, which is judged at typ.
 
 The oscillator meets its rows at the three sign-off corners, but at slow transistors, 1.14 V and −40 °C it does not start, so carrier_low, carrier_high and band_overlap are unmet at that crossing (pending vco-start-slow-cold). The complementary pair has no tail and no bias, so its current is set by the supply against the sum of the two thresholds, and both pairs sit near threshold there.
 
