@@ -760,8 +760,9 @@ band, which the logic does not do for a jump into another band. With the
 shipped logic the sequencer finds no valid trim for the new band after the
 band search and trains again, so 1024 reference cycles after lock the pump
 drops to an eighth and the training pattern moves the carrier through both
-points until the training ends, long after 20 µs. The settling row is
-therefore open with the shipped logic (settling-shipped-logic, failure note
+points until the training ends. The training's offset tracker alone runs
+32768 reference cycles (252 µs) before the first decision, so that end
+comes long after 20 µs. The settling row is therefore open with the shipped logic (settling-shipped-logic, failure note
 4.75).
 
 The training ends on the rounded mean of the codes of its last eight

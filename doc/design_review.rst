@@ -676,7 +676,7 @@ gave the finding in the table below. Its part stands in the pending list.
      - Severity
      - Fix
      - Covered by
-   * - RV-38
+   * - CR-1
      - At ss, 1.14 V and −40 °C the tailless complementary oscillator does
        not start.
      - high

@@ -133,7 +133,8 @@ Each entry names the failure, its cause and its fix, in the order met.
    band where it was trained. After the band search it finds no valid trim
    and trains again. 1024 reference cycles after lock the pump drops to an
    eighth and the training pattern moves the carrier through both points
-   until the training ends, long after 20 µs. The row is now listed as
+   until the training ends. The offset tracker alone runs 32768 reference
+   cycles (252 µs) before the first decision. The row is now listed as
    unmet with the shipped logic until training at both band ends is built
    (rv-15-band-hop).
 

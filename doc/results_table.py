@@ -54,6 +54,15 @@ def bench_sources():
             if spec["figure"].split(".")[0] in kinds}
 
 
+def pending_rows(path):
+    """Spec rows under erdm:spec: keys, and held rows with the project key that holds each."""
+    with open(path) as handle:
+        keys = [line.split()[0] for line in handle if line.strip()]
+    pending = {key.split(":")[-1] for key in keys if key.startswith("erdm:spec:")}
+    held = {row: key for key, row in HELD.items() if key in keys}
+    return pending, held
+
+
 def render(table, corner, pending, sources=None, held=None):
     lines = [BEGIN, "",
              "| Row | Figure | Unit | Where | Source | Run |",
@@ -76,10 +85,7 @@ def main():
     if len(sys.argv) > 3:
         RUN_LABEL = f"{RUN} ({sys.argv[3]})"
     values = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "build", "signoff", "erdm", "spec", "values.csv")
-    pending = {line.split()[0].split(":")[-1] for line in open(os.path.join(ROOT, "signoff", "pending"))
-               if line.strip() and line.split()[0].startswith("erdm:spec:")}
-    keys = {line.split()[0] for line in open(os.path.join(ROOT, "signoff", "pending")) if line.strip()}
-    held = {row: key for key, row in HELD.items() if key in keys}
+    pending, held = pending_rows(os.path.join(ROOT, "signoff", "pending"))
     text = open(os.path.join(ROOT, "README.md")).read()
     if BEGIN not in text or END not in text:
         raise SystemExit("README.md has no results table markers")

@@ -45,3 +45,24 @@ def test_empty_values_fail(tmp_path):
     values = write_values(tmp_path, "row,value,unit,where,netlist\n")
     with pytest.raises(SystemExit):
         results_table.rows(values, "typ")
+
+
+def test_pending_list_gives_pending_and_held_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("erdm:spec:flat_matched            0.53 dB at slow\n"
+                    "settling-shipped-logic            the jump retrains\n"
+                    "crossings                         not all run yet\n")
+    pending, held = results_table.pending_rows(str(path))
+    assert pending == {"flat_matched"}
+    assert held == {"settling": "settling-shipped-logic"}
+
+
+def test_settling_unmarked_once_its_row_leaves_the_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("erdm:spec:flat_matched            0.53 dB at slow\n")
+    assert results_table.pending_rows(str(path)) == ({"flat_matched"}, {})
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results_table.pending_rows(str(tmp_path / "pending"))

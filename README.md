@@ -64,9 +64,9 @@ The table holds only rows with a figure at typ (duty_cycle is judged at slow alo
 
 The present design draws 31.85, 23.42 and 42.48 mW at typ, slow and fast in two-point mode, on the schematic (loop bench of the CI run of commit 702dc06), within the specification's 90 mW, which is judged at typ.
 
-The oscillator meets its rows at the three sign-off corners, but at slow transistors, 1.14 V and −40 °C it does not start, so carrier_low, carrier_high and band_overlap are unmet at that crossing (pending vco-start-slow-cold). The complementary pair has no tail and no bias, so its current is set by the supply against the sum of the two thresholds, and both pairs sit near threshold there.
+The oscillator meets its rows at the three sign-off corners (CI run of commit 702dc06), but at slow transistors, 1.14 V and −40 °C it does not start, so carrier_low, carrier_high and band_overlap are unmet at that crossing (pending vco-start-slow-cold). The complementary pair has no tail and no bias, so its current is set by the supply against the sum of the two thresholds, and both pairs sit near threshold there.
 
-The model's settling figures, 12.42, 15.06 and 10.29 µs at typ, slow and fast in the CI run of commit 4f84753, assume that the trim is scaled into the new band. The shipped logic does not do this. 1710 and 1785 MHz lie in different bands, so after the band search the sequencer finds no valid trim for the new band and trains again. 1024 reference cycles after lock the pump drops to an eighth and the training pattern moves the carrier through both points until the training ends, long after 20 µs. The settling row is therefore unmet with the shipped logic (pending settling-shipped-logic).
+The model's settling figures, 12.42, 15.06 and 10.29 µs at typ, slow and fast in the CI run of commit 4f84753, assume that the trim is scaled into the new band. The shipped logic does not do this. 1710 and 1785 MHz lie in different bands, so after the band search the sequencer finds no valid trim for the new band and trains again. 1024 reference cycles after lock the pump drops to an eighth and the training pattern moves the carrier through both points until the training ends. The training's offset tracker alone runs 32768 reference cycles (252 µs) before the first decision, so that end comes long after 20 µs. The settling row is therefore unmet with the shipped logic (pending settling-shipped-logic).
 
 `make convergence` (`doc/results/convergence.txt`, the loop decks of commit a0d12fb, identical to those of the CI run) reran the loop bench at typ and slow at half the step caps and at trtol 0.5. Every loop figure moves by less than a tenth of its limit except the two-point residual. That figure reads 14.33 % at the chosen caps and 2.63 % at trtol 0.5 at typ, and 6.71, 17.70 and 8.90 % at slow. The two-point difference wanders by 0.02 to 0.3 mV between runs, against a low-pass peak of some 1.7 mV, so the row's figure is not a converged result and stands in the pending list (two-point-convergence, failure note 4.72). The typ run at half the caps stopped on its two-point window rule, because its 0.045 mV difference peaked on the window's last point. Run again on commit 7fc3faa, whose bench prints every other figure before such a stop, it gave the same lock drift and moved every other figure by less than a tenth of its limit.
 
